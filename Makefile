@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+GDS = build/gds/ms_cell.gds
+
+.PHONY: all venv netlists layout signoff test
+.DELETE_ON_ERROR:
+
+all: netlists layout signoff
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# NETLISTS AND LAYOUT
+netlists: $(VENV)/installed
+	$(PYTHON) -m kotka_sizer.netlist
+
+layout: $(GDS)
+
+$(GDS): layout/storage_cell.py $(wildcard layout/*.py) design/chosen.toml kotka_sizer/design.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd chosen=design/chosen.toml -rd output=$@ -r layout/storage_cell.py
+
+# CHECKS
+signoff: netlists layout
+	signoff run signoff/microstore.toml
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest tests/

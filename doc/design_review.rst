@@ -1,0 +1,178 @@
+Design review
+=============
+
+The first table keeps the findings of the Design review of the plan (R1 to
+R10 and the two minor findings) with their status in this project. The
+failing cases and their figures come from the cut-down cell runs of that
+review. The fix column says where the fix now sits in the design, or why the
+storage cell has none. The last column names the bench or run that covers the
+finding. A test that belongs to a part not yet built is written as "not run
+yet", followed by the row of ``signoff/pending`` that holds that part.
+
+At this stage only the storage cell is built. It has its schematic, its
+layout, the write bench, sign-off of ``write_error`` on the extracted cell at
+the seven corners, and the quarter-width fault. Device sizes are those of
+``design/chosen.toml``, which ``templates/storage_cell.sp.j2`` and
+``layout/storage_cell.py`` both read.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - R1. Charge injection lowers the stored level
+     - At ff_hot with no dummy, 0.2 V was stored as 0.125 V. Q2 then sat at
+       Vgs = -0.12 V in hold and drooped +11.5 mV in 10 us.
+     - serious
+     - Q1D at half the width of Q1 (4 um against 8 um) on M, and a
+       thick-oxide Q2D (sg13_hv_nmos, 1/0.45 um) on S. Both are in the cell
+       as drawn (``design/chosen.toml``, ``templates/storage_cell.sp.j2``,
+       ``layout/storage_cell.py``).
+     - Droop and INL benches, not run yet (``microstore:spec:droop``,
+       ``microstore:spec:inl``).
+   * - R2. A single column clock has no legal falling edge
+     - With 5 ns row slots back to back, PHIS falling 0.1 ns late rewrote
+       row 1 by +68 mV. Falling early moved the last row's pedestal by 21 to
+       35 mV.
+     - serious
+     - Split column clocks PHIS1 and PHIS2. This belongs to the tile, and
+       the cell has one PHIS pin that the tile wires to either half.
+     - Column-boundary bench, pedestal bench and 8x8 ramp, not run yet
+       (``kotka:layout:tile``, ``microstore:spec:pedestal_spread``,
+       ``kotka:handover:array8x8``).
+   * - R3. Later row pulses drain written cells while INH is low
+     - At ff_hot each later pulse pushed M to -0.12 to -0.15 V. S lost
+       12.6 mV (0.6 V) and 8.4 mV (0.2 V) over three later columns.
+     - serious
+     - Q3 is long and weak (0.3/2 um) and is drawn in the cell. Making INH
+       per column as the complement of PHIS belongs to the tile.
+     - Droop bench with the write disturb, not run yet
+       (``microstore:spec:droop``).
+   * - R4. Reading the write error at the PHIF fall measures feedthrough
+     - At the 50 % point of the PHIF fall the error was 11.7 mV (ss_cold)
+       and 18.4 mV (ff_hot) against 0.004 mV just before the edge.
+     - serious
+     - The write bench reads S minus IN 10 ps before PHIF leaves its top
+       level (``templates/write.sp.j2``).
+     - Write bench (``benches/write.sp``), printed as ``error_mv``. The value
+       at the 50 % point of the PHIF fall is printed as ``error_at_fall_mv``
+       for information only. In ``signoff run signoff/microstore.toml`` on
+       the extracted cell the worst error was 0.140 mV (sf_hot), and the
+       ``quarter_width_switch`` fault failed ``write_error`` with 21.3 mV
+       (ss_cold).
+   * - R5. Supply rejection depends on the stored level
+     - At ss_cold with the cell at 0.6 V and the reference at 0.2 V, Q7 was
+       in triode with 99 to 121 mV and PSRR was 21.6 to 23 dB. A bench at
+       the baseline cancels and passes.
+     - serious
+     - None in the cell. Reading at 0.2, 0.4 and 0.6 V belongs to the psrr
+       bench, and the margin of Q7 becomes a search constraint.
+     - The psrr bench, not run yet (``microstore:spec:psrr``).
+   * - R6. The reference node carries the Q6 gates
+     - With 16 Q6 gates on VREF, VREF rippled 19 to 30 mV/V against 1.4 to
+       1.6 mV/V on a data node (32 to 37 dB). Gate tunnelling moved VREF
+       +3.2 mV in 10 us at ff_hot.
+     - serious
+     - None in the data cell. The reference cell is scaled up by k (1 to
+       16), and droop is judged on the differential output.
+     - The psrr and droop benches with the full VREF load, not run yet
+       (``kotka:layout:reference-cell``, ``microstore:spec:psrr``,
+       ``microstore:spec:droop``).
+   * - R7. The readout bench read only the fast direction
+     - With a 6 uA sink a rising read settled in 303 to 439 ns, while a
+       falling read took 803 to 931 ns.
+     - serious
+     - Both directions are read, each to 1/512 of its own step. The bus sink
+       is set to 25 uA in ``design/chosen.toml``.
+     - Readout bench with 6 uA and 25 uA sinks, not run yet
+       (``microstore:spec:readout_settling``).
+   * - R8. A failed candidate reports the previous candidate's figures
+     - In one ngspice process over W = 4, 0 and 1 um, the W = 0 run aborted,
+       printed the 4 um figure and exited 0.
+     - serious
+     - None in the cell. It belongs to the batch runner (specification
+       reader, batch ngspice runner and measure table).
+     - Three candidates with the middle one invalid, not run yet
+       (``kotka:tool:batch-ngspice``).
+   * - R9. Mismatch is redrawn at every reset
+     - Four resets of one circuit on the mismatch sections gave 32.7 to
+       37.3 uA. With ``.option seed=5`` every reset gave 35.11 uA.
+     - serious
+     - None in the cell. One process per corner and mismatch sample with a
+       fixed seed belongs to the batch runner.
+     - Candidates A, B, A in one process in both orders, not run yet
+       (``kotka:tool:batch-ngspice``).
+   * - R10. CI had no time budget
+     - About 240 tile runs, two fault runs and an 8x8 ramp came to about
+       100 CPU minutes, near 60 minutes on two cores.
+     - serious
+     - The time table of the plan (Architecture of kotka-sizer and the
+       Microstore tile, section Budgets).
+     - ``.ci/run`` prints the time of each step. The whole budget can only
+       be measured once all benches exist, so it is not run yet for the
+       full bench set.
+   * - Level extremes at corners outside the specification
+     - The plan named sf_cold and fs_hot for the level extremes, but the
+       worst levels fell at sf_hot, sf_cold and fs_cold in different sizings.
+     - minor
+     - sf_cold and fs_hot join the crossing study.
+     - Crossing study, not run yet (``kotka:study:crossings``).
+   * - Droop allowance
+     - The allowance was written as 75 pA on 150 fF. At the -10 % capacitor
+       it is 67.5 pA on 135 fF.
+     - minor
+     - The hand model takes 67.5 pA on 135 fF.
+     - Hand model, not built yet (``kotka:tool:hand-model``).
+
+Findings of this project
+------------------------
+
+This finding came from the schematic runs of the storage cell. The seven
+corner figures are from ``signoff sim signoff/microstore.toml write
+--schematic``, and the figures at ss_hot alone are from single-corner ngspice
+runs of variants of the same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - Follower bootstrap on the storage node
+     - With Q5 at 4/0.35 um and 1 uA of follower current, the write error at
+       the end of the PHIF gate was +0.23 to +0.31 mV at the seven corners
+       (S above IN), against -0.02 mV with Q5 removed (ss_hot).
+     - serious
+     - Q5 and Q6 at 2/0.35 um, and Q7 and Q8 at 2/2 um
+       (``design/chosen.toml``, ``templates/storage_cell.sp.j2``,
+       ``layout/storage_cell.py``).
+     - Write bench at every corner. The movement after the write belongs to
+       the INL, pedestal and droop benches, not run yet
+       (``microstore:spec:inl``, ``microstore:spec:pedestal_spread``,
+       ``microstore:spec:droop``).
+
+A rising write turns Q5 off. Its source A then slews at I/C_A for tens of
+nanoseconds (0.74 V at the end of the gate against 0.97 V settled, ss_hot),
+and the gate capacitance of Q5 couples that slew into S. More follower
+current made it worse (0.68 mV at 3 uA, ss_hot) because A moves faster during
+the gate.
+
+With the smaller Q5 and Q6 the write error is 0.08 to 0.15 mV on the
+schematic in the same seven-corner runs, with the worst case 0.153 mV at
+sf_hot. Q7 and Q8 are 2/2 um to keep the drain-source margin of Q7, which
+is 126 mV at ss_cold with S at 0.6 V in an operating-point run.
+
+Note that the stored level kept moving after isolation, from 38 ns to 80 ns
+at ss_hot by +5.3 mV with Q5 at 4/0.35 um and by +3.0 mV at 2/0.35 um. This
+is a shift that depends on the level, so the INL, pedestal and droop benches
+must judge it, not the write row.

@@ -1,0 +1,119 @@
+import math
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CHOSEN = ROOT / "design" / "chosen.toml"
+
+# Device ranges of the kits we size for, per finger, in um. MOS ranges are the
+# valid ranges stated in the kit's corner model files; the cap_cmim side runs
+# from the cmim PCell's minimum to its 8 pF maximum.
+KITS = {
+    "ihp-sg13g2": {
+        "sg13_lv_nmos": {"w": (0.15, 10.0), "l": (0.13, 10.0)},
+        "sg13_lv_pmos": {"w": (0.15, 10.0), "l": (0.13, 10.0)},
+        "sg13_hv_nmos": {"w": (0.30, 10.0), "l": (0.45, 10.0)},
+        "sg13_hv_pmos": {"w": (0.30, 10.0), "l": (0.40, 10.0)},
+        "cap_cmim": {"w": (1.14, 73.0), "l": (1.14, 73.0)},
+    },
+}
+
+# Every device of the storage cell, with the model kind it must have.
+CELL_DEVICES = {
+    "Q1": "nmos", "Q1D": "nmos", "Q2": "nmos", "Q2D": "nmos", "Q3": "nmos", "Q4": "nmos",
+    "C": "cap",
+    "Q5": "pmos", "Q7": "pmos", "Q9": "nmos", "Q11": "pmos", "Q13": "pmos",
+    "Q6": "pmos", "Q8": "pmos", "Q10": "nmos", "Q12": "pmos", "Q14": "pmos",
+}
+OPTIONAL = {"Q2D"}  # width 0 leaves the device out
+
+SECTIONS = {
+    "bias": ("vlo", "follower_ua", "sink_ua"),
+    "timing": ("row_slot_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns"),
+}
+
+
+class DesignError(Exception):
+    pass
+
+
+def _number(where, table, key):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where}: '{key}' must be a number, found {value!r}")
+    return float(value)
+
+
+def _check_device(path, name, kind, entry, ranges):
+    where = f"{path}: device {name}"
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where}: must be a table")
+    model = entry.get("model")
+    if model not in ranges:
+        raise DesignError(f"{where}: model {model!r} is not a device of this kit")
+    if kind not in model:
+        raise DesignError(f"{where}: model {model} is not a {kind}")
+    known = {"model", "w", "l"} | ({"ng"} if kind != "cap" else set())
+    extra = set(entry) - known
+    if extra:
+        raise DesignError(f"{where}: unknown keys {sorted(extra)}")
+    w = _number(where, entry, "w")
+    l = _number(where, entry, "l")
+    ng = 1
+    if kind != "cap":
+        ng = entry.get("ng")
+        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+            raise DesignError(f"{where}: 'ng' must be a whole number of at least 1, found {ng!r}")
+    if w == 0 and name in OPTIONAL:
+        return {"model": model, "w": 0.0, "l": l, "ng": ng}
+    (wmin, wmax), (lmin, lmax) = ranges[model]["w"], ranges[model]["l"]
+    finger = w / ng
+    # The SG13_dev PCells draw no contacts on a finger off the 10 nm grid.
+    for what, value in (("width per finger", finger), ("length", l)):
+        if abs(value * 100 - round(value * 100)) > 1e-6:
+            raise DesignError(f"{where}: {what} {value:g} um is not on the kit's 10 nm grid")
+    if not wmin <= finger <= wmax:
+        raise DesignError(
+            f"{where}: width {finger:g} um per finger is outside the kit's {wmin:g} to {wmax:g} um for {model}")
+    if not lmin <= l <= lmax:
+        raise DesignError(f"{where}: length {l:g} um is outside the kit's {lmin:g} to {lmax:g} um for {model}")
+    return {"model": model, "w": w, "l": l, "ng": ng}
+
+
+def load(path=CHOSEN):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read the design point ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    kit = data.get("kit")
+    if kit not in KITS:
+        raise DesignError(f"{path}: unknown kit {kit!r}; known kits are {', '.join(sorted(KITS))}")
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise DesignError(f"{path}: 'cell' must name the cell, found {cell!r}")
+
+    devices = data.get("device")
+    if not isinstance(devices, dict):
+        raise DesignError(f"{path}: no [device.*] tables")
+    missing = [name for name in CELL_DEVICES if name not in devices]
+    if missing:
+        raise DesignError(f"{path}: devices missing: {', '.join(missing)}")
+    unknown = [name for name in devices if name not in CELL_DEVICES]
+    if unknown:
+        raise DesignError(f"{path}: devices not in the storage cell: {', '.join(unknown)}")
+    checked = {name: _check_device(path, name, kind, devices[name], KITS[kit])
+               for name, kind in CELL_DEVICES.items()}
+
+    design = {"kit": kit, "cell": cell, "device": checked}
+    for section, keys in SECTIONS.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: no [{section}] table")
+        design[section] = {key: _number(f"{path}: [{section}]", table, key) for key in keys}
+    return design

@@ -1,0 +1,461 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kotka_sizer import design as design_module  # noqa: E402
+
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "MIM": (36, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN_LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
+PIN, TEXT = 2, 25
+
+CONTACT = 0.16
+GATE_CONTACT_GAP = 0.35    # gate contact centre to the end of the active area
+METAL_WIDTH = 0.30         # signal tracks on Metal2 and Metal3
+SUPPLY_WIDTH = 0.40
+VIA = 0.19
+VIA_PAD = 0.29             # via plus 0.05 on every side, meets every enclosure rule
+INNER_PAD = 0.39           # a pad that is only part of a stack must meet the 0.144 um2 area rule
+DEVICE_GAP = 0.60
+WELL_SPACE = 1.85          # n-wells on different nets (NW.b1 is 1.8)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.library = db.Library.library_by_name("SG13_dev")
+        if self.library is None:
+            raise RuntimeError("the SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hwire(self, layer, x1, x2, y, width=METAL_WIDTH):
+        self.box(layer, min(x1, x2) - VIA_PAD / 2, y - width / 2, max(x1, x2) + VIA_PAD / 2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=METAL_WIDTH):
+        self.box(layer, x - width / 2, min(y1, y2) - VIA_PAD / 2, x + width / 2, max(y1, y2) + VIA_PAD / 2)
+
+    def via(self, x, y, lower, upper):
+        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        cuts = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+        levels = metals[metals.index(lower):metals.index(upper) + 1]
+        for metal in levels:
+            size = VIA_PAD if metal in (lower, upper) else INNER_PAD
+            self.centred(metal, x, y, size, size)
+        for metal in metals[metals.index(lower):metals.index(upper)]:
+            self.centred(cuts[metal], x, y, VIA, VIA)
+
+    def pcell(self, name, params, x, y):
+        variant = self.layout.add_pcell_variant(self.library, self.library.layout().pcell_id(name), params)
+        self.cell.insert(db.DCellInstArray(variant, db.DTrans(db.DVector(snap(x), snap(y)))))
+        return self.layout.cell(variant)
+
+    def label(self, layer, net, x, y, port=True):
+        number = PIN_LAYERS[layer]
+        if port:
+            pin = self.layout.layer(number, PIN)
+            self.cell.shapes(pin).insert(db.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
+            self.cell.shapes(pin).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+        text = self.layout.layer(number, TEXT)
+        self.cell.shapes(text).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+class Transistor:
+    PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}
+
+    def __init__(self, cell, name, device, x, y, top_aligned=False):
+        self.cell, self.name = cell, name
+        self.w, self.l, self.ng = device["w"], device["l"], device["ng"]
+        self.finger = snap(self.w / self.ng)
+        self.pitch = self.l + 0.38
+        self.width = self.ng * self.pitch + 0.30
+        self.x = snap(x)
+        self.y = snap(y - self.finger) if top_aligned else snap(y)
+        self.top = snap(self.y + self.finger)
+        params = {"model": device["model"], "w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": str(self.ng)}
+        placed = cell.pcell(self.PCELLS[device["model"]], params, self.x, self.y)
+        self.strips = [snap(self.x + 0.15 + k * self.pitch) for k in range(self.ng + 1)]
+        self.gates = [snap(self.x + 0.34 + self.l / 2 + k * self.pitch) for k in range(self.ng)]
+        self._check(placed)
+
+    def _check(self, placed):
+        metal = placed.layout().layer(*LAYERS["Metal1"])
+        drawn = sorted({snap(box.center().x) for box in
+                        (shape.dbbox() for shape in placed.each_shape(metal)) if box.height() > 0.2})
+        expected = [snap(x - self.x) for x in self.strips]
+        if drawn != expected:
+            raise RuntimeError(f"{self.name}: PCell strips at {drawn}, expected {expected}")
+
+    @property
+    def right(self):
+        return snap(self.x + self.width)
+
+    def gate_contact(self, side, reach=None):
+        if side == "bottom":
+            y = snap(self.y - GATE_CONTACT_GAP)
+            poly_end = self.y - 0.18
+        else:
+            y = snap(self.top + GATE_CONTACT_GAP)
+            poly_end = self.top + 0.18
+        c = self.cell
+        half = max(0.15, self.l / 2)
+        for gate in self.gates:
+            c.box("GatPoly", gate - self.l / 2, poly_end, gate + self.l / 2, y)
+            c.box("GatPoly", gate - half, y - 0.15, gate + half, y + 0.15)
+            c.centred("Cont", gate, y, CONTACT, CONTACT)
+        if self.ng > 1:
+            c.box("GatPoly", self.gates[0] - half, y - 0.15, self.gates[-1] + half, y + 0.15)
+        c.box("Metal1", self.gates[0] - 0.15, y - 0.15, self.gates[-1] + 0.15, y + 0.15)
+        return y
+
+    def stub(self, x, y_from, y_to, via_at_end=True):
+        self.cell.box("Metal1", x - 0.08, y_from, x + 0.08, y_to)
+        if via_at_end:
+            self.cell.via(x, y_to, "Metal1", "Metal2")
+
+    def strip_via(self, index, y, upper="Metal2"):
+        x = self.strips[index]
+        if not self.y - 0.02 <= y - VIA_PAD / 2 or not y + VIA_PAD / 2 <= self.top + 0.02:
+            raise RuntimeError(f"{self.name}: strip {index} spans {self.y:g} to {self.top:g} um, no room for a via at {y:g}")
+        self.cell.via(x, y, "Metal1", upper)
+
+    def extend(self, index, y_to):
+        x = self.strips[index]
+        self.cell.box("Metal1", x - 0.08, min(self.y, y_to), x + 0.08, max(self.top, y_to))
+
+
+def draw_guard_ring(cell, x1, y1, x2, y2, width=0.5):
+    sides = [
+        (x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+        (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2),
+    ]
+    for left, bottom, right, top in sides:
+        cell.box("Activ", left, bottom, right, top)
+        cell.box("pSD", left - 0.05, bottom - 0.05, right + 0.05, top + 0.05)
+        cell.box("Metal1", left, bottom, right, top)
+    pitch = 0.40
+    sides[2] = (x1, y1 + width, x1 + width, y2 - width)
+    sides[3] = (x2 - width, y1 + width, x2, y2 - width)
+    for left, bottom, right, top in sides:
+        horizontal = right - left > top - bottom
+        length = (right - left) if horizontal else (top - bottom)
+        count = int((length - 0.4) / pitch)
+        start = (length - (count - 1) * pitch) / 2
+        for k in range(count):
+            if horizontal:
+                x, y = left + start + k * pitch, (bottom + top) / 2
+            else:
+                x, y = (left + right) / 2, bottom + start + k * pitch
+            cell.centred("Cont", snap(x), snap(y), CONTACT, CONTACT)
+
+
+def draw_well_tap(cell, x, y):
+    # An ntap1 narrower than 1 um breaks the kit's NBL.a rule.
+    cell.pcell("ntap1", {"w": "1u", "l": "1u"}, x, y)
+    return (x + 0.08, y + 0.03, x + 0.92, y + 0.97)
+
+
+def draw_storage_cell(layout, design):
+    device = design["device"]
+    cell = Cell(layout, design["cell"])
+    c = cell
+
+    # VERTICAL PLAN (um)
+    ring_bottom, ring_top = -4.6, 13.4
+    row1, row1_top = 0.0, 4.0           # NMOS band
+    row2 = 6.0                          # PMOS band
+    track_in, track_vlo, track_out, track_mid = 0.45, 1.05, 2.25, 3.45
+    bottom_tracks = {"PHIF": -0.9, "PHIFN": -1.5, "RST": -2.1, "PHIS": -2.7, "PHISN": -3.3}
+    s_bar = 4.45
+    shield = (4.1, 4.9)
+    track_link = 5.3                    # A and AB between the rows
+    track_vdd, track_vss, track_drain = 6.9, 7.6, 8.5
+    track_vbp, track_rowsel, track_colsel = 10.9, 11.5, 12.1
+
+    # ROW 1: WRITE SWITCHES AND SECOND FOLLOWERS
+    x = 1.5
+    q1 = Transistor(c, "Q1", device["Q1"], x, row1)
+    x_phis = snap(q1.right + DEVICE_GAP / 2)
+    q1d = Transistor(c, "Q1D", device["Q1D"], q1.right + DEVICE_GAP, row1)
+    x_phisn = snap(q1d.right + DEVICE_GAP / 2)
+    q3 = Transistor(c, "Q3", device["Q3"], q1d.right + DEVICE_GAP, track_mid - device["Q3"]["w"] / 2)
+    x_vss_left = snap(q3.right + DEVICE_GAP / 2)
+    q2 = Transistor(c, "Q2", device["Q2"], q3.right + DEVICE_GAP, row1_top, top_aligned=True)
+    q2d = None
+    x = q2.right + DEVICE_GAP
+    if device["Q2D"]["w"] > 0:
+        q2d = Transistor(c, "Q2D", device["Q2D"], q2.right + 0.80, row1_top, top_aligned=True)
+        x = q2d.right + 0.80
+    q4 = Transistor(c, "Q4", device["Q4"], x, row1_top, top_aligned=True)
+    x_vss_right = snap(q4.right + 0.80)
+    q9 = Transistor(c, "Q9", device["Q9"], x_vss_right + 0.30, row1_top, top_aligned=True)
+    q10 = Transistor(c, "Q10", device["Q10"], q9.right + 0.80, row1_top, top_aligned=True)
+
+    # ROW 2: FOLLOWERS, MIRROR SOURCES AND READ SWITCHES
+    q5 = Transistor(c, "Q5", device["Q5"], (q2d or q2).x + 0.10, row2)
+    tap_a = (snap(q5.right + 0.55), row2)
+    well_a = (q5.x - 0.31, row2 - 0.31, tap_a[0] + 1.24, max(q5.top, row2 + 1.0) + 0.31)
+    q7 = Transistor(c, "Q7", device["Q7"], well_a[2] + WELL_SPACE + 0.31, row2)
+    q11 = Transistor(c, "Q11", device["Q11"], max(q7.right + DEVICE_GAP, q10.strips[1] - 0.15), row2)
+    q13 = Transistor(c, "Q13", device["Q13"], q11.right + 0.50, row2)
+    q14 = Transistor(c, "Q14", device["Q14"], q13.right + DEVICE_GAP, row2)
+    q12 = Transistor(c, "Q12", device["Q12"], q14.right + 0.50, row2)
+    q8 = Transistor(c, "Q8", device["Q8"], q12.right + DEVICE_GAP, row2)
+    tap_vdd = (q8.x, snap(q8.top + 0.80))
+    well_vdd = (q7.x - 0.31, row2 - 0.31, q8.right + 0.31,
+                max(t.top for t in (q7, q11, q13, q14, q12, q8, )) + 0.31)
+    well_vdd = (well_vdd[0], well_vdd[1], well_vdd[2], max(well_vdd[3], tap_vdd[1] + 1.24))
+    tap_ab = (snap(well_vdd[2] + WELL_SPACE + 0.24), row2)
+    q6 = Transistor(c, "Q6", device["Q6"], tap_ab[0] + 1.0 + 0.55, row2)
+    well_ab = (tap_ab[0] - 0.24, row2 - 0.31, q6.right + 0.31, max(q6.top, row2 + 1.0) + 0.31)
+
+    ring_left, ring_right = 0.0, snap(max(well_ab[2], q10.right) + 1.2)
+
+    # WELLS AND TAPS
+    for well in (well_a, well_vdd, well_ab):
+        c.box("NWell", *well)
+    c.box("pSD", q7.x - 0.18, row2 - 0.30, q8.right + 0.18, q8.top + 0.30)
+    c.box("pSD", q11.x - 0.18, row2 - 0.30, q12.right + 0.18, max(q11.top, q12.top) + 0.30)
+    tap_a_metal = draw_well_tap(c, *tap_a)
+    tap_vdd_metal = draw_well_tap(c, *tap_vdd)
+    tap_ab_metal = draw_well_tap(c, *tap_ab)
+    draw_guard_ring(c, ring_left, ring_bottom, ring_right, ring_top)
+
+    # GLOBAL ROW LINES (Metal2)
+    span = (ring_left, ring_right)
+
+    def row_line(net, y, width=METAL_WIDTH):
+        c.box("Metal2", span[0], y - width / 2, span[1], y + width / 2)
+        c.label("Metal2", net, span[0] + 0.3, y)
+
+    row_line("IN", track_in)
+    row_line("VLO", track_vlo)
+    for net, y in bottom_tracks.items():
+        if net in ("PHIF", "PHIFN", "RST"):
+            row_line(net, y)
+    row_line("VDD", track_vdd, SUPPLY_WIDTH)
+    c.box("Metal2", span[0], track_vss - SUPPLY_WIDTH / 2, span[1], track_vss + SUPPLY_WIDTH / 2)
+    for x in (ring_left + 0.25, ring_right - 0.25):
+        c.via(x, track_vss, "Metal1", "Metal2")
+    row_line("VBP", track_vbp)
+    row_line("ROWSELN", track_rowsel)
+    for y in (ring_bottom + 0.25, ring_top - 0.25):
+        c.box("Metal2", span[0], y - SUPPLY_WIDTH / 2, span[1], y + SUPPLY_WIDTH / 2)
+        for x in (ring_left + 0.25, ring_right - 0.25):
+            c.via(x, y, "Metal1", "Metal2")
+    c.label("Metal1", "VSS", ring_left + 0.25, 0.5 * (ring_bottom + ring_top))
+
+    # COLUMN LINES (Metal3)
+    column = (ring_bottom, ring_top)
+
+    def column_line(net, x, label=True, width=METAL_WIDTH):
+        c.box("Metal3", x - width / 2, column[0], x + width / 2, column[1])
+        if label:
+            c.label("Metal3", net, x, column[0] + 0.3)
+
+    # WRITE PATH: Q1, Q1D, Q3, Q2
+    for strip in (0, 2):
+        q1.strip_via(strip, track_in)
+    q1.strip_via(1, track_mid)
+    y = q1.gate_contact("bottom")
+    q1.stub(q1.strips[1], y, bottom_tracks["PHIF"])
+    for strip in (0, 1):
+        q1d.strip_via(strip, track_mid)
+    y = q1d.gate_contact("bottom")
+    q1d.stub(q1d.gates[0], y, bottom_tracks["PHIFN"])
+    c.hwire("Metal2", q1.strips[1], q2.strips[0], track_mid)
+
+    q3.strip_via(0, track_mid)
+    q3.extend(0, q3.y - 0.40)
+    q3.extend(1, track_vlo - 0.15)
+    c.via(q3.strips[1], track_vlo, "Metal1", "Metal2")
+    y = q3.gate_contact("bottom")
+    q3.stub(q3.gates[0], y, track_out, via_at_end=False)
+    c.via(q3.gates[0], track_out, "Metal1", "Metal3")
+    column_line("INH", q3.gates[0])
+
+    q2.strip_via(0, track_mid)
+    y = q2.gate_contact("bottom")
+    q2.stub(q2.gates[0], y, bottom_tracks["PHIS"])
+    c.hwire("Metal2", x_phis, q2.gates[0], bottom_tracks["PHIS"])
+    c.via(x_phis, bottom_tracks["PHIS"], "Metal2", "Metal3")
+    column_line("PHIS", x_phis)
+
+    # STORAGE NODE: Q2, Q2D, Q4 and the gate of Q5
+    s_devices = [(q2, 1)] + ([(q2d, 0), (q2d, 1)] if q2d else []) + [(q4, 0)]
+    for transistor, strip in s_devices:
+        transistor.extend(strip, s_bar + 0.15)
+    c.box("Metal1", q2.strips[1] - 0.145, s_bar - 0.15, q4.strips[0] + 0.08, s_bar + 0.15)
+    c.label("Metal1", "S", q4.strips[0], s_bar, port=False)
+    if q2d:
+        y = q2d.gate_contact("bottom")
+        q2d.stub(q2d.gates[0], y, bottom_tracks["PHISN"])
+        c.hwire("Metal2", x_phisn, q2d.gates[0], bottom_tracks["PHISN"])
+        c.via(x_phisn, bottom_tracks["PHISN"], "Metal2", "Metal3")
+        column_line("PHISN", x_phisn)
+    else:
+        c.box("Metal3", x_phisn - METAL_WIDTH / 2, column[0], x_phisn + METAL_WIDTH / 2, column[0] + 1.0)
+        c.label("Metal3", "PHISN", x_phisn, column[0] + 0.3)
+    y = q4.gate_contact("bottom")
+    q4.stub(q4.gates[0], y, bottom_tracks["RST"])
+    q4_vlo_x = snap(q4.right + 0.30)
+    c.box("Metal1", q4.strips[1] - 0.08, q4.top - 0.26, q4_vlo_x + 0.08, q4.top - 0.10)
+    c.box("Metal1", q4_vlo_x - 0.08, track_vlo, q4_vlo_x + 0.08, q4.top - 0.10)
+    c.via(q4_vlo_x, track_vlo, "Metal1", "Metal2")
+
+    y = q5.gate_contact("bottom")
+    c.box("Metal1", q5.gates[0] - 0.08, s_bar, q5.gates[0] + 0.08, y)
+
+    # SHIELD: grounded Metal2 over the storage node, tied to VSS columns either side
+    s_via_x = q2.strips[1]
+    c.box("Metal2", s_via_x + 0.45, shield[0], x_vss_right + 0.15, shield[1])
+    column_line("VSS", x_vss_left, label=False)
+    column_line("VSS", x_vss_right, label=False)
+    c.via(x_vss_right, 0.5 * sum(shield), "Metal2", "Metal3")
+    for x in (x_vss_left, x_vss_right):
+        for y in (ring_bottom + 0.25, ring_top - 0.25):
+            c.via(x, y, "Metal2", "Metal3")
+
+    # STORAGE CAPACITOR: top plate on S, bottom plate on VSS
+    cap = device["C"]
+    mim_x, mim_y = snap(q2.right + 1.40), 1.0
+    c.pcell("cmim", {"w": f"{cap['w']:g}u", "l": f"{cap['l']:g}u"}, mim_x, mim_y)
+    c.via(s_via_x, s_bar, "Metal1", "Metal5")
+    c.centred("Metal5", s_via_x, s_bar, 0.62, 0.62)
+    c.centred("TopVia1", s_via_x, s_bar, 0.42, 0.42)
+    c.box("TopMetal1", s_via_x - 0.63, s_bar - 0.82, mim_x + 0.5, s_bar + 0.82)
+    for y in (mim_y + 1.0, mim_y + cap["l"] - 1.0):
+        c.via(x_vss_right, y, "Metal3", "Metal5")
+
+    # SIGNAL HALF: Q5, Q7, Q9, Q11, Q13
+    q5.strip_via(0, track_vss)
+    a_via_x = snap(0.5 * (tap_a_metal[0] + tap_a_metal[2]))
+    c.box("Metal1", a_via_x - 0.08, track_link, a_via_x + 0.08, tap_a_metal[1] + 0.1)
+    c.via(a_via_x, track_link, "Metal1", "Metal2")
+    c.box("Metal1", q5.strips[1] - 0.08, tap_a_metal[1] + 0.3, tap_a_metal[0] + 0.1, tap_a_metal[1] + 0.6)
+
+    for strip in (0, 2, 4):
+        q9.strip_via(strip, track_out)
+    c.hwire("Metal2", q9.strips[0], q9.strips[4], track_out)
+    c.via(q9.strips[2], track_out, "Metal2", "Metal3")
+    column_line("OUT", q9.strips[2])
+    for strip in (1, 3):
+        q9.strip_via(strip, track_mid)
+    c.hwire("Metal2", q9.strips[1], q9.strips[3], track_mid)
+    c.via(q9.strips[3], track_mid, "Metal2", "Metal3")
+    c.vwire("Metal3", q9.strips[3], track_mid, track_drain)
+    c.via(q9.strips[3], track_drain, "Metal2", "Metal3")
+    c.hwire("Metal2", q9.strips[3], q11.strips[0], track_drain)
+    q11.strip_via(0, track_drain)
+
+    y = q9.gate_contact("top")
+    a_link_x = q7.strips[0]
+    if not q9.gates[0] <= a_link_x <= q9.gates[-1]:
+        a_link_x = q9.gates[-1]
+    c.box("Metal1", a_link_x - 0.08, y, a_link_x + 0.08, row2)
+    q7.extend(0, track_link - 0.15)
+    if a_link_x != q7.strips[0]:
+        c.box("Metal1", a_link_x - 0.08, track_link - 0.15, q7.strips[0] + 0.08, track_link + 0.15)
+    c.via(a_link_x, track_link, "Metal1", "Metal2")
+    c.hwire("Metal2", a_via_x, a_link_x, track_link)
+    q7.strip_via(1, track_vdd)
+    y = q7.gate_contact("top")
+    q7.stub(q7.gates[0], y, track_vbp)
+
+    y = q11.gate_contact("top")
+    q11.stub(q11.gates[0], y, track_rowsel)
+    c.box("Metal1", q11.strips[1] - 0.08, track_drain + 0.40, q13.strips[0] + 0.08, track_drain + 0.60)
+    q13.strip_via(1, track_vdd)
+    y = q13.gate_contact("top")
+    q13.stub(q13.gates[0], y, track_colsel)
+
+    # REFERENCE HALF: Q6, Q8, Q10, Q12, Q14
+    q14.strip_via(0, track_vdd)
+    y = q14.gate_contact("top")
+    q14.stub(q14.gates[0], y, track_colsel)
+    x_colsel = snap(0.5 * (q13.right + q14.x))
+    c.hwire("Metal2", q13.gates[0], q14.gates[0], track_colsel)
+    c.via(x_colsel, track_colsel, "Metal2", "Metal3")
+    column_line("COLSELN", x_colsel)
+    c.box("Metal1", q14.strips[1] - 0.08, track_drain + 0.40, q12.strips[0] + 0.08, track_drain + 0.60)
+    y = q12.gate_contact("top")
+    q12.stub(q12.gates[0], y, track_rowsel)
+
+    for strip in (0, 2, 4):
+        q10.strip_via(strip, track_out)
+    c.hwire("Metal2", q10.strips[0], q10.strips[4], track_out)
+    c.via(q10.strips[2], track_out, "Metal2", "Metal3")
+    column_line("OUTB", q10.strips[2])
+    for strip in (1, 3):
+        q10.strip_via(strip, track_mid)
+    c.hwire("Metal2", q10.strips[1], q10.strips[3], track_mid)
+    c.via(q10.strips[3], track_mid, "Metal2", "Metal3")
+    c.vwire("Metal3", q10.strips[3], track_mid, track_drain)
+    c.via(q10.strips[3], track_drain, "Metal2", "Metal3")
+    c.hwire("Metal2", q10.strips[3], q12.strips[1], track_drain)
+    q12.strip_via(1, track_drain)
+
+    y = q10.gate_contact("top")
+    ab_link_x = q10.strips[1]
+    c.box("Metal1", ab_link_x - 0.08, y, ab_link_x + 0.08, track_link)
+    c.via(ab_link_x, track_link, "Metal1", "Metal2")
+    q8.strip_via(0, track_vdd)
+    q8.extend(1, track_link - 0.15)
+    c.via(q8.strips[1], track_link, "Metal1", "Metal2")
+    y = q8.gate_contact("top")
+    q8.stub(q8.gates[0], y, track_vbp)
+    c.box("Metal1", q8.strips[0] - 0.08, q8.top, q8.strips[0] + 0.08, tap_vdd_metal[1] + 0.1)
+
+    q6.extend(0, track_link - 0.15)
+    c.via(q6.strips[0], track_link, "Metal1", "Metal2")
+    c.hwire("Metal2", ab_link_x, q6.strips[0], track_link)
+    q6.strip_via(1, track_vss)
+    c.box("Metal1", tap_ab_metal[2] - 0.1, tap_ab_metal[1] + 0.3, q6.strips[0] + 0.08, tap_ab_metal[1] + 0.6)
+    y = q6.gate_contact("top")
+    c.via(q6.gates[0], y, "Metal1", "Metal3")
+    column_line("VREF", q6.gates[0])
+
+    return cell.cell
+
+
+def main():
+    chosen = globals().get("chosen") or str(ROOT / "design" / "chosen.toml")
+    output = globals().get("output") or str(ROOT / "build" / "gds" / "ms_cell.gds")
+    try:
+        design = design_module.load(chosen)
+    except design_module.DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = draw_storage_cell(layout, design)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(output, options)
+    print(f"wrote {output} ({top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um)")
+
+
+main()

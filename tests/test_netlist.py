@@ -1,0 +1,84 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kotka_sizer import cli, netlist
+from kotka_sizer.design import DesignError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+BAD_CASES = [
+    ("garbled", "not valid TOML"),
+    ("nokit", "unknown kit 'nokit'"),
+    ("wide_finger", "device Q1D: width 10.01 um per finger is outside"),
+    ("narrow_finger", "device Q4: width 0.14 um per finger is outside"),
+    ("short_length", "device Q4: length 0.12 um is outside"),
+    ("missing_device", "devices missing: Q9"),
+    ("off_grid_finger", "device Q2: width per finger 0.755 um is not on the kit's 10 nm grid"),
+]
+
+
+def instances(text):
+    return {line.split()[0] for line in text.splitlines() if line.startswith("X")}
+
+
+# COMMITTED NETLISTS
+
+def test_committed_netlists_match_rendering(tmp_path):
+    written = netlist.render_all(root=tmp_path)
+
+    relative = sorted(path.relative_to(tmp_path).as_posix() for path in written)
+    assert relative == ["benches/write.sp", "cells/ms_cell.spice"]
+    for name in relative:
+        assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, run make netlists"
+
+
+def test_render_command(tmp_path):
+    assert cli.main(["render", "--root", str(tmp_path)]) == 0
+    assert (tmp_path / "cells" / "ms_cell.spice").is_file()
+    assert (tmp_path / "benches" / "write.sp").is_file()
+
+
+# BAD DESIGN POINTS
+
+def test_missing_design_point(tmp_path):
+    chosen = tmp_path / "absent_chosen.toml"
+    with pytest.raises(DesignError, match=re.escape(str(chosen))):
+        netlist.render_all(chosen, root=tmp_path)
+
+
+@pytest.mark.parametrize("case, message", BAD_CASES)
+def test_bad_design_point(tmp_path, case, message):
+    chosen = CASES / f"{case}_chosen.toml"
+    with pytest.raises(DesignError) as raised:
+        netlist.render_all(chosen, root=tmp_path)
+
+    assert str(raised.value).startswith(f"{chosen}: ")
+    assert message in str(raised.value)
+    assert not any(tmp_path.iterdir())
+
+
+def test_command_line_rejects_bad_input(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "kotka_sizer.netlist", "--chosen", "tests/cases/nokit_chosen.toml",
+         "--root", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+    assert result.returncode == 2
+    assert result.stderr.startswith("error: ")
+    assert "nokit" in result.stderr
+
+
+# OPTIONAL DUMMY
+
+def test_q2d_follows_its_width(tmp_path):
+    committed = instances((ROOT / "cells" / "ms_cell.spice").read_text())
+    netlist.render_all(CASES / "no_q2d_chosen.toml", root=tmp_path)
+    without = instances((tmp_path / "cells" / "ms_cell.spice").read_text())
+
+    assert "XQ2D" in committed
+    assert without == committed - {"XQ2D"}

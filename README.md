@@ -1,0 +1,38 @@
+# kotka-sizer
+
+kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. Today the storage cell `ms_cell` is drawn and signed off for its write row. The tile, the reference cell, the write-line buffer, the other benches and the search come later, and every open item stands in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine, from a clone:
+
+```
+make          # netlists, layouts and sign-off
+make test     # the project's tests
+```
+
+Both make their own Python environment in `build/venv` on first use.
+
+The project needs these tools on the machine:
+
+- `signoff`, the sign-off command. It runs the kit's DRC, LVS, Magic extraction and every bench on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
+- ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
+- Python 3.11 or newer, with Jinja2 (installed into the environment by `make`).
+
+`.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time.
+
+## Where things are
+
+| Path | Holds |
+|---|---|
+| `design/chosen.toml` | the chosen sizes and bias of every device, the one source of sizes for schematic, bench and layout |
+| `templates/` | Jinja2 templates of the cell schematic and the write bench |
+| `kotka_sizer/` | the tool: design point reader (`design.py`), netlist renderer (`netlist.py`), command line |
+| `cells/ms_cell.spice` | the rendered cell schematic (generated, committed) |
+| `benches/write.sp` | the rendered write bench (generated, committed) |
+| `layout/storage_cell.py` | KLayout Python that draws `ms_cell` from SG13_dev PCells into `build/gds/` |
+| `signoff/` | the locked specification, the sign-off configuration and the pending list |
+| `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the storage cell note and the design review table |
+
+`make netlists` renders `cells/` and `benches/` from `design/chosen.toml`. A test fails when the committed files differ from a fresh rendering, so run it after every change of the design point.

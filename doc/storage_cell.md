@@ -1,0 +1,46 @@
+# Storage cell ms_cell
+
+`ms_cell` is one Microstore storage cell with both halves of its differential readout, after Fig. 2 of "Microstore: the Stanford Analog Memory Unit" (section 3, Chip Design). A sample is written on the cap_cmim capacitor C only while the row clock PHIF and the cell's column clock PHIS are both high. Q1 sets the sampling instant, Q2 isolates C, and the dummies Q1D (on the middle node M) and Q2D (thick oxide, on the storage node S) take back part of their channel charge. Q3 holds M at VLO while INH is high, and Q4 resets S to VLO. The PMOS follower Q5 and the NMOS follower Q9 drive the bus OUT through the read switches Q11 and Q13. Q6 to Q14 repeat the readout for the reference line VREF onto OUTB. Every size and bias is taken from `design/chosen.toml`.
+
+## Pins
+
+| Pin | Direction | Runs | Function |
+|---|---|---|---|
+| IN | input | row, Metal2 | write line |
+| PHIF, PHIFN | input | row, Metal2 | row clock and its inverse (gate of Q1D) |
+| PHIS, PHISN | input | column, Metal3 | column clock of the cell's half-column and its inverse (gate of Q2D) |
+| INH | input | column, Metal3 | holds M at VLO, high except while the column is written |
+| RST | input | row, Metal2 | resets S to VLO |
+| VLO | supply | row, Metal2 | return of Q3 and Q4 |
+| VREF | input | column, Metal3 | reference level, gate of Q6 |
+| VBP | bias | row, Metal2 | gate of the mirror sources Q7 and Q8 |
+| ROWSELN, COLSELN | input | row Metal2, column Metal3 | read selects, active low |
+| OUT, OUTB | output | column, Metal3 | signal and reference buses, sunk at the tile edge |
+| VDD | supply | row, Metal2 | 1.2 V |
+| VSS | supply | ring, Metal1 | ground, substrate ring and capacitor bottom plate |
+
+## Specification
+
+Measured by `signoff run signoff/microstore.toml` on the extracted cell (Magic, resistance and capacitance) at the seven corners of the specification, on 2026-12-20.
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| write_error | at most 0.4 mV | 0.140 mV | sf_hot | 0.260 mV |
+
+The other rows need the tile, the reference cell, the buffer or benches that are not built yet. They stand in `signoff/pending`.
+
+The planted fault `quarter_width_switch` (Q2 at a quarter of its width in both schematic and layout) raised the write error to 21.3 mV at ss_cold in the same run, so the row catches it.
+
+## Conditions
+
+The write bench (`benches/write.sp`) writes 0.2 V through the switches, steps the write line to 0.6 V and writes it with one 5 ns coincidence of PHIF and PHIS. The error is S minus IN, taken 10 ps before PHIF leaves its top level, and is printed as a magnitude (`error_mv`) and with its sign (`error_signed_mv`). The value at the 50 % point of the PHIF fall is printed as `error_at_fall_mv` for information only, because it holds the fall's feedthrough.
+
+- The write line comes from an ideal source. The npn13G2 buffer replaces it when the buffer is built.
+- Clock edges, the follower current and VLO are the `[timing]` and `[bias]` values of `design/chosen.toml`. INH falls one gap before PHIS rises and rises one gap after PHIS has fallen.
+- VBP comes from a diode-connected copy of Q7 fed with the follower current, and each bus has an NMOS mirror sink of the bus current.
+
+The first follower affects the write. A rising write turns Q5 off, its source slews at the follower current, and Q5's gate capacitance couples that slew into S. This is why Q5 and Q6 are small. The finding and its figures are in the design review table (`doc/design_review.rst`).
+
+## Layout
+
+The cell is 33.3 um by 18.1 um (602 um2, LVS figure of the run above). NMOS devices are placed in the lower row and PMOS devices in the upper row, in three n-wells (Q5 on A, Q6 on AB, the rest on VDD). Row lines run horizontally on Metal2 and column lines vertically on Metal3. S is kept to Metal1 between Q2, Q2D, Q4 and the gate of Q5, under a grounded Metal2 shield. It is framed in x by two VSS lines on Metal3. Column clock lines run outside that frame and reach the gates of Q2 and Q2D from below, and the row clock lines cross it in the lower channel, below the active areas. The capacitor's top plate is S on TopMetal1, and its Metal5 bottom plate is grounded. A closed p+ ring on Metal1 surrounds the cell. Extraction gave 79.7 fF of wiring capacitance in the same run.
