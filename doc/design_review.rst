@@ -176,3 +176,63 @@ Note that the stored level kept moving after isolation, from 38 ns to 80 ns
 at ss_hot by +5.3 mV with Q5 at 4/0.35 um and by +3.0 mV at 2/0.35 um. This
 is a shift that depends on the level, so the INL, pedestal and droop benches
 must judge it, not the write row.
+
+Second review of the plan
+-------------------------
+
+A second review found five cases by reading the plan and the specification.
+We ran the shortest simulation that shows each one where the part exists.
+The runs below are ngspice runs of the schematic cell (``cells/ms_cell.spice``)
+in one-corner decks, except where a signoff run is named. A rule for a part
+that is not built yet stands in the reason of that part's row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 26 22
+
+   * - Case
+     - Run and result
+     - Status
+     - Covered by
+   * - 1. A column clock falls as its first row pulses for the next column
+     - Held. A row-1 cell written with 0.2 V, whose row pulses again with
+       0.6 V for the next column, stored 0.266 V (tt), 0.300 V (ff_hot) and
+       0.233 V (ss_cold) with PHIS falling at that pulse, against 0.190,
+       0.187 and 0.192 V with PHIS falling midway through its idle window.
+       Falling 0.1 ns before the pulse still moved it by 6 to 31 mV.
+     - Fixed in the cell bench. The tile's clocking rule is not built yet.
+     - ``benches/boundary.sp`` and the project's row ``column_boundary``
+       (at most 0.4 mV). In ``signoff run signoff/microstore.toml`` the
+       worst shift was 0.0026 mV (ff_hot), and the fault
+       ``phis_falls_at_next_column`` failed the row with 41.7 to 108.7 mV.
+       The tile rule is in ``kotka:layout:tile``.
+   * - 2. The droop bench starts after the write disturb
+     - Not simulated. The cell has INH, and the case concerns how the droop
+       bench reads a cell without it.
+     - Not built yet.
+     - ``microstore:spec:droop``, whose reason now holds the rule.
+   * - 3. One INH cannot be the complement of two overlapping halves
+     - Held. A row-3 cell written with 0.6 V, whose own PHIS stays high until
+       27 ns while INH rises at 18.5 ns, kept 0.279 V (tt), 0.286 V (ff_hot)
+       and 0.268 V (ss_cold), against 0.597 V with INH rising after its own
+       PHIS.
+     - Not built yet (the tile). The cell has one INH pin for its own half.
+     - ``kotka:layout:tile``, whose reason now holds the rule. The write and
+       boundary benches already raise INH one gap after PHIS is low.
+   * - 4. The ripple bench leaves out the path through the gate of Q2D
+     - Held in part. Two cells in one deck, one with 10 mV at 1 MHz on PHISN
+       and one quiet, differ on S by 4.4 and 4.3 mV/V (ss_cold), 4.9 and
+       4.7 mV/V (tt) and 8.7 and 5.4 mV/V (ff_hot) with S at 0.2 and 0.6 V.
+       The difference between levels, 3.4 mV/V at ff_hot, is about 49 dB
+       from this path alone. It is smaller than the case feared because Q2D
+       is now 1/0.45 um, but it spends margin.
+     - Not built yet (the psrr bench).
+     - ``microstore:spec:psrr``, whose reason now holds the rule.
+   * - 5. CI time counts 160 mismatch samples where the specification asks
+       400
+     - Held, by count. The pedestal row names three corners (120 samples)
+       and the psrr_mismatch row runs at all seven (280 samples).
+     - Not built yet (the mismatch benches).
+     - ``microstore:spec:psrr``, whose reason now holds the 480-run budget.
+       ``.ci/run`` prints each step's time.

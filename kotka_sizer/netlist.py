@@ -12,6 +12,7 @@ TEMPLATES = design_module.ROOT / "templates"
 RENDERED = [
     ("storage_cell.sp.j2", "cells/{cell}.spice"),
     ("write.sp.j2", "benches/write.sp"),
+    ("boundary.sp.j2", "benches/boundary.sp"),
 ]
 
 

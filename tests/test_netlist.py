@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from kotka_sizer import cli, netlist
+from kotka_sizer import design as design_module
 from kotka_sizer.design import DesignError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +33,7 @@ def test_committed_netlists_match_rendering(tmp_path):
     written = netlist.render_all(root=tmp_path)
 
     relative = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    assert relative == ["benches/write.sp", "cells/ms_cell.spice"]
+    assert relative == ["benches/boundary.sp", "benches/write.sp", "cells/ms_cell.spice"]
     for name in relative:
         assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, run make netlists"
 
@@ -82,3 +83,23 @@ def test_q2d_follows_its_width(tmp_path):
 
     assert "XQ2D" in committed
     assert without == committed - {"XQ2D"}
+
+
+# KIT RANGES
+
+@pytest.mark.parametrize("model", sorted(design_module.KITS["ihp-sg13g2"]))
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_kit_range_edges(model, key):
+    kind = "cap" if model.startswith("cap") else model.split("_")[-1]
+    low, high = design_module.KITS["ihp-sg13g2"][model][key]
+    ranges = design_module.KITS["ihp-sg13g2"]
+    inside = {name: round(sum(bounds) / 2, 2) for name, bounds in ranges[model].items()}
+    for value, fits in ((low, True), (high, True), (round(low - 0.01, 2), False), (round(high + 0.01, 2), False)):
+        entry = dict(inside, model=model, **{key: value})
+        if kind != "cap":
+            entry["ng"] = 1
+        if fits:
+            design_module._check_device("case", "Q", kind, entry, ranges)
+        else:
+            with pytest.raises(DesignError, match="outside the kit's"):
+                design_module._check_device("case", "Q", kind, entry, ranges)

@@ -1,6 +1,6 @@
 # kotka-sizer
 
-kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. Today the storage cell `ms_cell` is drawn and signed off for its write row. The tile, the reference cell, the write-line buffer, the other benches and the search come later, and every open item stands in `signoff/pending`.
+kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. Today the storage cell `ms_cell` is drawn, clean in DRC and LVS, and meets its write rows after extraction. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open. The tile, the reference cell, the write-line buffer, the other benches and the search come later, and every open item stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -26,10 +26,10 @@ The project needs these tools on the machine:
 | Path | Holds |
 |---|---|
 | `design/chosen.toml` | the chosen sizes and bias of every device, the one source of sizes for schematic, bench and layout |
-| `templates/` | Jinja2 templates of the cell schematic and the write bench |
+| `templates/` | Jinja2 templates of the cell schematic and the benches |
 | `kotka_sizer/` | the tool: design point reader (`design.py`), netlist renderer (`netlist.py`), command line |
 | `cells/ms_cell.spice` | the rendered cell schematic (generated, committed) |
-| `benches/write.sp` | the rendered write bench (generated, committed) |
+| `benches/` | the rendered benches, write and column boundary (generated, committed) |
 | `layout/storage_cell.py` | KLayout Python that draws `ms_cell` from SG13_dev PCells into `build/gds/` |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

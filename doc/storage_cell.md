@@ -26,10 +26,11 @@ Measured by `signoff run signoff/microstore.toml` on the extracted cell (Magic, 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
 | write_error | at most 0.4 mV | 0.140 mV | sf_hot | 0.260 mV |
+| column_boundary (the project's own row) | at most 0.4 mV | 0.0026 mV | ff_hot | 0.397 mV |
 
-The other rows need the tile, the reference cell, the buffer or benches that are not built yet. They stand in `signoff/pending`.
+The column_boundary row holds a first-row cell against its row's pulse for the next column, with a full-span different sample and PHIS falling midway through its idle window (`benches/boundary.sp`). The other rows need the tile, the reference cell, the buffer or benches that are not built yet. They stand in `signoff/pending`.
 
-The planted fault `quarter_width_switch` (Q2 at a quarter of its width in both schematic and layout) raised the write error to 21.3 mV at ss_cold in the same run, so the row catches it.
+Two planted faults are caught in the same run. `quarter_width_switch` (Q2 at a quarter of its width in both schematic and layout) raised the write error to 21.3 mV at ss_cold. `phis_falls_at_next_column` (PHIS falling as the row rises for the next column) moved the first-row cell by 41.7 to 108.7 mV.
 
 ## Conditions
 
