@@ -111,7 +111,7 @@ class Transistor:
     def right(self):
         return snap(self.x + self.width)
 
-    def gate_contact(self, side, reach=None):
+    def gate_contact(self, side):
         if side == "bottom":
             y = snap(self.y - GATE_CONTACT_GAP)
             poly_end = self.y - 0.18
@@ -174,6 +174,29 @@ def draw_well_tap(cell, x, y):
     # An ntap1 narrower than 1 um breaks the kit's NBL.a rule.
     cell.pcell("ntap1", {"w": "1u", "l": "1u"}, x, y)
     return (x + 0.08, y + 0.03, x + 0.92, y + 0.97)
+
+
+def wire_second_follower(c, follower, bus, switch, track_out, track_mid, track_drain, column_line):
+    # Sources on the outer and every second strip drive the bus column; the
+    # drains go up to the first read switch on a Metal3 jumper.
+    sources = range(0, follower.ng + 1, 2)
+    drains = range(1, follower.ng + 1, 2)
+    for strip in sources:
+        follower.strip_via(strip, track_out)
+    middle = follower.strips[sources[len(sources) // 2]]
+    c.hwire("Metal2", follower.strips[sources[0]], follower.strips[sources[-1]], track_out)
+    c.via(middle, track_out, "Metal2", "Metal3")
+    column_line(bus, middle)
+    for strip in drains:
+        follower.strip_via(strip, track_mid)
+    jumper = follower.strips[drains[-1]]
+    c.hwire("Metal2", follower.strips[drains[0]], jumper, track_mid)
+    c.via(jumper, track_mid, "Metal2", "Metal3")
+    c.vwire("Metal3", jumper, track_mid, track_drain)
+    c.via(jumper, track_drain, "Metal2", "Metal3")
+    transistor, strip = switch
+    c.hwire("Metal2", jumper, transistor.strips[strip], track_drain)
+    transistor.strip_via(strip, track_drain)
 
 
 def draw_storage_cell(layout, design):
@@ -355,19 +378,7 @@ def draw_storage_cell(layout, design):
     c.via(a_via_x, track_link, "Metal1", "Metal2")
     c.box("Metal1", q5.strips[1] - 0.08, tap_a_metal[1] + 0.3, tap_a_metal[0] + 0.1, tap_a_metal[1] + 0.6)
 
-    for strip in (0, 2, 4):
-        q9.strip_via(strip, track_out)
-    c.hwire("Metal2", q9.strips[0], q9.strips[4], track_out)
-    c.via(q9.strips[2], track_out, "Metal2", "Metal3")
-    column_line("OUT", q9.strips[2])
-    for strip in (1, 3):
-        q9.strip_via(strip, track_mid)
-    c.hwire("Metal2", q9.strips[1], q9.strips[3], track_mid)
-    c.via(q9.strips[3], track_mid, "Metal2", "Metal3")
-    c.vwire("Metal3", q9.strips[3], track_mid, track_drain)
-    c.via(q9.strips[3], track_drain, "Metal2", "Metal3")
-    c.hwire("Metal2", q9.strips[3], q11.strips[0], track_drain)
-    q11.strip_via(0, track_drain)
+    wire_second_follower(c, q9, "OUT", (q11, 0), track_out, track_mid, track_drain, column_line)
 
     y = q9.gate_contact("top")
     a_link_x = q7.strips[0]
@@ -402,19 +413,7 @@ def draw_storage_cell(layout, design):
     y = q12.gate_contact("top")
     q12.stub(q12.gates[0], y, track_rowsel)
 
-    for strip in (0, 2, 4):
-        q10.strip_via(strip, track_out)
-    c.hwire("Metal2", q10.strips[0], q10.strips[4], track_out)
-    c.via(q10.strips[2], track_out, "Metal2", "Metal3")
-    column_line("OUTB", q10.strips[2])
-    for strip in (1, 3):
-        q10.strip_via(strip, track_mid)
-    c.hwire("Metal2", q10.strips[1], q10.strips[3], track_mid)
-    c.via(q10.strips[3], track_mid, "Metal2", "Metal3")
-    c.vwire("Metal3", q10.strips[3], track_mid, track_drain)
-    c.via(q10.strips[3], track_drain, "Metal2", "Metal3")
-    c.hwire("Metal2", q10.strips[3], q12.strips[1], track_drain)
-    q12.strip_via(1, track_drain)
+    wire_second_follower(c, q10, "OUTB", (q12, 1), track_out, track_mid, track_drain, column_line)
 
     y = q10.gate_contact("top")
     ab_link_x = q10.strips[1]

@@ -44,4 +44,4 @@ The first follower affects the write. A rising write turns Q5 off, its source sl
 
 ## Layout
 
-The cell is 33.3 um by 18.1 um (602 um2, LVS figure of the run above). NMOS devices are placed in the lower row and PMOS devices in the upper row, in three n-wells (Q5 on A, Q6 on AB, the rest on VDD). Row lines run horizontally on Metal2 and column lines vertically on Metal3. S is kept to Metal1 between Q2, Q2D, Q4 and the gate of Q5, under a grounded Metal2 shield. It is framed in x by two VSS lines on Metal3. Column clock lines run outside that frame and reach the gates of Q2 and Q2D from below, and the row clock lines cross it in the lower channel, below the active areas. The capacitor's top plate is S on TopMetal1, and its Metal5 bottom plate is grounded. A closed p+ ring on Metal1 surrounds the cell. Extraction gave 79.7 fF of wiring capacitance in the same run.
+The cell is 33.3 um by 18.1 um (602 um2, LVS figure of the run above). NMOS devices are placed in the lower row and PMOS devices in the upper row, in three n-wells (Q5 on A, Q6 on AB, the rest on VDD). Row lines run horizontally on Metal2 and column lines vertically on Metal3. The row read select ROWSELN runs along the row with the row clocks, because a vertical one would select a whole column together with COLSELN. S is kept to Metal1 between Q2, Q2D, Q4 and the gate of Q5, under a grounded Metal2 shield. It is framed in x by two VSS lines on Metal3. Column clock lines run outside that frame and reach the gates of Q2 and Q2D from below, and the row clock lines cross it in the lower channel, below the active areas. The capacitor's top plate is S on TopMetal1, and its Metal5 bottom plate is grounded. A closed p+ ring on Metal1 surrounds the cell. Extraction gave 79.7 fF of wiring capacitance in the same run.
