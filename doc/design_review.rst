@@ -183,7 +183,12 @@ Second review of the plan
 A second review found five cases by reading the plan and the specification.
 We ran the shortest simulation that shows each one where the part exists.
 The runs below are ngspice runs of the schematic cell (``cells/ms_cell.spice``)
-in one-corner decks, except where a signoff run is named. A rule for a part
+in one-corner decks, except where a signoff run is named. The decks of cases
+1, 3 and 4 are kept in ``doc/runs/`` (``column_boundary_plan.sp``,
+``inh_other_half.sp``, ``phisn_ripple.sp``) as set for tt. The other corners
+change their ``.lib`` sections and ``.temp``, and the other timings and levels
+change ``tphis``, ``tinh`` and ``level``. They run with ``ngspice -b`` in that
+folder, with the kit's ``.spiceinit`` beside them and ``PDK=ihp-sg13g2``. A rule for a part
 that is not built yet stands in the reason of that part's row in
 ``signoff/pending``.
 

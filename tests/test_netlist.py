@@ -91,8 +91,8 @@ def test_q2d_follows_its_width(tmp_path):
 @pytest.mark.parametrize("key", ["w", "l"])
 def test_kit_range_edges(model, key):
     kind = "cap" if model.startswith("cap") else model.split("_")[-1]
-    low, high = design_module.KITS["ihp-sg13g2"][model][key]
     ranges = design_module.KITS["ihp-sg13g2"]
+    low, high = ranges[model][key]
     inside = {name: round(sum(bounds) / 2, 2) for name, bounds in ranges[model].items()}
     for value, fits in ((low, True), (high, True), (round(low - 0.01, 2), False), (round(high + 0.01, 2), False)):
         entry = dict(inside, model=model, **{key: value})
