@@ -33,6 +33,6 @@ The project needs these tools on the machine:
 | `layout/storage_cell.py` | KLayout Python that draws `ms_cell` from SG13_dev PCells into `build/gds/` |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the storage cell note and the design review table |
+| `doc/` | the storage cell note, the design review table and, in `doc/runs/`, the decks of the review runs |
 
 `make netlists` renders `cells/` and `benches/` from `design/chosen.toml`. A test fails when the committed files differ from a fresh rendering, so run it after every change of the design point.
