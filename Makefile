@@ -5,7 +5,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 GDS = build/gds/ms_cell.gds
 
-.PHONY: all venv netlists layout signoff test
+.PHONY: all venv netlists layout signoff test measure benchmark
 .DELETE_ON_ERROR:
 
 all: netlists layout signoff
@@ -34,3 +34,11 @@ signoff: netlists layout
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest tests/
+
+# SCHEMATIC MEASUREMENTS
+measure: $(VENV)/installed
+	$(PYTHON) -m kotka_sizer.cli measure
+
+benchmark: $(VENV)/installed
+	taskset -c 0 $(PYTHON) scripts/benchmark_batch.py --bench write
+	taskset -c 0 $(PYTHON) scripts/benchmark_batch.py --bench op --candidates 20

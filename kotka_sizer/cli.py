@@ -1,20 +1,90 @@
 import argparse
 import sys
+import time
+from pathlib import Path
 
-from kotka_sizer import netlist
+from kotka_sizer import design as design_module
+from kotka_sizer import measure, netlist, ngspice, spec
+from kotka_sizer import variables as variables_module
+from kotka_sizer.evaluate import evaluate
+
+MEASURE_OUT = design_module.ROOT / "build" / "measure"
+
+
+def measure_command(argv):
+    parser = argparse.ArgumentParser(
+        prog="kotka-sizer measure",
+        description="Run every bench that has a template for the chosen design point at every corner of the "
+                    "specification, on the schematic, and write the measure table.")
+    parser.add_argument("--config", default=str(spec.CONFIG), help="sign-off configuration (TOML)")
+    parser.add_argument("--chosen", default=str(design_module.CHOSEN), help="design point (TOML)")
+    parser.add_argument("--variables", default=str(variables_module.VARIABLES), help="bounded variables (TOML)")
+    parser.add_argument("--out", default=str(MEASURE_OUT), help="folder of the table and the run folders")
+    parser.add_argument("--jobs", type=int, default=None, help="runs side by side (default: the usable cores)")
+    args = parser.parse_args(argv)
+
+    try:
+        config = spec.load_config(args.config)
+        chosen = design_module.load(args.chosen)
+        variables = variables_module.load(args.variables, chosen)
+    except (spec.SpecError, design_module.DesignError, variables_module.VariableError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    out = Path(args.out)
+    benches = [name for name, deck in config.benches.items() if netlist.bench_template(deck)]
+    measured = [row for row in config.spec.rows if row.bench in benches and not row.samples]
+    unmeasured = [row for row in config.spec.rows if row not in measured]
+    started = time.monotonic()
+
+    def progress(done, total, key, results):
+        bench, corner, _ = key
+        state = "failed: " + results[0].reason if results[0].failed else "done"
+        print(f"[{done}/{total}] {bench} at {corner}: {state} ({time.monotonic() - started:.1f} s)", flush=True)
+
+    try:
+        runs = evaluate(config, chosen, variables, [{}], out / "runs", bench_names=benches,
+                        jobs_at_once=args.jobs, progress=progress)
+    except (ngspice.RunnerError, variables_module.VariableError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    results = {(bench, corner): outcome[0] for (bench, corner, _), outcome in runs.items()}
+    entries = measure.table(config.spec, results, measured)
+    names = [corner.name for corner in config.spec.corners]
+    table = measure.markdown(entries, names)
+    measure.write_csv(entries, out / "table.csv")
+    (out / "table.md").write_text(table)
+
+    print()
+    print(table, end="")
+    for row in unmeasured:
+        reason = "mismatch rows are judged by signoff run" if row.bench in benches else f"no bench {row.bench}"
+        print(f"not measured: {row.name} ({reason})")
+    print(f"wrote {out / 'table.md'} and {out / 'table.csv'}")
+
+    missed = [name for name, row_entries in entries.items()
+              if not row_entries[0].row.stretch and any(entry.failed for entry in row_entries)]
+    if missed:
+        print(f"missed: {', '.join(missed)}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kotka-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    # The render parser keeps no options of its own, so --help and every
-    # option after "render" reach netlist.main unchanged.
+    # These parsers keep no options of their own, so --help and every option
+    # after the command reach the command's own parser unchanged.
     commands.add_parser("render", add_help=False, help="write the cell and bench netlists from the design point")
+    commands.add_parser("measure", add_help=False, help="measure every bench at every corner on the schematic")
 
     args, rest = parser.parse_known_args(argv)
     if args.command == "render":
         return netlist.main(rest)
+    if args.command == "measure":
+        return measure_command(rest)
 
 
 if __name__ == "__main__":

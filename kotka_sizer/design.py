@@ -27,6 +27,10 @@ CELL_DEVICES = {
 }
 OPTIONAL = {"Q2D"}  # width 0 leaves the device out
 
+# Devices that the tile places once at its edge, not in every cell.
+EDGE_DEVICES = {"QSINK": "nmos"}
+DEVICES = CELL_DEVICES | EDGE_DEVICES
+
 SECTIONS = {
     "bias": ("vlo", "follower_ua", "sink_ua"),
     "timing": ("row_slot_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns"),
@@ -101,14 +105,14 @@ def load(path=CHOSEN):
     devices = data.get("device")
     if not isinstance(devices, dict):
         raise DesignError(f"{path}: no [device.*] tables")
-    missing = [name for name in CELL_DEVICES if name not in devices]
+    missing = [name for name in DEVICES if name not in devices]
     if missing:
         raise DesignError(f"{path}: devices missing: {', '.join(missing)}")
-    unknown = [name for name in devices if name not in CELL_DEVICES]
+    unknown = [name for name in devices if name not in DEVICES]
     if unknown:
-        raise DesignError(f"{path}: devices not in the storage cell: {', '.join(unknown)}")
+        raise DesignError(f"{path}: devices not in the storage cell or at the tile edge: {', '.join(unknown)}")
     checked = {name: _check_device(path, name, kind, devices[name], KITS[kit])
-               for name, kind in CELL_DEVICES.items()}
+               for name, kind in DEVICES.items()}
 
     design = {"kit": kit, "cell": cell, "device": checked}
     for section, keys in SECTIONS.items():

@@ -8,31 +8,142 @@ from kotka_sizer import design as design_module
 
 TEMPLATES = design_module.ROOT / "templates"
 
+CELL_TEMPLATE = "storage_cell.sp.j2"
+
 # template, output path relative to the root ({cell} is the cell's name)
 RENDERED = [
-    ("storage_cell.sp.j2", "cells/{cell}.spice"),
+    (CELL_TEMPLATE, "cells/{cell}.spice"),
     ("write.sp.j2", "benches/write.sp"),
     ("boundary.sp.j2", "benches/boundary.sp"),
 ]
 
 
+class Expr:
+    """A template value that ngspice evaluates, so that alterparam reaches it.
+
+    Arithmetic in a template builds the expression text and its value side by
+    side. Comparisons use the value, which fixes the netlist's structure.
+    """
+
+    def __init__(self, text, value):
+        self.text = text
+        self.value = float(value)
+
+    @staticmethod
+    def _parts(other):
+        if isinstance(other, Expr):
+            return other.text, other.value
+        return repr(float(other)), float(other)
+
+    def _combine(self, other, symbol, operation, reverse=False):
+        text, value = self._parts(other)
+        if reverse:
+            return Expr(f"({text}{symbol}{self.text})", operation(value, self.value))
+        return Expr(f"({self.text}{symbol}{text})", operation(self.value, value))
+
+    def __add__(self, other):
+        return self._combine(other, "+", lambda a, b: a + b)
+
+    def __radd__(self, other):
+        return self._combine(other, "+", lambda a, b: a + b, reverse=True)
+
+    def __sub__(self, other):
+        return self._combine(other, "-", lambda a, b: a - b)
+
+    def __rsub__(self, other):
+        return self._combine(other, "-", lambda a, b: a - b, reverse=True)
+
+    def __mul__(self, other):
+        return self._combine(other, "*", lambda a, b: a * b)
+
+    def __rmul__(self, other):
+        return self._combine(other, "*", lambda a, b: a * b, reverse=True)
+
+    def __truediv__(self, other):
+        return self._combine(other, "/", lambda a, b: a / b)
+
+    def __rtruediv__(self, other):
+        return self._combine(other, "/", lambda a, b: a / b, reverse=True)
+
+    def __neg__(self):
+        return Expr(f"(-{self.text})", -self.value)
+
+    def __lt__(self, other):
+        return self.value < self._parts(other)[1]
+
+    def __le__(self, other):
+        return self.value <= self._parts(other)[1]
+
+    def __gt__(self, other):
+        return self.value > self._parts(other)[1]
+
+    def __ge__(self, other):
+        return self.value >= self._parts(other)[1]
+
+    def __str__(self):
+        # A bare Expr in a template would print as text that ngspice cannot read.
+        raise TypeError(f"format the expression {self.text} with num, um, ua or ns")
+
+
+def _scaled(value, scale, suffix):
+    if isinstance(value, Expr):
+        return "{" + (value * scale).text + "}" if scale != 1 else "{" + value.text + "}"
+    return f"{value:g}{suffix}"
+
+
+def num(value):
+    return _scaled(value, 1, "")
+
+
 def um(value):
-    return f"{value:g}u"
+    return _scaled(value, 1e-6, "u")
+
+
+def ua(value):
+    return _scaled(value, 1e-6, "u")
+
+
+def ns(value):
+    return _scaled(value, 1e-9, "n")
 
 
 def environment(template_dir=TEMPLATES):
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(template_dir)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=False,
         extensions=["jinja2.ext.do"],
     )
+    env.globals.update(num=num, um=um, ua=ua, ns=ns)
+    return env
 
 
 def render(design, template_name, template_dir=TEMPLATES):
     template = environment(template_dir).get_template(template_name)
-    return template.render(um=um, **design)
+    return template.render(**design)
+
+
+def split_deck(text):
+    """The circuit of a deck and the command lines of its .control section."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ValueError("a bench deck needs exactly one .control ... .endc section")
+    circuit = lines[:starts[0]] + lines[ends[0] + 1:]
+    if not circuit or circuit[-1].strip().lower() != ".end":
+        raise ValueError("a bench deck must end with .end")
+    commands = [line for line in lines[starts[0] + 1:ends[0]] if line.strip() and not line.lstrip().startswith("*")]
+    return "\n".join(circuit[:-1]) + "\n", commands
+
+
+def bench_template(deck):
+    """The template that renders a bench deck, or None for a deck that is not rendered."""
+    for template_name, output in RENDERED:
+        if output == deck and template_name != CELL_TEMPLATE:
+            return template_name
+    return None
 
 
 def render_all(chosen=design_module.CHOSEN, root=design_module.ROOT, template_dir=TEMPLATES):

@@ -124,3 +124,9 @@ phif_rise_ns = 0.1
 phif_fall_ns = 0.2
 phis_edge_ns = 0.5     # PHIS rise and fall
 inh_gap_ns = 1.0       # INH edge to the nearest PHIS edge
+
+[device.QSINK]
+model = "sg13_lv_nmos"
+w = 2.0
+l = 1.0
+ng = 1

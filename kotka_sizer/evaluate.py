@@ -1,0 +1,63 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from kotka_sizer import netlist, ngspice
+from kotka_sizer import variables as variables_module
+
+
+@dataclass
+class Bench:
+    name: str
+    template: str
+    circuit: str  # parametric, rendered once
+
+
+def prepare(config, design, variables):
+    """The parametric cell and the circuits of every bench that has a template."""
+    parametric = variables_module.parametrize(design, variables)
+    cell = netlist.render(parametric, netlist.CELL_TEMPLATE)
+    benches = {}
+    for name, deck in config.benches.items():
+        template = netlist.bench_template(deck)
+        if template is None:
+            continue
+        circuit, _ = netlist.split_deck(netlist.render(parametric, template))
+        benches[name] = Bench(name, template, circuit)
+    variables_module.check_used(variables, [cell] + [bench.circuit for bench in benches.values()])
+    return cell, benches
+
+
+def commands(design, variables, bench, values):
+    """The bench's control lines rendered at one candidate."""
+    numeric = variables_module.apply(design, values, variables)
+    return netlist.split_deck(netlist.render(numeric, bench.template))[1]
+
+
+def evaluate(config, design, variables, candidates, folder, bench_names=None, corners=None, samples=(None,),
+             jobs_at_once=None, progress=None, ngspice_command="ngspice"):
+    """Every candidate on every bench, corner and sample; one batch a bench, corner and sample.
+
+    Returns {(bench, corner, sample): [Result of each candidate]}.
+    """
+    for number, values in enumerate(candidates):
+        variables_module.check(values, variables, where=f"candidate {number}")
+    cell, benches = prepare(config, design, variables)
+    names = bench_names if bench_names is not None else list(benches)
+    missing = [name for name in names if name not in benches]
+    if missing:
+        raise ngspice.RunnerError(f"benches without a template: {', '.join(missing)}")
+    defaults = variables_module.defaults(variables, design)
+    corners = corners if corners is not None else config.spec.corners
+
+    jobs = []
+    for name in names:
+        bench = benches[name]
+        runs = [ngspice.Candidate(dict(defaults, **values), commands(design, variables, bench, values))
+                for values in candidates]
+        for corner in corners:
+            for sample in samples:
+                where = Path(folder) / name / (corner.name if sample is None else f"{corner.name}.{sample}")
+                batch = ngspice.Batch(where, bench.circuit, cell, corner, defaults, sample=sample,
+                                      options=config.options, ngspice=ngspice_command)
+                jobs.append(((name, corner.name, sample), batch, runs))
+    return ngspice.run_batches(jobs, jobs_at_once, progress)

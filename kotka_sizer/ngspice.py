@@ -1,0 +1,310 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kotka_sizer.measure import MeasureError, parse_figures
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# The diode library has typical, slow and fast sections only.
+DIODE_SECTION = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+
+MARK = "@@kotka"
+MARKER = re.compile(rf"^{MARK} (begin|end) (\d+) (\S+)\s*$")
+
+# Text by which ngspice reports a failed or aborted run. Lines of figures are
+# parsed apart, so a figure named error_mv is not taken for an error.
+ERRORS = re.compile(
+    r"\berror\b|\babort|\bfatal\b|timestep too small|out of bounds|singular|not available|failed!|"
+    r"segmentation fault|no such vector|unknown (?:parameter|subckt|model)",
+    re.IGNORECASE)
+
+
+class RunnerError(Exception):
+    pass
+
+
+@dataclass
+class Candidate:
+    params: dict    # variable name -> value, given to alterparam
+    commands: list  # the bench's .control lines rendered at this candidate
+
+
+@dataclass
+class Result:
+    number: int
+    figures: dict = field(default_factory=dict)
+    failed: bool = False
+    reason: str = ""
+    plot: str = ""
+    process: int = 0  # 1 for the first ngspice process of the batch, 2 after one restart
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {KIT / 'osdi' / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, sample=None, options=""):
+    """Model sections, seed, temperature and rail parameters of one corner or mismatch sample."""
+    models = KIT / "models"
+    tail = "_mismatch" if sample is not None else ""
+    what = f"mismatch sample {sample}" if sample is not None else "nominal"
+    lines = [
+        f"* {corner.name}, {what}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}{tail}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}{tail}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}{tail}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{tail}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}{tail}",
+        f".lib {models / 'cornerDIO.lib'} dio_{DIODE_SECTION[corner.process]}",
+        f".include {models / 'sg13g2_bondpad.lib'}",
+        f".option seed={sample if sample is not None else 1} {options}".rstrip(),
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+    lines += [f".param {name}={value:g}" for name, value in corner.params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def _value(value):
+    return repr(float(value))
+
+
+def _check_commands(commands):
+    for line in commands:
+        if "{" in line or "}" in line:
+            raise RunnerError(f"control line holds an unevaluated expression: {line}")
+        if line.strip().lower() in (".control", ".endc", ".end"):
+            raise RunnerError(f"control line {line!r} belongs to the deck, not to a candidate")
+
+
+def batch_deck(circuit, cell, head, defaults, candidates, numbers):
+    """One deck that loads the models once and runs the given candidates in turn."""
+    title, _, body = circuit.partition("\n")
+    lines = [title, head.rstrip("\n")]
+    lines += [f".param {name}={_value(value)}" for name, value in defaults.items()]
+    lines += [cell.rstrip("\n"), body.rstrip("\n"), ".control"]
+    for number in numbers:
+        candidate = candidates[number]
+        _check_commands(candidate.commands)
+        unknown = set(candidate.params) - set(defaults)
+        if unknown:
+            raise RunnerError(f"candidate {number}: parameters the deck does not define: {sorted(unknown)}")
+        # Old plots go first, so a failed analysis cannot leave the last
+        # candidate's vectors behind to be printed again.
+        # Every parameter is set for every candidate, so none keeps the value
+        # that the candidate before it gave.
+        values = dict(defaults, **candidate.params)
+        lines += ["destroy all", f"echo {MARK} begin {number} $curplot"]
+        lines += [f"alterparam {name}={_value(value)}" for name, value in values.items()]
+        lines += ["reset"] + list(candidate.commands) + [f"echo {MARK} end {number} $curplot"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def plain_deck(circuit, cell, head, commands, params=None):
+    """The same bench as one ordinary deck, for a fresh process and for comparison."""
+    _check_commands(commands)
+    title, _, body = circuit.partition("\n")
+    lines = [title, head.rstrip("\n")]
+    lines += [f".param {name}={_value(value)}" for name, value in (params or {}).items()]
+    lines += [cell.rstrip("\n"), body.rstrip("\n"), ".control", *commands, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _blocks(output):
+    """Split the output at the candidate markers; a block is (lines, begin plot, end plot or None)."""
+    blocks = {}
+    order = []
+    current = None
+    stray = []
+    for line in output.splitlines():
+        match = MARKER.match(line.strip())
+        if not match:
+            if current is not None:
+                blocks[current]["lines"].append(line)
+            continue
+        kind, number, plot = match.group(1), int(match.group(2)), match.group(3)
+        if kind == "begin":
+            if current is not None or number in blocks:
+                stray.append(line)
+            blocks[number] = {"lines": [], "begin": plot, "end": None}
+            order.append(number)
+            current = number
+        else:
+            if current != number:
+                stray.append(line)
+                continue
+            blocks[number]["end"] = plot
+            current = None
+    return blocks, order, stray
+
+
+def judge(number, block, process):
+    """The result of one complete candidate block."""
+    result = Result(number=number, plot=block["end"] or "", process=process)
+    try:
+        result.figures = parse_figures("\n".join(block["lines"]))
+    except MeasureError as error:
+        result.failed, result.reason = True, f"unparsed output ({error})"
+        return result
+    errors = [line.strip() for line in block["lines"] if ERRORS.search(line) and not _is_figure(line)]
+    if errors:
+        result.failed, result.reason = True, f"ngspice reported: {errors[0]}"
+    elif block["begin"] != "const":
+        result.failed, result.reason = True, f"old plot {block['begin']} was still current at the start"
+    elif block["end"] == "const":
+        result.failed, result.reason = True, "the candidate made no new plot"
+    if result.failed:
+        result.figures = {}
+    return result
+
+
+def _is_figure(line):
+    try:
+        return bool(parse_figures(line))
+    except MeasureError:
+        return False
+
+
+class Batch:
+    """Candidates of one bench at one corner or mismatch sample, in one run folder."""
+
+    def __init__(self, folder, circuit, cell, corner, defaults, sample=None, options="", ngspice="ngspice"):
+        self.folder = Path(folder)
+        self.circuit = circuit
+        self.cell = cell
+        self.corner = corner
+        self.defaults = dict(defaults)
+        self.sample = sample
+        self.head = header(corner, sample, options)
+        self.ngspice = ngspice
+        self.processes = 0
+
+    def _start(self, numbers, candidates):
+        self.processes += 1
+        deck = self.folder / f"batch{self.processes}.sp"
+        deck.write_text(batch_deck(self.circuit, self.cell, self.head, self.defaults, candidates, numbers))
+        return _ngspice(self.ngspice, deck, self.folder)
+
+    def run(self, candidates):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        results = {}
+        remaining = list(range(len(candidates)))
+
+        # Every restart leaves at least one candidate judged, so the loop ends
+        # after at most one process per candidate.
+        while remaining:
+            returncode, output = self._start(remaining, candidates)
+            blocks, order, stray = _blocks(output)
+            process = self.processes
+            if stray:
+                for number in remaining:
+                    results[number] = Result(number, failed=True, process=process,
+                                             reason=f"candidate markers out of order: {stray[0].strip()}")
+                break
+            if not order or order[0] != remaining[0]:
+                reason = _load_failure(output, returncode)
+                for number in remaining:
+                    results[number] = Result(number, failed=True, reason=reason, process=process)
+                break
+
+            restart_from = None
+            for position, number in enumerate(remaining):
+                if number not in blocks:
+                    restart_from = position
+                    break
+                block = blocks[number]
+                if block["end"] is None:
+                    results[number] = Result(number, failed=True, process=process,
+                                             reason=f"ngspice ended during the candidate ({_exit(returncode)})")
+                    restart_from = position + 1
+                    break
+                results[number] = judge(number, block, process)
+                if results[number].failed:
+                    # A failed reset can leave the process without its deck
+                    # ("No internal deck available"), so the next candidate
+                    # starts in a fresh process.
+                    restart_from = position + 1
+                    break
+            if restart_from is None and returncode != 0:
+                for number in remaining:
+                    if not results[number].failed:
+                        results[number].failed = True
+                        results[number].reason = f"ngspice exited with {_exit(returncode)}"
+            remaining = remaining[restart_from:] if restart_from is not None else []
+        return [results[number] for number in range(len(candidates))]
+
+
+def _exit(returncode):
+    if returncode < 0:
+        return f"signal {-returncode}"
+    return f"exit code {returncode}"
+
+
+def _load_failure(output, returncode):
+    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not _is_figure(line)]
+    detail = errors[0] if errors else _exit(returncode)
+    return f"the deck did not reach its first candidate: {detail}"
+
+
+def _ngspice(command, deck, folder):
+    if shutil.which(command) is None and not Path(command).is_file():
+        raise RunnerError(f"{command} is not on PATH")
+    line_buffered = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.run([*line_buffered, command, "-b", deck.name], cwd=folder, env=env,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / deck.with_suffix(".log").name).write_text(process.stdout)
+    return process.returncode, process.stdout
+
+
+def run_plain(folder, circuit, cell, corner, commands, params=None, sample=None, options="", ngspice="ngspice"):
+    """One fresh ngspice process for one deck, with the parameters given as .param lines."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck = folder / "plain.sp"
+    deck.write_text(plain_deck(circuit, cell, header(corner, sample, options), commands, params))
+    returncode, output = _ngspice(ngspice, deck, folder)
+    result = Result(number=0, process=1)
+    try:
+        result.figures = parse_figures(output)
+    except MeasureError as error:
+        result.failed, result.reason = True, f"unparsed output ({error})"
+        return result
+    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not _is_figure(line)]
+    if errors or returncode != 0:
+        result.failed = True
+        result.reason = f"ngspice reported: {errors[0]}" if errors else f"ngspice exited with {_exit(returncode)}"
+    return result
+
+
+def workers():
+    """Cores this process may use, so a run under taskset shares only those."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def run_batches(jobs, jobs_at_once=None, progress=None):
+    """Run Batch jobs side by side, one run folder each; jobs is a list of (key, Batch, candidates)."""
+    outcome = {}
+    with ThreadPoolExecutor(max_workers=jobs_at_once or workers()) as pool:
+        futures = {pool.submit(batch.run, candidates): key for key, batch, candidates in jobs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            key = futures[future]
+            outcome[key] = future.result()
+            if progress:
+                progress(done, len(futures), key, outcome[key])
+    return outcome

@@ -1,0 +1,47 @@
+import csv
+from pathlib import Path
+
+from kotka_sizer import cli
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_hot", "fs_cold"]
+
+
+def test_measure_every_bench_at_every_corner(tmp_path, capsys):
+    assert cli.main(["measure", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+
+    assert "[14/14] " in printed
+    assert "| write_error | at most 0.4 mV |" in printed
+    assert "not measured: droop (no bench droop)" in printed
+    with (tmp_path / "table.csv").open() as handle:
+        lines = list(csv.DictReader(handle))
+    for row in ("write_error", "column_boundary"):
+        assert [line["corner"] for line in lines if line["row"] == row] == CORNERS
+    assert all(line["status"] == "met" for line in lines)
+    assert (tmp_path / "table.md").read_text() in printed
+    assert (tmp_path / "runs" / "write" / "ss_cold" / "batch1.log").is_file()
+
+
+def test_measure_with_a_bad_specification(tmp_path, capsys):
+    config = tmp_path / "bad.toml"
+    config.write_text('include = "tests/cases/spec_nokit.limits.toml"\n')
+
+    assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out")]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_measure_fails_a_missed_row(tmp_path, capsys):
+    # The chosen point writes with 0.08 to 0.15 mV of error, so a bound of
+    # 0.05 mV is missed at every corner.
+    config = tmp_path / "tight.toml"
+    config.write_text('include = "signoff/microstore.limits.toml"\n\n'
+                      '[[bench]]\nname = "write"\ndeck = "benches/write.sp"\n\n'
+                      '[[spec]]\nname = "write_tight"\nfigure = "write.error_mv"\nmax = 0.05\nunit = "mV"\n')
+
+    assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out")]) == 1
+    captured = capsys.readouterr()
+    assert "[7/7] " in captured.out
+    assert captured.err.splitlines()[-1] == "missed: write_tight"
+    assert "| write_tight | at most 0.05 mV |" in captured.out

@@ -1,0 +1,239 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kotka_sizer import design as design_module
+from kotka_sizer import evaluate, netlist, ngspice, spec
+from kotka_sizer import variables as variables_module
+from kotka_sizer.ngspice import Batch, Candidate, RunnerError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FAKE = CASES / "fake_ngspice.py"
+LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+@pytest.fixture(scope="module")
+def setup():
+    config = spec.load_config()
+    chosen = design_module.load()
+    variables = variables_module.load(design=chosen)
+    cell, benches = evaluate.prepare(config, chosen, variables)
+    circuit, commands = netlist.split_deck((CASES / "follower_op.sp").read_text())
+    return {
+        "config": config, "chosen": chosen, "variables": variables, "cell": cell, "benches": benches,
+        "defaults": variables_module.defaults(variables, chosen), "circuit": circuit, "commands": commands,
+        "tt": config.spec.corner("tt"),
+    }
+
+
+def follower(setup, **values):
+    return Candidate(dict(setup["defaults"], **values), setup["commands"])
+
+
+def op_batch(setup, folder, sample=None, command="ngspice"):
+    return Batch(folder, setup["circuit"], setup["cell"], setup["tt"], setup["defaults"], sample=sample,
+                 ngspice=command)
+
+
+# HEADER
+
+def test_header_sections():
+    limits = spec.load_limits(ROOT / "signoff" / "microstore.limits.toml")
+    nominal = ngspice.header(limits.corner("sf_hot"), options="reltol=1e-4")
+    sample = ngspice.header(limits.corner("ss_cold"), sample=7)
+
+    assert "cornerMOSlv.lib mos_sf\n" in nominal and "cornerDIO.lib dio_tt\n" in nominal
+    assert ".option seed=1 reltol=1e-4\n" in nominal and ".temp 85\n" in nominal and ".param vbuf=1.5\n" in nominal
+    for line in ("cornerMOSlv.lib mos_ss_mismatch", "cornerMOShv.lib mos_ss_mismatch", "cornerRES.lib res_wcs_mismatch",
+                 "cornerCAP.lib cap_wcs_mismatch", "cornerHBT.lib hbt_wcs_mismatch", "cornerDIO.lib dio_ss"):
+        assert line + "\n" in sample
+    assert ".option seed=7\n" in sample and ".temp -40\n" in sample
+
+
+# RUNNER LOGIC, ON A STAND-IN FOR NGSPICE
+
+def fake_batch(tmp_path, circuit="fake bench\n"):
+    return Batch(tmp_path, circuit, "", spec.Corner("tt", "tt", 1.2, 27.0), {"behave": 0, "size": 0},
+                 ngspice=str(FAKE))
+
+
+def fake(behave, size):
+    return Candidate({"behave": behave, "size": size}, ["op"])
+
+
+def calls(folder):
+    return len((folder / "calls").read_text().splitlines())
+
+
+@pytest.mark.parametrize("behave, reason", [
+    (1, "unparsed output (figure size_v has no number"),
+    (2, "ngspice reported: Error: measure  size_v  find(AT) : out of interval"),
+    (3, "ngspice ended during the candidate (signal 11)"),
+    (4, "the candidate made no new plot"),
+    (5, "old plot tran1 was still current at the start"),
+])
+def test_failed_candidate_restarts_the_process(tmp_path, behave, reason):
+    results = fake_batch(tmp_path).run([fake(0, 1.5), fake(behave, 2.5), fake(0, 3.5)])
+
+    assert [result.failed for result in results] == [False, True, False]
+    assert results[1].reason.startswith(reason)
+    assert results[1].figures == {}, "a failed candidate must show no figures, stale or not"
+    assert results[0].figures == {"size_v": 1.5} and results[2].figures == {"size_v": 3.5}
+    assert [result.process for result in results] == [1, 1, 2]
+    assert calls(tmp_path) == 2
+
+
+def test_clean_batch_is_one_process(tmp_path):
+    results = fake_batch(tmp_path).run([fake(0, size) for size in (1.0, 2.0, 3.0)])
+
+    assert [result.figures["size_v"] for result in results] == [1.0, 2.0, 3.0]
+    assert [result.plot for result in results] == ["tran1"] * 3
+    assert calls(tmp_path) == 1
+
+
+def test_deck_that_does_not_load_fails_every_candidate(tmp_path):
+    results = fake_batch(tmp_path, "fake bench\n* LOAD FAILS\n").run([fake(0, 1.0), fake(0, 2.0)])
+
+    assert all(result.failed for result in results)
+    assert results[0].reason == "the deck did not reach its first candidate: Error: circuit not parsed."
+    assert calls(tmp_path) == 1
+
+
+def test_missing_ngspice_fails(tmp_path):
+    batch = Batch(tmp_path, "fake bench\n", "", spec.Corner("tt", "tt", 1.2, 27.0), {"size": 0},
+                  ngspice="no-such-ngspice")
+    with pytest.raises(RunnerError, match="no-such-ngspice is not on PATH"):
+        batch.run([Candidate({"size": 1.0}, ["op"])])
+
+
+def test_candidate_with_an_unknown_parameter_fails(tmp_path):
+    with pytest.raises(RunnerError, match=r"parameters the deck does not define: \['width'\]"):
+        fake_batch(tmp_path).run([Candidate({"width": 1.0}, ["op"])])
+
+
+def test_unevaluated_expression_in_a_command_fails(tmp_path):
+    with pytest.raises(RunnerError, match="unevaluated expression"):
+        fake_batch(tmp_path).run([Candidate({"size": 1.0}, ["tran 5p {((36.05-(phif_fall_ns/2.0))*1e-09)}"])])
+
+
+# NGSPICE
+
+def test_corner_libraries_are_opened_once_a_process(setup, tmp_path):
+    strace = shutil.which("strace")
+    assert strace, "strace is not on PATH; .ci/run installs it"
+    wrapper = tmp_path / "ngspice_traced"
+    wrapper.write_text(f'#!/bin/sh\nexec {strace} -f -e trace=openat -o "$PWD/opens.$$" ngspice "$@"\n')
+    wrapper.chmod(0o755)
+
+    candidates = [follower(setup), follower(setup, follower_w=4.0), follower(setup, q2_w=2.0)]
+    for sample in (None, 1):
+        folder = tmp_path / f"sample{sample}"
+        results = op_batch(setup, folder, sample, command=str(wrapper)).run(candidates)
+        assert not any(result.failed for result in results), [result.reason for result in results]
+
+        traces = list(folder.glob("opens.*"))
+        assert len(traces) == 1, "one ngspice process for the batch"
+        lines = traces[0].read_text().splitlines()
+        for library in LIBRARIES:
+            opened = [line for line in lines if f"/{library}\"" in line and "ENOENT" not in line]
+            assert len(opened) == 1, f"{library} opened {len(opened)} times for sample {sample}"
+
+
+@pytest.mark.parametrize("order", ["ABA", "BAB"])
+def test_mismatch_sample_repeats_across_candidates(setup, tmp_path, order):
+    candidates = {"A": follower(setup), "B": follower(setup, follower_w=4.0)}
+    results = op_batch(setup, tmp_path, sample=3).run([candidates[name] for name in order])
+
+    assert not any(result.failed for result in results)
+    assert results[0].figures == results[2].figures
+    assert results[0].figures != results[1].figures
+    assert abs(results[0].figures["diff_mv"]) > 0.01, "a mismatch sample must show an offset"
+
+
+def test_mismatch_is_the_same_in_both_orders(setup, tmp_path):
+    first = op_batch(setup, tmp_path / "aba", sample=3).run([follower(setup), follower(setup, follower_w=4.0)])
+    second = op_batch(setup, tmp_path / "ba", sample=3).run([follower(setup, follower_w=4.0), follower(setup)])
+    assert first[0].figures == second[1].figures
+    assert first[1].figures == second[0].figures
+
+
+def test_partial_candidate_takes_the_defaults(setup, tmp_path):
+    moved = Candidate({"follower_w": 4.0}, setup["commands"])
+    partial = Candidate({}, setup["commands"])
+    results = op_batch(setup, tmp_path, sample=3).run([moved, partial, follower(setup)])
+    assert results[1].figures == results[2].figures != results[0].figures
+
+
+def test_nominal_process_shows_no_spread(setup, tmp_path):
+    candidate = [follower(setup)]
+    one = Batch(tmp_path / "one", setup["circuit"], setup["cell"], setup["tt"], setup["defaults"]).run(candidate)
+    two = Batch(tmp_path / "two", setup["circuit"], setup["cell"], setup["tt"], setup["defaults"]).run(candidate)
+    seeded = [op_batch(setup, tmp_path / f"seed{seed}", sample=seed).run(candidate)[0] for seed in (1, 2)]
+
+    assert one[0].figures == two[0].figures
+    assert abs(one[0].figures["diff_mv"]) < 1e-3
+    assert seeded[0].figures["diff_mv"] != seeded[1].figures["diff_mv"], "the probe must see mismatch spread"
+
+
+@pytest.mark.parametrize("sample", [None, 1])
+def test_invalid_middle_candidate(setup, tmp_path, sample):
+    # W = 0 crashed ngspice on the plain sections and left it without a deck
+    # on the mismatch sections.
+    valid = follower(setup, follower_w=4.0)
+    results = op_batch(setup, tmp_path / "batch", sample).run([follower(setup), follower(setup, q2_w=0.0), valid])
+    fresh = op_batch(setup, tmp_path / "fresh", sample).run([valid])
+
+    assert [result.failed for result in results] == [False, True, False]
+    assert results[1].figures == {}
+    assert results[2].process == 2
+    assert results[2].figures == fresh[0].figures
+
+
+MOVED = {"q2_w": 2.5, "phif_fall_ns": 0.3}
+
+
+@pytest.fixture(scope="module")
+def write_batch(setup, tmp_path_factory):
+    """The chosen point and a moved candidate in one batch of the write bench at tt."""
+    bench = setup["benches"]["write"]
+    candidates = [Candidate(dict(setup["defaults"], **values),
+                            evaluate.commands(setup["chosen"], setup["variables"], bench, values))
+                  for values in ({}, MOVED)]
+    batch = Batch(tmp_path_factory.mktemp("write"), bench.circuit, setup["cell"], setup["tt"], setup["defaults"],
+                  options=setup["config"].options)
+    results = batch.run(candidates)
+    assert not any(result.failed for result in results), [result.reason for result in results]
+    return results, candidates[1]
+
+
+def test_write_figure_equals_a_plain_run(setup, write_batch, tmp_path):
+    # The plain run is the same deck with the candidate's values as .param
+    # lines, so alterparam and reset must give exactly its figures.
+    results, moved = write_batch
+    bench = setup["benches"]["write"]
+    plain = ngspice.run_plain(tmp_path, bench.circuit, setup["cell"], setup["tt"], moved.commands,
+                              params=moved.params, options=setup["config"].options)
+
+    assert not plain.failed, plain.reason
+    assert results[1].figures["error_mv"] == plain.figures["error_mv"]
+    assert results[1].figures == plain.figures
+    assert results[1].figures["error_mv"] != pytest.approx(results[0].figures["error_mv"], rel=1e-3)
+
+
+def test_parametric_deck_matches_the_rendered_deck(setup, write_batch, tmp_path):
+    # Breakpoints given as expressions differ from the rendered ones in the
+    # last bit, which moves the time steps, so the two agree to the solver's
+    # tolerance only: 1 uV of error against a limit of 400 uV.
+    results, _ = write_batch
+    bench = setup["benches"]["write"]
+    moved = variables_module.apply(setup["chosen"], MOVED, setup["variables"])
+    circuit, commands = netlist.split_deck(netlist.render(moved, bench.template))
+    plain = ngspice.run_plain(tmp_path, circuit, netlist.render(moved, netlist.CELL_TEMPLATE), setup["tt"],
+                              commands, options=setup["config"].options)
+
+    plain_deck = (tmp_path / "plain.sp").read_text()
+    assert not any(name in plain_deck for name in setup["variables"]), "the rendered deck must be numeric"
+    assert not plain.failed, plain.reason
+    assert results[1].figures["error_mv"] == pytest.approx(plain.figures["error_mv"], abs=1e-3)
