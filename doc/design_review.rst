@@ -97,18 +97,35 @@ Findings of the design review
      - In one ngspice process over W = 4, 0 and 1 um, the W = 0 run aborted,
        printed the 4 um figure and exited 0.
      - serious
-     - None in the cell. It belongs to the batch runner (specification
-       reader, batch ngspice runner and measure table).
-     - Three candidates with the middle one invalid, not run yet
-       (``kotka:tool:batch-ngspice``).
+     - The batch runner (``kotka_sizer/ngspice.py``) runs ``destroy all``
+       before each candidate and checks that the plot is ``const`` at the
+       start and a new one at the end. Error or abort text, unparsed output
+       or a crash fails the candidate and shows none of its figures. Every
+       failed candidate ends its ngspice process, and the rest of the batch
+       goes on in a fresh one.
+     - ``tests/test_ngspice.py``: three candidates of a follower
+       operating-point deck (``tests/cases/follower_op.sp``) with Q2 at
+       W = 0 in the middle. On the plain sections W = 0 crashed ngspice
+       (signal 11). On the mismatch sections it stopped the circuit from
+       parsing, and the next valid candidate in the same process failed
+       with "No internal deck available" before the restart rule was added.
+       With the rule the middle one fails and the third equals a fresh
+       process. A stand-in for ngspice (``tests/cases/fake_ngspice.py``)
+       covers garbled figures, error text printed together with the last
+       candidate's figure, a crash, and a missing or stale plot.
    * - R9. Mismatch is redrawn at every reset
      - Four resets of one circuit on the mismatch sections gave 32.7 to
        37.3 uA. With ``.option seed=5`` every reset gave 35.11 uA.
      - serious
-     - None in the cell. One process per corner and mismatch sample with a
-       fixed seed belongs to the batch runner.
-     - Candidates A, B, A in one process in both orders, not run yet
-       (``kotka:tool:batch-ngspice``).
+     - One ngspice process per corner and mismatch sample, on the
+       ``_mismatch`` sections with ``.option seed=N``. Nominal processes
+       load the plain sections.
+     - ``tests/test_ngspice.py``: candidates A, B, A and B, A, B in one
+       process on mismatch sample 3 give A and B the same figures wherever
+       they stand, and in both orders. Two nominal processes give the same
+       figures, while seeds 1 and 2 on the mismatch sections give different
+       offsets. The same tests count with strace that each corner library
+       is opened once a process for a batch of three candidates.
    * - R10. CI had no time budget
      - About 240 tile runs, two fault runs and an 8x8 ramp came to about
        100 CPU minutes, near 60 minutes on two cores.

@@ -84,16 +84,21 @@ def _check_device(path, name, kind, entry, ranges):
     return {"model": model, "w": w, "l": l, "ng": ng}
 
 
+def read_toml(path, error, what):
+    """A TOML file, or the given error naming the file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as reason:
+        raise error(f"{path}: cannot read {what} ({reason.strerror})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{path}: not valid TOML ({reason})") from None
+
+
 def load(path=CHOSEN):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read the design point ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, DesignError, "the design point")
 
     kit = data.get("kit")
     if kit not in KITS:

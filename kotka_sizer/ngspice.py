@@ -24,6 +24,7 @@ ERRORS = re.compile(
     r"\berror\b|\babort|\bfatal\b|timestep too small|out of bounds|singular|not available|failed!|"
     r"segmentation fault|no such vector|unknown (?:parameter|subckt|model)",
     re.IGNORECASE)
+TITLE_ECHO = re.compile(r"^\s*(Circuit:|Reset re-loads circuit)")
 
 
 class RunnerError(Exception):
@@ -99,9 +100,8 @@ def batch_deck(circuit, cell, head, defaults, candidates, numbers):
         if unknown:
             raise RunnerError(f"candidate {number}: parameters the deck does not define: {sorted(unknown)}")
         # Old plots go first, so a failed analysis cannot leave the last
-        # candidate's vectors behind to be printed again.
-        # Every parameter is set for every candidate, so none keeps the value
-        # that the candidate before it gave.
+        # candidate's vectors behind to be printed again. Every parameter is
+        # set, so none keeps the value that the candidate before it gave.
         values = dict(defaults, **candidate.params)
         lines += ["destroy all", f"echo {MARK} begin {number} $curplot"]
         lines += [f"alterparam {name}={_value(value)}" for name, value in values.items()]
@@ -121,7 +121,7 @@ def plain_deck(circuit, cell, head, commands, params=None):
 
 
 def _blocks(output):
-    """Split the output at the candidate markers; a block is (lines, begin plot, end plot or None)."""
+    """Split the output at the candidate markers into blocks of lines with their begin and end plots."""
     blocks = {}
     order = []
     current = None
@@ -156,7 +156,7 @@ def judge(number, block, process):
     except MeasureError as error:
         result.failed, result.reason = True, f"unparsed output ({error})"
         return result
-    errors = [line.strip() for line in block["lines"] if ERRORS.search(line) and not _is_figure(line)]
+    errors = error_lines(block["lines"])
     if errors:
         result.failed, result.reason = True, f"ngspice reported: {errors[0]}"
     elif block["begin"] != "const":
@@ -173,6 +173,12 @@ def _is_figure(line):
         return bool(parse_figures(line))
     except MeasureError:
         return False
+
+
+def error_lines(lines):
+    """Lines that report an error, leaving out figures and the echoed title."""
+    return [line.strip() for line in lines if ERRORS.search(line) and not TITLE_ECHO.match(line)
+            and not _is_figure(line)]
 
 
 class Batch:
@@ -252,7 +258,7 @@ def _exit(returncode):
 
 
 def _load_failure(output, returncode):
-    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not _is_figure(line)]
+    errors = error_lines(output.splitlines())
     detail = errors[0] if errors else _exit(returncode)
     return f"the deck did not reach its first candidate: {detail}"
 
@@ -282,7 +288,7 @@ def run_plain(folder, circuit, cell, corner, commands, params=None, sample=None,
     except MeasureError as error:
         result.failed, result.reason = True, f"unparsed output ({error})"
         return result
-    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not _is_figure(line)]
+    errors = error_lines(output.splitlines())
     if errors or returncode != 0:
         result.failed = True
         result.reason = f"ngspice reported: {errors[0]}" if errors else f"ngspice exited with {_exit(returncode)}"

@@ -1,9 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kotka_sizer.design import KITS, ROOT
+from kotka_sizer.design import KITS, ROOT, read_toml
 
 CONFIG = ROOT / "signoff" / "microstore.toml"
 
@@ -80,18 +79,6 @@ class Config:
     options: str   # [spice] options, as signoff applies them
 
 
-def _read(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpecError(f"{path}: cannot read the file ({error.strerror})") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
-
-
 def _number(where, table, key):
     value = table.get(key)
     if value is None:
@@ -108,14 +95,20 @@ def _name(where, table):
     return name
 
 
-def _corner(path, index, table):
+def _entry(path, what, index, table, keys):
+    """The name of a corner or row, and the words that place it in error messages."""
     if not isinstance(table, dict):
-        raise SpecError(f"{path}: corner {index + 1} must be a table")
-    name = _name(f"{path}: corner {index + 1}", table)
-    where = f"{path}: corner '{name}'"
-    extra = set(table) - CORNER_KEYS
+        raise SpecError(f"{path}: {what} {index + 1} must be a table")
+    name = _name(f"{path}: {what} {index + 1}", table)
+    where = f"{path}: {what} '{name}'"
+    extra = set(table) - keys
     if extra:
         raise SpecError(f"{where}: unknown keys {sorted(extra)}")
+    return name, where
+
+
+def _corner(path, index, table):
+    name, where = _entry(path, "corner", index, table, CORNER_KEYS)
     process = table.get("process")
     if process not in PROCESSES:
         raise SpecError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
@@ -133,14 +126,7 @@ def _corner(path, index, table):
 
 
 def _row(path, index, table, corner_names):
-    if not isinstance(table, dict):
-        raise SpecError(f"{path}: row {index + 1} must be a table")
-    name = _name(f"{path}: row {index + 1}", table)
-    where = f"{path}: row '{name}'"
-    extra = set(table) - ROW_KEYS
-    if extra:
-        raise SpecError(f"{where}: unknown keys {sorted(extra)}")
-
+    name, where = _entry(path, "row", index, table, ROW_KEYS)
     figure = table.get("figure")
     if not isinstance(figure, str) or figure.count(".") != 1 or not all(figure.split(".")):
         raise SpecError(f"{where}: figure must be BENCH.NAME, found {figure!r}")
@@ -190,7 +176,7 @@ def _unique(path, what, names):
 def load_limits(path):
     """The corners and rows of a limits file."""
     path = Path(path)
-    data = _read(path)
+    data = read_toml(path, SpecError, "the file")
     kit = data.get("kit")
     if kit not in KITS:
         raise SpecError(f"{path}: unknown kit {kit!r}; known kits are {', '.join(sorted(KITS))}")
@@ -209,7 +195,7 @@ def load_limits(path):
 def load_config(path=CONFIG, root=ROOT):
     """The sign-off configuration: its included limits, own rows, benches and SPICE options."""
     path = Path(path)
-    data = _read(path)
+    data = read_toml(path, SpecError, "the file")
     include = data.get("include")
     if not isinstance(include, str):
         raise SpecError(f"{path}: no include of a limits file")

@@ -1,7 +1,6 @@
 import copy
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -56,12 +55,7 @@ def load(path=VARIABLES, design=None):
     """The variables of a file, checked against the kit and the design point."""
     path = Path(path)
     design = design if design is not None else design_module.load()
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise VariableError(f"{path}: cannot read the variables ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise VariableError(f"{path}: not valid TOML ({error})") from None
+    data = design_module.read_toml(path, VariableError, "the variables")
     if not data:
         raise VariableError(f"{path}: no variables")
 

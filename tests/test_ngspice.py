@@ -52,6 +52,22 @@ def test_header_sections():
     assert ".option seed=7\n" in sample and ".temp -40\n" in sample
 
 
+# ERROR TEXT
+
+def test_error_lines():
+    output = [
+        "Circuit: readout bench: settling error of a falling read",
+        "Reset re-loads circuit readout bench: settling error of a falling read",
+        "error_mv = 1.2030000000e-01",
+        "Warning: Dynamic gmin stepping failed",
+        "Error: measure  s_top  find(AT) : out of interval",
+        " meas tran s_top find v(xcell.s) at=100n failed!",
+        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-21: trouble with node \"s\"",
+        "tran simulation(s) aborted",
+    ]
+    assert ngspice.error_lines(output) == [line.strip() for line in output[4:]]
+
+
 # RUNNER LOGIC, ON A STAND-IN FOR NGSPICE
 
 def fake_batch(tmp_path, circuit="fake bench\n"):

@@ -11,12 +11,13 @@ make          # netlists, layouts and sign-off
 make test     # the project's tests
 ```
 
-Both make their own Python environment in `build/venv` on first use.
+Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure.
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It runs the kit's DRC, LVS, Magic extraction and every bench on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 - ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
+- strace and stdbuf for the tests of the batch runner (`.ci/run` installs them if they are missing).
 - Python 3.11 or newer, with Jinja2 (installed into the environment by `make`).
 
 `.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time.
@@ -26,13 +27,19 @@ The project needs these tools on the machine:
 | Path | Holds |
 |---|---|
 | `design/chosen.toml` | the chosen sizes and bias of every device, the one source of sizes for schematic, bench and layout |
+| `design/variables.toml` | the bounded variables of the search, each naming the entries of `chosen.toml` that it sets |
 | `templates/` | Jinja2 templates of the cell schematic and the benches |
-| `kotka_sizer/` | the tool: design point reader (`design.py`), netlist renderer (`netlist.py`), command line |
+| `kotka_sizer/` | the tool: design point reader (`design.py`), specification reader (`spec.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), command line (`cli.py`) |
+| `scripts/benchmark_batch.py` | the batch runner against one ngspice process a candidate (`make benchmark`, results in `doc/benchmarks.md`) |
 | `cells/ms_cell.spice` | the rendered cell schematic (generated, committed) |
 | `benches/` | the rendered benches, write and column boundary (generated, committed) |
 | `layout/storage_cell.py` | KLayout Python that draws `ms_cell` from SG13_dev PCells into `build/gds/` |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
-| `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the storage cell note, the design review table and, in `doc/runs/`, the decks of the review runs |
+| `tests/` | pytest cases, their inputs in `tests/cases/` (with a stand-in for ngspice that the runner's tests use) and the planted faults in `tests/faults/` |
+| `doc/` | the storage cell note, the design review table, the runner benchmark and, in `doc/runs/`, the decks of the review runs |
+
+## The batch runner
+
+The tool runs a bench for many candidates at once. Each corner, and each mismatch sample on the kit's `_mismatch` sections with `.option seed=N`, is one ngspice process in its own run folder with one thread, and the processes share the usable cores. The cell and the bench circuit are rendered once with every variable as an ngspice parameter, so the process reads the model libraries once. Before each candidate it destroys the old plots, sets every parameter with `alterparam` and resets. The bench's `.control` lines are rendered at each candidate's values. A candidate fails on any error or abort text, unparsed output, a crash or a missing new plot, and then the rest of the batch goes on in a fresh process.
 
 `make netlists` renders `cells/` and `benches/` from `design/chosen.toml`. A test fails when the committed files differ from a fresh rendering, so run it after every change of the design point.
