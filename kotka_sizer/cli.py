@@ -45,7 +45,7 @@ def measure_command(argv):
     try:
         runs = evaluate(config, chosen, variables, [{}], out / "runs", bench_names=benches,
                         jobs_at_once=args.jobs, progress=progress)
-    except (ngspice.RunnerError, variables_module.VariableError) as error:
+    except (ngspice.RunnerError, variables_module.VariableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

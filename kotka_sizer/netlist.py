@@ -87,7 +87,7 @@ class Expr:
 
 def _scaled(value, scale, suffix):
     if isinstance(value, Expr):
-        return "{" + (value * scale).text + "}" if scale != 1 else "{" + value.text + "}"
+        return "{" + (value * scale if scale != 1 else value).text + "}"
     return f"{value:g}{suffix}"
 
 

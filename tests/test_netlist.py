@@ -103,3 +103,21 @@ def test_kit_range_edges(model, key):
         else:
             with pytest.raises(DesignError, match="outside the kit's"):
                 design_module._check_device("case", "Q", kind, entry, ranges)
+
+
+# DECKS
+
+@pytest.mark.parametrize("text, message", [
+    ("title\nR1 a 0 1k\n.end\n", "exactly one .control"),
+    ("title\nR1 a 0 1k\n.control\nop\n.endc\n", "must end with .end"),
+    ("title\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n", "exactly one .control"),
+])
+def test_garbled_deck_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        netlist.split_deck(text)
+
+
+def test_split_deck():
+    circuit, commands = netlist.split_deck("title\nR1 a 0 1k\n.control\n* MEASURES\nop\n\nprint v(a)\n.endc\n.end\n")
+    assert circuit == "title\nR1 a 0 1k\n"
+    assert commands == ["op", "print v(a)"]

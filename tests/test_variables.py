@@ -115,3 +115,4 @@ def test_design_point_outside_bounds(chosen):
     outside["bias"]["sink_ua"] = 6.0
     with pytest.raises(VariableError, match="variable sink_ua: the design point's 6 is outside 10 to 100"):
         variables_module.load(design=outside)
+
