@@ -41,11 +41,26 @@ class DesignError(Exception):
     pass
 
 
-def _number(where, table, key):
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def number(where, table, key, error=DesignError):
+    """A finite number of a TOML table, or the given error naming the entry."""
     value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError(f"{where}: '{key}' must be a number, found {value!r}")
+    if value is None:
+        raise error(f"{where}: no {key}")
+    if not is_number(value):
+        raise error(f"{where}: '{key}' must be a number, found {value!r}")
     return float(value)
+
+
+def check_kit(path, data, error=DesignError):
+    """The kit a file names, which must be one the sizer knows."""
+    kit = data.get("kit")
+    if kit not in KITS:
+        raise error(f"{path}: unknown kit {kit!r}; known kits are {', '.join(sorted(KITS))}")
+    return kit
 
 
 def _check_device(path, name, kind, entry, ranges):
@@ -61,8 +76,8 @@ def _check_device(path, name, kind, entry, ranges):
     extra = set(entry) - known
     if extra:
         raise DesignError(f"{where}: unknown keys {sorted(extra)}")
-    w = _number(where, entry, "w")
-    l = _number(where, entry, "l")
+    w = number(where, entry, "w")
+    l = number(where, entry, "l")
     ng = 1
     if kind != "cap":
         ng = entry.get("ng")
@@ -100,9 +115,7 @@ def load(path=CHOSEN):
     path = Path(path)
     data = read_toml(path, DesignError, "the design point")
 
-    kit = data.get("kit")
-    if kit not in KITS:
-        raise DesignError(f"{path}: unknown kit {kit!r}; known kits are {', '.join(sorted(KITS))}")
+    kit = check_kit(path, data)
     cell = data.get("cell")
     if not isinstance(cell, str) or not cell.isidentifier():
         raise DesignError(f"{path}: 'cell' must name the cell, found {cell!r}")
@@ -124,5 +137,5 @@ def load(path=CHOSEN):
         table = data.get(section)
         if not isinstance(table, dict):
             raise DesignError(f"{path}: no [{section}] table")
-        design[section] = {key: _number(f"{path}: [{section}]", table, key) for key in keys}
+        design[section] = {key: number(f"{path}: [{section}]", table, key) for key in keys}
     return design

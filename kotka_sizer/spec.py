@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kotka_sizer.design import KITS, ROOT, read_toml
+from kotka_sizer.design import ROOT, check_kit, number, read_toml
 
 CONFIG = ROOT / "signoff" / "microstore.toml"
 
@@ -80,12 +79,7 @@ class Config:
 
 
 def _number(where, table, key):
-    value = table.get(key)
-    if value is None:
-        raise SpecError(f"{where}: no {key}")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SpecError(f"{where}: {key} must be a number, found {value!r}")
-    return float(value)
+    return number(where, table, key, SpecError)
 
 
 def _name(where, table):
@@ -177,9 +171,7 @@ def load_limits(path):
     """The corners and rows of a limits file."""
     path = Path(path)
     data = read_toml(path, SpecError, "the file")
-    kit = data.get("kit")
-    if kit not in KITS:
-        raise SpecError(f"{path}: unknown kit {kit!r}; known kits are {', '.join(sorted(KITS))}")
+    kit = check_kit(path, data, SpecError)
 
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:

@@ -1,5 +1,4 @@
 import copy
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,13 +29,6 @@ def _lookup(design, path):
     if not isinstance(table, dict) or key not in table:
         raise KeyError(path)
     return table, key
-
-
-def _number(where, table, key):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise VariableError(f"{where}: '{key}' must be a number, found {value!r}")
-    return float(value)
 
 
 def _kit_range(design, path):
@@ -71,7 +63,8 @@ def load(path=VARIABLES, design=None):
         sets = table.get("sets")
         if not isinstance(sets, list) or not sets or not all(isinstance(item, str) for item in sets):
             raise VariableError(f"{where}: 'sets' must list the design entries it sets")
-        low, high = _number(where, table, "min"), _number(where, table, "max")
+        low = design_module.number(where, table, "min", VariableError)
+        high = design_module.number(where, table, "max", VariableError)
         if low >= high:
             raise VariableError(f"{where}: min {low:g} is not below max {high:g}")
 
@@ -113,7 +106,7 @@ def check(candidate, variables, where="candidate"):
         raise VariableError(f"{where}: unknown variables {unknown}")
     for name, value in candidate.items():
         variable = variables[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not design_module.is_number(value):
             raise VariableError(f"{where}: {name} must be a number, found {value!r}")
         if not variable.min <= value <= variable.max:
             raise VariableError(

@@ -169,7 +169,7 @@ def test_mismatch_sample_repeats_across_candidates(setup, tmp_path, order):
 
 
 def test_mismatch_is_the_same_in_both_orders(setup, tmp_path):
-    first = op_batch(setup, tmp_path / "aba", sample=3).run([follower(setup), follower(setup, follower_w=4.0)])
+    first = op_batch(setup, tmp_path / "ab", sample=3).run([follower(setup), follower(setup, follower_w=4.0)])
     second = op_batch(setup, tmp_path / "ba", sample=3).run([follower(setup, follower_w=4.0), follower(setup)])
     assert first[0].figures == second[1].figures
     assert first[1].figures == second[0].figures
@@ -184,8 +184,8 @@ def test_partial_candidate_takes_the_defaults(setup, tmp_path):
 
 def test_nominal_process_shows_no_spread(setup, tmp_path):
     candidate = [follower(setup)]
-    one = Batch(tmp_path / "one", setup["circuit"], setup["cell"], setup["tt"], setup["defaults"]).run(candidate)
-    two = Batch(tmp_path / "two", setup["circuit"], setup["cell"], setup["tt"], setup["defaults"]).run(candidate)
+    one = op_batch(setup, tmp_path / "one").run(candidate)
+    two = op_batch(setup, tmp_path / "two").run(candidate)
     seeded = [op_batch(setup, tmp_path / f"seed{seed}", sample=seed).run(candidate)[0] for seed in (1, 2)]
 
     assert one[0].figures == two[0].figures
