@@ -33,8 +33,11 @@ DEVICES = CELL_DEVICES | EDGE_DEVICES
 
 SECTIONS = {
     "bias": ("vlo", "follower_ua", "sink_ua"),
-    "timing": ("row_slot_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns"),
+    "timing": ("row_gate_ns", "row_gap_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns"),
 }
+
+# The reference cell repeats the write path and capacitor of a data cell k times.
+REFERENCE_SCALE = (1, 16)
 
 
 class DesignError(Exception):
@@ -99,6 +102,24 @@ def _check_device(path, name, kind, entry, ranges):
     return {"model": model, "w": w, "l": l, "ng": ng}
 
 
+def _reference(path, data, cell):
+    table = data.get("reference")
+    where = f"{path}: [reference]"
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: no [reference] table")
+    extra = set(table) - {"cell", "k"}
+    if extra:
+        raise DesignError(f"{where}: unknown keys {sorted(extra)}")
+    name = table.get("cell")
+    if not isinstance(name, str) or not name.isidentifier() or name == cell:
+        raise DesignError(f"{where}: 'cell' must name the reference cell apart from {cell}, found {name!r}")
+    k = number(where, table, "k")
+    low, high = REFERENCE_SCALE
+    if k != int(k) or not low <= k <= high:
+        raise DesignError(f"{where}: k must be a whole number from {low} to {high}, found {k:g}")
+    return {"cell": name, "k": int(k)}
+
+
 def read_toml(path, error, what):
     """A TOML file, or the given error naming the file."""
     try:
@@ -132,7 +153,7 @@ def load(path=CHOSEN):
     checked = {name: _check_device(path, name, kind, devices[name], KITS[kit])
                for name, kind in DEVICES.items()}
 
-    design = {"kit": kit, "cell": cell, "device": checked}
+    design = {"kit": kit, "cell": cell, "device": checked, "reference": _reference(path, data, cell)}
     for section, keys in SECTIONS.items():
         table = data.get(section)
         if not isinstance(table, dict):

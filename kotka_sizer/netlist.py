@@ -9,10 +9,13 @@ from kotka_sizer import design as design_module
 TEMPLATES = design_module.ROOT / "templates"
 
 CELL_TEMPLATE = "storage_cell.sp.j2"
+REFERENCE_TEMPLATE = "reference_cell.sp.j2"
+CELL_TEMPLATES = (CELL_TEMPLATE, REFERENCE_TEMPLATE)
 
-# template, output path relative to the root ({cell} is the cell's name)
+# template, output path relative to the root ({cell} and {reference} are the cells' names)
 RENDERED = [
     (CELL_TEMPLATE, "cells/{cell}.spice"),
+    (REFERENCE_TEMPLATE, "cells/{reference}.spice"),
     ("write.sp.j2", "benches/write.sp"),
     ("boundary.sp.j2", "benches/boundary.sp"),
 ]
@@ -141,7 +144,7 @@ def split_deck(text):
 def bench_template(deck):
     """The template that renders a bench deck, or None for a deck that is not rendered."""
     for template_name, output in RENDERED:
-        if output == deck and template_name != CELL_TEMPLATE:
+        if output == deck and template_name not in CELL_TEMPLATES:
             return template_name
     return None
 
@@ -150,7 +153,7 @@ def render_all(chosen=design_module.CHOSEN, root=design_module.ROOT, template_di
     design = design_module.load(chosen)
     written = []
     for template_name, output in RENDERED:
-        path = Path(root) / output.format(cell=design["cell"])
+        path = Path(root) / output.format(cell=design["cell"], reference=design["reference"]["cell"])
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(render(design, template_name, template_dir))
         written.append(path)

@@ -111,6 +111,14 @@ w = 4.0
 l = 0.13
 ng = 1
 
+# REFERENCE CELL
+# Its write path and capacitor are k times a data cell's, as k units in
+# parallel, and its storage node is the VREF line.
+
+[reference]
+cell = "ms_ref"
+k = 8
+
 # BIAS AND OPERATING CONDITIONS
 
 [bias]
@@ -119,7 +127,8 @@ follower_ua = 1.0   # Q7 and Q8, mirrored from the tile's VBP pin
 sink_ua = 25.0      # bus sink at the tile edge, one for OUT and one for OUTB
 
 [timing]
-row_slot_ns = 5.0      # PHIF high, 50 % to 50 %
+row_gate_ns = 5.0      # PHIF high, 50 % to 50 %
+row_gap_ns = 0.5       # no PHIF high between slots, 50 % to 50 %
 phif_rise_ns = 0.1
 phif_fall_ns = 0.2
 phis_edge_ns = 0.5     # PHIS rise and fall
