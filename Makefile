@@ -3,7 +3,7 @@ export PDK_ROOT
 
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
-GDS = build/gds/ms_cell.gds
+GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds
 
 .PHONY: all venv netlists layout signoff test measure benchmark
 .DELETE_ON_ERROR:
@@ -22,11 +22,18 @@ $(VENV)/installed: pyproject.toml
 netlists: $(VENV)/installed
 	$(PYTHON) -m kotka_sizer.netlist
 
+LAYOUT_INPUTS = layout/storage_cell.py design/chosen.toml kotka_sizer/design.py
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd chosen=design/chosen.toml
+
 layout: $(GDS)
 
-$(GDS): layout/storage_cell.py $(wildcard layout/*.py) design/chosen.toml kotka_sizer/design.py
+build/gds/ms_cell.gds: $(LAYOUT_INPUTS)
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd chosen=design/chosen.toml -rd output=$@ -r layout/storage_cell.py
+	$(KLAYOUT) -rd output=$@ -r layout/storage_cell.py
+
+build/gds/ms_ref.gds: layout/reference_cell.py $(LAYOUT_INPUTS)
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -rd output=$@ -r layout/reference_cell.py
 
 # CHECKS
 signoff: netlists layout

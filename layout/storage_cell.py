@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 
@@ -27,6 +28,17 @@ VIA_PAD = 0.29             # via plus 0.05 on every side, meets every enclosure 
 INNER_PAD = 0.39           # a pad that is only part of a stack must meet the 0.144 um2 area rule
 DEVICE_GAP = 0.60
 WELL_SPACE = 1.85          # n-wells on different nets (NW.b1 is 1.8)
+RING_WIDTH = 0.50
+CONTACT_PITCH = 0.40       # guard ring contacts
+
+# WRITE PATH PLAN (um above the unit's origin)
+ROW1, ROW1_TOP = 0.0, 4.0                       # NMOS band
+TRACK_IN, TRACK_VLO, TRACK_OUT, TRACK_MID = 0.45, 1.05, 2.25, 3.45
+BOTTOM_TRACKS = {"PHIF": -0.9, "PHIFN": -1.5, "RST": -2.1, "PHIS": -2.7, "PHISN": -3.3}
+S_BAR = 4.45
+SHIELD = (4.1, 4.9)
+MIM_Y = 1.0
+RING_BOTTOM = -4.6
 
 
 def snap(value):
@@ -71,6 +83,16 @@ class Cell:
         self.cell.insert(db.DCellInstArray(variant, db.DTrans(db.DVector(snap(x), snap(y)))))
         return self.layout.cell(variant)
 
+    def row_line(self, net, y, span, width=METAL_WIDTH, label=True):
+        self.box("Metal2", span[0], y - width / 2, span[1], y + width / 2)
+        if label:
+            self.label("Metal2", net, span[0] + 0.3, y)
+
+    def column_line(self, net, x, span, label=True, width=METAL_WIDTH):
+        self.box("Metal3", x - width / 2, span[0], x + width / 2, span[1])
+        if label:
+            self.label("Metal3", net, x, span[0] + 0.3)
+
     def label(self, layer, net, x, y, port=True):
         number = PIN_LAYERS[layer]
         if port:
@@ -89,7 +111,7 @@ class Transistor:
         self.w, self.l, self.ng = device["w"], device["l"], device["ng"]
         self.finger = snap(self.w / self.ng)
         self.pitch = self.l + 0.38
-        self.width = self.ng * self.pitch + 0.30
+        self.width = self.footprint(device)
         self.x = snap(x)
         self.y = snap(y - self.finger) if top_aligned else snap(y)
         self.top = snap(self.y + self.finger)
@@ -98,6 +120,10 @@ class Transistor:
         self.strips = [snap(self.x + 0.15 + k * self.pitch) for k in range(self.ng + 1)]
         self.gates = [snap(self.x + 0.34 + self.l / 2 + k * self.pitch) for k in range(self.ng)]
         self._check(placed)
+
+    @staticmethod
+    def footprint(device):
+        return device["ng"] * (device["l"] + 0.38) + 0.30
 
     def _check(self, placed):
         metal = placed.layout().layer(*LAYERS["Metal1"])
@@ -145,7 +171,7 @@ class Transistor:
         self.cell.box("Metal1", x - 0.08, min(self.y, y_to), x + 0.08, max(self.top, y_to))
 
 
-def draw_guard_ring(cell, x1, y1, x2, y2, width=0.5):
+def place_guard_ring(cell, x1, y1, x2, y2, width=RING_WIDTH):
     sides = [
         (x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
         (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2),
@@ -154,7 +180,7 @@ def draw_guard_ring(cell, x1, y1, x2, y2, width=0.5):
         cell.box("Activ", left, bottom, right, top)
         cell.box("pSD", left - 0.05, bottom - 0.05, right + 0.05, top + 0.05)
         cell.box("Metal1", left, bottom, right, top)
-    pitch = 0.40
+    pitch = CONTACT_PITCH
     sides[2] = (x1, y1 + width, x1 + width, y2 - width)
     sides[3] = (x2 - width, y1 + width, x2, y2 - width)
     for left, bottom, right, top in sides:
@@ -176,7 +202,152 @@ def draw_well_tap(cell, x, y):
     return (x + 0.08, y + 0.03, x + 0.92, y + 0.97)
 
 
-def wire_second_follower(c, follower, bus, switch, track_out, track_mid, track_drain, column_line):
+def plan_write_path(device, x):
+    """Left edges of the write devices, and the x of the lines between them, for a unit whose frame starts at x."""
+    def right(left, name):
+        return snap(left + Transistor.footprint(device[name]))
+
+    plan = SimpleNamespace(q1=snap(x + 1.5))
+    q1_right = right(plan.q1, "Q1")
+    plan.x_phis = snap(q1_right + DEVICE_GAP / 2)
+    plan.q1d = snap(q1_right + DEVICE_GAP)
+    q1d_right = right(plan.q1d, "Q1D")
+    plan.x_phisn = snap(q1d_right + DEVICE_GAP / 2)
+    plan.q3 = snap(q1d_right + DEVICE_GAP)
+    q3_right = right(plan.q3, "Q3")
+    plan.x_vss_left = snap(q3_right + DEVICE_GAP / 2)
+    plan.q2 = snap(q3_right + DEVICE_GAP)
+    q2_right = right(plan.q2, "Q2")
+    plan.q2d = None
+    plan.q4 = snap(q2_right + DEVICE_GAP)
+    if device["Q2D"]["w"] > 0:
+        plan.q2d = snap(q2_right + 0.80)
+        plan.q4 = snap(right(plan.q2d, "Q2D") + 0.80)
+    plan.x_vss_right = snap(right(plan.q4, "Q4") + 0.80)
+    plan.mim_x = snap(q2_right + 1.40)
+    return plan
+
+
+def draw_write_unit(c, device, x, y, frame, labelled=True):
+    """One data cell's write path and capacitor, with its origin at (x, y), inside a guard ring on frame.
+
+    The row and column lines span the frame, so units whose frames share a ring side join them.
+    """
+    plan = plan_write_path(device, x)
+    ring_left, ring_bottom, ring_right, ring_top = frame
+    row1, row1_top = y + ROW1, y + ROW1_TOP
+    track_in, track_vlo, track_out, track_mid = (y + track for track in (TRACK_IN, TRACK_VLO, TRACK_OUT, TRACK_MID))
+    bottom_tracks = {net: y + track for net, track in BOTTOM_TRACKS.items()}
+    s_bar = y + S_BAR
+    shield = (y + SHIELD[0], y + SHIELD[1])
+
+    # WRITE SWITCHES
+    q1 = Transistor(c, "Q1", device["Q1"], plan.q1, row1)
+    q1d = Transistor(c, "Q1D", device["Q1D"], plan.q1d, row1)
+    q3 = Transistor(c, "Q3", device["Q3"], plan.q3, track_mid - device["Q3"]["w"] / 2)
+    q2 = Transistor(c, "Q2", device["Q2"], plan.q2, row1_top, top_aligned=True)
+    q2d = None
+    if plan.q2d is not None:
+        q2d = Transistor(c, "Q2D", device["Q2D"], plan.q2d, row1_top, top_aligned=True)
+    q4 = Transistor(c, "Q4", device["Q4"], plan.q4, row1_top, top_aligned=True)
+    x_phis, x_phisn = plan.x_phis, plan.x_phisn
+    x_vss_left, x_vss_right = plan.x_vss_left, plan.x_vss_right
+
+    # GUARD RING AND ROW LINES
+    place_guard_ring(c, *frame)
+    span = (ring_left, ring_right)
+    c.row_line("IN", track_in, span, label=labelled)
+    c.row_line("VLO", track_vlo, span, label=labelled)
+    for net in ("PHIF", "PHIFN", "RST"):
+        c.row_line(net, bottom_tracks[net], span, label=labelled)
+    for y_ring in (ring_bottom + 0.25, ring_top - 0.25):
+        c.box("Metal2", ring_left, y_ring - SUPPLY_WIDTH / 2, ring_right, y_ring + SUPPLY_WIDTH / 2)
+        for x_ring in (ring_left + 0.25, ring_right - 0.25):
+            c.via(x_ring, y_ring, "Metal1", "Metal2")
+    if labelled:
+        c.label("Metal1", "VSS", ring_left + 0.25, 0.5 * (ring_bottom + ring_top))
+
+    # WRITE PATH: Q1, Q1D, Q3, Q2
+    column = (ring_bottom, ring_top)
+    for strip in (0, 2):
+        q1.strip_via(strip, track_in)
+    q1.strip_via(1, track_mid)
+    y_gate = q1.gate_contact("bottom")
+    q1.stub(q1.strips[1], y_gate, bottom_tracks["PHIF"])
+    for strip in (0, 1):
+        q1d.strip_via(strip, track_mid)
+    y_gate = q1d.gate_contact("bottom")
+    q1d.stub(q1d.gates[0], y_gate, bottom_tracks["PHIFN"])
+    c.hwire("Metal2", q1.strips[1], q2.strips[0], track_mid)
+
+    q3.strip_via(0, track_mid)
+    q3.extend(0, q3.y - 0.40)
+    q3.extend(1, track_vlo - 0.15)
+    c.via(q3.strips[1], track_vlo, "Metal1", "Metal2")
+    y_gate = q3.gate_contact("bottom")
+    q3.stub(q3.gates[0], y_gate, track_out, via_at_end=False)
+    c.via(q3.gates[0], track_out, "Metal1", "Metal3")
+    c.column_line("INH", q3.gates[0], column, label=labelled)
+
+    q2.strip_via(0, track_mid)
+    y_gate = q2.gate_contact("bottom")
+    q2.stub(q2.gates[0], y_gate, bottom_tracks["PHIS"])
+    c.hwire("Metal2", x_phis, q2.gates[0], bottom_tracks["PHIS"])
+    c.via(x_phis, bottom_tracks["PHIS"], "Metal2", "Metal3")
+    c.column_line("PHIS", x_phis, column, label=labelled)
+    columns = {"PHIS": x_phis, "INH": q3.gates[0]}
+
+    # STORAGE NODE: Q2, Q2D and Q4
+    s_devices = [(q2, 1)] + ([(q2d, 0), (q2d, 1)] if q2d else []) + [(q4, 0)]
+    for transistor, strip in s_devices:
+        transistor.extend(strip, s_bar + 0.15)
+    c.box("Metal1", q2.strips[1] - 0.145, s_bar - 0.15, q4.strips[0] + 0.08, s_bar + 0.15)
+    if q2d:
+        y_gate = q2d.gate_contact("bottom")
+        q2d.stub(q2d.gates[0], y_gate, bottom_tracks["PHISN"])
+        c.hwire("Metal2", x_phisn, q2d.gates[0], bottom_tracks["PHISN"])
+        c.via(x_phisn, bottom_tracks["PHISN"], "Metal2", "Metal3")
+        c.column_line("PHISN", x_phisn, column, label=labelled)
+        columns["PHISN"] = x_phisn
+    else:
+        c.box("Metal3", x_phisn - METAL_WIDTH / 2, column[0], x_phisn + METAL_WIDTH / 2, column[0] + 1.0)
+        if labelled:
+            c.label("Metal3", "PHISN", x_phisn, column[0] + 0.3)
+    y_gate = q4.gate_contact("bottom")
+    q4.stub(q4.gates[0], y_gate, bottom_tracks["RST"])
+    q4_vlo_x = snap(q4.right + 0.30)
+    c.box("Metal1", q4.strips[1] - 0.08, q4.top - 0.26, q4_vlo_x + 0.08, q4.top - 0.10)
+    c.box("Metal1", q4_vlo_x - 0.08, track_vlo, q4_vlo_x + 0.08, q4.top - 0.10)
+    c.via(q4_vlo_x, track_vlo, "Metal1", "Metal2")
+
+    # SHIELD: grounded Metal2 over the storage node, tied to VSS columns either side
+    s_via_x = q2.strips[1]
+    c.box("Metal2", s_via_x + 0.45, shield[0], x_vss_right + 0.15, shield[1])
+    c.column_line("VSS", x_vss_left, column, label=False)
+    c.column_line("VSS", x_vss_right, column, label=False)
+    c.via(x_vss_right, 0.5 * sum(shield), "Metal2", "Metal3")
+    for x_column in (x_vss_left, x_vss_right):
+        for y_ring in (ring_bottom + 0.25, ring_top - 0.25):
+            c.via(x_column, y_ring, "Metal2", "Metal3")
+
+    # STORAGE CAPACITOR: top plate on S, bottom plate on VSS
+    cap = device["C"]
+    mim_x, mim_y = plan.mim_x, y + MIM_Y
+    placed = c.pcell("cmim", {"w": f"{cap['w']:g}u", "l": f"{cap['l']:g}u"}, mim_x, mim_y)
+    top_plate = placed.dbbox_per_layer(c.index["TopMetal1"]).moved(mim_x, mim_y)
+    c.via(s_via_x, s_bar, "Metal1", "Metal5")
+    c.centred("Metal5", s_via_x, s_bar, 0.62, 0.62)
+    c.centred("TopVia1", s_via_x, s_bar, 0.42, 0.42)
+    c.box("TopMetal1", s_via_x - 0.63, s_bar - 0.82, mim_x + 0.5, s_bar + 0.82)
+    for y_via in (mim_y + 1.0, mim_y + cap["l"] - 1.0):
+        c.via(x_vss_right, y_via, "Metal3", "Metal5")
+
+    return SimpleNamespace(
+        q1=q1, q1d=q1d, q3=q3, q2=q2, q2d=q2d, q4=q4, columns=columns, s_via_x=s_via_x, s_bar=s_bar,
+        top_plate=top_plate, track_mid=track_mid)
+
+
+def wire_second_follower(c, follower, bus, switch, track_out, track_mid, track_drain, column):
     # Sources on the outer and every second strip drive the bus column; the
     # drains go up to the first read switch on a Metal3 jumper.
     sources = range(0, follower.ng + 1, 2)
@@ -186,7 +357,7 @@ def wire_second_follower(c, follower, bus, switch, track_out, track_mid, track_d
     middle = follower.strips[sources[len(sources) // 2]]
     c.hwire("Metal2", follower.strips[sources[0]], follower.strips[sources[-1]], track_out)
     c.via(middle, track_out, "Metal2", "Metal3")
-    column_line(bus, middle)
+    c.column_line(bus, middle, column)
     for strip in drains:
         follower.strip_via(strip, track_mid)
     jumper = follower.strips[drains[-1]]
@@ -203,40 +374,21 @@ def draw_storage_cell(layout, design):
     device = design["device"]
     cell = Cell(layout, design["cell"])
     c = cell
+    write = plan_write_path(device, 0.0)
 
     # VERTICAL PLAN (um)
-    ring_bottom, ring_top = -4.6, 13.4
-    row1, row1_top = 0.0, 4.0           # NMOS band
+    ring_bottom, ring_top = RING_BOTTOM, 13.4
     row2 = 6.0                          # PMOS band
-    track_in, track_vlo, track_out, track_mid = 0.45, 1.05, 2.25, 3.45
-    bottom_tracks = {"PHIF": -0.9, "PHIFN": -1.5, "RST": -2.1, "PHIS": -2.7, "PHISN": -3.3}
-    s_bar = 4.45
-    shield = (4.1, 4.9)
     track_link = 5.3                    # A and AB between the rows
     track_vdd, track_vss, track_drain = 6.9, 7.6, 8.5
     track_vbp, track_rowsel, track_colsel = 10.9, 11.5, 12.1
 
-    # ROW 1: WRITE SWITCHES AND SECOND FOLLOWERS
-    x = 1.5
-    q1 = Transistor(c, "Q1", device["Q1"], x, row1)
-    x_phis = snap(q1.right + DEVICE_GAP / 2)
-    q1d = Transistor(c, "Q1D", device["Q1D"], q1.right + DEVICE_GAP, row1)
-    x_phisn = snap(q1d.right + DEVICE_GAP / 2)
-    q3 = Transistor(c, "Q3", device["Q3"], q1d.right + DEVICE_GAP, track_mid - device["Q3"]["w"] / 2)
-    x_vss_left = snap(q3.right + DEVICE_GAP / 2)
-    q2 = Transistor(c, "Q2", device["Q2"], q3.right + DEVICE_GAP, row1_top, top_aligned=True)
-    q2d = None
-    x = q2.right + DEVICE_GAP
-    if device["Q2D"]["w"] > 0:
-        q2d = Transistor(c, "Q2D", device["Q2D"], q2.right + 0.80, row1_top, top_aligned=True)
-        x = q2d.right + 0.80
-    q4 = Transistor(c, "Q4", device["Q4"], x, row1_top, top_aligned=True)
-    x_vss_right = snap(q4.right + 0.80)
-    q9 = Transistor(c, "Q9", device["Q9"], x_vss_right + 0.30, row1_top, top_aligned=True)
-    q10 = Transistor(c, "Q10", device["Q10"], q9.right + 0.80, row1_top, top_aligned=True)
+    # ROW 1: SECOND FOLLOWERS
+    q9 = Transistor(c, "Q9", device["Q9"], write.x_vss_right + 0.30, ROW1_TOP, top_aligned=True)
+    q10 = Transistor(c, "Q10", device["Q10"], q9.right + 0.80, ROW1_TOP, top_aligned=True)
 
     # ROW 2: FOLLOWERS, MIRROR SOURCES AND READ SWITCHES
-    q5 = Transistor(c, "Q5", device["Q5"], (q2d or q2).x + 0.10, row2)
+    q5 = Transistor(c, "Q5", device["Q5"], (write.q2 if write.q2d is None else write.q2d) + 0.10, row2)
     tap_a = (snap(q5.right + 0.55), row2)
     well_a = (q5.x - 0.31, row2 - 0.31, tap_a[0] + 1.24, max(q5.top, row2 + 1.0) + 0.31)
     q7 = Transistor(c, "Q7", device["Q7"], well_a[2] + WELL_SPACE + 0.31, row2)
@@ -255,6 +407,11 @@ def draw_storage_cell(layout, design):
 
     ring_left, ring_right = 0.0, snap(max(well_ab[2], q10.right) + 1.2)
 
+    # WRITE PATH AND STORAGE CAPACITOR
+    unit = draw_write_unit(c, device, 0.0, 0.0, (ring_left, ring_bottom, ring_right, ring_top))
+    s_bar = unit.s_bar
+    c.label("Metal1", "S", unit.q4.strips[0], s_bar, port=False)
+
     # WELLS AND TAPS
     for well in (well_a, well_vdd, well_ab):
         c.box("NWell", *well)
@@ -263,122 +420,27 @@ def draw_storage_cell(layout, design):
     tap_a_metal = draw_well_tap(c, *tap_a)
     tap_vdd_metal = draw_well_tap(c, *tap_vdd)
     tap_ab_metal = draw_well_tap(c, *tap_ab)
-    draw_guard_ring(c, ring_left, ring_bottom, ring_right, ring_top)
 
-    # GLOBAL ROW LINES (Metal2)
+    # READOUT ROW LINES (Metal2)
     span = (ring_left, ring_right)
-
-    def row_line(net, y, width=METAL_WIDTH):
-        c.box("Metal2", span[0], y - width / 2, span[1], y + width / 2)
-        c.label("Metal2", net, span[0] + 0.3, y)
-
-    row_line("IN", track_in)
-    row_line("VLO", track_vlo)
-    for net, y in bottom_tracks.items():
-        if net in ("PHIF", "PHIFN", "RST"):
-            row_line(net, y)
-    row_line("VDD", track_vdd, SUPPLY_WIDTH)
+    c.row_line("VDD", track_vdd, span, SUPPLY_WIDTH)
     c.box("Metal2", span[0], track_vss - SUPPLY_WIDTH / 2, span[1], track_vss + SUPPLY_WIDTH / 2)
     for x in (ring_left + 0.25, ring_right - 0.25):
         c.via(x, track_vss, "Metal1", "Metal2")
-    row_line("VBP", track_vbp)
-    row_line("ROWSELN", track_rowsel)
-    for y in (ring_bottom + 0.25, ring_top - 0.25):
-        c.box("Metal2", span[0], y - SUPPLY_WIDTH / 2, span[1], y + SUPPLY_WIDTH / 2)
-        for x in (ring_left + 0.25, ring_right - 0.25):
-            c.via(x, y, "Metal1", "Metal2")
-    c.label("Metal1", "VSS", ring_left + 0.25, 0.5 * (ring_bottom + ring_top))
-
-    # COLUMN LINES (Metal3)
+    c.row_line("VBP", track_vbp, span)
+    c.row_line("ROWSELN", track_rowsel, span)
     column = (ring_bottom, ring_top)
 
-    def column_line(net, x, label=True, width=METAL_WIDTH):
-        c.box("Metal3", x - width / 2, column[0], x + width / 2, column[1])
-        if label:
-            c.label("Metal3", net, x, column[0] + 0.3)
-
-    # WRITE PATH: Q1, Q1D, Q3, Q2
-    for strip in (0, 2):
-        q1.strip_via(strip, track_in)
-    q1.strip_via(1, track_mid)
-    y = q1.gate_contact("bottom")
-    q1.stub(q1.strips[1], y, bottom_tracks["PHIF"])
-    for strip in (0, 1):
-        q1d.strip_via(strip, track_mid)
-    y = q1d.gate_contact("bottom")
-    q1d.stub(q1d.gates[0], y, bottom_tracks["PHIFN"])
-    c.hwire("Metal2", q1.strips[1], q2.strips[0], track_mid)
-
-    q3.strip_via(0, track_mid)
-    q3.extend(0, q3.y - 0.40)
-    q3.extend(1, track_vlo - 0.15)
-    c.via(q3.strips[1], track_vlo, "Metal1", "Metal2")
-    y = q3.gate_contact("bottom")
-    q3.stub(q3.gates[0], y, track_out, via_at_end=False)
-    c.via(q3.gates[0], track_out, "Metal1", "Metal3")
-    column_line("INH", q3.gates[0])
-
-    q2.strip_via(0, track_mid)
-    y = q2.gate_contact("bottom")
-    q2.stub(q2.gates[0], y, bottom_tracks["PHIS"])
-    c.hwire("Metal2", x_phis, q2.gates[0], bottom_tracks["PHIS"])
-    c.via(x_phis, bottom_tracks["PHIS"], "Metal2", "Metal3")
-    column_line("PHIS", x_phis)
-
-    # STORAGE NODE: Q2, Q2D, Q4 and the gate of Q5
-    s_devices = [(q2, 1)] + ([(q2d, 0), (q2d, 1)] if q2d else []) + [(q4, 0)]
-    for transistor, strip in s_devices:
-        transistor.extend(strip, s_bar + 0.15)
-    c.box("Metal1", q2.strips[1] - 0.145, s_bar - 0.15, q4.strips[0] + 0.08, s_bar + 0.15)
-    c.label("Metal1", "S", q4.strips[0], s_bar, port=False)
-    if q2d:
-        y = q2d.gate_contact("bottom")
-        q2d.stub(q2d.gates[0], y, bottom_tracks["PHISN"])
-        c.hwire("Metal2", x_phisn, q2d.gates[0], bottom_tracks["PHISN"])
-        c.via(x_phisn, bottom_tracks["PHISN"], "Metal2", "Metal3")
-        column_line("PHISN", x_phisn)
-    else:
-        c.box("Metal3", x_phisn - METAL_WIDTH / 2, column[0], x_phisn + METAL_WIDTH / 2, column[0] + 1.0)
-        c.label("Metal3", "PHISN", x_phisn, column[0] + 0.3)
-    y = q4.gate_contact("bottom")
-    q4.stub(q4.gates[0], y, bottom_tracks["RST"])
-    q4_vlo_x = snap(q4.right + 0.30)
-    c.box("Metal1", q4.strips[1] - 0.08, q4.top - 0.26, q4_vlo_x + 0.08, q4.top - 0.10)
-    c.box("Metal1", q4_vlo_x - 0.08, track_vlo, q4_vlo_x + 0.08, q4.top - 0.10)
-    c.via(q4_vlo_x, track_vlo, "Metal1", "Metal2")
-
+    # SIGNAL HALF: Q5, Q7, Q9, Q11, Q13
     y = q5.gate_contact("bottom")
     c.box("Metal1", q5.gates[0] - 0.08, s_bar, q5.gates[0] + 0.08, y)
-
-    # SHIELD: grounded Metal2 over the storage node, tied to VSS columns either side
-    s_via_x = q2.strips[1]
-    c.box("Metal2", s_via_x + 0.45, shield[0], x_vss_right + 0.15, shield[1])
-    column_line("VSS", x_vss_left, label=False)
-    column_line("VSS", x_vss_right, label=False)
-    c.via(x_vss_right, 0.5 * sum(shield), "Metal2", "Metal3")
-    for x in (x_vss_left, x_vss_right):
-        for y in (ring_bottom + 0.25, ring_top - 0.25):
-            c.via(x, y, "Metal2", "Metal3")
-
-    # STORAGE CAPACITOR: top plate on S, bottom plate on VSS
-    cap = device["C"]
-    mim_x, mim_y = snap(q2.right + 1.40), 1.0
-    c.pcell("cmim", {"w": f"{cap['w']:g}u", "l": f"{cap['l']:g}u"}, mim_x, mim_y)
-    c.via(s_via_x, s_bar, "Metal1", "Metal5")
-    c.centred("Metal5", s_via_x, s_bar, 0.62, 0.62)
-    c.centred("TopVia1", s_via_x, s_bar, 0.42, 0.42)
-    c.box("TopMetal1", s_via_x - 0.63, s_bar - 0.82, mim_x + 0.5, s_bar + 0.82)
-    for y in (mim_y + 1.0, mim_y + cap["l"] - 1.0):
-        c.via(x_vss_right, y, "Metal3", "Metal5")
-
-    # SIGNAL HALF: Q5, Q7, Q9, Q11, Q13
     q5.strip_via(0, track_vss)
     a_via_x = snap(0.5 * (tap_a_metal[0] + tap_a_metal[2]))
     c.box("Metal1", a_via_x - 0.08, track_link, a_via_x + 0.08, tap_a_metal[1] + 0.1)
     c.via(a_via_x, track_link, "Metal1", "Metal2")
     c.box("Metal1", q5.strips[1] - 0.08, tap_a_metal[1] + 0.3, tap_a_metal[0] + 0.1, tap_a_metal[1] + 0.6)
 
-    wire_second_follower(c, q9, "OUT", (q11, 0), track_out, track_mid, track_drain, column_line)
+    wire_second_follower(c, q9, "OUT", (q11, 0), TRACK_OUT, TRACK_MID, track_drain, column)
 
     y = q9.gate_contact("top")
     a_link_x = q7.strips[0]
@@ -408,12 +470,12 @@ def draw_storage_cell(layout, design):
     x_colsel = snap(0.5 * (q13.right + q14.x))
     c.hwire("Metal2", q13.gates[0], q14.gates[0], track_colsel)
     c.via(x_colsel, track_colsel, "Metal2", "Metal3")
-    column_line("COLSELN", x_colsel)
+    c.column_line("COLSELN", x_colsel, column)
     c.box("Metal1", q14.strips[1] - 0.08, track_drain + 0.40, q12.strips[0] + 0.08, track_drain + 0.60)
     y = q12.gate_contact("top")
     q12.stub(q12.gates[0], y, track_rowsel)
 
-    wire_second_follower(c, q10, "OUTB", (q12, 1), track_out, track_mid, track_drain, column_line)
+    wire_second_follower(c, q10, "OUTB", (q12, 1), TRACK_OUT, TRACK_MID, track_drain, column)
 
     y = q10.gate_contact("top")
     ab_link_x = q10.strips[1]
@@ -433,14 +495,12 @@ def draw_storage_cell(layout, design):
     c.box("Metal1", tap_ab_metal[2] - 0.1, tap_ab_metal[1] + 0.3, q6.strips[0] + 0.08, tap_ab_metal[1] + 0.6)
     y = q6.gate_contact("top")
     c.via(q6.gates[0], y, "Metal1", "Metal3")
-    column_line("VREF", q6.gates[0])
+    c.column_line("VREF", q6.gates[0], column)
 
     return cell.cell
 
 
-def main():
-    chosen = globals().get("chosen") or str(ROOT / "design" / "chosen.toml")
-    output = globals().get("output") or str(ROOT / "build" / "gds" / "ms_cell.gds")
+def write_gds(draw, chosen, output):
     try:
         design = design_module.load(chosen)
     except design_module.DesignError as error:
@@ -449,12 +509,18 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = draw_storage_cell(layout, design)
+    top = draw(layout, design)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(output, options)
     print(f"wrote {output} ({top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um)")
 
+def main():
+    chosen = globals().get("chosen") or str(ROOT / "design" / "chosen.toml")
+    output = globals().get("output") or str(ROOT / "build" / "gds" / "ms_cell.gds")
+    write_gds(draw_storage_cell, chosen, output)
 
-main()
+
+if __name__ == "__main__":
+    main()

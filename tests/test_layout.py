@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,52 +7,70 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from kotka_sizer import design as design_module
+
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = "layout/storage_cell.py"
+SCRIPTS = {"storage": "layout/storage_cell.py", "reference": "layout/reference_cell.py"}
 
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 DRAWING = 0  # datatype of drawn metal
+MIM = (36, 0)
 
 
-def run_layout(chosen, output):
+def run_layout(script, chosen, output):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
 
     # Check the script first, because klayout fails on a missing script too and
     # the error cases below would then pass for the wrong reason.
-    assert (ROOT / SCRIPT).is_file(), f"{SCRIPT} does not exist"
+    assert (ROOT / script).is_file(), f"{script} does not exist"
 
     env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     return subprocess.run(
-        [klayout, "-zz", "-rd", f"chosen={chosen}", "-rd", f"output={output}", "-r", SCRIPT],
+        [klayout, "-zz", "-rd", f"chosen={chosen}", "-rd", f"output={output}", "-r", script],
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
 
-def ports():
-    for line in (ROOT / "cells" / "ms_cell.spice").read_text().splitlines():
+def cell_name(design, kind):
+    return design["cell"] if kind == "storage" else design["reference"]["cell"]
+
+
+def ports(cell):
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "ms_cell":
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
-    raise AssertionError("cells/ms_cell.spice has no .subckt ms_cell line")
+    raise AssertionError(f"cells/{cell}.spice has no .subckt {cell} line")
 
 
-@pytest.fixture(scope="module")
-def layout(tmp_path_factory):
-    output = tmp_path_factory.mktemp("layout") / "ms_cell.gds"
-    result = run_layout("design/chosen.toml", output)
+def build(kind, chosen, directory):
+    cell = cell_name(design_module.load(ROOT / chosen), kind)
+    output = directory / f"{cell}.gds"
+    result = run_layout(SCRIPTS[kind], chosen, output)
     assert result.returncode == 0, result.stdout + result.stderr
 
     layout = kdb.Layout()
     layout.read(str(output))
-    assert layout.cell("ms_cell") is not None, "the GDS has no cell ms_cell"
-    return layout
+    assert layout.cell(cell) is not None, f"the GDS has no cell {cell}"
+    return cell, layout
+
+
+def mim_count(layout, cell):
+    index = layout.find_layer(*MIM)
+    return 0 if index is None else kdb.Region(layout.cell(cell).begin_shapes_rec(index)).merged().count()
+
+
+@pytest.fixture(scope="module", params=list(SCRIPTS))
+def built(request, tmp_path_factory):
+    return build(request.param, "design/chosen.toml", tmp_path_factory.mktemp("layout"))
 
 
 @pytest.fixture(scope="module")
-def labels(layout):
+def labels(built):
+    cell, layout = built
     found = {}
-    top = layout.cell("ms_cell")
+    top = layout.cell(cell)
     for index in layout.layer_indexes():
         number = layout.get_info(index).layer
         for shape in top.shapes(index).each(kdb.Shapes.STexts):
@@ -61,44 +80,70 @@ def labels(layout):
 
 # PORT LABELS
 
-def test_every_port_labelled(labels):
-    missing = [port for port in ports() if port not in labels]
-    assert not missing, f"ports without a label in ms_cell: {missing}"
+def test_every_port_labelled(built, labels):
+    cell, _ = built
+    missing = [port for port in ports(cell) if port not in labels]
+    assert not missing, f"ports without a label in {cell}: {missing}"
 
 
-def test_port_labels_on_metal(labels):
-    wrong = [(port, number) for port in ports() for number, _ in labels.get(port, []) if number not in METALS]
-    assert not wrong, f"port labels off the metal layers: {wrong}"
+def test_port_labels_on_metal(built, labels):
+    cell, _ = built
+    wrong = [(port, number) for port in ports(cell) for number, _ in labels.get(port, []) if number not in METALS]
+    assert not wrong, f"port labels off the metal layers in {cell}: {wrong}"
 
 
-def test_port_labels_on_drawn_metal(layout, labels):
-    top = layout.cell("ms_cell")
+def test_port_labels_on_drawn_metal(built, labels):
+    cell, layout = built
+    top = layout.cell(cell)
     floating = []
-    for port in ports():
+    for port in ports(cell):
         for number, position in labels.get(port, []):
             index = layout.find_layer(number, DRAWING)
             drawn = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
             probe = kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
             if drawn.interacting(probe).is_empty():
                 floating.append((port, METALS.get(number, number), f"{position.x},{position.y}"))
-    assert not floating, f"port labels on no drawn shape of their metal: {floating}"
+    assert not floating, f"port labels on no drawn shape of their metal in {cell}: {floating}"
+
+
+# REFERENCE UNITS
+
+def test_reference_has_k_units(tmp_path):
+    k = design_module.load(ROOT / "design" / "chosen.toml")["reference"]["k"]
+    cell, layout = build("reference", "design/chosen.toml", tmp_path)
+
+    assert mim_count(layout, cell) == k
+
+
+def test_reference_follows_k(tmp_path):
+    # An odd k takes the single-row arrangement.
+    k = 5 if design_module.load(ROOT / "design" / "chosen.toml")["reference"]["k"] == 3 else 3
+    text, count = re.subn(r"(?m)^k = \d+$", f"k = {k}", (ROOT / "design" / "chosen.toml").read_text())
+    assert count == 1, "design/chosen.toml has no single 'k = N' line"
+    chosen = tmp_path / "other_k_chosen.toml"
+    chosen.write_text(text)
+    cell, layout = build("reference", chosen, tmp_path)
+
+    assert mim_count(layout, cell) == k
 
 
 # BAD DESIGN POINTS
 
-def test_unknown_kit(tmp_path):
-    output = tmp_path / "ms_cell.gds"
-    result = run_layout("tests/cases/nokit_chosen.toml", output)
+@pytest.mark.parametrize("kind", SCRIPTS)
+def test_unknown_kit(kind, tmp_path):
+    output = tmp_path / "cell.gds"
+    result = run_layout(SCRIPTS[kind], "tests/cases/nokit_chosen.toml", output)
 
     assert result.returncode != 0
     assert "nokit" in result.stdout + result.stderr
     assert not output.exists()
 
 
-def test_missing_design_point(tmp_path):
-    output = tmp_path / "ms_cell.gds"
+@pytest.mark.parametrize("kind", SCRIPTS)
+def test_missing_design_point(kind, tmp_path):
+    output = tmp_path / "cell.gds"
     chosen = tmp_path / "absent_chosen.toml"
-    result = run_layout(chosen, output)
+    result = run_layout(SCRIPTS[kind], chosen, output)
 
     assert result.returncode != 0
     assert "absent_chosen.toml" in result.stdout + result.stderr
