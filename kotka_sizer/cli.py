@@ -21,6 +21,8 @@ def measure_command(argv):
     parser.add_argument("--variables", default=str(variables_module.VARIABLES), help="bounded variables (TOML)")
     parser.add_argument("--out", default=str(MEASURE_OUT), help="folder of the table and the run folders")
     parser.add_argument("--jobs", type=int, default=None, help="runs side by side (default: the usable cores)")
+    parser.add_argument("--bench", action="append", default=None,
+                        help="run only this bench (repeat for more; default: every bench that has a template)")
     args = parser.parse_args(argv)
 
     try:
@@ -33,6 +35,12 @@ def measure_command(argv):
 
     out = Path(args.out)
     benches = [name for name, deck in config.benches.items() if netlist.bench_template(deck)]
+    unknown = sorted(set(args.bench or []) - set(benches))
+    if unknown:
+        print(f"error: no bench with a template named {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    if args.bench:
+        benches = [name for name in benches if name in args.bench]
     measured = [row for row in config.spec.rows if row.bench in benches and not row.samples]
     unmeasured = [row for row in config.spec.rows if row not in measured]
     started = time.monotonic()
@@ -59,7 +67,12 @@ def measure_command(argv):
     print()
     print(table, end="")
     for row in unmeasured:
-        reason = "mismatch rows are judged by signoff run" if row.bench in benches else f"no bench {row.bench}"
+        if row.bench in benches:
+            reason = "mismatch rows are judged by signoff run"
+        elif row.bench in config.benches:
+            reason = f"bench {row.bench} not run"
+        else:
+            reason = f"no bench {row.bench}"
         print(f"not measured: {row.name} ({reason})")
     print(f"wrote {out / 'table.md'} and {out / 'table.csv'}")
 

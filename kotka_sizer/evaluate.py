@@ -13,9 +13,9 @@ class Bench:
 
 
 def prepare(config, design, variables):
-    """The parametric cell and the circuits of every bench that has a template."""
+    """The parametric cells and the circuits of every bench that has a template."""
     parametric = variables_module.parametrize(design, variables)
-    cell = netlist.render(parametric, netlist.CELL_TEMPLATE)
+    cell = "".join(netlist.render(parametric, template) for template in netlist.CELL_TEMPLATES)
     benches = {}
     for name, deck in config.benches.items():
         template = netlist.bench_template(deck)

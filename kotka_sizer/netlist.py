@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from kotka_sizer import clocks
 from kotka_sizer import design as design_module
 
 TEMPLATES = design_module.ROOT / "templates"
@@ -18,6 +19,9 @@ RENDERED = [
     (REFERENCE_TEMPLATE, "cells/{reference}.spice"),
     ("write.sp.j2", "benches/write.sp"),
     ("boundary.sp.j2", "benches/boundary.sp"),
+    ("droop.sp.j2", "benches/droop.sp"),
+    ("inl.sp.j2", "benches/inl.sp"),
+    ("readout.sp.j2", "benches/readout.sp"),
 ]
 
 
@@ -118,7 +122,8 @@ def environment(template_dir=TEMPLATES):
         trim_blocks=False,
         extensions=["jinja2.ext.do"],
     )
-    env.globals.update(num=num, um=um, ua=ua, ns=ns)
+    env.globals.update(num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, write_sequences=clocks.write_sequences,
+                       write_sequence=clocks.WriteSequence)
     return env
 
 

@@ -19,6 +19,7 @@ class Variable:
     sets: tuple  # dotted paths into the design point
     min: float
     max: float
+    whole: bool = False  # takes whole numbers only
 
 
 def _lookup(design, path):
@@ -57,7 +58,7 @@ def load(path=VARIABLES, design=None):
         where = f"{path}: variable {name}"
         if not isinstance(table, dict):
             raise VariableError(f"{where}: must be a table")
-        extra = set(table) - {"sets", "min", "max"}
+        extra = set(table) - {"sets", "min", "max", "whole"}
         if extra:
             raise VariableError(f"{where}: unknown keys {sorted(extra)}")
         sets = table.get("sets")
@@ -67,6 +68,11 @@ def load(path=VARIABLES, design=None):
         high = design_module.number(where, table, "max", VariableError)
         if low >= high:
             raise VariableError(f"{where}: min {low:g} is not below max {high:g}")
+        whole = table.get("whole", False)
+        if not isinstance(whole, bool):
+            raise VariableError(f"{where}: 'whole' must be true or false, found {whole!r}")
+        if whole and (low != int(low) or high != int(high)):
+            raise VariableError(f"{where}: a whole variable needs whole bounds, found {low:g} to {high:g}")
 
         values = []
         for target in sets:
@@ -86,7 +92,9 @@ def load(path=VARIABLES, design=None):
             raise VariableError(f"{where}: the design point gives its entries different values {values}")
         if not low <= values[0] <= high:
             raise VariableError(f"{where}: the design point's {values[0]:g} is outside {low:g} to {high:g}")
-        variables[name] = Variable(name=name, sets=tuple(sets), min=low, max=high)
+        if whole and values[0] != int(values[0]):
+            raise VariableError(f"{where}: the design point's {values[0]:g} is not a whole number")
+        variables[name] = Variable(name=name, sets=tuple(sets), min=low, max=high, whole=whole)
     return variables
 
 
@@ -111,6 +119,8 @@ def check(candidate, variables, where="candidate"):
         if not variable.min <= value <= variable.max:
             raise VariableError(
                 f"{where}: {name} = {value:g} is outside its bounds {variable.min:g} to {variable.max:g}")
+        if variable.whole and value != int(value):
+            raise VariableError(f"{where}: {name} = {value:g} is not a whole number")
 
 
 def apply(design, candidate, variables):

@@ -27,7 +27,12 @@ VIA = 0.19
 VIA_PAD = 0.29             # via plus 0.05 on every side, meets every enclosure rule
 INNER_PAD = 0.39           # a pad that is only part of a stack must meet the 0.144 um2 area rule
 DEVICE_GAP = 0.60
+MIN_AREA = 0.144           # Metal2 to Metal5
 WELL_SPACE = 1.85          # n-wells on different nets (NW.b1 is 1.8)
+WELL_MARGIN = 0.31         # n-well beyond a PMOS
+TAP_MARGIN = 0.24          # n-well beyond a well tap
+TAP_SIZE = 1.0
+TAP_GAP = 0.25             # PMOS to well tap, 0.18 of pSD (pSD.c) and 0.03 beyond it (pSD.d1)
 RING_WIDTH = 0.50
 CONTACT_PITCH = 0.40       # guard ring contacts
 
@@ -39,6 +44,8 @@ S_BAR = 4.45
 SHIELD = (4.1, 4.9)
 MIM_Y = 1.0
 RING_BOTTOM = -4.6
+
+UPPER_ROW = ("Q5", "Q7", "Q11", "Q13", "Q14", "Q12", "Q8", "Q6")
 
 
 def snap(value):
@@ -63,7 +70,11 @@ class Cell:
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def hwire(self, layer, x1, x2, y, width=METAL_WIDTH):
-        self.box(layer, min(x1, x2) - VIA_PAD / 2, y - width / 2, max(x1, x2) + VIA_PAD / 2, y + width / 2)
+        left, right = min(x1, x2) - VIA_PAD / 2, max(x1, x2) + VIA_PAD / 2
+        short = MIN_AREA / width - (right - left)
+        if short > 0:
+            left, right = left - short / 2, right + short / 2
+        self.box(layer, left, y - width / 2, right, y + width / 2)
 
     def vwire(self, layer, x, y1, y2, width=METAL_WIDTH):
         self.box(layer, x - width / 2, min(y1, y2) - VIA_PAD / 2, x + width / 2, max(y1, y2) + VIA_PAD / 2)
@@ -137,12 +148,12 @@ class Transistor:
     def right(self):
         return snap(self.x + self.width)
 
-    def gate_contact(self, side):
+    def gate_contact(self, side, lowest=None):
         if side == "bottom":
             y = snap(self.y - GATE_CONTACT_GAP)
             poly_end = self.y - 0.18
         else:
-            y = snap(self.top + GATE_CONTACT_GAP)
+            y = snap(max(self.top + GATE_CONTACT_GAP, lowest or 0.0))
             poly_end = self.top + 0.18
         c = self.cell
         half = max(0.15, self.l / 2)
@@ -160,11 +171,17 @@ class Transistor:
         if via_at_end:
             self.cell.via(x, y_to, "Metal1", "Metal2")
 
-    def strip_via(self, index, y, upper="Metal2"):
+    def strip_via(self, index, y, upper="Metal2", reach=False):
         x = self.strips[index]
         if not self.y - 0.02 <= y - VIA_PAD / 2 or not y + VIA_PAD / 2 <= self.top + 0.02:
-            raise RuntimeError(f"{self.name}: strip {index} spans {self.y:g} to {self.top:g} um, no room for a via at {y:g}")
+            if not reach:
+                raise RuntimeError(
+                    f"{self.name}: strip {index} spans {self.y:g} to {self.top:g} um, no room for a via at {y:g}")
+            self.extend(index, y)
         self.cell.via(x, y, "Metal1", upper)
+
+    def parity(self, parity):
+        return list(range(parity, self.ng + 1, 2))
 
     def extend(self, index, y_to):
         x = self.strips[index]
@@ -347,27 +364,81 @@ def draw_write_unit(c, device, x, y, frame, labelled=True):
         top_plate=top_plate, track_mid=track_mid)
 
 
+def place_well(c, left, right, bottom, top, tap_x):
+    """Draws an n-well with a tap at tap_x, and returns the tap's Metal1 box."""
+    # The kit derives a buried layer from every n-well over 3 um wide, and the
+    # tap draws its own. Where the two overlap at a corner they fail NBL.a, so
+    # the tap is centred in the well's height.
+    height = max(top - bottom, TAP_SIZE + 2 * TAP_MARGIN)
+    tap_y = snap(bottom + height / 2 - TAP_SIZE / 2)
+    c.box("NWell", left, bottom, right, 2 * tap_y + TAP_SIZE - bottom)
+    return draw_well_tap(c, tap_x, tap_y)
+
+
+def tie_to_tap(c, transistor, strip, tap):
+    y = min(max(0.5 * (tap[1] + tap[3]), transistor.y + 0.15), transistor.top - 0.15)
+    x = transistor.strips[strip]
+    edge = tap[0] + 0.1 if tap[0] > x else tap[2] - 0.1
+    c.box("Metal1", x - 0.08, y - 0.15, edge, y + 0.15)
+
+
+def fill_implant(c, devices):
+    # p+ implant over the gaps
+    for left, right in zip(devices, devices[1:]):
+        c.box("pSD", left.right, left.y - 0.30, right.x, min(left.top, right.top) + 0.30)
+
+
+def align_gate(device, targets, least):
+    """Left edge that puts a device's first gate under the first target x it can reach."""
+    offset = 0.34 + device["l"] / 2
+    return next((snap(x - offset) for x in targets if x - offset >= least), snap(least))
+
+
+def link_gate(c, follower, x, y_to):
+    y = follower.gate_contact("top")
+    if not follower.gates[0] <= x <= follower.gates[-1]:
+        c.box("Metal1", min(x - 0.08, follower.gates[0] - 0.15), y - 0.15,
+              max(x + 0.08, follower.gates[-1] + 0.15), y + 0.15)
+    c.box("Metal1", x - 0.08, y, x + 0.08, y_to)
+
+
+def drop_to_line(c, transistor, strips, y):
+    for strip in strips:
+        transistor.extend(strip, y - 0.15)
+        c.via(transistor.strips[strip], y, "Metal1", "Metal2")
+
+
 def wire_second_follower(c, follower, bus, switch, track_out, track_mid, track_drain, column):
     # Sources on the outer and every second strip drive the bus column; the
     # drains go up to the first read switch on a Metal3 jumper.
-    sources = range(0, follower.ng + 1, 2)
-    drains = range(1, follower.ng + 1, 2)
+    sources, drains = follower.parity(0), follower.parity(1)
     for strip in sources:
-        follower.strip_via(strip, track_out)
+        follower.strip_via(strip, track_out, reach=True)
     middle = follower.strips[sources[len(sources) // 2]]
     c.hwire("Metal2", follower.strips[sources[0]], follower.strips[sources[-1]], track_out)
     c.via(middle, track_out, "Metal2", "Metal3")
     c.column_line(bus, middle, column)
     for strip in drains:
-        follower.strip_via(strip, track_mid)
+        follower.strip_via(strip, track_mid, reach=True)
     jumper = follower.strips[drains[-1]]
     c.hwire("Metal2", follower.strips[drains[0]], jumper, track_mid)
     c.via(jumper, track_mid, "Metal2", "Metal3")
     c.vwire("Metal3", jumper, track_mid, track_drain)
     c.via(jumper, track_drain, "Metal2", "Metal3")
-    transistor, strip = switch
-    c.hwire("Metal2", jumper, transistor.strips[strip], track_drain)
-    transistor.strip_via(strip, track_drain)
+    transistor, strips = switch
+    ends = [transistor.strips[strip] for strip in (strips[0], strips[-1])]
+    c.hwire("Metal2", min(ends + [jumper]), max(ends + [jumper]), track_drain)
+    for strip in strips:
+        transistor.strip_via(strip, track_drain)
+
+
+def join_switches(c, first, second, y):
+    left, right = first.parity(1), second.parity(0)
+    for strip in left:
+        first.strip_via(strip, y)
+    for strip in right:
+        second.strip_via(strip, y)
+    c.hwire("Metal2", first.strips[left[0]], second.strips[right[-1]], y)
 
 
 def draw_storage_cell(layout, design):
@@ -377,35 +448,43 @@ def draw_storage_cell(layout, design):
     write = plan_write_path(device, 0.0)
 
     # VERTICAL PLAN (um)
-    ring_bottom, ring_top = RING_BOTTOM, 13.4
+    # Fingers over 4 um tall push the lines above the PMOS band, and the ring,
+    # up. VBP also clears the Metal2 pad of the via on Q6's gate. Short fingers
+    # reach up to their supply line, and their gate contacts go above its via.
     row2 = 6.0                          # PMOS band
-    track_link = 5.3                    # A and AB between the rows
-    track_vdd, track_vss, track_drain = 6.9, 7.6, 8.5
-    track_vbp, track_rowsel, track_colsel = 10.9, 11.5, 12.1
+    track_link = 5.3                    # A and AB under the band
+    track_vdd, track_vss, track_drain, track_node = 6.9, 7.6, 8.5, 9.1
+    finger = {name: snap(device[name]["w"] / device[name]["ng"]) for name in UPPER_ROW}
+    track_vbp = snap(row2 + max(max(finger.values()) + 0.9, finger["Q6"] + 0.905, 4.9))
+    over_vdd = track_vdd + VIA_PAD / 2 + 0.33                      # lowest gate contact over a VDD via
+    over_vss = track_vss + (SUPPLY_WIDTH + INNER_PAD) / 2 + 0.21   # lowest gate via over the VSS line
+    track_rowsel, track_colsel = snap(track_vbp + 0.6), snap(track_vbp + 1.2)
+    ring_bottom, ring_top = RING_BOTTOM, snap(track_colsel + 1.3)
+    well_bottom = row2 - WELL_MARGIN
 
-    # ROW 1: SECOND FOLLOWERS
-    q9 = Transistor(c, "Q9", device["Q9"], write.x_vss_right + 0.30, ROW1_TOP, top_aligned=True)
-    q10 = Transistor(c, "Q10", device["Q10"], q9.right + 0.80, ROW1_TOP, top_aligned=True)
-
-    # ROW 2: FOLLOWERS, MIRROR SOURCES AND READ SWITCHES
+    # ROW 2: A WELL, VDD WELL WITH ITS TAP AMID THE READ SWITCHES, AB WELL
     q5 = Transistor(c, "Q5", device["Q5"], (write.q2 if write.q2d is None else write.q2d) + 0.10, row2)
-    tap_a = (snap(q5.right + 0.55), row2)
-    well_a = (q5.x - 0.31, row2 - 0.31, tap_a[0] + 1.24, max(q5.top, row2 + 1.0) + 0.31)
-    q7 = Transistor(c, "Q7", device["Q7"], well_a[2] + WELL_SPACE + 0.31, row2)
-    q11 = Transistor(c, "Q11", device["Q11"], max(q7.right + DEVICE_GAP, q10.strips[1] - 0.15), row2)
+    tap_a_x = snap(q5.right + TAP_GAP)
+    q7 = Transistor(c, "Q7", device["Q7"], tap_a_x + TAP_SIZE + TAP_MARGIN + WELL_SPACE + WELL_MARGIN, row2)
+    q11 = Transistor(c, "Q11", device["Q11"], q7.right + DEVICE_GAP, row2)
     q13 = Transistor(c, "Q13", device["Q13"], q11.right + 0.50, row2)
-    q14 = Transistor(c, "Q14", device["Q14"], q13.right + DEVICE_GAP, row2)
+    tap_vdd_x = snap(q13.right + TAP_GAP)
+    q14 = Transistor(c, "Q14", device["Q14"], tap_vdd_x + TAP_SIZE + TAP_GAP, row2)
     q12 = Transistor(c, "Q12", device["Q12"], q14.right + 0.50, row2)
     q8 = Transistor(c, "Q8", device["Q8"], q12.right + DEVICE_GAP, row2)
-    tap_vdd = (q8.x, snap(q8.top + 0.80))
-    well_vdd = (q7.x - 0.31, row2 - 0.31, q8.right + 0.31,
-                max(t.top for t in (q7, q11, q13, q14, q12, q8, )) + 0.31)
-    well_vdd = (well_vdd[0], well_vdd[1], well_vdd[2], max(well_vdd[3], tap_vdd[1] + 1.24))
-    tap_ab = (snap(well_vdd[2] + WELL_SPACE + 0.24), row2)
-    q6 = Transistor(c, "Q6", device["Q6"], tap_ab[0] + 1.0 + 0.55, row2)
-    well_ab = (tap_ab[0] - 0.24, row2 - 0.31, q6.right + 0.31, max(q6.top, row2 + 1.0) + 0.31)
+    tap_ab_x = snap(q8.right + WELL_MARGIN + WELL_SPACE + TAP_MARGIN)
+    q6 = Transistor(c, "Q6", device["Q6"], tap_ab_x + TAP_SIZE + TAP_GAP, row2)
 
-    ring_left, ring_right = 0.0, snap(max(well_ab[2], q10.right) + 1.2)
+    # ROW 1: SECOND FOLLOWERS, each under the mirror source on its gate
+    a_strips, ab_strips = q7.parity(0), q8.parity(1)
+    a_x = [q7.strips[strip] for strip in a_strips]
+    ab_x = [q8.strips[strip] for strip in ab_strips]
+    q9_x = align_gate(device["Q9"], a_x, write.x_vss_right + 0.30)
+    q9 = Transistor(c, "Q9", device["Q9"], q9_x, ROW1_TOP, top_aligned=True)
+    q10_x = align_gate(device["Q10"], ab_x, q9.right + 0.80)
+    q10 = Transistor(c, "Q10", device["Q10"], q10_x, ROW1_TOP, top_aligned=True)
+
+    ring_left, ring_right = 0.0, snap(max(q6.right + WELL_MARGIN, q10.right) + 1.2)
 
     # WRITE PATH AND STORAGE CAPACITOR
     unit = draw_write_unit(c, device, 0.0, 0.0, (ring_left, ring_bottom, ring_right, ring_top))
@@ -413,13 +492,15 @@ def draw_storage_cell(layout, design):
     c.label("Metal1", "S", unit.q4.strips[0], s_bar, port=False)
 
     # WELLS AND TAPS
-    for well in (well_a, well_vdd, well_ab):
-        c.box("NWell", *well)
-    c.box("pSD", q7.x - 0.18, row2 - 0.30, q8.right + 0.18, q8.top + 0.30)
-    c.box("pSD", q11.x - 0.18, row2 - 0.30, q12.right + 0.18, max(q11.top, q12.top) + 0.30)
-    tap_a_metal = draw_well_tap(c, *tap_a)
-    tap_vdd_metal = draw_well_tap(c, *tap_vdd)
-    tap_ab_metal = draw_well_tap(c, *tap_ab)
+    vdd_devices = (q7, q11, q13, q14, q12, q8)
+    tap_a = place_well(c, q5.x - WELL_MARGIN, tap_a_x + TAP_SIZE + TAP_MARGIN, well_bottom,
+                       q5.top + WELL_MARGIN, tap_a_x)
+    tap_vdd = place_well(c, q7.x - WELL_MARGIN, q8.right + WELL_MARGIN, well_bottom,
+                         max(t.top for t in vdd_devices) + WELL_MARGIN, tap_vdd_x)
+    tap_ab = place_well(c, tap_ab_x - TAP_MARGIN, q6.right + WELL_MARGIN, well_bottom,
+                        q6.top + WELL_MARGIN, tap_ab_x)
+    fill_implant(c, vdd_devices[:3])
+    fill_implant(c, vdd_devices[3:])
 
     # READOUT ROW LINES (Metal2)
     span = (ring_left, ring_right)
@@ -430,70 +511,75 @@ def draw_storage_cell(layout, design):
     c.row_line("VBP", track_vbp, span)
     c.row_line("ROWSELN", track_rowsel, span)
     column = (ring_bottom, ring_top)
+    x_vdd_tap = snap(0.5 * (tap_vdd[0] + tap_vdd[2]))
+    c.box("Metal1", x_vdd_tap - 0.08, track_vdd, x_vdd_tap + 0.08, tap_vdd[1] + 0.1)
+    c.via(x_vdd_tap, track_vdd, "Metal1", "Metal2")
 
     # SIGNAL HALF: Q5, Q7, Q9, Q11, Q13
+    # Q5's strip next to its tap is A. Its gate takes S from below, so further
+    # A strips are joined above the device.
     y = q5.gate_contact("bottom")
     c.box("Metal1", q5.gates[0] - 0.08, s_bar, q5.gates[0] + 0.08, y)
-    q5.strip_via(0, track_vss)
-    a_via_x = snap(0.5 * (tap_a_metal[0] + tap_a_metal[2]))
-    c.box("Metal1", a_via_x - 0.08, track_link, a_via_x + 0.08, tap_a_metal[1] + 0.1)
+    for strip in q5.parity(1 - q5.ng % 2):
+        q5.strip_via(strip, track_vss, reach=True)
+    q5_a = q5.parity(q5.ng % 2)
+    if len(q5_a) > 1:
+        bar = max(q5.top, track_vss + VIA_PAD / 2) + 0.25
+        for strip in q5_a:
+            q5.extend(strip, bar + 0.20)
+        c.box("Metal1", q5.strips[q5_a[0]] - 0.08, bar, q5.strips[q5_a[-1]] + 0.08, bar + 0.20)
+    tie_to_tap(c, q5, q5.ng, tap_a)
+    a_via_x = snap(0.5 * (tap_a[0] + tap_a[2]))
+    c.box("Metal1", a_via_x - 0.08, track_link, a_via_x + 0.08, tap_a[1] + 0.1)
     c.via(a_via_x, track_link, "Metal1", "Metal2")
-    c.box("Metal1", q5.strips[1] - 0.08, tap_a_metal[1] + 0.3, tap_a_metal[0] + 0.1, tap_a_metal[1] + 0.6)
 
-    wire_second_follower(c, q9, "OUT", (q11, 0), TRACK_OUT, TRACK_MID, track_drain, column)
-
-    y = q9.gate_contact("top")
-    a_link_x = q7.strips[0]
-    if not q9.gates[0] <= a_link_x <= q9.gates[-1]:
-        a_link_x = q9.gates[-1]
-    c.box("Metal1", a_link_x - 0.08, y, a_link_x + 0.08, row2)
-    q7.extend(0, track_link - 0.15)
-    if a_link_x != q7.strips[0]:
-        c.box("Metal1", a_link_x - 0.08, track_link - 0.15, q7.strips[0] + 0.08, track_link + 0.15)
-    c.via(a_link_x, track_link, "Metal1", "Metal2")
-    c.hwire("Metal2", a_via_x, a_link_x, track_link)
-    q7.strip_via(1, track_vdd)
-    y = q7.gate_contact("top")
+    drop_to_line(c, q7, a_strips, track_link)
+    c.hwire("Metal2", a_via_x, a_x[-1], track_link)
+    for strip in q7.parity(1):
+        q7.strip_via(strip, track_vdd, reach=True)
+    y = q7.gate_contact("top", over_vdd)
     q7.stub(q7.gates[0], y, track_vbp)
+
+    wire_second_follower(c, q9, "OUT", (q11, q11.parity(0)), TRACK_OUT, TRACK_MID, track_drain, column)
+    link_gate(c, q9, min(a_x, key=lambda x: abs(x - q9.gates[0])), track_link)
 
     y = q11.gate_contact("top")
     q11.stub(q11.gates[0], y, track_rowsel)
-    c.box("Metal1", q11.strips[1] - 0.08, track_drain + 0.40, q13.strips[0] + 0.08, track_drain + 0.60)
-    q13.strip_via(1, track_vdd)
+    join_switches(c, q11, q13, track_node)
+    for strip in q13.parity(1):
+        q13.strip_via(strip, track_vdd)
     y = q13.gate_contact("top")
     q13.stub(q13.gates[0], y, track_colsel)
 
     # REFERENCE HALF: Q6, Q8, Q10, Q12, Q14
-    q14.strip_via(0, track_vdd)
+    for strip in q14.parity(0):
+        q14.strip_via(strip, track_vdd)
     y = q14.gate_contact("top")
     q14.stub(q14.gates[0], y, track_colsel)
     x_colsel = snap(0.5 * (q13.right + q14.x))
     c.hwire("Metal2", q13.gates[0], q14.gates[0], track_colsel)
     c.via(x_colsel, track_colsel, "Metal2", "Metal3")
     c.column_line("COLSELN", x_colsel, column)
-    c.box("Metal1", q14.strips[1] - 0.08, track_drain + 0.40, q12.strips[0] + 0.08, track_drain + 0.60)
+    join_switches(c, q14, q12, track_node)
     y = q12.gate_contact("top")
     q12.stub(q12.gates[0], y, track_rowsel)
 
-    wire_second_follower(c, q10, "OUTB", (q12, 1), TRACK_OUT, TRACK_MID, track_drain, column)
+    wire_second_follower(c, q10, "OUTB", (q12, q12.parity(1)), TRACK_OUT, TRACK_MID, track_drain, column)
+    link_gate(c, q10, min(ab_x, key=lambda x: abs(x - q10.gates[0])), track_link)
 
-    y = q10.gate_contact("top")
-    ab_link_x = q10.strips[1]
-    c.box("Metal1", ab_link_x - 0.08, y, ab_link_x + 0.08, track_link)
-    c.via(ab_link_x, track_link, "Metal1", "Metal2")
-    q8.strip_via(0, track_vdd)
-    q8.extend(1, track_link - 0.15)
-    c.via(q8.strips[1], track_link, "Metal1", "Metal2")
-    y = q8.gate_contact("top")
+    drop_to_line(c, q8, ab_strips, track_link)
+    for strip in q8.parity(0):
+        q8.strip_via(strip, track_vdd, reach=True)
+    y = q8.gate_contact("top", over_vdd)
     q8.stub(q8.gates[0], y, track_vbp)
-    c.box("Metal1", q8.strips[0] - 0.08, q8.top, q8.strips[0] + 0.08, tap_vdd_metal[1] + 0.1)
 
-    q6.extend(0, track_link - 0.15)
-    c.via(q6.strips[0], track_link, "Metal1", "Metal2")
-    c.hwire("Metal2", ab_link_x, q6.strips[0], track_link)
-    q6.strip_via(1, track_vss)
-    c.box("Metal1", tap_ab_metal[2] - 0.1, tap_ab_metal[1] + 0.3, q6.strips[0] + 0.08, tap_ab_metal[1] + 0.6)
-    y = q6.gate_contact("top")
+    q6_ab = q6.parity(0)
+    drop_to_line(c, q6, q6_ab, track_link)
+    c.hwire("Metal2", ab_x[0], q6.strips[q6_ab[-1]], track_link)
+    for strip in q6.parity(1):
+        q6.strip_via(strip, track_vss, reach=True)
+    tie_to_tap(c, q6, 0, tap_ab)
+    y = q6.gate_contact("top", over_vss)
     c.via(q6.gates[0], y, "Metal1", "Metal3")
     c.column_line("VREF", q6.gates[0], column)
 

@@ -7,13 +7,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_hot", "fs_cold"]
 
 
-def test_measure_every_bench_at_every_corner(tmp_path, capsys):
-    assert cli.main(["measure", "--out", str(tmp_path)]) == 0
+def test_measure_two_benches_at_every_corner(tmp_path, capsys):
+    assert cli.main(["measure", "--out", str(tmp_path), "--bench", "write", "--bench", "boundary"]) == 0
     printed = capsys.readouterr().out
 
     assert "[14/14] " in printed
     assert "| write_error | at most 0.4 mV |" in printed
-    assert "not measured: droop (no bench droop)" in printed
+    assert "not measured: droop (bench droop not run)" in printed
+    assert "not measured: npn_vce (no bench buffer)" in printed
     with (tmp_path / "table.csv").open() as handle:
         lines = list(csv.DictReader(handle))
     for row in ("write_error", "column_boundary"):
@@ -29,6 +30,12 @@ def test_measure_with_a_bad_specification(tmp_path, capsys):
 
     assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out")]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_measure_an_unknown_bench(tmp_path, capsys):
+    assert cli.main(["measure", "--out", str(tmp_path / "out"), "--bench", "nobench"]) == 2
+    assert "no bench with a template named nobench" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
 
 

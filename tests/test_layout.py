@@ -15,6 +15,9 @@ SCRIPTS = {"storage": "layout/storage_cell.py", "reference": "layout/reference_c
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 DRAWING = 0  # datatype of drawn metal
 MIM = (36, 0)
+NWELL, METAL1, METAL2 = 31, 8, 10
+METAL1_SPACE = 0.18        # um, M1.b
+METAL2_AREA = 0.144        # um2, M2.d
 
 
 def run_layout(script, chosen, output):
@@ -66,9 +69,7 @@ def built(request, tmp_path_factory):
     return build(request.param, "design/chosen.toml", tmp_path_factory.mktemp("layout"))
 
 
-@pytest.fixture(scope="module")
-def labels(built):
-    cell, layout = built
+def top_labels(cell, layout):
     found = {}
     top = layout.cell(cell)
     for index in layout.layer_indexes():
@@ -76,6 +77,31 @@ def labels(built):
         for shape in top.shapes(index).each(kdb.Shapes.STexts):
             found.setdefault(shape.text_string, []).append((number, shape.text_pos))
     return found
+
+
+def merged(layout, cell, layer):
+    index = layout.find_layer(layer, DRAWING)
+    return kdb.Region() if index is None else kdb.Region(layout.cell(cell).begin_shapes_rec(index)).merged()
+
+
+def with_devices(changes, path):
+    """Writes design/chosen.toml to path with some entries of its device tables changed."""
+    text = (ROOT / "design" / "chosen.toml").read_text()
+    for name, values in changes.items():
+        table = re.search(rf"(?ms)^\[device\.{name}\]\n.*?(?=^\[|\Z)", text)
+        assert table, f"design/chosen.toml has no [device.{name}] table"
+        body = table.group(0)
+        for key, value in values.items():
+            body, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value!r}", body)
+            assert count == 1, f"[device.{name}] has no single '{key} = ...' line"
+        text = text[:table.start()] + body + text[table.end():]
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def labels(built):
+    return top_labels(*built)
 
 
 # PORT LABELS
@@ -125,6 +151,57 @@ def test_reference_follows_k(tmp_path):
     cell, layout = build("reference", chosen, tmp_path)
 
     assert mim_count(layout, cell) == k
+
+
+# FINGER COUNTS
+# The readout is wired from the device table, so the storage cell must come
+# out whole at other finger counts too.
+
+SWITCHES = ("Q11", "Q13", "Q14", "Q12")
+FINGER_CASES = {
+    "chosen": {},
+    "single_finger_followers": {"Q9": {"ng": 1}, "Q10": {"ng": 1}, "Q7": {"w": 6.0, "ng": 1},
+                                "Q8": {"w": 6.0, "ng": 1}},
+    "short_fingers": {"Q5": {"ng": 2}, "Q6": {"ng": 2}, "Q7": {"w": 4.0, "ng": 5}, "Q8": {"w": 4.0, "ng": 5},
+                      "Q9": {"ng": 4}, "Q10": {"ng": 1}},
+    "multi_finger_switches": {name: {"w": 8.0, "ng": 2} for name in SWITCHES} | {
+        "Q5": {"w": 6.0, "ng": 3}, "Q6": {"w": 6.0, "ng": 3}, "Q9": {"w": 9.0, "ng": 3}, "Q10": {"w": 9.0, "ng": 3}},
+    "tall_pmos": {"Q5": {"w": 5.0}, "Q6": {"w": 5.0}, "Q7": {"w": 8.0, "l": 0.13, "ng": 4},
+                  "Q8": {"w": 8.0, "l": 0.13, "ng": 4}, "Q9": {"w": 12.0, "ng": 4}, "Q10": {"w": 12.0, "ng": 4}},
+}
+
+
+@pytest.fixture(scope="module", params=list(FINGER_CASES))
+def storage(request, tmp_path_factory):
+    directory = tmp_path_factory.mktemp(request.param)
+    chosen = with_devices(FINGER_CASES[request.param], directory / "chosen.toml")
+    return build("storage", chosen, directory)
+
+
+def test_ports_labelled_at_any_finger_count(storage):
+    cell, _ = storage
+    missing = [port for port in ports(cell) if port not in top_labels(*storage)]
+    assert not missing, f"ports without a label in {cell}: {missing}"
+
+
+def test_three_wells(storage):
+    cell, layout = storage
+    assert merged(layout, cell, NWELL).count() == 3
+
+
+def test_metal1_space(storage):
+    cell, layout = storage
+    pairs = merged(layout, cell, METAL1).space_check(round(METAL1_SPACE / layout.dbu))
+    places = [str(pair.bbox().center().to_dtype(layout.dbu)) for pair in pairs.each()]
+    assert not places, f"Metal1 closer than {METAL1_SPACE} um in {cell} at {places}"
+
+
+def test_metal2_area(storage):
+    cell, layout = storage
+    least = METAL2_AREA / layout.dbu ** 2
+    places = [str(polygon.bbox().center().to_dtype(layout.dbu))
+              for polygon in merged(layout, cell, METAL2).each() if polygon.area() < least]
+    assert not places, f"Metal2 under {METAL2_AREA} um2 in {cell} at {places}"
 
 
 # BAD DESIGN POINTS

@@ -20,6 +20,9 @@ BAD_CASES = [
     ("short_length", "device Q4: length 0.12 um is outside"),
     ("missing_device", "devices missing: Q9"),
     ("off_grid_finger", "device Q2: width per finger 0.755 um is not on the kit's 10 nm grid"),
+    ("large_reference", "[reference]: k must be a whole number from 1 to 16, found 17"),
+    ("fractional_reference", "[reference]: k must be a whole number from 1 to 16, found 2.5"),
+    ("no_reference", "no [reference] table"),
 ]
 
 
@@ -33,7 +36,8 @@ def test_committed_netlists_match_rendering(tmp_path):
     written = netlist.render_all(root=tmp_path)
 
     relative = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    assert relative == ["benches/boundary.sp", "benches/write.sp", "cells/ms_cell.spice"]
+    assert relative == ["benches/boundary.sp", "benches/droop.sp", "benches/inl.sp", "benches/readout.sp",
+                        "benches/write.sp", "cells/ms_cell.spice", "cells/ms_ref.spice"]
     for name in relative:
         assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, run make netlists"
 
@@ -72,6 +76,17 @@ def test_command_line_rejects_bad_input(tmp_path):
     assert result.returncode == 2
     assert result.stderr.startswith("error: ")
     assert "nokit" in result.stderr
+
+
+@pytest.mark.parametrize("k", [1, 16])
+def test_reference_scale_at_its_bounds(tmp_path, k):
+    chosen = tmp_path / "chosen.toml"
+    chosen.write_text((ROOT / "design" / "chosen.toml").read_text().replace("\nk = 8\n", f"\nk = {k}\n"))
+    netlist.render_all(chosen, root=tmp_path)
+    reference = (tmp_path / "cells" / "ms_ref.spice").read_text()
+
+    assert f"XC VREF VSS cap_cmim w=10u l=10u m={k}" in reference
+    assert all(line.endswith(f" m={k}") for line in reference.splitlines() if line.startswith("XQ"))
 
 
 # OPTIONAL DUMMY

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -250,6 +251,9 @@ def test_parametric_deck_matches_the_rendered_deck(setup, write_batch, tmp_path)
                               commands, options=setup["config"].options)
 
     plain_deck = (tmp_path / "plain.sp").read_text()
-    assert not any(name in plain_deck for name in setup["variables"]), "the rendered deck must be numeric"
+    expressions = " ".join(re.findall(r"\{[^{}]*\}", plain_deck))
+    used = set(re.findall(r"[A-Za-z_]\w*", expressions))
+    assert not used & set(setup["variables"]), "the rendered deck must be numeric"
+    assert "vdd" in used
     assert not plain.failed, plain.reason
     assert results[1].figures["error_mv"] == pytest.approx(plain.figures["error_mv"], abs=1e-3)

@@ -53,9 +53,12 @@ def test_rows():
 def test_config_adds_own_rows_benches_and_options():
     config = spec.load_config()
 
-    assert config.spec.rows[-1].name == "column_boundary"
-    assert config.spec.rows[-1].max == 0.4
-    assert config.benches == {"write": "benches/write.sp", "boundary": "benches/boundary.sp"}
+    own = {row.name: row for row in config.spec.rows[-2:]}
+    assert own["column_boundary"].max == 0.4
+    assert own["inl_ghost"].max == next(row.max for row in config.spec.rows if row.name == "inl") == 2
+    assert own["inl_ghost"].figure == "inl.ghost_mv"
+    assert config.benches == {"write": "benches/write.sp", "boundary": "benches/boundary.sp",
+                              "droop": "benches/droop.sp", "inl": "benches/inl.sp", "readout": "benches/readout.sp"}
     assert config.options == "reltol=1e-4"
 
 

@@ -30,8 +30,9 @@ def test_defaults_are_the_design_point(chosen, variables):
 
     assert values["q1_w"] == 8.0 and values["switch_l"] == 0.25
     assert values["follower_w"] == chosen["device"]["Q6"]["w"]
-    assert values["sink_ua"] == 25.0 and values["phif_fall_ns"] == 0.2
-    assert variables["driver_w"].max == 40.0  # four fingers of at most 10 um
+    assert values["sink_ua"] == chosen["bias"]["sink_ua"] and values["phif_fall_ns"] == 0.2
+    assert variables["driver_w"].max == 10.0 * chosen["device"]["Q9"]["ng"]  # fingers of at most 10 um
+    assert values["k"] == chosen["reference"]["k"]
 
 
 def test_every_variable_reaches_a_netlist(chosen, variables):
@@ -44,12 +45,12 @@ def test_every_variable_reaches_a_netlist(chosen, variables):
 
 
 def test_numeric_rendering_at_a_candidate(chosen, variables):
-    moved = variables_module.apply(chosen, {"follower_w": 3.0, "phif_fall_ns": 0.4}, variables)
+    moved = variables_module.apply(chosen, {"follower_w": 3.5, "phif_fall_ns": 0.4}, variables)
     cell = netlist.render(moved, netlist.CELL_TEMPLATE)
 
-    assert "XQ5 VSS S A A sg13_lv_pmos w=3u l=0.35u" in cell
-    assert "XQ6 VSS VREF AB AB sg13_lv_pmos w=3u l=0.35u" in cell
-    assert chosen["device"]["Q5"]["w"] == 2.0, "apply must not change the design point it was given"
+    assert "XQ5 VSS S A A sg13_lv_pmos w=3.5u l=0.35u" in cell
+    assert "XQ6 VSS VREF AB AB sg13_lv_pmos w=3.5u l=0.35u" in cell
+    assert chosen["device"]["Q5"]["w"] != 3.5, "apply must not change the design point it was given"
 
 
 # CANDIDATES
@@ -57,6 +58,7 @@ def test_numeric_rendering_at_a_candidate(chosen, variables):
 @pytest.mark.parametrize("name, value, fits", [
     ("q2_w", 0.15, True), ("q2_w", 10.0, True), ("q2_w", 0.149, False), ("q2_w", 10.001, False),
     ("vlo", 0.0, True), ("vlo", -0.001, False), ("phif_fall_ns", 1.001, False),
+    ("k", 1, True), ("k", 16, True), ("k", 0, False), ("k", 17, False),
 ])
 def test_candidate_bounds(variables, name, value, fits):
     if fits:
@@ -67,6 +69,7 @@ def test_candidate_bounds(variables, name, value, fits):
 
 
 @pytest.mark.parametrize("candidate, message", [
+    ({"k": 2.5}, "k = 2.5 is not a whole number"),
     ({"q9_w": 1.0}, "unknown variables ['q9_w']"),
     ({"q2_w": "wide"}, "q2_w must be a number"),
     ({"q2_w": float("nan")}, "q2_w must be a number"),
@@ -108,6 +111,26 @@ def test_matched_devices_must_agree(chosen):
     unmatched["device"]["Q6"]["w"] = 2.5
     with pytest.raises(VariableError, match="variable follower_w: the design point gives its entries different"):
         variables_module.load(design=unmatched)
+
+
+def test_whole_variable_needs_whole_values(chosen, tmp_path):
+    fractional = copy.deepcopy(chosen)
+    fractional["reference"]["k"] = 7.5
+    with pytest.raises(VariableError, match="variable k: the design point's 7.5 is not a whole number"):
+        variables_module.load(design=fractional)
+
+    path = tmp_path / "variables.toml"
+    path.write_text('[k]\nsets = ["reference.k"]\nmin = 1\nmax = 16.5\nwhole = true\n')
+    with pytest.raises(VariableError, match="a whole variable needs whole bounds, found 1 to 16.5"):
+        variables_module.load(path, chosen)
+
+
+def test_reference_scale_reaches_the_reference_cell(chosen, variables):
+    cell, _ = evaluate.prepare(spec.load_config(), chosen, variables)
+    reference = cell.split(".subckt ms_ref")[1]
+
+    assert "XC VREF VSS cap_cmim w={(c_side*1e-06)} l={(c_side*1e-06)} m={k}" in reference
+    assert "m={k}" not in cell.split(".subckt ms_ref")[0]
 
 
 def test_design_point_outside_bounds(chosen):

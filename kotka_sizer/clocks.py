@@ -1,0 +1,137 @@
+from dataclasses import dataclass
+
+# Tile shape. Each column clock is split in two halves of two rows each.
+ROWS = 4
+COLUMNS = 4
+HALF_ROWS = 2
+
+# Time of the write line's step before a slot, in ns.
+LINE_EDGE_NS = 0.1
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """One pulse of a clock line: start of the first edge and its time, start of the second edge and its time."""
+    rise: object
+    rise_time: object
+    fall: object
+    fall_time: object
+
+    def edges(self):
+        return (self.rise, self.rise_time, self.fall, self.fall_time)
+
+    @property
+    def rise_mid(self):
+        return self.rise + self.rise_time / 2
+
+    @property
+    def fall_mid(self):
+        return self.fall + self.fall_time / 2
+
+    @property
+    def fall_end(self):
+        return self.fall + self.fall_time
+
+
+class WriteSequence:
+    """One write sequence of the tile, column by column, then the reference slot.
+
+    Times are in ns and may be template expressions. Slot k runs from
+    start + k * slot, where k = ROWS * column + row, and the reference slot is
+    the one after the last data slot.
+    """
+
+    def __init__(self, timing, start):
+        self.timing = timing
+        self.start = start
+        self.gate = timing["row_gate_ns"]
+        self.gap = timing["row_gap_ns"]
+        self.slot = self.gate + self.gap
+        self.reference_index = ROWS * COLUMNS
+
+    def slot_start(self, column, row):
+        return self.start + (ROWS * column + row) * self.slot
+
+    def _gate(self, begin):
+        rise_time, fall_time = self.timing["phif_rise_ns"], self.timing["phif_fall_ns"]
+        return Pulse(begin, rise_time, begin + rise_time / 2 + self.gate - fall_time / 2, fall_time)
+
+    def phif(self, column, row):
+        return self._gate(self.slot_start(column, row))
+
+    def row_pulses(self, row):
+        """Every pulse of one row's PHIF in the sequence, one for each column."""
+        return [self.phif(column, row) for column in range(COLUMNS)]
+
+    def _phis(self, first, last_slot_start):
+        # Rises one gap before its first row, falls one slot after its last row's slot ends.
+        edge = self.timing["phis_edge_ns"]
+        rise = first - self.gap - edge
+        middle = last_slot_start + 2 * self.slot
+        return Pulse(rise, edge, middle - edge / 2, edge)
+
+    def phis(self, column, half):
+        first = self.slot_start(column, HALF_ROWS * half)
+        last = self.slot_start(column, HALF_ROWS * half + HALF_ROWS - 1)
+        return self._phis(first, last)
+
+    def _inh(self, phis):
+        # Low pulse: falls one INH gap before PHIS rises and rises one INH gap after PHIS is low.
+        edge, gap = self.timing["phis_edge_ns"], self.timing["inh_gap_ns"]
+        return Pulse(phis.rise - gap - edge, edge, phis.fall_end + gap, edge)
+
+    def inh(self, column, half):
+        return self._inh(self.phis(column, half))
+
+    @property
+    def reference_start(self):
+        return self.start + self.reference_index * self.slot
+
+    def reference_phif(self):
+        return self._gate(self.reference_start)
+
+    def reference_phis(self):
+        return self._phis(self.reference_start, self.reference_start)
+
+    def reference_inh(self):
+        return self._inh(self.reference_phis())
+
+    @property
+    def next_start(self):
+        """Start of the following sequence, three slots after this one's reference slot."""
+        return self.start + (self.reference_index + 4) * self.slot
+
+    @property
+    def end(self):
+        """The reference cell's INH has risen."""
+        inh = self.reference_inh()
+        return inh.fall_end
+
+    def line(self, samples, baseline):
+        """Write-line breakpoints for {(column, row): level}, the baseline in every other slot.
+
+        The line steps in the middle of the gap before a slot, while no PHIF is high.
+        """
+        points = []
+        level = baseline
+        for index in range(self.reference_index + 1):
+            column, row = divmod(index, ROWS)
+            new = samples.get((column, row), baseline) if index < self.reference_index else baseline
+            if new != level:
+                begin = self.start + index * self.slot - self.gap / 2 - LINE_EDGE_NS / 2
+                points += [(begin, level), (begin + LINE_EDGE_NS, new)]
+                level = new
+        return points
+
+
+def edges(pulses):
+    """The (rise, rise time, fall, fall time) tuples of pulses, for a PWL source."""
+    return [pulse.edges() for pulse in pulses]
+
+
+def write_sequences(timing, start, count):
+    """Write sequences one after another from start."""
+    sequences = [WriteSequence(timing, start)]
+    while len(sequences) < count:
+        sequences.append(WriteSequence(timing, sequences[-1].next_start))
+    return sequences

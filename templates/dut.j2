@@ -1,0 +1,31 @@
+{#- The device under test of the differential benches: the reference cell, data
+    cells of column 1 on their own bus pairs, and the reference halves that the
+    tile's other cells hang on VREF. Each cell is (instance, row, bus pair). #}
+{%- from "devices.j2" import mos with context %}
+{%- from "bench.j2" import bus_pair %}
+{%- macro dut(cells, pairs, load="10p") -%}
+* DEVICE UNDER TEST
+Xref IN PHIFR PHIFNR PHISR PHISNR INHR RST VLO VREF VSS {{ reference.cell }}
+{%- for instance, row, pair in cells %}
+{{ instance }} IN PHIF{{ row }} PHIFN{{ row }} PHIS1 PHIS1N INH1 RST VLO VREF VBP ROWSELN{{ row }} COLSELN1 OUT{{ pair }} OUTB{{ pair }} VDD VSS {{ cell }}
+{%- endfor %}
+
+* VREF LOAD
+* The reference halves of the tile's other data cells, not selected, make up
+* its sixteen Q6 gates on VREF with those of the cells above.
+.subckt vref_half VREF VBP OUTB VDD VSS
+{{- mos("Q6", "VSS", "VREF", "AB", "AB") }}
+{{- mos("Q8", "AB", "VBP", "VDD", "VDD") }}
+{{- mos("Q10", "D10", "AB", "OUTB", "VSS") }}
+{{- mos("Q12", "D10", "VDD", "N12", "VDD") }}
+{{- mos("Q14", "N12", "VDD", "VDD", "VDD") }}
+.ends vref_half
+{%- for index in range(16 - cells | length) %}
+Xvref{{ index + 1 }} VREF VBP OUTB1 VDD VSS vref_half
+{%- endfor %}
+
+* BUSES
+{%- for pair in range(1, pairs + 1) %}
+{{ bus_pair(device, "OUT%d" % pair, "OUTB%d" % pair, load) }}
+{%- endfor %}
+{%- endmacro %}

@@ -1,0 +1,81 @@
+import pytest
+
+from kotka_sizer import clocks
+from kotka_sizer import design as design_module
+
+
+@pytest.fixture(scope="module")
+def timing():
+    return design_module.load()["timing"]
+
+
+@pytest.fixture(scope="module")
+def sequence(timing):
+    return clocks.WriteSequence(timing, 10.0)
+
+
+def gate_pulses(sequence):
+    """Every PHIF pulse of the sequence in time order, the reference slot last."""
+    pulses = [sequence.phif(column, row) for column in range(clocks.COLUMNS) for row in range(clocks.ROWS)]
+    return pulses + [sequence.reference_phif()]
+
+
+def test_slots_are_a_gate_and_a_gap(sequence, timing):
+    pulses = gate_pulses(sequence)
+
+    assert sequence.slot == pytest.approx(5.5)
+    for pulse in pulses:
+        assert pulse.fall_mid - pulse.rise_mid == pytest.approx(timing["row_gate_ns"])
+    for before, after in zip(pulses, pulses[1:]):
+        assert after.rise_mid - before.fall_mid == pytest.approx(timing["row_gap_ns"])
+        assert after.rise >= before.fall_end, "two row clocks are high at once"
+
+
+@pytest.mark.parametrize("half", [0, 1])
+def test_column_clock_falls_midway_through_its_idle_window(sequence, half):
+    # The window runs from the end of its last row's slot to the start of its
+    # first row's slot in the next column.
+    phis = sequence.phis(1, half)
+    last_end = sequence.slot_start(1, 2 * half + 1) + sequence.slot
+    following = sequence.slot_start(2, 2 * half)
+
+    assert phis.rise + phis.rise_time < sequence.phif(1, 2 * half).rise
+    assert phis.fall_mid == pytest.approx(last_end + sequence.slot)
+    assert phis.fall_mid == pytest.approx((last_end + following) / 2)
+    assert sequence.phif(1, 2 * half + 1).fall_end < phis.fall < phis.fall_end < sequence.phif(2, 2 * half).rise
+
+
+def test_reference_slot_follows_the_last_data_slot(sequence, timing):
+    last = sequence.phif(clocks.COLUMNS - 1, clocks.ROWS - 1)
+    reference = sequence.reference_phif()
+
+    assert reference.rise_mid - last.fall_mid == pytest.approx(timing["row_gap_ns"])
+    assert sequence.reference_phis().fall_mid == pytest.approx(sequence.reference_start + 2 * sequence.slot)
+
+
+@pytest.mark.parametrize("half", [0, 1])
+def test_inhibit_keeps_its_gap_to_the_column_clock(sequence, timing, half):
+    # INH is a low pulse: its first edge falls, its second rises.
+    phis, inh = sequence.phis(0, half), sequence.inh(0, half)
+
+    assert phis.rise - (inh.rise + inh.rise_time) == pytest.approx(timing["inh_gap_ns"])
+    assert inh.fall - phis.fall_end == pytest.approx(timing["inh_gap_ns"])
+
+
+def test_line_steps_only_between_gates(sequence):
+    samples = {(0, 0): 0.6, (0, 1): 0.25, (2, 3): 0.4}
+    points = sequence.line(samples, 0.2)
+    pulses = gate_pulses(sequence)
+
+    assert [level for _, level in points[1::2]] == [0.6, 0.25, 0.2, 0.4, 0.2]
+    for time, _ in points:
+        assert not any(pulse.rise <= time <= pulse.fall_end for pulse in pulses), f"line moves at {time} ns"
+    assert points[0][0] < sequence.phif(0, 0).rise
+    assert sequence.phif(0, 0).fall_end < points[2][0] < sequence.phif(0, 1).rise
+
+
+def test_sequences_follow_each_other(timing):
+    first, second = clocks.write_sequences(timing, 10.0, 2)
+
+    assert second.start == first.next_start
+    assert second.inh(0, 0).fall > first.end

@@ -1,0 +1,175 @@
+import math
+import shutil
+import subprocess
+
+import pytest
+
+from kotka_sizer import measure, netlist, ngspice
+
+LEVELS = [0.2 + index * 0.05 for index in range(9)]
+
+
+def run_deck(tmp_path, text):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = tmp_path / "figures.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    output = result.stdout + result.stderr
+    return measure.parse_figures(output), ngspice.error_lines(output.splitlines())
+
+
+def render(text, **values):
+    return netlist.environment().from_string(text).render(**values)
+
+
+# SETTLING
+
+# A cap driven by a transconductor that slews at one current upwards and another
+# downwards: it slews until the error is I / gm, then settles with C / gm.
+SETTLE_DECK = """settling of a slewing transconductor
+{%- from "figures.j2" import settle, largest %}
+Vtarget target 0 PWL(0 0 100n 0 100.1n {{ step }} 1100n {{ step }} 1100.1n 0)
+Bdrive 0 out I = min({{ up }}, max(-{{ down }}, {{ gm }} * (v(target) - v(out))))
+Cload out 0 {{ load }}
+.control
+tran 0.1n 2100n 0 0.2n
+{{ settle("rise", "v(out)", 100.0, 1100.0) }}
+{{ settle("fall", "v(out)", 1100.0, end) }}
+{{ largest("settle_ns", ["rise_ns", "fall_ns"]) }}
+print settle_ns rise_ns fall_ns rise_step fall_step
+.endc
+.end
+"""
+
+
+def hand_settling(step, current, gm, load):
+    """Slew time to an error of I / gm, then time constants down to 1/512 of the step."""
+    linear = current / gm
+    tau = load / gm
+    return ((step - linear) * load / current + tau * math.log(linear / (step / 512))) * 1e9
+
+
+@pytest.mark.parametrize("up, down", [(50e-6, 25e-6), (25e-6, 50e-6)])
+def test_settling_against_hand_calculation(tmp_path, up, down):
+    step, gm, load = 0.4, 400e-6, 10e-12
+    figures, errors = run_deck(tmp_path, render(SETTLE_DECK, step=step, up=up, down=down, gm=gm, load=load,
+                                                end=2100.0))
+
+    assert not errors
+    # 181.9 ns and 244.6 ns: each edge is judged on its own slew current.
+    assert figures["rise_ns"] == pytest.approx(hand_settling(step, up, gm, load), rel=0.01)
+    assert figures["fall_ns"] == pytest.approx(hand_settling(step, down, gm, load), rel=0.01)
+    assert figures["settle_ns"] == max(figures["rise_ns"], figures["fall_ns"])
+    assert figures["rise_step"] == pytest.approx(step, rel=1e-3)
+    assert figures["fall_step"] == pytest.approx(-step, rel=1e-3)
+
+
+def test_settling_with_a_missing_measure_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, render(SETTLE_DECK, step=0.4, up=25e-6, down=25e-6, gm=400e-6,
+                                                load=10e-12, end=2500.0))
+
+    assert errors, "a measure past the end of the run must be reported"
+    assert "fall_ns" not in figures
+
+
+# END-POINT INL AND GHOST
+
+INL_DECK = """end-point INL of given levels
+{%- from "figures.j2" import endpoint_inl %}
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+{%- for index in range(levels | length) %}
+let same_{{ index }} = {{ same[index] }}
+let other_{{ index }} = {{ other[index] }}
+{%- endfor %}
+{{ endpoint_inl(levels, names_same, names_other) }}
+print inl_mv ghost_mv inl_gain
+.endc
+.end
+"""
+
+
+def inl_deck(same, other):
+    names_same = ["same_%d" % index for index in range(len(LEVELS))]
+    names_other = ["other_%d" % index for index in range(len(LEVELS))]
+    return render(INL_DECK, levels=LEVELS, same=same, other=other, names_same=names_same, names_other=names_other)
+
+
+def synthetic(gain, offset, bumps):
+    """Outputs on a straight line, with a bump in volts added at the given levels."""
+    return [offset + gain * (level - LEVELS[0]) + bumps.get(index, 0.0) for index, level in enumerate(LEVELS)]
+
+
+@pytest.mark.parametrize("bumps, ghosts", [
+    ({2: 1.0e-3, 6: -0.4e-3}, {1: 0.8e-3, 7: -0.3e-3}),
+    ({2: 0.4e-3, 6: -1.0e-3}, {1: 0.3e-3, 7: -0.8e-3}),
+])
+def test_inl_against_hand_calculation(tmp_path, bumps, ghosts):
+    gain, offset = 0.8, 0.05
+    same = synthetic(gain, offset, bumps)
+    other = [value - ghosts.get(index, 0.0) for index, value in enumerate(same)]
+    figures, errors = run_deck(tmp_path, inl_deck(same, other))
+
+    assert not errors
+    # The largest bump is 1 mV at the output, 1.25 mV at the input; the largest ghost 1 mV.
+    assert figures["inl_gain"] == pytest.approx(gain, rel=1e-6)
+    assert figures["inl_mv"] == pytest.approx(1.0 / gain, rel=1e-4)
+    assert figures["ghost_mv"] == pytest.approx(0.8 / gain, rel=1e-4)
+
+
+def test_inl_of_an_end_level_moves_the_line(tmp_path):
+    # A bump on the last level tilts the end-point line, so every other level
+    # deviates by its share of the bump.
+    gain, bump = 0.8, 0.8e-3
+    same = synthetic(gain, 0.0, {8: bump})
+    figures, _ = run_deck(tmp_path, inl_deck(same, same))
+    tilted = gain + bump / 0.4
+    deviations = [abs(value - tilted * (level - LEVELS[0])) for value, level in zip(same, LEVELS)]
+
+    assert figures["inl_gain"] == pytest.approx(tilted, rel=1e-6)
+    assert figures["inl_mv"] == pytest.approx(1000 * max(deviations) / tilted, rel=1e-4)
+    assert figures["ghost_mv"] == 0
+
+
+# LARGEST CHANGE
+
+CHANGE_DECK = """largest of several changes
+{%- from "figures.j2" import largest_change %}
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+let gain = 0.5
+{%- for name, value in values.items() %}
+let {{ name }} = {{ value }}
+{%- endfor %}
+{{ largest_change("droop", [
+    ("node_low", "s_low_0", "s_low_1", 1), ("node_high", "s_high_0", "s_high_1", 1),
+    ("output_low", "out_low_0", "out_low_1", "gain"), ("output_high", "out_high_0", "out_high_1", "gain")]) }}
+print droop_mv droop_node_low_mv droop_node_high_mv droop_output_low_mv droop_output_high_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("node_low, node_high, output_low, output_high, largest", [
+    (-1.5e-3, 0.5e-3, 0.2e-3, -0.3e-3, "node_low"),
+    (0.5e-3, -1.5e-3, 0.2e-3, -0.3e-3, "node_high"),
+    (0.5e-3, 0.4e-3, -1.0e-3, 0.2e-3, "output_low"),
+    (0.5e-3, 0.4e-3, 0.2e-3, 1.0e-3, "output_high"),
+])
+def test_largest_change_in_every_order(tmp_path, node_low, node_high, output_low, output_high, largest):
+    values = {"s_low_0": 0.19, "s_low_1": 0.19 + node_low, "s_high_0": 0.59, "s_high_1": 0.59 + node_high,
+              "out_low_0": 0.01, "out_low_1": 0.01 + output_low, "out_high_0": 0.3, "out_high_1": 0.3 + output_high}
+    figures, errors = run_deck(tmp_path, render(CHANGE_DECK, values=values))
+    expected = {"node_low": node_low, "node_high": node_high,
+                "output_low": output_low / 0.5, "output_high": output_high / 0.5}
+
+    assert not errors
+    for name, value in expected.items():
+        assert figures[f"droop_{name}_mv"] == pytest.approx(1000 * value, rel=1e-4)
+    assert figures["droop_mv"] == pytest.approx(1000 * abs(expected[largest]), rel=1e-4)
+    assert max(expected, key=lambda name: abs(expected[name])) == largest
