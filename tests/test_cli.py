@@ -40,15 +40,15 @@ def test_measure_an_unknown_bench(tmp_path, capsys):
 
 
 def test_measure_fails_a_missed_row(tmp_path, capsys):
-    # The chosen point writes with 0.08 to 0.15 mV of error, so a bound of
-    # 0.05 mV is missed at every corner.
+    # The chosen point writes with more than 0.02 mV of error at every corner
+    # on the schematic, so this bound is missed.
     config = tmp_path / "tight.toml"
     config.write_text('include = "signoff/microstore.limits.toml"\n\n'
                       '[[bench]]\nname = "write"\ndeck = "benches/write.sp"\n\n'
-                      '[[spec]]\nname = "write_tight"\nfigure = "write.error_mv"\nmax = 0.05\nunit = "mV"\n')
+                      '[[spec]]\nname = "write_tight"\nfigure = "write.error_mv"\nmax = 0.02\nunit = "mV"\n')
 
     assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out")]) == 1
     captured = capsys.readouterr()
     assert "[7/7] " in captured.out
     assert captured.err.splitlines()[-1] == "missed: write_tight"
-    assert "| write_tight | at most 0.05 mV |" in captured.out
+    assert "| write_tight | at most 0.02 mV |" in captured.out

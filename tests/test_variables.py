@@ -48,8 +48,8 @@ def test_numeric_rendering_at_a_candidate(chosen, variables):
     moved = variables_module.apply(chosen, {"follower_w": 3.5, "phif_fall_ns": 0.4}, variables)
     cell = netlist.render(moved, netlist.CELL_TEMPLATE)
 
-    assert "XQ5 VSS S A A sg13_lv_pmos w=3.5u l=0.35u" in cell
-    assert "XQ6 VSS VREF AB AB sg13_lv_pmos w=3.5u l=0.35u" in cell
+    assert "XQ5 VSS S A A sg13_lv_pmos w=3.5u l=0.25u" in cell
+    assert "XQ6 VSS VREF AB AB sg13_lv_pmos w=3.5u l=0.25u" in cell
     assert chosen["device"]["Q5"]["w"] != 3.5, "apply must not change the design point it was given"
 
 
