@@ -9,11 +9,14 @@ storage cell has none. The last column names the bench or run that covers the
 finding. A test that belongs to a part not yet built is written as "not run
 yet", followed by the row of ``signoff/pending`` that holds that part.
 
-At this stage only the storage cell is built. It has its schematic, its
-layout, the write bench, sign-off of ``write_error`` on the extracted cell at
-the seven corners, and the quarter-width fault. Device sizes are those of
-``design/chosen.toml``, which ``templates/storage_cell.sp.j2`` and
-``layout/storage_cell.py`` both read.
+At this stage the storage cell and the reference cell are built, with their
+schematics and layouts, and five benches run on the extracted cells at the
+seven corners: write, column boundary, droop, INL and readout. The last three
+hold the reference cell, two data cells and the tile's load on VREF. Device
+sizes are those of ``design/chosen.toml``, which the templates and the
+layout scripts all read. The figures named below come from the sign-off run
+in ``.ci/run`` on a clean clone of main at the commit that added them
+(2026-12-20), unless a row names another run.
 
 Findings of the design review
 -----------------------------
@@ -35,8 +38,10 @@ Findings of the design review
        thick-oxide Q2D (sg13_hv_nmos, 1/0.45 um) on S. Both are in the cell
        as drawn (``design/chosen.toml``, ``templates/storage_cell.sp.j2``,
        ``layout/storage_cell.py``).
-     - Droop and INL benches, not run yet (``microstore:spec:droop``,
-       ``microstore:spec:inl``).
+     - Droop and INL benches (``benches/droop.sp``, ``benches/inl.sp``),
+       which write every level through the switches at every corner and
+       never use ``.ic``. Worst droop 4.02 mV (ff_hot) and worst INL 1.10 mV (ff_hot). The hand
+       model's leakage is not built yet (``kotka:tool:hand-model``).
    * - R2. A single column clock has no legal falling edge
      - With 5 ns row slots back to back, PHIS falling 0.1 ns late rewrote
        row 1 by +68 mV. Falling early moved the last row's pedestal by 21 to
@@ -53,8 +58,9 @@ Findings of the design review
      - serious
      - Q3 is long and weak (0.3/2 um) and is drawn in the cell. Making INH
        per column as the complement of PHIS belongs to the tile.
-     - Droop bench with the write disturb, not run yet
-       (``microstore:spec:droop``).
+     - Droop bench: the cells' rows pulse again in columns 2 to 4 of each
+       write sequence with INH high, and the change at S is taken from the
+       instant its PHIS is low. Worst droop 4.02 mV (ff_hot).
    * - R4. Reading the write error at the PHIF fall measures feedthrough
      - At the 50 % point of the PHIF fall the error was 11.7 mV (ss_cold)
        and 18.4 mV (ff_hot) against 0.004 mV just before the edge.
@@ -64,8 +70,8 @@ Findings of the design review
      - Write bench (``benches/write.sp``), printed as ``error_mv``. The value
        at the 50 % point of the PHIF fall is printed as ``error_at_fall_mv``
        for information only. In ``signoff run signoff/microstore.toml`` on
-       the extracted cell the worst error was 0.140 mV (sf_hot), and the
-       ``quarter_width_switch`` fault failed ``write_error`` with 21.3 mV
+       the extracted cell the worst error was 0.207 mV (ss_cold), and the
+       ``quarter_width_switch`` fault failed ``write_error`` with 20.2 mV
        (ss_cold).
    * - R5. Supply rejection depends on the stored level
      - At ss_cold with the cell at 0.6 V and the reference at 0.2 V, Q7 was
@@ -80,19 +86,24 @@ Findings of the design review
        1.6 mV/V on a data node (32 to 37 dB). Gate tunnelling moved VREF
        +3.2 mV in 10 us at ff_hot.
      - serious
-     - None in the data cell. The reference cell is scaled up by k (1 to
-       16), and droop is judged on the differential output.
-     - The psrr and droop benches with the full VREF load, not run yet
-       (``kotka:layout:reference-cell``, ``microstore:spec:psrr``,
-       ``microstore:spec:droop``).
+     - The reference cell ``ms_ref`` is k = 8 data-cell write paths in
+       parallel (k is a variable from 1 to 16), and droop is judged on S,
+       on S - VREF and on the differential output.
+     - Droop bench with the tile's sixteen Q6 gates on VREF as drawn
+       devices. Worst droop 4.02 mV (ff_hot), with VREF's own change in the pair
+       and output figures. The psrr bench is not built yet
+       (``microstore:spec:psrr``).
    * - R7. The readout bench read only the fast direction
      - With a 6 uA sink a rising read settled in 303 to 439 ns, while a
        falling read took 803 to 931 ns.
      - serious
-     - Both directions are read, each to 1/512 of its own step. The bus sink
-       is set to 25 uA in ``design/chosen.toml``.
-     - Readout bench with 6 uA and 25 uA sinks, not run yet
-       (``microstore:spec:readout_settling``).
+     - Both directions are read, each to 1/512 of its own step. The bus
+       sinks are 10/1 um at 20 uA (``design/chosen.toml``).
+     - Readout bench (``benches/readout.sp``), worst 302.6 ns (ss_hot). The fault
+       ``six_microamp_sink`` failed ``readout_settling`` with 681 to 784 ns at the seven corners (784 ns at sf_hot). The
+       slew against C x dV / I plus ln(512) time constants is tested in
+       ``tests/test_figures.py`` on a transconductor whose settling time is
+       known.
    * - R8. A failed candidate reports the previous candidate's figures
      - In one ngspice process over W = 4, 0 and 1 um, the W = 0 run aborted,
        printed the 4 um figure and exited 0.
@@ -132,9 +143,10 @@ Findings of the design review
      - serious
      - The time table of the plan (Architecture of kotka-sizer and the
        Microstore tile, section Budgets).
-     - ``.ci/run`` prints the time of each step. The whole budget can only
-       be measured once all benches exist, so it is not run yet for the
-       full bench set.
+     - ``.ci/run`` prints the time of each step. On four pinned cores the
+       present benches took 821 s for ``signoff run`` and 105 s for the
+       tests (``.ci/run`` on a clean clone of commit 893ed8c, 2026-12-20).
+       The whole budget can only be measured once all benches exist.
    * - Level extremes at corners outside the specification
      - The plan named sf_cold and fs_hot for the level extremes, but the
        worst levels fell at sf_hot, sf_cold and fs_cold in different sizings.
@@ -170,13 +182,37 @@ runs of variants of the same deck.
        the end of the PHIF gate was +0.23 to +0.31 mV at the seven corners
        (S above IN), against -0.02 mV with Q5 removed (ss_hot).
      - serious
-     - Q5 and Q6 at 2/0.35 um, and Q7 and Q8 at 2/2 um
-       (``design/chosen.toml``, ``templates/storage_cell.sp.j2``,
-       ``layout/storage_cell.py``).
-     - Write bench at every corner. The movement after the write belongs to
-       the INL, pedestal and droop benches, not run yet
-       (``microstore:spec:inl``, ``microstore:spec:pedestal_spread``,
-       ``microstore:spec:droop``).
+     - First Q5 and Q6 at 2/0.35 um with Q7 and Q8 at 2/2 um. Now Q5 and
+       Q6 at 3/0.25 um with 2.5 uA followers, so A finishes its slew within
+       the gate (``design/chosen.toml``).
+     - Write bench at every corner, worst 0.207 mV (ss_cold). The movement
+       after the write is judged by the INL and droop benches, and the
+       pedestal bench is not built yet
+       (``microstore:spec:pedestal_spread``).
+   * - Ghost of the last sample
+     - With the first readout sizing (1 uA followers, Q9 12/0.25 um) a
+       0.6 V level written after 0.2 V read 3.51 mV higher, referred to the
+       input, than one written after 0.6 V (tt, schematic).
+     - serious
+     - Followers at 2.5 uA and Q9 and Q10 at 4/0.25 um, so A finishes its
+       slew within the gate. The sizing attempts are in
+       ``doc/reference_cell.md``.
+     - ``inl_ghost`` row, worst 0.30 mV (ff_hot).
+   * - Narrow level window of the two followers
+     - The smaller Q9 and the larger follower current compressed the ends
+       of the span: INL 9.39 mV at sf_hot (bus sink out of saturation at
+       0.2 V) and 8.00 mV at ss_cold (Q7 in triode at 0.6 V) on the
+       schematic.
+     - serious
+     - Sinks 10/1 um at 20 uA, Q7 and Q8 10/1 um, Q5 and Q6 3/0.25 um.
+     - ``inl`` row, worst 1.10 mV (ff_hot).
+   * - Leakage of Q2 at ff_hot
+     - A 0.6 V level lost 3.95 mV in the hold at ff_hot with VLO at 0.2 V
+       (schematic), and VREF's drift enters every differential output.
+     - serious
+     - VLO at 0.22 V. The plan's budget puts Q2's droop near 4 mV at the
+       chosen write time constant, so this row stays close to its bound.
+     - ``droop`` row, worst 4.02 mV (ff_hot).
 
 A rising write turns Q5 off. Its source A then slews at I/C_A for tens of
 nanoseconds (0.74 V at the end of the gate against 0.97 V settled, ss_hot),
@@ -184,10 +220,12 @@ and the gate capacitance of Q5 couples that slew into S. More follower
 current made it worse (0.68 mV at 3 uA, ss_hot) because A moves faster during
 the gate.
 
-With the smaller Q5 and Q6 the write error is 0.08 to 0.15 mV on the
-schematic in the same seven-corner runs, with the worst case 0.153 mV at
-sf_hot. Q7 and Q8 are 2/2 um to keep the drain-source margin of Q7, which
-is 126 mV at ss_cold with S at 0.6 V in an operating-point run.
+With Q5 and Q6 at 2/0.35 um and 1 uA followers the write error was 0.08
+to 0.15 mV on the schematic in the same seven-corner runs, with the worst
+case 0.153 mV at sf_hot. Q7 and Q8 were then 2/2 um to keep the
+drain-source margin of Q7, which was 126 mV at ss_cold with S at 0.6 V in an
+operating-point run. That sizing left the ghost of the last sample, and the
+readout was resized as ``doc/reference_cell.md`` records.
 
 Note that the stored level kept moving after isolation, from 38 ns to 80 ns
 at ss_hot by +5.3 mV with Q5 at 4/0.35 um and by +3.0 mV at 2/0.35 um. This
@@ -226,14 +264,19 @@ that is not built yet stands in the reason of that part's row in
      - Fixed in the cell bench. The tile's clocking rule is not built yet.
      - ``benches/boundary.sp`` and the project's row ``column_boundary``
        (at most 0.4 mV). In ``signoff run signoff/microstore.toml`` the
-       worst shift was 0.0026 mV (ff_hot), and the fault
-       ``phis_falls_at_next_column`` failed the row with 41.7 to 108.7 mV.
+       worst shift was 0.0011 mV (ss_cold), and the fault
+       ``phis_falls_at_next_column`` failed the row with 0.61 to 4.29 mV.
+       The fault now makes PHIS fall centred on the next column's rising
+       row clock, where it first began to fall at that edge and moved the
+       cell by 41.7 to 108.7 mV.
        The tile rule is in ``kotka:layout:tile``.
    * - 2. The droop bench starts after the write disturb
      - Not simulated. The cell has INH, and the case concerns how the droop
        bench reads a cell without it.
-     - Not built yet.
-     - ``microstore:spec:droop``, whose reason now holds the rule.
+     - Fixed in the droop bench.
+     - ``benches/droop.sp`` takes the change at S from the instant its own
+       PHIS is low, before the later row pulses and the reference write,
+       and prints it beside the differential change. Worst droop 4.02 mV (ff_hot).
    * - 3. One INH cannot be the complement of two overlapping halves
      - Held. A row-3 cell written with 0.6 V, whose own PHIS stays high until
        27 ns while INH rises at 18.5 ns, kept 0.279 V (tt), 0.286 V (ff_hot)
@@ -258,3 +301,54 @@ that is not built yet stands in the reason of that part's row in
      - Not built yet (the mismatch benches).
      - ``microstore:spec:psrr``, whose reason now holds the 480-run budget.
        ``.ci/run`` prints each step's time.
+
+Third review
+------------
+
+The third review read the revised plan and found two serious faults and three
+minor points. Each is tracked below with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 26 22
+
+   * - Finding
+     - Status
+     - Fix
+     - Covered by
+   * - Fault 1. The next row's turn-on lands on the sampling instant
+     - The slots of every bench are 5.5 ns long with a 5 ns gate and a
+       0.5 ns gap in which no PHIF is high (``kotka_sizer/clocks.py``,
+       ``tests/test_clocks.py``). The cell benches drive the write line from
+       an ideal source, so the kick of the next row's gates is not
+       simulated yet.
+     - The gap is in ``design/chosen.toml`` (``row_gap_ns``).
+     - The tile's write, INL and pedestal-position benches with the next
+       row pulsing, and the buffer bench, not built yet
+       (``kotka:layout:tile``, ``kotka:stretch:buffer``,
+       ``microstore:spec:npn_vce``).
+   * - Fault 2. The CI time budget did not close
+     - Every bench gives TMAX and uses KLU, chosen by one run at tt against a
+       ten times smaller TMAX (``scripts/compare_step.py``, with its runs in
+       ``doc/benchmarks.md``). The write bench was also
+       held to a fixed 5 ps step.
+     - TMAX and solver in each deck, the comparison in the bench's comment
+       in ``signoff/microstore.toml``.
+     - ``.ci/run`` on four pinned cores: 821 s for ``signoff run`` and
+       105 s for the tests (clean clone of commit 893ed8c, 2026-12-20). The
+       mismatch and tile benches are not built yet.
+   * - Minor 1. Q2D makes supply rejection depend on the level
+     - Not built yet (the psrr bench).
+     - None yet. Q2D is 1/0.45 um.
+     - ``microstore:spec:psrr``.
+   * - Minor 2. Writing every INL level after the other extreme hides the
+       ghost
+     - Fixed. The INL bench writes every level after the same level and
+       after the other extreme, and the project's row ``inl_ghost`` holds
+       the difference at the INL bound.
+     - ``benches/inl.sp`` and ``inl_ghost`` in ``signoff/microstore.toml``.
+     - Worst ghost 0.30 mV (ff_hot), worst INL 1.10 mV (ff_hot).
+   * - Minor 3. The reference cell had no RST pin
+     - Fixed. ``ms_ref`` has RST on Q4, which resets VREF to VLO.
+     - ``templates/reference_cell.sp.j2``, ``layout/reference_cell.py``.
+     - LVS of ``ms_ref`` in the sign-off run matched its 10 ports.

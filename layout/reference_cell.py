@@ -4,8 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from storage_cell import (  # noqa: E402
-    BOTTOM_TRACKS, CONTACT_PITCH, MIM_Y, RING_BOTTOM, RING_WIDTH, ROOT, SHIELD, TRACK_IN, TRACK_MID, TRACK_OUT,
-    TRACK_VLO, Cell, draw_write_unit, plan_write_path, snap, write_gds)
+    BOTTOM_TRACKS, CONTACT_PITCH, MIM_Y, RING_BOTTOM, RING_WIDTH, SHIELD, TRACK_IN, TRACK_MID, TRACK_OUT,
+    TRACK_VLO, Cell, draw_write_unit, plan_write_path, run_script, snap)
 
 PLATE_MARGIN = 0.60        # cmim bottom plate beyond the MIM
 PLATE_TO_EDGE = 1.10       # bottom plate to the outer edge of the guard ring
@@ -94,11 +94,5 @@ def draw_reference_cell(layout, design):
     return cell.cell
 
 
-def main():
-    chosen = globals().get("chosen") or str(ROOT / "design" / "chosen.toml")
-    output = globals().get("output") or str(ROOT / "build" / "gds" / "ms_ref.gds")
-    write_gds(draw_reference_cell, chosen, output)
-
-
 if __name__ == "__main__":
-    main()
+    run_script(draw_reference_cell, "ms_ref", globals())

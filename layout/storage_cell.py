@@ -602,11 +602,12 @@ def write_gds(draw, chosen, output):
     layout.write(output, options)
     print(f"wrote {output} ({top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um)")
 
-def main():
-    chosen = globals().get("chosen") or str(ROOT / "design" / "chosen.toml")
-    output = globals().get("output") or str(ROOT / "build" / "gds" / "ms_cell.gds")
-    write_gds(draw_storage_cell, chosen, output)
+def run_script(draw, name, variables):
+    """Draw one cell as KLayout's -rd chosen=... and output=... ask, or from the defaults."""
+    chosen = variables.get("chosen") or str(ROOT / "design" / "chosen.toml")
+    output = variables.get("output") or str(ROOT / "build" / "gds" / f"{name}.gds")
+    write_gds(draw, chosen, output)
 
 
 if __name__ == "__main__":
-    main()
+    run_script(draw_storage_cell, "ms_cell", globals())

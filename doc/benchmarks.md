@@ -20,3 +20,28 @@ An earlier run of the same command, while the project's tests ran on the same ma
 A fresh process spends 0.35 to 0.4 s starting and reading the kit's model libraries (ngspice's `rusage` in a write deck, and the operating-point runs above). After `alterparam`, `reset` parses the whole deck again from memory in about 0.05 s. The write bench spends 3 to 4 s in the transient at its fixed 5 ps step, so the batch saves about a tenth of a run, which is near the spread between runs on this machine (the same 8 batched write runs took from 24 s to 38 s of CPU time at different times of this session). On decks that are mostly loading, such as the operating point, the batch runner is three to five times faster.
 
 For the write bench the batch runner is kept for what it guarantees rather than for its speed. The corner libraries are read once a process, a failed candidate cannot hand its figures on, and a mismatch sample keeps its draw across candidates. The gain grows as benches take larger steps between breakpoints.
+
+# Time step and solver of the benches
+
+ngspice caps the time step at TSTEP unless TMAX is given, so every bench gives TMAX and lets the breakpoints of its PWL sources hold the clock edges. We chose each bench's TMAX and solver with `scripts/compare_step.py BENCH`, which runs the bench as `signoff sim signoff/microstore.toml BENCH --corner tt` does, on the extracted cells, and then the same deck with a ten times smaller TMAX and with KLU side by side, one thread each. The write bench is also run at a fixed 5 ps step. The runs below are of 2026-12-20, on the sizes of `design/chosen.toml` at commit 3376df9, before KLU was written into the decks. Times are wall-clock seconds with the variants of one bench running at once.
+
+| Bench | Variant | s | Figures |
+|---|---|---|---|
+| write | TMAX 0.5 ns | 1.1 | error_mv 0.1798 |
+| write | TMAX 0.05 ns | 2.4 | error_mv 0.1766 |
+| write | KLU | 1.1 | error_mv 0.1786 |
+| write | fixed 5 ps | 9.9 | error_mv 0.1776 |
+| boundary | TMAX 0.5 ns | 1.3 | shift_mv 0.0008 |
+| boundary | TMAX 0.05 ns | 3.1 | shift_mv 0 |
+| boundary | KLU | 1.7 | shift_mv 0.0004 |
+| droop | TMAX 10 ns | 62.1 | droop_mv 0.4378 |
+| droop | TMAX 1 ns | 156.9 | droop_mv 0.4425 |
+| droop | KLU | 46.2 | droop_mv 0.4361 |
+| inl | TMAX 10 ns | 328.1 | inl_mv 0.6978, ghost_mv 0.2142 |
+| inl | TMAX 1 ns | 467.3 | inl_mv 0.7075, ghost_mv 0.2176 |
+| inl | KLU | 210.9 | inl_mv 0.7059, ghost_mv 0.2225 |
+| readout | TMAX 1 ns | 71.2 | settle_ns 281.86 |
+| readout | TMAX 0.1 ns | 498.7 | settle_ns 281.87 |
+| readout | KLU | 46.0 | settle_ns 281.24 |
+
+Every bench keeps its TMAX and uses KLU, which agreed with the smaller TMAX to within 0.01 mV on the levels and 0.7 ns on the settling. The droop and INL decks also set `reltol=1e-5`. At the project's `reltol=1e-4` the stored levels of the INL bench moved by up to 0.2 mV between TMAX of 1, 5 and 10 ns on the schematic (INL 0.69, 0.51 and 0.65 mV at tt), and the droop figure of the extracted cells by 0.08 mV between TMAX of 10 and 1 ns (0.40 and 0.48 mV at tt). At `reltol=1e-5` the same comparisons agree to 0.01 mV, and the runs take about twice as long.

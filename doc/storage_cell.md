@@ -21,16 +21,16 @@
 
 ## Specification
 
-Measured by `signoff run signoff/microstore.toml` on the extracted cell (Magic, resistance and capacitance) at the seven corners of the specification, on 2026-12-20.
+Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of main at the commit that added this table (2026-12-20), on the extracted cell (Magic, resistance and capacitance) at the seven corners of the specification.
 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| write_error | at most 0.4 mV | 0.140 mV | sf_hot | 0.260 mV |
-| column_boundary (the project's own row) | at most 0.4 mV | 0.0026 mV | ff_hot | 0.397 mV |
+| write_error | at most 0.4 mV | 0.207 mV | ss_cold | 0.193 mV |
+| column_boundary (the project's own row) | at most 0.4 mV | 0.0011 mV | ss_cold | 0.399 mV |
 
-The column_boundary row holds a first-row cell against its row's pulse for the next column, with a full-span different sample and PHIS falling midway through its idle window (`benches/boundary.sp`). The other rows need the tile, the reference cell, the buffer or benches that are not built yet. They stand in `signoff/pending`.
+The column_boundary row holds a first-row cell against its row's pulse for the next column, with a full-span different sample and PHIS falling midway through its idle window (`benches/boundary.sp`). The droop, INL and readout rows hold this cell together with the reference cell and are in `doc/reference_cell.md`. The other rows need the tile, the buffer or benches that are not built yet. They stand in `signoff/pending`.
 
-Two planted faults are caught in the same run. `quarter_width_switch` (Q2 at a quarter of its width in both schematic and layout) raised the write error to 21.3 mV at ss_cold. `phis_falls_at_next_column` (PHIS falling as the row rises for the next column) moved the first-row cell by 41.7 to 108.7 mV.
+Two planted faults are caught in the same run. `quarter_width_switch` (Q2 at a quarter of its width in both schematic and layout) raised the write error to 20.2 mV at ss_cold. `phis_falls_at_next_column` (PHIS falling centred on the row's rise for the next column) moved the first-row cell by 0.61 to 4.29 mV.
 
 ## Conditions
 
@@ -38,10 +38,12 @@ The write bench (`benches/write.sp`) writes 0.2 V through the switches, steps th
 
 - The write line comes from an ideal source. The npn13G2 buffer replaces it when the buffer is built.
 - Clock edges, the follower current and VLO are the `[timing]` and `[bias]` values of `design/chosen.toml`. INH falls one gap before PHIS rises and rises one gap after PHIS has fallen.
+- The column boundary bench (`benches/boundary.sp`) takes its clocks from the tile's write sequence (`kotka_sizer/clocks.py`), with 5.5 ns slots and a 0.5 ns gap between row gates.
+- Both benches give TMAX (0.5 ns) and use KLU, chosen by the comparison in `doc/benchmarks.md`.
 - VBP comes from a diode-connected copy of Q7 fed with the follower current, and each bus has an NMOS mirror sink of the bus current.
 
-The first follower affects the write. A rising write turns Q5 off, its source slews at the follower current, and Q5's gate capacitance couples that slew into S. This is why Q5 and Q6 are small. The finding and its figures are in the design review table (`doc/design_review.rst`).
+The first follower affects the write. A rising write turns Q5 off, its source slews at the follower current, and Q5's gate capacitance couples that slew into S. This is why Q5 and Q6 are short and the follower current is 2.5 uA, so that A finishes its slew within the gate. The sizing of the readout is in `doc/reference_cell.md`. The finding and its figures are in the design review table (`doc/design_review.rst`).
 
 ## Layout
 
-The cell is 33.3 um by 18.1 um (602 um2, LVS figure of the run above). NMOS devices are placed in the lower row and PMOS devices in the upper row, in three n-wells (Q5 on A, Q6 on AB, the rest on VDD). Row lines run horizontally on Metal2 and column lines vertically on Metal3. The row read select ROWSELN runs along the row with the row clocks, because a vertical one would select a whole column together with COLSELN. S is kept to Metal1 between Q2, Q2D, Q4 and the gate of Q5, under a grounded Metal2 shield. It is framed in x by two VSS lines on Metal3. Column clock lines run outside that frame and reach the gates of Q2 and Q2D from below, and the row clock lines cross it in the lower channel, below the active areas. The capacitor's top plate is S on TopMetal1, and its Metal5 bottom plate is grounded. A closed p+ ring on Metal1 surrounds the cell. Extraction gave 79.7 fF of wiring capacitance in the same run.
+The cell is 42.4 um by 18.1 um (768 um2, figure of the run above). NMOS devices are placed in the lower row and PMOS devices in the upper row, in three n-wells (Q5 on A, Q6 on AB, the rest on VDD). Row lines run horizontally on Metal2 and column lines vertically on Metal3. The row read select ROWSELN runs along the row with the row clocks, because a vertical one would select a whole column together with COLSELN. S is kept to Metal1 between Q2, Q2D, Q4 and the gate of Q5, under a grounded Metal2 shield. It is framed in x by two VSS lines on Metal3. Column clock lines run outside that frame and reach the gates of Q2 and Q2D from below, and the row clock lines cross it in the lower channel, below the active areas. The capacitor's top plate is S on TopMetal1, and its Metal5 bottom plate is grounded. A closed p+ ring on Metal1 surrounds the cell. Extraction gave 92.4 fF of wiring capacitance in the same run. The readout devices are wired strip by strip, so the layout follows the finger counts of `design/chosen.toml`, and the write path is drawn by `draw_write_unit`, which the reference cell also uses.

@@ -1,0 +1,77 @@
+# Reference cell and the differential read
+
+The reference cell `ms_ref` is the single reference of the Microstore paper ("Microstore: the Stanford Analog Memory Unit", section 3). It is a storage cell whose storage node is the VREF line, written once after the data cells of a write sequence with the write line at the baseline (0.2 V). Every data cell reads its own storage node S through its signal half onto OUT and VREF through its reference half onto OUTB, so the differential output OUT - OUTB cancels what the two nodes share: the pedestal, the leakage drift and the temperature.
+
+## Reference cell
+
+Its write path and capacitor are k data-cell write paths in parallel (Q1, Q1D, Q2, Q2D, Q3, Q4 and C, each with `m = k`, with one middle node M and VREF as the storage node). With k = 8 (`[reference]` of `design/chosen.toml`) the charge injected per volt and the leakage per volt equal a data cell's, while the sixteen Q6 gates that the tile hangs on VREF couple into a node eight times larger. The scale is also the variable `k` of `design/variables.toml` (whole numbers from 1 to 16).
+
+The reference cell has no readout halves of its own. Its level is read through the reference half (Q6 to Q14) of every data cell, and the tile never selects the reference cell. Followers of its own would add two more gates, their tunnelling current and their follower coupling to VREF, and would draw current, without being read.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | input | write line |
+| PHIF, PHIFN | input | the reference cell's own row clock and its inverse |
+| PHIS, PHISN | input | its own column clock and its inverse |
+| INH | input | holds M at VLO outside the reference slot |
+| RST | input | resets VREF to VLO |
+| VLO | supply | return of Q3 and Q4 |
+| VREF | output | storage node, the gate of every Q6 |
+| VSS | supply | ground and capacitor bottom plates |
+
+The layout (`layout/reference_cell.py`) places the k units in two rows of four. Each unit is drawn by `draw_write_unit` of `layout/storage_cell.py`, the routine that draws the write path of `ms_cell`. The units share M, VREF and every control line. VREF runs on TopMetal1 from one capacitor's top plate to the next.
+
+## Benches
+
+The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in rows 1 and 2 of column 1 (`templates/dut.j2`). The tile's other data cells are drawn as fourteen reference halves on VREF (Q6, Q8, Q10, Q12 and Q14, not selected), so VREF carries sixteen Q6 gates as in the tile. Each bus has its NMOS mirror sink and 10 pF. The clocks follow the tile's write sequence (`kotka_sizer/clocks.py`): sixteen 5.5 ns slots with a 5 ns gate, column by column, each half-column clock falling one slot after its last row's slot, INH one gap outside its PHIS, and the reference slot last. The cells' own rows pulse again in columns 2 to 4, with the line at the baseline. When the tile is drawn, `dut.j2` is the one include that changes.
+
+| Bench | Sequence | Figures |
+|---|---|---|
+| droop (`benches/droop.sp`) | reset, then two write sequences: the row-1 cell takes 0.6 V then 0.2 V, the row-2 cell 0.2 V then 0.6 V; both read on their own bus pairs for 11 us | `droop_mv`, the largest of the change at S from the instant its PHIS is low, the change of S - VREF from the reference write, and the change of the differential output referred to the input from 1 us after the read starts, each to the end of the hold |
+| inl (`benches/inl.sp`) | for each of nine levels from 0.2 to 0.6 V, two write sequences and a 1.5 us read: the row-1 cell takes the level twice, the row-2 cell the other extreme and then the level | `inl_mv`, the largest deviation from the end-point line through 0.2 and 0.6 V of the row-1 cell, divided by the line's gain; `ghost_mv`, the largest difference between the two cells at one level, divided by the same gain |
+| readout (`benches/readout.sp`) | one write sequence (0.2 V in row 1, 0.6 V in row 2), then row 1, row 2 and row 1 again selected on one bus pair, 2 us each | `settle_ns`, the worse of the rising and the falling read, each timed from its select edge until the differential output stays within 1/512 of its own step |
+
+The middle level is written after 0.2 V, because a rising write leaves the larger ghost. The droop bench's hold is 11 us from the reference write, so each of its three changes spans at least 10 us.
+
+The figures are computed in the decks by the macros of `templates/figures.j2`. `tests/test_figures.py` runs each macro in a small ngspice deck against a hand calculation: a slewing transconductor whose settling time is (dV - I/gm) C / I plus C/gm ln((I/gm)/(dV/512)), with the faster slew in either direction; a straight line with bumps of known size at two levels, in both orders; a bump on the last level that tilts the end-point line; and four cells whose largest change lies in each place in turn. A measure past the end of the run fails the deck and prints no figure.
+
+## Specification
+
+Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of main at the commit that added this table (2026-12-20), on the extracted cells (Magic, resistance and capacitance) at the seven corners of the specification.
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| droop | at most 5 mV | 4.02 mV | ff_hot | 0.98 mV |
+| inl | at most 2 mV | 1.10 mV | ff_hot | 0.90 mV |
+| inl_ghost (the project's own row) | at most 2 mV | 0.30 mV | ff_hot | 1.70 mV |
+| readout_settling | at most 500 ns | 302.6 ns | ss_hot | 197.4 ns |
+| write_error | at most 0.4 mV | 0.207 mV | ss_cold | 0.193 mV |
+| column_boundary (the project's own row) | at most 0.4 mV | 0.0011 mV | ss_cold | 0.399 mV |
+
+The same run passed DRC, LVS and extraction of both cells. `ms_ref` is 68.2 by 28.9 um (1971 um2), with 251.2 fF of wiring capacitance, and LVS matched its 7 devices (after the parallel units are merged) and 10 ports. The fault `six_microamp_sink`, which sets the bus sinks to 6 uA, failed `readout_settling` at every corner, with 681 to 784 ns (784 ns at sf_hot). The droop is the row with the least margin. At ff_hot its worst part is the change of S - VREF of the 0.6 V cell (-4.02 mV), because Q2 leaks that cell down while VREF, below VLO, drifts up (see below).
+
+The falling read is the slow one at every corner, as the plan expects. At tt it took 281 ns, of which the slew of 0.330 V on 10 pF at the 20 uA sink (C x dV / I) is 165 ns.
+
+## Sizing
+
+The first sizing of the readout (Q5 and Q6 2/0.35 um, Q7 and Q8 2/2 um, Q9 and Q10 12/0.25 um, 1 uA followers, 2/1 um sinks at 25 uA, VLO 0.2 V) met the INL row but not the ghost. A rising write turns Q5 off, its source A slews up at the follower current into the gates of Q9 and Q5, and the part of that slew left after PHIF falls couples into S through Q5's gate. A 0.6 V level written after 0.2 V was therefore 3.5 mV (referred to the input) above one written after 0.6 V. The same motion showed in the droop bench as a 1.8 mV rise of S after its PHIS had fallen.
+
+We resized by hand through the tool's batch runner (`kotka_sizer.evaluate`) on the schematic at all seven corners, with the candidate values named below and everything else as in the line before. These runs used `reltol=1e-4` and TMAX 10 ns in the INL deck, so their INL figures carry about 0.2 mV of numerical spread.
+
+| Attempt | Change | Worst figures on the schematic |
+|---|---|---|
+| 0 | first sizing | ghost 3.51 mV, INL 0.69 mV (tt only, `signoff sim ... inl --corner tt --schematic`) |
+| 1 | Q9 and Q10 3 um, followers 2.5 uA | ghost 0.30 mV; INL 9.39 mV (sf_hot) and 8.00 mV (ss_cold) |
+| 2 | Q9 and Q10 6 um, followers 2.0 uA, sinks 8/1 um | ghost 0.73 mV; INL 5.41 mV (ss_cold) |
+| 3 | Q9 and Q10 4 um, Q7 and Q8 8/1 um | INL 2.20 mV (sf_hot) |
+| 4 | sinks 10/1 um at 20 uA | INL 1.00 mV (sf_hot), ghost 0.58 mV; write error 0.353 mV (ss_cold) |
+| 5 | followers 2.5 uA | write error 0.17 mV (ss_hot), INL 1.62 mV (ss_cold), droop 4.29 mV (ff_hot) |
+| 6 | VLO 0.22 V | droop 3.64 mV (ff_hot), INL 1.54 mV (ss_cold) |
+| 7 | Q5 and Q6 3/0.35 um, Q7 and Q8 10/1 um in five fingers, Q9 and Q10 in two fingers | INL 1.05 mV (ff_cold), ghost 0.46 mV (ff_hot), droop 3.71 mV (ff_hot), write error 0.244 mV (ss_cold), readout 303 ns (sf_hot), boundary 0.002 mV; after extraction (`signoff run` at commit 3376df9) the write error was 0.353 mV (ss_cold) |
+| 8 | Q5 and Q6 at L = 0.25 um | write error 0.156 mV (ss_cold), INL 1.10 mV (sf_hot), ghost 0.25 mV (ff_hot), droop 3.68 mV (ff_hot), readout 304 ns (ss_hot) |
+
+Attempt 8 is the chosen point. The shorter Q5 couples less of A's slew into S during the gate, which gave the write row back its margin after extraction. It also makes Q5 and Q6 smaller in area, which the pedestal spread will have to bear. A smaller Q9 shortens the slew of A, and the larger follower current speeds it. Both lower the window of levels that the two followers pass. At the bottom of the span OUT fell to where the bus sink left saturation (sf_hot), and at the top Q7 ran out of drain-source voltage (ss_cold), so the INL grew at the two ends until the sinks and Q7 and Q8 were made wider and the sink current lower. Q5 and Q6 at 3 um lower A and give Q7 its margin at ss_cold. The faster follower also removed most of the write error that its slew leaves on S during the gate.
+
+The droop at ff_hot is leakage of Q2 from a 0.6 V level to M, which Q3 holds at VLO. Raising VLO to 0.22 V makes Q2's gate-source voltage more negative for that cell, but cells and the reference below VLO then drift up, and VREF's rise enters every differential output. The figure fell from 4.29 to 3.64 mV at 0.22 V, and 0.25 V gave no further gain (3.19 mV with 2 uA followers). The plan's write budget puts the droop of Q2 alone at about 4 mV when Q2 takes 0.45 ns of the write time constant, so this row stays close to its bound.
+
+The cell grew to 771 um2 (42.6 by 18.1 um, against 602 um2 before), because Q7 and Q8 now have five fingers. The layout routines follow the finger counts of `design/chosen.toml`.
