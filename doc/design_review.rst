@@ -15,8 +15,10 @@ seven corners: write, column boundary, droop, INL and readout. The last three
 hold the reference cell, two data cells and the tile's load on VREF. Device
 sizes are those of ``design/chosen.toml``, which the templates and the
 layout scripts all read. The figures named below come from the sign-off run
-in ``.ci/run`` on a clean clone of main at the commit that added them
-(2026-12-20), unless a row names another run.
+in ``.ci/run`` on a clean clone of commit e49fc99 (2026-12-20), unless a
+row names another run. Runs of one commit differ by up to 0.02 mV in the
+INL and 1 ns in the readout, because the extracted netlists name the pieces
+of a net differently from run to run.
 
 Findings of the design review
 -----------------------------
@@ -40,7 +42,7 @@ Findings of the design review
        ``layout/storage_cell.py``).
      - Droop and INL benches (``benches/droop.sp``, ``benches/inl.sp``),
        which write every level through the switches at every corner and
-       never use ``.ic``. Worst droop 4.02 mV (ff_hot) and worst INL 1.10 mV (ff_hot). The hand
+       never use ``.ic``. Worst droop 4.01 mV (ff_hot) and worst INL 1.11 mV (ff_hot). The hand
        model's leakage is not built yet (``kotka:tool:hand-model``).
    * - R2. A single column clock has no legal falling edge
      - With 5 ns row slots back to back, PHIS falling 0.1 ns late rewrote
@@ -60,7 +62,7 @@ Findings of the design review
        per column as the complement of PHIS belongs to the tile.
      - Droop bench: the cells' rows pulse again in columns 2 to 4 of each
        write sequence with INH high, and the change at S is taken from the
-       instant its PHIS is low. Worst droop 4.02 mV (ff_hot).
+       instant its PHIS is low. Worst droop 4.01 mV (ff_hot).
    * - R4. Reading the write error at the PHIF fall measures feedthrough
      - At the 50 % point of the PHIF fall the error was 11.7 mV (ss_cold)
        and 18.4 mV (ff_hot) against 0.004 mV just before the edge.
@@ -90,7 +92,7 @@ Findings of the design review
        parallel (k is a variable from 1 to 16), and droop is judged on S,
        on S - VREF and on the differential output.
      - Droop bench with the tile's sixteen Q6 gates on VREF as drawn
-       devices. Worst droop 4.02 mV (ff_hot), with VREF's own change in the pair
+       devices. Worst droop 4.01 mV (ff_hot), with VREF's own change in the pair
        and output figures. The psrr bench is not built yet
        (``microstore:spec:psrr``).
    * - R7. The readout bench read only the fast direction
@@ -99,8 +101,8 @@ Findings of the design review
      - serious
      - Both directions are read, each to 1/512 of its own step. The bus
        sinks are 10/1 um at 20 uA (``design/chosen.toml``).
-     - Readout bench (``benches/readout.sp``), worst 302.6 ns (ss_hot). The fault
-       ``six_microamp_sink`` failed ``readout_settling`` with 681 to 784 ns at the seven corners (784 ns at sf_hot). The
+     - Readout bench (``benches/readout.sp``), worst 303.4 ns (ss_hot). The fault
+       ``six_microamp_sink`` failed ``readout_settling`` with 680 to 784 ns at the seven corners (784 ns at sf_hot). The
        slew against C x dV / I plus ln(512) time constants is tested in
        ``tests/test_figures.py`` on a transconductor whose settling time is
        known.
@@ -205,14 +207,15 @@ runs of variants of the same deck.
        schematic.
      - serious
      - Sinks 10/1 um at 20 uA, Q7 and Q8 10/1 um, Q5 and Q6 3/0.25 um.
-     - ``inl`` row, worst 1.10 mV (ff_hot).
+     - ``inl`` row, worst 1.11 mV (ff_hot).
    * - Leakage of Q2 at ff_hot
      - A 0.6 V level lost 3.95 mV in the hold at ff_hot with VLO at 0.2 V
        (schematic), and VREF's drift enters every differential output.
      - serious
-     - VLO at 0.22 V. The plan's budget puts Q2's droop near 4 mV at the
-       chosen write time constant, so this row stays close to its bound.
-     - ``droop`` row, worst 4.02 mV (ff_hot).
+     - VLO at 0.25 V. The plan's budget puts Q2's droop near 4 mV at the
+       chosen write time constant, so this row stays the closest to its
+       bound.
+     - ``droop`` row, worst 4.01 mV (ff_hot).
 
 A rising write turns Q5 off. Its source A then slews at I/C_A for tens of
 nanoseconds (0.74 V at the end of the gate against 0.97 V settled, ss_hot),
@@ -265,7 +268,7 @@ that is not built yet stands in the reason of that part's row in
      - ``benches/boundary.sp`` and the project's row ``column_boundary``
        (at most 0.4 mV). In ``signoff run signoff/microstore.toml`` the
        worst shift was 0.0011 mV (ss_cold), and the fault
-       ``phis_falls_at_next_column`` failed the row with 0.61 to 4.29 mV.
+       ``phis_falls_at_next_column`` failed the row with 0.61 to 4.27 mV.
        The fault now makes PHIS fall centred on the next column's rising
        row clock, where it first began to fall at that edge and moved the
        cell by 41.7 to 108.7 mV.
@@ -276,7 +279,7 @@ that is not built yet stands in the reason of that part's row in
      - Fixed in the droop bench.
      - ``benches/droop.sp`` takes the change at S from the instant its own
        PHIS is low, before the later row pulses and the reference write,
-       and prints it beside the differential change. Worst droop 4.02 mV (ff_hot).
+       and prints it beside the differential change. Worst droop 4.01 mV (ff_hot).
    * - 3. One INH cannot be the complement of two overlapping halves
      - Held. A row-3 cell written with 0.6 V, whose own PHIS stays high until
        27 ns while INH rises at 18.5 ns, kept 0.279 V (tt), 0.286 V (ff_hot)
@@ -347,7 +350,7 @@ minor points. Each is tracked below with the test or run that covers it.
        after the other extreme, and the project's row ``inl_ghost`` holds
        the difference at the INL bound.
      - ``benches/inl.sp`` and ``inl_ghost`` in ``signoff/microstore.toml``.
-     - Worst ghost 0.30 mV (ff_hot), worst INL 1.10 mV (ff_hot).
+     - Worst ghost 0.30 mV (ff_hot), worst INL 1.11 mV (ff_hot).
    * - Minor 3. The reference cell had no RST pin
      - Fixed. ``ms_ref`` has RST on Q4, which resets VREF to VLO.
      - ``templates/reference_cell.sp.j2``, ``layout/reference_cell.py``.
