@@ -15,10 +15,11 @@ seven corners: write, column boundary, droop, INL and readout. The last three
 hold the reference cell, two data cells and the tile's load on VREF. Device
 sizes are those of ``design/chosen.toml``, which the templates and the
 layout scripts all read. The figures named below come from the sign-off run
-in ``.ci/run`` on a clean clone of commit e49fc99 (2026-12-20), unless a
-row names another run. Runs of one commit differ by up to 0.02 mV in the
-INL and 1 ns in the readout, because the extracted netlists name the pieces
-of a net differently from run to run.
+in ``.ci/run`` on a clean clone of commit f344de8 (2026-12-20), unless a
+row names another run. Two runs with the same cells and the same droop, INL
+and readout benches (commits 893ed8c and e49fc99) differed by up to 0.02 mV
+in the INL and 1 ns in the readout, and their extracted netlists named the
+pieces of a net differently.
 
 Findings of the design review
 -----------------------------
@@ -42,7 +43,7 @@ Findings of the design review
        ``layout/storage_cell.py``).
      - Droop and INL benches (``benches/droop.sp``, ``benches/inl.sp``),
        which write every level through the switches at every corner and
-       never use ``.ic``. Worst droop 4.01 mV (ff_hot) and worst INL 1.11 mV (ff_hot). The hand
+       never use ``.ic``. Worst droop 3.63 mV (ff_hot) and worst INL 1.11 mV (ff_hot). The hand
        model's leakage is not built yet (``kotka:tool:hand-model``).
    * - R2. A single column clock has no legal falling edge
      - With 5 ns row slots back to back, PHIS falling 0.1 ns late rewrote
@@ -62,7 +63,7 @@ Findings of the design review
        per column as the complement of PHIS belongs to the tile.
      - Droop bench: the cells' rows pulse again in columns 2 to 4 of each
        write sequence with INH high, and the change at S is taken from the
-       instant its PHIS is low. Worst droop 4.01 mV (ff_hot).
+       instant its PHIS is low. Worst droop 3.63 mV (ff_hot).
    * - R4. Reading the write error at the PHIF fall measures feedthrough
      - At the 50 % point of the PHIF fall the error was 11.7 mV (ss_cold)
        and 18.4 mV (ff_hot) against 0.004 mV just before the edge.
@@ -72,7 +73,7 @@ Findings of the design review
      - Write bench (``benches/write.sp``), printed as ``error_mv``. The value
        at the 50 % point of the PHIF fall is printed as ``error_at_fall_mv``
        for information only. In ``signoff run signoff/microstore.toml`` on
-       the extracted cell the worst error was 0.207 mV (ss_cold), and the
+       the extracted cell the worst error was 0.197 mV (ss_cold), and the
        ``quarter_width_switch`` fault failed ``write_error`` with 20.2 mV
        (ss_cold).
    * - R5. Supply rejection depends on the stored level
@@ -92,7 +93,7 @@ Findings of the design review
        parallel (k is a variable from 1 to 16), and droop is judged on S,
        on S - VREF and on the differential output.
      - Droop bench with the tile's sixteen Q6 gates on VREF as drawn
-       devices. Worst droop 4.01 mV (ff_hot), with VREF's own change in the pair
+       devices. Worst droop 3.63 mV (ff_hot), with VREF's own change in the pair
        and output figures. The psrr bench is not built yet
        (``microstore:spec:psrr``).
    * - R7. The readout bench read only the fast direction
@@ -101,7 +102,7 @@ Findings of the design review
      - serious
      - Both directions are read, each to 1/512 of its own step. The bus
        sinks are 10/1 um at 20 uA (``design/chosen.toml``).
-     - Readout bench (``benches/readout.sp``), worst 303.4 ns (ss_hot). The fault
+     - Readout bench (``benches/readout.sp``), worst 302.6 ns (ss_hot). The fault
        ``six_microamp_sink`` failed ``readout_settling`` with 680 to 784 ns at the seven corners (784 ns at sf_hot). The
        slew against C x dV / I plus ln(512) time constants is tested in
        ``tests/test_figures.py`` on a transconductor whose settling time is
@@ -146,8 +147,8 @@ Findings of the design review
      - The time table of the plan (Architecture of kotka-sizer and the
        Microstore tile, section Budgets).
      - ``.ci/run`` prints the time of each step. On four pinned cores the
-       present benches took 821 s for ``signoff run`` and 105 s for the
-       tests (``.ci/run`` on a clean clone of commit 893ed8c, 2026-12-20).
+       present benches took 860 s for ``signoff run`` and 95 s for the
+       tests (``.ci/run`` on a clean clone of commit f344de8, 2026-12-20).
        The whole budget can only be measured once all benches exist.
    * - Level extremes at corners outside the specification
      - The plan named sf_cold and fs_hot for the level extremes, but the
@@ -187,7 +188,7 @@ runs of variants of the same deck.
      - First Q5 and Q6 at 2/0.35 um with Q7 and Q8 at 2/2 um. Now Q5 and
        Q6 at 3/0.25 um with 2.5 uA followers, so A finishes its slew within
        the gate (``design/chosen.toml``).
-     - Write bench at every corner, worst 0.207 mV (ss_cold). The movement
+     - Write bench at every corner, worst 0.197 mV (ss_cold). The movement
        after the write is judged by the INL and droop benches, and the
        pedestal bench is not built yet
        (``microstore:spec:pedestal_spread``).
@@ -215,7 +216,7 @@ runs of variants of the same deck.
      - VLO at 0.25 V. The plan's budget puts Q2's droop near 4 mV at the
        chosen write time constant, so this row stays the closest to its
        bound.
-     - ``droop`` row, worst 4.01 mV (ff_hot).
+     - ``droop`` row, worst 3.63 mV (ff_hot).
 
 A rising write turns Q5 off. Its source A then slews at I/C_A for tens of
 nanoseconds (0.74 V at the end of the gate against 0.97 V settled, ss_hot),
@@ -267,8 +268,8 @@ that is not built yet stands in the reason of that part's row in
      - Fixed in the cell bench. The tile's clocking rule is not built yet.
      - ``benches/boundary.sp`` and the project's row ``column_boundary``
        (at most 0.4 mV). In ``signoff run signoff/microstore.toml`` the
-       worst shift was 0.0011 mV (ss_cold), and the fault
-       ``phis_falls_at_next_column`` failed the row with 0.61 to 4.27 mV.
+       worst shift was 0.0022 mV (ff_hot), and the fault
+       ``phis_falls_at_next_column`` failed the row with 0.64 to 4.35 mV.
        The fault now makes PHIS fall centred on the next column's rising
        row clock, where it first began to fall at that edge and moved the
        cell by 41.7 to 108.7 mV.
@@ -279,7 +280,7 @@ that is not built yet stands in the reason of that part's row in
      - Fixed in the droop bench.
      - ``benches/droop.sp`` takes the change at S from the instant its own
        PHIS is low, before the later row pulses and the reference write,
-       and prints it beside the differential change. Worst droop 4.01 mV (ff_hot).
+       and prints it beside the differential change. Worst droop 3.63 mV (ff_hot).
    * - 3. One INH cannot be the complement of two overlapping halves
      - Held. A row-3 cell written with 0.6 V, whose own PHIS stays high until
        27 ns while INH rises at 18.5 ns, kept 0.279 V (tt), 0.286 V (ff_hot)
@@ -337,8 +338,8 @@ minor points. Each is tracked below with the test or run that covers it.
        held to a fixed 5 ps step.
      - TMAX and solver in each deck, the comparison in the bench's comment
        in ``signoff/microstore.toml``.
-     - ``.ci/run`` on four pinned cores: 821 s for ``signoff run`` and
-       105 s for the tests (clean clone of commit 893ed8c, 2026-12-20). The
+     - ``.ci/run`` on four pinned cores: 860 s for ``signoff run`` and
+       95 s for the tests (clean clone of commit f344de8, 2026-12-20). The
        mismatch and tile benches are not built yet.
    * - Minor 1. Q2D makes supply rejection depend on the level
      - Not built yet (the psrr bench).

@@ -37,20 +37,20 @@ The figures are computed in the decks by the macros of `templates/figures.j2`. `
 
 ## Specification
 
-Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit e49fc99 (2026-12-20), on the extracted cells (Magic, resistance and capacitance) at the seven corners of the specification.
+Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit f344de8 (2026-12-20), on the extracted cells (Magic, resistance and capacitance) at the seven corners of the specification.
 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| droop | at most 5 mV | 4.01 mV | ff_hot | 0.99 mV |
+| droop | at most 5 mV | 3.63 mV | ff_hot | 1.37 mV |
 | inl | at most 2 mV | 1.11 mV | ff_hot | 0.89 mV |
 | inl_ghost (the project's own row) | at most 2 mV | 0.30 mV | ff_hot | 1.70 mV |
-| readout_settling | at most 500 ns | 303.4 ns | ss_hot | 196.6 ns |
-| write_error | at most 0.4 mV | 0.207 mV | ss_cold | 0.193 mV |
-| column_boundary (the project's own row) | at most 0.4 mV | 0.0011 mV | ss_cold | 0.399 mV |
+| readout_settling | at most 500 ns | 302.6 ns | ss_hot | 197.4 ns |
+| write_error | at most 0.4 mV | 0.197 mV | ss_cold | 0.203 mV |
+| column_boundary (the project's own row) | at most 0.4 mV | 0.0022 mV | ff_hot | 0.398 mV |
 
-The same run passed DRC, LVS and extraction of both cells. `ms_ref` is 68.2 by 28.9 um (1971 um2), with 251.2 fF of wiring capacitance, and LVS matched its 7 devices (after the parallel units are merged) and 10 ports. The fault `six_microamp_sink`, which sets the bus sinks to 6 uA, failed `readout_settling` at every corner, with 680 to 784 ns (784 ns at sf_hot). The droop is the row with the least margin. At ff_hot its worst part is the change of S - VREF of the 0.6 V cell (-4.01 mV), because Q2 leaks that cell down while VREF, below VLO, drifts up (see below).
+The same run passed DRC, LVS and extraction of both cells. `ms_ref` is 68.2 by 28.9 um (1971 um2), with 251.2 fF of wiring capacitance, and LVS matched its 7 devices (after the parallel units are merged) and 10 ports. The fault `six_microamp_sink`, which sets the bus sinks to 6 uA, failed `readout_settling` at every corner, with 680 to 784 ns (784 ns at sf_hot). The droop is the row with the least margin. At ff_hot its worst part is the change of S - VREF of the 0.6 V cell (-3.63 mV), because Q2 leaks that cell down while VREF, below VLO, drifts up (see below).
 
-The falling read is the slow one at every corner, as the plan expects. At tt it took 281 ns, of which the slew of 0.330 V on 10 pF at the 20 uA sink (C x dV / I) is 165 ns.
+The falling read is the slow one at every corner, as the plan expects. At tt it took 282 ns, of which the slew of 0.330 V on 10 pF at the 20 uA sink (C x dV / I) is 165 ns.
 
 ## Sizing
 
@@ -69,7 +69,7 @@ We resized by hand through the tool's batch runner (`kotka_sizer.evaluate`) on t
 | 6 | VLO 0.22 V | droop 3.64 mV (ff_hot), INL 1.54 mV (ss_cold) |
 | 7 | Q5 and Q6 3/0.35 um, Q7 and Q8 10/1 um in five fingers, Q9 and Q10 in two fingers | INL 1.05 mV (ff_cold), ghost 0.46 mV (ff_hot), droop 3.71 mV (ff_hot), write error 0.244 mV (ss_cold), readout 303 ns (sf_hot), boundary 0.002 mV; after extraction (`signoff run` at commit 3376df9) the write error was 0.353 mV (ss_cold) |
 | 8 | Q5 and Q6 at L = 0.25 um | write error 0.156 mV (ss_cold), INL 1.10 mV (sf_hot), ghost 0.25 mV (ff_hot), droop 3.68 mV (ff_hot), readout 304 ns (ss_hot); after extraction (`.ci/run` at commit e49fc99) droop 4.01 mV (ff_hot) |
-| 9 | VLO 0.25 V | droop 3.24 mV (ff_hot), write error 0.148 mV (ss_cold), INL 1.08 mV (sf_hot); VLO 0.28 V gave 3.14 mV of droop |
+| 9 | VLO 0.25 V | droop 3.24 mV (ff_hot), write error 0.148 mV (ss_cold), INL 1.08 mV (sf_hot); VLO 0.28 V gave 3.14 mV of droop; after extraction droop 3.63 mV (ff_hot), the table above |
 
 Attempt 9 is the chosen point. The shorter Q5 of attempt 8 couples less of A's slew into S during the gate, which gave the write row back its margin after extraction. It also makes Q5 and Q6 smaller in area, which the pedestal spread will have to bear. A smaller Q9 shortens the slew of A, and the larger follower current speeds it. Both lower the window of levels that the two followers pass. At the bottom of the span OUT fell to where the bus sink left saturation (sf_hot), and at the top Q7 ran out of drain-source voltage (ss_cold), so the INL grew at the two ends until the sinks and Q7 and Q8 were made wider and the sink current lower. Q5 and Q6 at 3 um lower A and give Q7 its margin at ss_cold. The faster follower also removed most of the write error that its slew leaves on S during the gate.
 

@@ -21,16 +21,16 @@
 
 ## Specification
 
-Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit e49fc99 (2026-12-20), on the extracted cell (Magic, resistance and capacitance) at the seven corners of the specification.
+Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit f344de8 (2026-12-20), on the extracted cell (Magic, resistance and capacitance) at the seven corners of the specification.
 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| write_error | at most 0.4 mV | 0.207 mV | ss_cold | 0.193 mV |
-| column_boundary (the project's own row) | at most 0.4 mV | 0.0011 mV | ss_cold | 0.399 mV |
+| write_error | at most 0.4 mV | 0.197 mV | ss_cold | 0.203 mV |
+| column_boundary (the project's own row) | at most 0.4 mV | 0.0022 mV | ff_hot | 0.398 mV |
 
 The column_boundary row holds a first-row cell against its row's pulse for the next column, with a full-span different sample and PHIS falling midway through its idle window (`benches/boundary.sp`). The droop, INL and readout rows hold this cell together with the reference cell and are in `doc/reference_cell.md`. The other rows need the tile, the buffer or benches that are not built yet. They stand in `signoff/pending`.
 
-Two planted faults are caught in the same run. `quarter_width_switch` (Q2 at a quarter of its width in both schematic and layout) raised the write error to 20.2 mV at ss_cold. `phis_falls_at_next_column` (PHIS falling centred on the row's rise for the next column) moved the first-row cell by 0.61 to 4.27 mV.
+Two planted faults are caught in the same run. `quarter_width_switch` (Q2 at a quarter of its width in both schematic and layout) raised the write error to 20.2 mV at ss_cold. `phis_falls_at_next_column` (PHIS falling centred on the row's rise for the next column) moved the first-row cell by 0.64 to 4.35 mV.
 
 ## Conditions
 
