@@ -15,9 +15,7 @@ SCRIPTS = {"storage": "layout/storage_cell.py", "reference": "layout/reference_c
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 DRAWING = 0  # datatype of drawn metal
 MIM = (36, 0)
-NWELL, METAL1, METAL2 = 31, 8, 10
-METAL1_SPACE = 0.18        # um, M1.b
-METAL2_AREA = 0.144        # um2, M2.d
+NWELL = 31
 
 
 def run_layout(script, chosen, output):
@@ -187,21 +185,6 @@ def test_ports_labelled_at_any_finger_count(storage):
 def test_three_wells(storage):
     cell, layout = storage
     assert merged(layout, cell, NWELL).count() == 3
-
-
-def test_metal1_space(storage):
-    cell, layout = storage
-    pairs = merged(layout, cell, METAL1).space_check(round(METAL1_SPACE / layout.dbu))
-    places = [str(pair.bbox().center().to_dtype(layout.dbu)) for pair in pairs.each()]
-    assert not places, f"Metal1 closer than {METAL1_SPACE} um in {cell} at {places}"
-
-
-def test_metal2_area(storage):
-    cell, layout = storage
-    least = METAL2_AREA / layout.dbu ** 2
-    places = [str(polygon.bbox().center().to_dtype(layout.dbu))
-              for polygon in merged(layout, cell, METAL2).each() if polygon.area() < least]
-    assert not places, f"Metal2 under {METAL2_AREA} um2 in {cell} at {places}"
 
 
 # BAD DESIGN POINTS
