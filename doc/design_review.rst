@@ -195,7 +195,8 @@ runs of variants of the same deck.
    * - Ghost of the last sample
      - With the first readout sizing (1 uA followers, Q9 12/0.25 um) a
        0.6 V level written after 0.2 V read 3.51 mV higher, referred to the
-       input, than one written after 0.6 V (tt, schematic).
+       input, than one written after 0.6 V (tt, schematic, attempt 0 of the
+       sizing table in ``doc/reference_cell.md``).
      - serious
      - Followers at 2.5 uA and Q9 and Q10 at 4/0.25 um, so A finishes its
        slew within the gate. The sizing attempts are in
@@ -205,13 +206,14 @@ runs of variants of the same deck.
      - The smaller Q9 and the larger follower current compressed the ends
        of the span: INL 9.39 mV at sf_hot (bus sink out of saturation at
        0.2 V) and 8.00 mV at ss_cold (Q7 in triode at 0.6 V) on the
-       schematic.
+       schematic (attempt 1 of the same table).
      - serious
      - Sinks 10/1 um at 20 uA, Q7 and Q8 10/1 um, Q5 and Q6 3/0.25 um.
      - ``inl`` row, worst 1.11 mV (ff_hot).
    * - Leakage of Q2 at ff_hot
      - A 0.6 V level lost 3.95 mV in the hold at ff_hot with VLO at 0.2 V
-       (schematic), and VREF's drift enters every differential output.
+       (schematic, attempt 5 of the same table), and VREF's drift enters
+       every differential output.
      - serious
      - VLO at 0.25 V. The plan's budget puts Q2's droop near 4 mV at the
        chosen write time constant, so this row stays the closest to its

@@ -602,6 +602,7 @@ def write_gds(draw, chosen, output):
     layout.write(output, options)
     print(f"wrote {output} ({top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um)")
 
+
 def run_script(draw, name, variables):
     """Draw one cell as KLayout's -rd chosen=... and output=... ask, or from the defaults."""
     chosen = variables.get("chosen") or str(ROOT / "design" / "chosen.toml")

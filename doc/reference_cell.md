@@ -56,7 +56,7 @@ The falling read is the slow one at every corner, as the plan expects. At tt it 
 
 The first sizing of the readout (Q5 and Q6 2/0.35 um, Q7 and Q8 2/2 um, Q9 and Q10 12/0.25 um, 1 uA followers, 2/1 um sinks at 25 uA, VLO 0.2 V) met the INL row but not the ghost. A rising write turns Q5 off, its source A slews up at the follower current into the gates of Q9 and Q5, and the part of that slew left after PHIF falls couples into S through Q5's gate. A 0.6 V level written after 0.2 V was therefore 3.5 mV (referred to the input) above one written after 0.6 V. The same motion showed in the droop bench as a 1.8 mV rise of S after its PHIS had fallen.
 
-We resized by hand through the tool's batch runner (`kotka_sizer.evaluate`) on the schematic at all seven corners, with the candidate values named below and everything else as in the line before. These runs used `reltol=1e-4` and TMAX 10 ns in the INL deck, so their INL figures carry about 0.2 mV of numerical spread.
+We resized by hand through the tool's batch runner (`kotka_sizer.evaluate`) on the schematic at all seven corners on 2026-12-20, with the candidate values named below and everything else as in the line before. These runs used `reltol=1e-4` and TMAX 10 ns in the INL deck, so their INL figures carry about 0.2 mV of numerical spread.
 
 | Attempt | Change | Worst figures on the schematic |
 |---|---|---|
@@ -75,4 +75,4 @@ Attempt 9 is the chosen point. The shorter Q5 of attempt 8 couples less of A's s
 
 The droop at ff_hot is leakage of Q2 from a 0.6 V level to M, which Q3 holds at VLO. Raising VLO makes Q2's gate-source voltage more negative for that cell, but cells and the reference below VLO then drift up, and VREF's rise enters every differential output. With the sizes of attempt 5 the figure fell from 4.29 mV at 0.2 V to 3.64 mV at 0.22 V. With those of attempt 8 it fell from 3.68 mV at 0.22 V to 3.24 mV at 0.25 V, and 0.28 V gained only 0.1 mV more, so VLO is 0.25 V. The plan's write budget puts the droop of Q2 alone at about 4 mV when Q2 takes 0.45 ns of the write time constant, so this row stays close to its bound.
 
-The cell grew to 771 um2 (42.6 by 18.1 um, against 602 um2 before), because Q7 and Q8 now have five fingers. The layout routines follow the finger counts of `design/chosen.toml`.
+The storage cell grew to 768 um2 (42.4 by 18.1 um in the sign-off run above, against 602 um2 before), because Q7 and Q8 now have five fingers. The readout of the layout is wired strip by strip, so it follows the finger counts of `design/chosen.toml`. The write path still takes Q1 in two fingers and the other write devices in one.
