@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 # Tile shape. Each column clock is split in two halves of two rows each.
@@ -38,16 +39,21 @@ class WriteSequence:
 
     Times are in ns and may be template expressions. Slot k runs from
     start + k * slot, where k = ROWS * column + row, and the reference slot is
-    the one after the last data slot.
+    the one after the last data slot. A sequence of fewer columns is the
+    tile's sequence cut after its last column, for the benches of single
+    cells.
     """
 
-    def __init__(self, timing, start):
+    def __init__(self, timing, start, columns=COLUMNS):
+        if not 1 <= columns <= COLUMNS:
+            raise ValueError(f"a write sequence has 1 to {COLUMNS} columns, not {columns}")
         self.timing = timing
         self.start = start
+        self.columns = columns
         self.gate = timing["row_gate_ns"]
         self.gap = timing["row_gap_ns"]
         self.slot = self.gate + self.gap
-        self.reference_index = ROWS * COLUMNS
+        self.reference_index = ROWS * columns
 
     def slot_start(self, column, row):
         return self.start + (ROWS * column + row) * self.slot
@@ -61,7 +67,7 @@ class WriteSequence:
 
     def row_pulses(self, row):
         """Every pulse of one row's PHIF in the sequence, one for each column."""
-        return [self.phif(column, row) for column in range(COLUMNS)]
+        return [self.phif(column, row) for column in range(self.columns)]
 
     def _phis(self, first, last_slot_start):
         # Rises one gap before its first row, falls one slot after its last row's slot ends.
@@ -129,9 +135,23 @@ def edges(pulses):
     return [pulse.edges() for pulse in pulses]
 
 
-def write_sequences(timing, start, count):
+def write_sequences(timing, start, count, columns=COLUMNS):
     """Write sequences one after another from start."""
-    sequences = [WriteSequence(timing, start)]
+    sequences = [WriteSequence(timing, start, columns)]
     while len(sequences) < count:
-        sequences.append(WriteSequence(timing, sequences[-1].next_start))
+        sequences.append(WriteSequence(timing, sequences[-1].next_start, columns))
     return sequences
+
+
+def ripple_points(start, stop, amplitude, frequency_mhz, per_period):
+    """(time in ns, offset in V) points of a sine from start to stop, per_period points a period.
+
+    A PWL through these points is the sine with its fundamental low by about
+    (pi / per_period) ** 2 / 3, which is 0.2 % at 40 points.
+    """
+    period = 1000.0 / frequency_mhz
+    step = period / per_period
+    # times may be template expressions; the count is fixed by their values
+    count = int(round(getattr(stop - start, "value", stop - start) / step))
+    return [(start + index * step, amplitude * math.sin(2 * math.pi * index / per_period))
+            for index in range(count + 1)]

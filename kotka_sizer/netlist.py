@@ -22,6 +22,8 @@ RENDERED = [
     ("droop.sp.j2", "benches/droop.sp"),
     ("inl.sp.j2", "benches/inl.sp"),
     ("readout.sp.j2", "benches/readout.sp"),
+    ("pedestal.sp.j2", "benches/pedestal.sp"),
+    ("psrr.sp.j2", "benches/psrr.sp"),
 ]
 
 
@@ -123,7 +125,7 @@ def environment(template_dir=TEMPLATES):
         extensions=["jinja2.ext.do"],
     )
     env.globals.update(num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, write_sequences=clocks.write_sequences,
-                       write_sequence=clocks.WriteSequence)
+                       write_sequence=clocks.WriteSequence, ripple_points=clocks.ripple_points)
     return env
 
 

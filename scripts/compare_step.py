@@ -1,5 +1,6 @@
 """Time step and solver of a bench: its deck as signoff runs it at tt, against a
-ten times smaller TMAX, KLU and, for the write bench, a fixed 5 ps step."""
+ten times smaller TMAX with the default solver, the other solver at the deck's
+TMAX and, for the write bench, a fixed 5 ps step."""
 
 import argparse
 import re
@@ -49,8 +50,15 @@ def variants(deck, fixed):
         control = next(number for number, line in enumerate(lines) if line.strip().lower() == ".control")
         return "\n".join(lines[:control] + [".options klu"] + lines[control:]) + "\n"
 
+    def default_solver(text):
+        return re.sub(r"^(\.options\b.*?)\s+klu\b", r"\1", text, flags=re.IGNORECASE | re.MULTILINE)
+
     small = f"{float(ngspice_value(tmax)) / 10:g}"
-    found = {"deck": deck, "tmax/10": with_tran(f"tran {step} {stop} 0 {small}"), "klu": with_klu()}
+    found = {"deck": deck, "tmax/10": default_solver(with_tran(f"tran {step} {stop} 0 {small}"))}
+    if default_solver(deck) != deck:
+        found["default solver"] = default_solver(deck)
+    else:
+        found["klu"] = with_klu()
     if fixed:
         found["fixed 5 ps"] = with_tran(f"tran 5p {stop}")
     return found
@@ -72,9 +80,12 @@ def main():
     parser.add_argument("--figures", default="", help="figures to tabulate, comma separated (default: all)")
     args = parser.parse_args()
 
-    command = ["signoff", "sim", CONFIG, args.bench, "--corner", "tt"] + (["--schematic"] if args.schematic else [])
-    subprocess.run(command, cwd=ROOT, check=True, capture_output=True)
+    command = ["signoff", "sim", CONFIG, args.bench, "--corner", "tt", "--samples", "0"] + (["--schematic"] if args.schematic else [])
+    # signoff sim exits non-zero when a row is missed; only its deck is needed here
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     source = ROOT / "build" / "signoff" / f"microstore.sim.{args.bench}" / "spec" / args.bench / "tt"
+    if not (source / "run.sp").is_file():
+        raise SystemExit(f"signoff sim left no deck in {source}: {finished.stdout[-500:]}{finished.stderr[-500:]}")
     deck = (source / "run.sp").read_text()
     folder = ROOT / "build" / "step" / args.bench
     shutil.rmtree(folder, ignore_errors=True)

@@ -1,8 +1,10 @@
-{#- A PWL source between two levels; edges are (rise start, rise time, fall start, fall time) in ns. #}
-{%- macro pwl(low, high, edges) -%}
+{#- A PWL source between two levels; edges are (rise start, rise time, fall start, fall time) in ns.
+    The tail's (time in ns, text) points follow the last edge. #}
+{%- macro pwl(low, high, edges, tail=[]) -%}
 PWL(0 {{ low }}
 {%- for rise, rise_time, fall, fall_time in edges %} {{ ns(rise) }} {{ low }} {{ ns(rise + rise_time) }} {{ high }} {{ ns(fall) }} {{ high }} {{ ns(fall + fall_time) }} {{ low }}
-{%- endfor %})
+{%- endfor %}
+{%- for time, level in tail %} {{ ns(time) }} {{ level }}{% endfor %})
 {%- endmacro %}
 
 {#- A PWL source through (time in ns, level) points. #}
@@ -13,9 +15,9 @@ PWL(0 {{ num(start_level) }}
 {%- endmacro %}
 
 {#- Rails, VLO and the VBP and VBN mirrors of a cell bench. #}
-{%- macro bias_network(bias, device) -%}
+{%- macro bias_network(bias, device, supply="{vdd}") -%}
 * SUPPLIES AND BIAS
-Vdd VDD 0 {vdd}
+Vdd VDD 0 {{ supply }}
 Vss VSS 0 0
 Vlo VLO 0 {{ num(bias.vlo) }}
 Ifollower VBP 0 {{ ua(bias.follower_ua) }}

@@ -1,13 +1,15 @@
 {#- The device under test of the differential benches: the reference cell, data
     cells of column 1 on their own bus pairs, and the reference halves that the
-    tile's other cells hang on VREF. Each cell is (instance, row, bus pair). #}
+    tile's other cells hang on VREF. Each cell is (instance, row, bus pair),
+    and rows 3 and 4 take the second half's PHIS2 and INH2. #}
 {%- from "devices.j2" import mos with context %}
 {%- from "bench.j2" import bus_pair %}
 {%- macro dut(cells, pairs, load="10p") -%}
 * DEVICE UNDER TEST
 Xref IN PHIFR PHIFNR PHISR PHISNR INHR RST VLO VREF VSS {{ reference.cell }}
 {%- for instance, row, pair in cells %}
-{{ instance }} IN PHIF{{ row }} PHIFN{{ row }} PHIS1 PHIS1N INH1 RST VLO VREF VBP ROWSELN{{ row }} COLSELN1 OUT{{ pair }} OUTB{{ pair }} VDD VSS {{ cell }}
+{%- set half = (row - 1) // 2 + 1 %}
+{{ instance }} IN PHIF{{ row }} PHIFN{{ row }} PHIS{{ half }} PHIS{{ half }}N INH{{ half }} RST VLO VREF VBP ROWSELN{{ row }} COLSELN1 OUT{{ pair }} OUTB{{ pair }} VDD VSS {{ cell }}
 {%- endfor %}
 
 * VREF LOAD

@@ -14,13 +14,24 @@ let {{ name }}_outside = (time ge {{ ns(select) }}) and (time le {{ ns(end) }}) 
 let {{ name }}_ns = 1e9 * (vecmax({{ name }}_outside * time) - {{ ns(select) }})
 {%- endmacro %}
 
-{#- The largest of several scalar figures. Sets NAME. #}
-{%- macro largest(name, figures) -%}
-let {{ name }}_all = vector({{ figures | length }})
-{%- for figure in figures %}
-let {{ name }}_all[{{ loop.index0 }}] = {{ figure }}
+{#- The largest or least of several scalar figures, taken pairwise so that a
+    missing figure leaves the result undefined. ngspice's vector(n) starts as
+    0 to n-1, which vecmax would read as figures. Sets NAME. #}
+{%- macro extreme(name, figures, compare) -%}
+let {{ name }}_upto_0 = {{ figures[0] }}
+{%- for figure in figures[1:] %}
+{%- set previous = "%s_upto_%d" % (name, loop.index0) %}
+let {{ name }}_upto_{{ loop.index }} = ({{ figure }} {{ compare }} {{ previous }}) * {{ figure }} + (1 - ({{ figure }} {{ compare }} {{ previous }})) * {{ previous }}
 {%- endfor %}
-let {{ name }} = vecmax({{ name }}_all)
+let {{ name }} = {{ name }}_upto_{{ figures | length - 1 }}
+{%- endmacro %}
+
+{%- macro largest(name, figures) -%}
+{{ extreme(name, figures, "gt") }}
+{%- endmacro %}
+
+{%- macro least(name, figures) -%}
+{{ extreme(name, figures, "lt") }}
 {%- endmacro %}
 
 {#- End-point INL and the ghost of the last sample, both referred to the input
@@ -30,24 +41,55 @@ let {{ name }} = vecmax({{ name }}_all)
 {%- macro endpoint_inl(levels, same, other) -%}
 {%- set last = levels | length - 1 %}
 let inl_gain = ({{ same[last] }} - {{ same[0] }}) / ({{ num(levels[last]) }} - {{ num(levels[0]) }})
-let inl_deviation = vector({{ levels | length }})
-let inl_history = vector({{ levels | length }})
+{%- set deviations, histories = [], [] %}
 {%- for index in range(levels | length) %}
-let inl_deviation[{{ index }}] = {{ same[index] }} - {{ same[0] }} - inl_gain * ({{ num(levels[index]) }} - {{ num(levels[0]) }})
-let inl_history[{{ index }}] = {{ same[index] }} - {{ other[index] }}
+let inl_deviation_at_{{ index }} = abs({{ same[index] }} - {{ same[0] }} - inl_gain * ({{ num(levels[index]) }} - {{ num(levels[0]) }}))
+let inl_history_at_{{ index }} = abs({{ same[index] }} - {{ other[index] }})
+{%- do deviations.append("inl_deviation_at_%d" % index) %}{% do histories.append("inl_history_at_%d" % index) %}
 {%- endfor %}
-let inl_mv = 1000 * vecmax(abs(inl_deviation)) / inl_gain
-let ghost_mv = 1000 * vecmax(abs(inl_history)) / inl_gain
+{{ largest("inl_deviation", deviations) }}
+{{ largest("inl_history", histories) }}
+let inl_mv = 1000 * inl_deviation / inl_gain
+let ghost_mv = 1000 * inl_history / inl_gain
 {%- endmacro %}
 
 {#- The largest of several changes, each (label, start, end, divisor) with
     the divisor referring an output to the input. Sets PREFIX_LABEL_mv, each
     change with its sign, and PREFIX_mv, the largest magnitude. #}
 {%- macro largest_change(prefix, changes) -%}
-let {{ prefix }}_all = vector({{ changes | length }})
+{%- set magnitudes = [] %}
 {%- for label, start, end, divisor in changes %}
 let {{ prefix }}_{{ label }}_mv = 1000 * ({{ end }} - {{ start }}) / {{ divisor }}
-let {{ prefix }}_all[{{ loop.index0 }}] = {{ prefix }}_{{ label }}_mv
+let {{ prefix }}_{{ label }}_size = abs({{ prefix }}_{{ label }}_mv)
+{%- do magnitudes.append("%s_%s_size" % (prefix, label)) %}
 {%- endfor %}
-let {{ prefix }}_mv = vecmax(abs({{ prefix }}_all))
+{{ largest(prefix ~ "_mv", magnitudes) }}
+{%- endmacro %}
+
+{#- Amplitude of a sine of FREQUENCY (MHz) in an expression over whole periods
+    from START (ns). The straight line through the window's end points is taken
+    off first, so that an offset and a linear drift leave no trace, and the
+    amplitude is the first Fourier coefficient of the rest. Sets NAME_mv. #}
+{%- macro ripple(name, expression, start, periods, frequency) -%}
+{%- set stop = start + periods * 1000.0 / frequency %}
+meas tran {{ name }}_first find {{ expression }} at={{ ns(start) }}
+meas tran {{ name }}_last find {{ expression }} at={{ ns(stop) }}
+let {{ name }}_rest = {{ expression }} - {{ name }}_first - ({{ name }}_last - {{ name }}_first) * (time - {{ ns(start) }}) / {{ ns(stop - start) }}
+let {{ name }}_cosine = {{ name }}_rest * cos(2 * pi * {{ frequency }}e6 * (time - {{ ns(start) }}))
+let {{ name }}_sine = {{ name }}_rest * sin(2 * pi * {{ frequency }}e6 * (time - {{ ns(start) }}))
+meas tran {{ name }}_in_phase integ {{ name }}_cosine from={{ ns(start) }} to={{ ns(stop) }}
+meas tran {{ name }}_quadrature integ {{ name }}_sine from={{ ns(start) }} to={{ ns(stop) }}
+let {{ name }}_mv = 1000 * 2 / {{ ns(stop - start) }} * sqrt({{ name }}_in_phase ^ 2 + {{ name }}_quadrature ^ 2)
+{%- endmacro %}
+
+{#- Supply rejection of each output, referred to the input: the supply's
+    ripple over the output's ripple divided by the gain, in dB. Each output is
+    (label, ripple in mV). Sets psrr_LABEL_db and psrr_db, the least. #}
+{%- macro worst_rejection(supply, gain, outputs) -%}
+{%- set figures = [] %}
+{%- for label, output in outputs %}
+let psrr_{{ label }}_db = 20 * log10({{ supply }} * {{ gain }} / {{ output }})
+{%- do figures.append("psrr_%s_db" % label) %}
+{%- endfor %}
+{{ least("psrr_db", figures) }}
 {%- endmacro %}

@@ -79,3 +79,32 @@ def test_sequences_follow_each_other(timing):
 
     assert second.start == first.next_start
     assert second.inh(0, 0).fall > first.end
+
+
+def test_one_column_sequence_is_the_tile_sequence_cut_after_its_column(timing, sequence):
+    short = clocks.WriteSequence(timing, 10.0, columns=1)
+
+    for row in range(clocks.ROWS):
+        assert short.phif(0, row) == sequence.phif(0, row)
+        assert short.row_pulses(row) == [sequence.phif(0, row)]
+    assert short.phis(0, 1) == sequence.phis(0, 1)
+    assert short.reference_start == short.slot_start(0, clocks.ROWS - 1) + short.slot
+    assert short.reference_phis().rise > short.phis(0, 1).rise
+
+
+@pytest.mark.parametrize("columns", [0, clocks.COLUMNS + 1])
+def test_sequence_outside_the_tile_fails(timing, columns):
+    with pytest.raises(ValueError):
+        clocks.WriteSequence(timing, 10.0, columns=columns)
+
+
+def test_ripple_points_against_hand_calculation():
+    points = clocks.ripple_points(100.0, 2100.0, 0.01, 1.0, 40)
+
+    # two periods of 1000 ns in 25 ns steps, both ends included
+    assert len(points) == 81
+    assert points[0] == (100.0, 0.0)
+    assert points[10] == (pytest.approx(350.0), pytest.approx(0.01))
+    assert points[30] == (pytest.approx(850.0), pytest.approx(-0.01))
+    assert points[-1][0] == pytest.approx(2100.0)
+    assert points[-1][1] == pytest.approx(0.0, abs=1e-12)

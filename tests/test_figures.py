@@ -134,6 +134,19 @@ def test_inl_of_an_end_level_moves_the_line(tmp_path):
     assert figures["ghost_mv"] == 0
 
 
+
+def test_inl_with_a_missing_level_fails(tmp_path):
+    same = synthetic(0.8, 0.05, {})
+    names_same = ["same_%d" % index for index in range(len(LEVELS))]
+    names_other = ["other_%d" % index for index in range(len(LEVELS))]
+    names_same[4] = "absent_4"
+    figures, errors = run_deck(tmp_path, render(INL_DECK, levels=LEVELS, same=same, other=same,
+                                                names_same=names_same, names_other=names_other))
+
+    assert errors
+    assert "inl_mv" not in figures and "ghost_mv" not in figures
+
+
 # LARGEST CHANGE
 
 CHANGE_DECK = """largest of several changes
@@ -173,3 +186,103 @@ def test_largest_change_in_every_order(tmp_path, node_low, node_high, output_low
         assert figures[f"droop_{name}_mv"] == pytest.approx(1000 * value, rel=1e-4)
     assert figures["droop_mv"] == pytest.approx(1000 * abs(expected[largest]), rel=1e-4)
     assert max(expected, key=lambda name: abs(expected[name])) == largest
+
+
+
+def test_largest_change_with_a_missing_end_fails(tmp_path):
+    values = {"s_low_0": 0.19, "s_low_1": 0.19, "s_high_0": 0.59, "out_low_0": 0.01, "out_low_1": 0.01,
+              "out_high_0": 0.3, "out_high_1": 0.3}
+    figures, errors = run_deck(tmp_path, render(CHANGE_DECK.replace(
+        "print droop_mv droop_node_low_mv droop_node_high_mv droop_output_low_mv droop_output_high_mv",
+        "print droop_mv"), values=values))
+
+    assert errors
+    assert "droop_mv" not in figures
+
+
+# RIPPLE AND SUPPLY REJECTION
+
+# A sine of known amplitude on an offset with a slow linear drift, which alone
+# would read as a sine of drift x period / pi over one whole period.
+RIPPLE_DECK = """ripple of a drifting sine
+{%- from "figures.j2" import ripple %}
+Bsignal x 0 V = {{ offset }} + {{ drift }} * time + {{ amplitude }} * sin(2 * 3.141592653589793 * 1e6 * time + {{ phase }})
+R1 x 0 1k
+.control
+tran 1n {{ stop }}n 0 2n
+{{ ripple("x", "v(x)", start, periods, 1.0) }}
+print x_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])
+@pytest.mark.parametrize("periods", [1, 2])
+def test_ripple_of_a_drifting_sine(tmp_path, phase, periods):
+    amplitude, drift = 0.1e-3, 2e3  # 0.1 mV, and 2 mV per period
+    figures, errors = run_deck(tmp_path, render(RIPPLE_DECK, offset=0.45, drift=drift, amplitude=amplitude,
+                                                phase=phase, start=1300.0, periods=periods,
+                                                stop=1300 + 1000 * periods + 10))
+
+    assert not errors
+    assert figures["x_mv"] == pytest.approx(amplitude * 1e3, rel=0.01)
+    # the drift alone, without its line taken off, would read 0.64 mV
+    assert abs(figures["x_mv"] - drift * 1e-6 / math.pi * 1e3) > 0.5
+
+
+def test_ripple_without_sine_reads_zero_through_the_drift(tmp_path):
+    figures, errors = run_deck(tmp_path, render(RIPPLE_DECK, offset=0.45, drift=2e3, amplitude=0.0, phase=0.0,
+                                                start=1300.0, periods=1, stop=2310))
+
+    assert not errors
+    assert figures["x_mv"] < 1e-3 * 0.1
+
+
+def test_ripple_past_the_end_of_the_run_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, render(RIPPLE_DECK, offset=0.45, drift=0.0, amplitude=1e-3, phase=0.0,
+                                                start=1300.0, periods=2, stop=2310))
+
+    assert errors, "a window past the end of the run must be reported"
+    assert "x_mv" not in figures
+
+
+REJECTION_DECK = """rejection of three outputs
+{%- from "figures.j2" import worst_rejection %}
+V1 a 0 1
+.control
+op
+let supply_mv = {{ supply }}
+let gain = {{ gain }}
+{%- for label, value in outputs %}
+let {{ label }}_mv = {{ value }}
+{%- endfor %}
+{{ worst_rejection("supply_mv", "gain", outputs_names) }}
+print psrr_db {% for label, value in outputs %}psrr_{{ label }}_db {% endfor %}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("ripples", [(0.05, 0.1, 0.2), (0.2, 0.1, 0.05), (0.1, 0.2, 0.05)])
+def test_worst_rejection_against_hand_calculation(tmp_path, ripples):
+    labels = ("low", "middle", "high")
+    outputs = list(zip(labels, ripples))
+    figures, errors = run_deck(tmp_path, render(REJECTION_DECK, supply=10.0, gain=0.8, outputs=outputs,
+                                                outputs_names=[(label, f"{label}_mv") for label in labels]))
+
+    assert not errors
+    # 10 mV on the rail and 0.2 mV at an output of gain 0.8 is 0.25 mV at the
+    # input, 32.04 dB
+    for label, ripple in outputs:
+        assert figures[f"psrr_{label}_db"] == pytest.approx(20 * math.log10(10.0 * 0.8 / ripple), abs=1e-3)
+    assert figures["psrr_db"] == pytest.approx(32.04, abs=0.01)
+    assert figures["psrr_db"] == min(figures[f"psrr_{label}_db"] for label in labels)
+
+
+def test_worst_rejection_with_a_missing_output_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, render(REJECTION_DECK, supply=10.0, gain=0.8, outputs=[("low", 0.1)],
+                                                outputs_names=[("low", "low_mv"), ("high", "high_mv")]))
+
+    assert errors
+    assert "psrr_db" not in figures

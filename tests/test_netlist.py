@@ -36,8 +36,9 @@ def test_committed_netlists_match_rendering(tmp_path):
     written = netlist.render_all(root=tmp_path)
 
     relative = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    assert relative == ["benches/boundary.sp", "benches/droop.sp", "benches/inl.sp", "benches/readout.sp",
-                        "benches/write.sp", "cells/ms_cell.spice", "cells/ms_ref.spice"]
+    assert relative == ["benches/boundary.sp", "benches/droop.sp", "benches/inl.sp", "benches/pedestal.sp",
+                        "benches/psrr.sp", "benches/readout.sp", "benches/write.sp", "cells/ms_cell.spice",
+                        "cells/ms_ref.spice"]
     for name in relative:
         assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, run make netlists"
 
@@ -136,3 +137,37 @@ def test_split_deck():
     circuit, commands = netlist.split_deck("title\nR1 a 0 1k\n.control\n* MEASURES\nop\n\nprint v(a)\n.endc\n.end\n")
     assert circuit == "title\nR1 a 0 1k\n"
     assert commands == ["op", "print v(a)"]
+
+
+# SUPPLY RIPPLE BENCH
+
+def sources(text):
+    """{name: (node, value)} of the voltage sources of a deck."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("V"):
+            name, node, _, value = line.split(maxsplit=3)
+            found[name] = (node, value)
+    return found
+
+
+def test_psrr_controls_high_during_the_read_follow_the_rail():
+    text = netlist.render(design_module.load(), "psrr.sp.j2")
+    found = sources(text)
+    rail = found["Vdd"][1]
+    tail = rail[rail.index(" ", len("PWL(0 {vdd}")):]
+
+    assert tail.count("{vdd") > 40 and "{vdd-" in tail
+    following = {node for node, value in found.values() if value.endswith(tail)}
+    assert following == {"VDD", "PHIFN1", "PHIFN2", "PHIFN3", "PHIS1N", "PHIS2N", "INH1", "INH2",
+                         "PHIFNR", "PHISNR", "INHR"}
+
+
+def test_psrr_cells_take_the_clocks_of_their_half():
+    text = netlist.render(design_module.load(), "psrr.sp.j2")
+    cells = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("Xlow", "Xmiddle", "Xhigh"))}
+
+    assert cells["Xlow"][4:7] == ["PHIS1", "PHIS1N", "INH1"]
+    assert cells["Xmiddle"][4:7] == ["PHIS1", "PHIS1N", "INH1"]
+    assert cells["Xhigh"][4:7] == ["PHIS2", "PHIS2N", "INH2"]
+    assert [cells[name][-5] for name in ("Xlow", "Xmiddle", "Xhigh")] == ["OUT1", "OUT2", "OUT3"]

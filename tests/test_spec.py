@@ -53,12 +53,16 @@ def test_rows():
 def test_config_adds_own_rows_benches_and_options():
     config = spec.load_config()
 
-    own = {row.name: row for row in config.spec.rows[-2:]}
+    own = {row.name: row for row in config.spec.rows[-3:]}
     assert own["column_boundary"].max == 0.4
+    psrr = next(row for row in config.spec.rows if row.name == "psrr_mismatch")
+    assert (own["psrr_mismatch_corners"].min, own["psrr_mismatch_corners"].samples) == (psrr.min, psrr.samples) == (40, 40)
+    assert len(config.spec.corners_of(own["psrr_mismatch_corners"])) == 7
     assert own["inl_ghost"].max == next(row.max for row in config.spec.rows if row.name == "inl") == 2
     assert own["inl_ghost"].figure == "inl.ghost_mv"
     assert config.benches == {"write": "benches/write.sp", "boundary": "benches/boundary.sp",
-                              "droop": "benches/droop.sp", "inl": "benches/inl.sp", "readout": "benches/readout.sp"}
+                              "droop": "benches/droop.sp", "inl": "benches/inl.sp", "readout": "benches/readout.sp",
+                              "pedestal": "benches/pedestal.sp", "psrr": "benches/psrr.sp"}
     assert config.options == "reltol=1e-4"
 
 
