@@ -5,7 +5,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds
 
-.PHONY: all venv netlists layout signoff test measure benchmark
+.PHONY: all venv netlists layout signoff test measure benchmark montecarlo
 .DELETE_ON_ERROR:
 
 all: netlists layout signoff
@@ -49,3 +49,21 @@ measure: $(VENV)/installed
 benchmark: $(VENV)/installed
 	taskset -c 0 $(PYTHON) scripts/benchmark_batch.py --bench write
 	taskset -c 0 $(PYTHON) scripts/benchmark_batch.py --bench op --candidates 20
+
+# LONGER MONTE CARLO
+# The two mismatch rows with 200 fixed-seed samples on the extracted cells,
+# at the corners that signoff runs them at. Outside CI. signoff sim exits
+# non-zero when a row is missed, so its status is left to the report, which
+# fails unless every corner has all its samples and each printed the figure.
+MONTECARLO_SAMPLES ?= 200
+MONTECARLO_RUNS = build/signoff/microstore.sim
+
+montecarlo: netlists layout
+	-signoff sim signoff/microstore.toml pedestal --samples $(MONTECARLO_SAMPLES)
+	-signoff sim signoff/microstore.toml psrr --samples $(MONTECARLO_SAMPLES)
+	mkdir -p build/montecarlo
+	$(PYTHON) -m kotka_sizer.montecarlo $(MONTECARLO_RUNS).pedestal/spec/pedestal --figure pedestal_mv --unit mV \
+		--worst farthest --title "Pedestal" --minimum $(MONTECARLO_SAMPLES) > build/montecarlo/pedestal.md
+	$(PYTHON) -m kotka_sizer.montecarlo $(MONTECARLO_RUNS).psrr/spec/psrr --figure psrr_db --unit dB \
+		--worst least --title "Supply rejection" --minimum $(MONTECARLO_SAMPLES) > build/montecarlo/psrr.md
+	cat build/montecarlo/pedestal.md build/montecarlo/psrr.md
