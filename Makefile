@@ -52,7 +52,7 @@ benchmark: $(VENV)/installed
 
 # LONGER MONTE CARLO
 # The two mismatch rows with 200 fixed-seed samples on the extracted cells,
-# at the corners that signoff runs them at. Outside CI. signoff sim exits
+# at the corners that signoff runs them at (psrr_mismatch at tt). Outside CI. signoff sim exits
 # non-zero when a row is missed, so its status is left to the report, which
 # fails unless every corner has all its samples and each printed the figure.
 MONTECARLO_SAMPLES ?= 200
@@ -60,7 +60,7 @@ MONTECARLO_RUNS = build/signoff/microstore.sim
 
 montecarlo: netlists layout
 	-signoff sim signoff/microstore.toml pedestal --samples $(MONTECARLO_SAMPLES)
-	-signoff sim signoff/microstore.toml psrr --samples $(MONTECARLO_SAMPLES)
+	-signoff sim signoff/microstore.toml psrr --corner tt --samples $(MONTECARLO_SAMPLES)
 	mkdir -p build/montecarlo
 	$(PYTHON) -m kotka_sizer.montecarlo $(MONTECARLO_RUNS).pedestal/spec/pedestal --figure pedestal_mv --unit mV \
 		--worst farthest --title "Pedestal" --minimum $(MONTECARLO_SAMPLES) > build/montecarlo/pedestal.md
