@@ -158,10 +158,10 @@ def test_reference_follows_k(tmp_path):
 SWITCHES = ("Q11", "Q13", "Q14", "Q12")
 FINGER_CASES = {
     "chosen": {},
-    "single_finger_followers": {"Q9": {"ng": 1}, "Q10": {"ng": 1}, "Q7": {"w": 6.0, "ng": 1},
+    "single_finger_followers": {"Q9": {"w": 8.0, "ng": 1}, "Q10": {"w": 8.0, "ng": 1}, "Q7": {"w": 6.0, "ng": 1},
                                 "Q8": {"w": 6.0, "ng": 1}},
     "short_fingers": {"Q5": {"ng": 2}, "Q6": {"ng": 2}, "Q7": {"w": 4.0, "ng": 5}, "Q8": {"w": 4.0, "ng": 5},
-                      "Q9": {"ng": 4}, "Q10": {"ng": 1}},
+                      "Q9": {"ng": 4}, "Q10": {"w": 8.0, "ng": 1}},
     "multi_finger_switches": {name: {"w": 8.0, "ng": 2} for name in SWITCHES} | {
         "Q5": {"w": 6.0, "ng": 3}, "Q6": {"w": 6.0, "ng": 3}, "Q9": {"w": 9.0, "ng": 3}, "Q10": {"w": 9.0, "ng": 3}},
     "tall_pmos": {"Q5": {"w": 5.0}, "Q6": {"w": 5.0}, "Q7": {"w": 8.0, "l": 0.13, "ng": 4},

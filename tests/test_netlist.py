@@ -86,7 +86,8 @@ def test_reference_scale_at_its_bounds(tmp_path, k):
     netlist.render_all(chosen, root=tmp_path)
     reference = (tmp_path / "cells" / "ms_ref.spice").read_text()
 
-    assert f"XC VREF VSS cap_cmim w=10u l=10u m={k}" in reference
+    capacitor = design_module.load(chosen)["device"]["C"]
+    assert f"XC VREF VSS cap_cmim w={capacitor['w']:g}u l={capacitor['l']:g}u m={k}" in reference
     assert all(line.endswith(f" m={k}") for line in reference.splitlines() if line.startswith("XQ"))
 
 

@@ -28,7 +28,7 @@ def variables(chosen):
 def test_defaults_are_the_design_point(chosen, variables):
     values = variables_module.defaults(variables, chosen)
 
-    assert values["q1_w"] == 8.0 and values["switch_l"] == 0.25
+    assert values["q1_w"] == chosen["device"]["Q1"]["w"] and values["switch_l"] == 0.25
     assert values["follower_w"] == chosen["device"]["Q6"]["w"]
     assert values["sink_ua"] == chosen["bias"]["sink_ua"] and values["phif_fall_ns"] == 0.2
     assert variables["driver_w"].max == 10.0 * chosen["device"]["Q9"]["ng"]  # fingers of at most 10 um
