@@ -45,3 +45,24 @@ ngspice caps the time step at TSTEP unless TMAX is given, so every bench gives T
 | readout | KLU | 46.0 | settle_ns 281.24 |
 
 Every bench keeps its TMAX and uses KLU, which agreed with the smaller TMAX to within 0.01 mV on the levels and 0.7 ns on the settling. The droop and INL decks also set `reltol=1e-5`. At the project's `reltol=1e-4` the stored levels of the INL bench moved by up to 0.2 mV between TMAX of 1, 5 and 10 ns on the schematic (INL 0.69, 0.51 and 0.65 mV at tt), and the droop figure of the extracted cells by 0.08 mV between TMAX of 10 and 1 ns (0.40 and 0.48 mV at tt). At `reltol=1e-5` the same comparisons agree to 0.01 mV, and the runs take about twice as long.
+
+The pedestal and psrr benches were compared the same way on 2026-12-21, on the sizes of commit 86b70d1, with other runs on the machine. This time the reference variant is the ten times smaller TMAX with the default solver, and the third variant is the default solver at the deck's TMAX.
+
+| Bench | Variant | s | Figures |
+|---|---|---|---|
+| pedestal | TMAX 10 ns, KLU | 9.1 | pedestal_mv 3.060 |
+| pedestal | TMAX 1 ns, default solver | 27.7 | pedestal_mv 2.923 |
+| pedestal | TMAX 10 ns, default solver | 12.4 | pedestal_mv 3.043 |
+| psrr | TMAX 5 ns, KLU, reltol 1e-5 | 19.8 | psrr_db 33.7826 |
+| psrr | TMAX 0.5 ns, default solver, reltol 1e-5 | 66.4 | psrr_db 33.7839 |
+| psrr | TMAX 5 ns, default solver, reltol 1e-5 | 27.5 | psrr_db 33.7838 |
+
+The pedestal moved by 0.14 mV with the step, which is 3 % of the row's 5 mV bound on its spread and shifts every sample alike. The supply rejection agreed to 0.002 dB. A mismatch sample of the psrr deck then took 15.4 s on one free core, against the plan's 8 s, so the deck went to TMAX 10 ns at the project's reltol of 1e-4 (12.9 s at 5 ns and 11.2 s at 10 ns for the same sample). On the resized cells of commit ce39e81 it was compared again:
+
+| Bench | Variant | s | Figures |
+|---|---|---|---|
+| psrr | TMAX 10 ns, KLU | 11.0 | psrr_db 30.9068 |
+| psrr | TMAX 1 ns, default solver | 35.3 | psrr_db 30.9041 |
+| psrr | TMAX 10 ns, default solver | 17.0 | psrr_db 30.9057 |
+
+Most of a psrr sample is its one write sequence. The same deck stopped at the end of the write took 8.2 s of the 11.2 s. A pedestal sample took 5.1 s against the plan's 3 s. Both decks keep TMAX and KLU. In the psrr deck KLU stopped at the first time step ("timestep too small" at a node of the reference cell) while the controls were sources stacked on the VDD source, and it also failed with controlled sources that add VDD. The deck now gives VDD and every control that is high during the read the same PWL of the ripple, 40 points a period, all referred to ground, and KLU runs it.
