@@ -56,7 +56,8 @@ def spread(corner, samples, worst):
         raise MonteCarloError(f"{corner}: {len(samples)} sample, a spread needs two or more")
     values = list(samples.values())
     mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+    # the sample deviation, as signoff's sigma statistic takes it
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     keys = {"largest": lambda seed: samples[seed], "least": lambda seed: -samples[seed],
             "farthest": lambda seed: abs(samples[seed] - mean)}
     if worst not in keys:

@@ -13,7 +13,7 @@ def write_run(folder, corner, seed, text):
 
 @pytest.fixture
 def bench(tmp_path):
-    # 2, 4, 4, 4, 5, 5, 7, 9: mean 5, population sigma 2
+    # 2, 4, 4, 4, 5, 5, 7, 9: mean 5, squares 32 about it, sample sigma sqrt(32 / 7) = 2.138
     for seed, value in enumerate([2, 4, 4, 4, 5, 5, 7, 9], start=1):
         write_run(tmp_path, "tt", seed, f"Circuit: pedestal\npedestal_mv = {value}\ngain = 0.82\n")
     return tmp_path
@@ -25,7 +25,7 @@ def test_spread_against_hand_calculation(bench):
 
     assert result.count == 8
     assert result.mean == pytest.approx(5.0)
-    assert result.sigma == pytest.approx(2.0)
+    assert result.sigma == pytest.approx(math.sqrt(32 / 7))
     assert (result.worst_seed, result.worst) == (8, 9)
 
 
@@ -78,4 +78,4 @@ def test_main_fails_below_the_minimum_count(bench, capsys):
                             "--title", "pedestal", "--minimum", "9"]) == 1
     assert montecarlo.main([str(bench), "--figure", "pedestal_mv", "--unit", "mV", "--worst", "farthest",
                             "--title", "pedestal", "--minimum", "8"]) == 0
-    assert "| tt | 8 | 5.000 | 2.000 | seed 8 | 9.000 |" in capsys.readouterr().out
+    assert "| tt | 8 | 5.000 | 2.138 | seed 8 | 9.000 |" in capsys.readouterr().out

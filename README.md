@@ -1,6 +1,6 @@
 # kotka-sizer
 
-kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. Today the storage cell `ms_cell` and the reference cell `ms_ref` are drawn and clean in DRC and LVS. After extraction they meet the write, droop, INL and readout rows in benches that hold one or two data cells, the reference cell and the tile's load on VREF. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open. The tile, the write-line buffer, the mismatch benches and the search come later, and every open item stands in `signoff/pending`.
+kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. Today the storage cell `ms_cell` and the reference cell `ms_ref` are drawn and clean in DRC and LVS. After extraction they meet the write, droop, INL and readout rows in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them the supply rejection (`doc/pedestal_and_supply.md`). The tile, the write-line buffer and the search come later, and every open item stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ make          # netlists, layouts and sign-off
 make test     # the project's tests
 ```
 
-Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure.
+Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`).
 
 The project needs these tools on the machine:
 
@@ -29,15 +29,16 @@ The project needs these tools on the machine:
 | `design/chosen.toml` | the chosen sizes and bias of every device, the one source of sizes for schematic, bench and layout |
 | `design/variables.toml` | the bounded variables of the search, each naming the entries of `chosen.toml` that it sets |
 | `templates/` | Jinja2 templates of the cell schematics and the benches, with the shared device under test (`dut.j2`) and the figure computations (`figures.j2`) |
-| `kotka_sizer/` | the tool: design point reader (`design.py`), specification reader (`spec.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), command line (`cli.py`) |
+| `kotka_sizer/` | the tool: design point reader (`design.py`), specification reader (`spec.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), Monte Carlo report (`montecarlo.py`), command line (`cli.py`) |
 | `scripts/benchmark_batch.py` | the batch runner against one ngspice process a candidate (`make benchmark`, results in `doc/benchmarks.md`) |
 | `cells/` | the rendered schematics of `ms_cell` and `ms_ref` (generated, committed) |
-| `benches/` | the rendered benches: write, column boundary, droop, INL and readout (generated, committed) |
+| `benches/` | the rendered benches: write, column boundary, droop, INL, readout, pedestal and supply rejection (generated, committed) |
 | `layout/` | KLayout Python that draws `ms_cell` (`storage_cell.py`) and `ms_ref` (`reference_cell.py`, from the storage cell's write-path routine) from SG13_dev PCells into `build/gds/` |
-| `scripts/compare_step.py` | runs a bench at tt as signoff does, with a ten times smaller TMAX and with KLU, to choose its time step and solver |
+| `scripts/compare_step.py` | runs a bench at tt as signoff does, with a ten times smaller TMAX and the default solver, to choose its time step and solver |
+| `scripts/sweep_candidates.py` | evaluates candidate points of the variables on the schematics, nominal or over fixed-seed mismatch samples |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` (with a stand-in for ngspice that the runner's tests use) and the planted faults in `tests/faults/` |
-| `doc/` | the storage cell note, the design review table, the runner benchmark and, in `doc/runs/`, the decks of the review runs |
+| `doc/` | the storage cell, reference cell and pedestal and supply-rejection notes, the design review table, the runner and time-step benchmarks and, in `doc/runs/`, the decks of the review runs |
 
 ## The batch runner
 

@@ -75,4 +75,6 @@ Attempt 9 is the chosen point. The shorter Q5 of attempt 8 couples less of A's s
 
 The droop at ff_hot is leakage of Q2 from a 0.6 V level to M, which Q3 holds at VLO. Raising VLO makes Q2's gate-source voltage more negative for that cell, but cells and the reference below VLO then drift up, and VREF's rise enters every differential output. With the sizes of attempt 5 the figure fell from 4.29 mV at 0.2 V to 3.64 mV at 0.22 V. With those of attempt 8 it fell from 3.68 mV at 0.22 V to 3.24 mV at 0.25 V, and 0.28 V gained only 0.1 mV more, so VLO is 0.25 V. The plan's write budget puts the droop of Q2 alone at about 4 mV when Q2 takes 0.45 ns of the write time constant, so this row stays close to its bound.
 
+Attempt 9 was later resized for the pedestal spread. The capacitor is now 13 by 13 um with Q1, Q1D and Q2 scaled with it, Q9 and Q10 are 14/0.25 um and the sinks 10/4 um (`doc/pedestal_and_supply.md`). The figures and sizes of this note are those of attempt 9 at commit f344de8.
+
 The storage cell grew to 768 um2 (42.4 by 18.1 um in the sign-off run above, against 602 um2 before), because Q7 and Q8 now have five fingers. The readout of the layout is wired strip by strip, so it follows the finger counts of `design/chosen.toml`. The write path still takes Q1 in two fingers and the other write devices in one.
