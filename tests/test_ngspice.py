@@ -33,6 +33,11 @@ def follower(setup, **values):
     return Candidate(dict(setup["defaults"], **values), setup["commands"])
 
 
+def other_width(setup):
+    """A follower width 1 um away from the chosen point's."""
+    return setup["defaults"]["follower_w"] + 1.0
+
+
 def op_batch(setup, folder, sample=None, command="ngspice"):
     return Batch(folder, setup["circuit"], setup["cell"], setup["tt"], setup["defaults"], sample=sample,
                  ngspice=command)
@@ -144,7 +149,7 @@ def test_corner_libraries_are_opened_once_a_process(setup, tmp_path):
     wrapper.write_text(f'#!/bin/sh\nexec {strace} -f -e trace=openat -o "$PWD/opens.$$" ngspice "$@"\n')
     wrapper.chmod(0o755)
 
-    candidates = [follower(setup), follower(setup, follower_w=4.0), follower(setup, q2_w=2.0)]
+    candidates = [follower(setup), follower(setup, follower_w=other_width(setup)), follower(setup, q2_w=2.0)]
     for sample in (None, 1):
         folder = tmp_path / f"sample{sample}"
         results = op_batch(setup, folder, sample, command=str(wrapper)).run(candidates)
@@ -160,7 +165,7 @@ def test_corner_libraries_are_opened_once_a_process(setup, tmp_path):
 
 @pytest.mark.parametrize("order", ["ABA", "BAB"])
 def test_mismatch_sample_repeats_across_candidates(setup, tmp_path, order):
-    candidates = {"A": follower(setup), "B": follower(setup, follower_w=4.0)}
+    candidates = {"A": follower(setup), "B": follower(setup, follower_w=other_width(setup))}
     results = op_batch(setup, tmp_path, sample=3).run([candidates[name] for name in order])
 
     assert not any(result.failed for result in results)
@@ -170,14 +175,15 @@ def test_mismatch_sample_repeats_across_candidates(setup, tmp_path, order):
 
 
 def test_mismatch_is_the_same_in_both_orders(setup, tmp_path):
-    first = op_batch(setup, tmp_path / "ab", sample=3).run([follower(setup), follower(setup, follower_w=4.0)])
-    second = op_batch(setup, tmp_path / "ba", sample=3).run([follower(setup, follower_w=4.0), follower(setup)])
+    moved = follower(setup, follower_w=other_width(setup))
+    first = op_batch(setup, tmp_path / "ab", sample=3).run([follower(setup), moved])
+    second = op_batch(setup, tmp_path / "ba", sample=3).run([moved, follower(setup)])
     assert first[0].figures == second[1].figures
     assert first[1].figures == second[0].figures
 
 
 def test_partial_candidate_takes_the_defaults(setup, tmp_path):
-    moved = Candidate({"follower_w": 4.0}, setup["commands"])
+    moved = Candidate({"follower_w": other_width(setup)}, setup["commands"])
     partial = Candidate({}, setup["commands"])
     results = op_batch(setup, tmp_path, sample=3).run([moved, partial, follower(setup)])
     assert results[1].figures == results[2].figures != results[0].figures
@@ -198,7 +204,7 @@ def test_nominal_process_shows_no_spread(setup, tmp_path):
 def test_invalid_middle_candidate(setup, tmp_path, sample):
     # W = 0 crashed ngspice on the plain sections and left it without a deck
     # on the mismatch sections.
-    valid = follower(setup, follower_w=4.0)
+    valid = follower(setup, follower_w=other_width(setup))
     results = op_batch(setup, tmp_path / "batch", sample).run([follower(setup), follower(setup, q2_w=0.0), valid])
     fresh = op_batch(setup, tmp_path / "fresh", sample).run([valid])
 
