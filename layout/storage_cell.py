@@ -358,6 +358,8 @@ def draw_write_unit(c, device, x, y, frame, labelled=True):
     c.box("TopMetal1", s_via_x - 0.63, s_bar - 0.82, mim_x + 0.5, s_bar + 0.82)
     for y_via in (mim_y + 1.0, mim_y + cap["l"] - 1.0):
         c.via(x_vss_right, y_via, "Metal3", "Metal5")
+        # the Metal3 end may land on no wire, so it takes the area rule's pad
+        c.centred("Metal3", x_vss_right, y_via, INNER_PAD, INNER_PAD)
 
     return SimpleNamespace(
         q1=q1, q1d=q1d, q3=q3, q2=q2, q2d=q2d, q4=q4, columns=columns, s_via_x=s_via_x, s_bar=s_bar,
