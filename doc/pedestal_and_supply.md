@@ -1,0 +1,109 @@
+# Pedestal spread and supply rejection
+
+Two benches measure the rows that depend on mismatch and on the level of the stored sample. Both hold one extracted `ms_ref`, extracted `ms_cell` instances in column 1 of the tile on their own bus pairs, the tile's other reference halves on VREF as drawn devices, a 20 uA sink on each bus line and 10 pF on each side, as the droop, INL and readout benches do (`templates/dut.j2`). Cells in rows 3 and 4 take PHIS2 and INH2. The clocks come from `kotka_sizer/clocks.py`, with each write sequence cut after column 1 and followed by the reference slot, so that a mismatch sample has about 30 clock edges.
+
+The pedestal spread is met after a resize that scaled the storage capacitor with its switches and gave the followers more area. The supply rejection is not met. Its rows stay in `signoff/pending` with their best figures, and the sizing attempts below show why the readout, as drawn, cannot meet them together with the rows that are met.
+
+## Benches
+
+**Pedestal** (`benches/pedestal.sp`, figure `pedestal.pedestal_mv`). The row-1 cell is written at 0.6 V and read, then written at 0.2 V, which is the baseline that the reference cell takes in both sequences, and read again. The 0.2 V level is therefore written after the other extreme of the span. The pedestal is the differential output of the second read divided by the gain between the two reads, which is the offset of the cell against the reference referred to the input. The bench also prints S minus the write line at 0.2 V and at 0.6 V (`pedestal_low_mv`, `pedestal_high_mv`) and VREF minus the line (`pedestal_reference_mv`). These show how much of the channel charge the dummies leave at each level.
+
+**Supply rejection** (`benches/psrr.sp`, figure `psrr.psrr_db`). One write sequence puts 0.2, 0.4 and 0.6 V into the cells of rows 1 to 3 and the baseline into the reference cell. The three cells are then read at once, each on its own bus pair, while VDD carries 10 mV at 1 MHz from the read select on. VDD and every control that is high during the read (PHIFN of each row, PHIS1N and PHIS2N on the gates of Q2D, INH1, INH2 and the reference cell's PHIFN, PHISN and INH) follow the same PWL of the ripple, as drivers on the rippling rail would. The amplitudes are taken over the second period of the read, after the readout has settled. For each cell the rejection is 20 log of the rail's ripple over the differential ripple divided by the gain of the end-point line through the 0.2 V and 0.6 V cells, and the figure is the worst of the three. The bench also prints the ripple of each S node and of VREF, and the drain-source voltage left to Q7 of the 0.6 V cell (`mirror_margin_v`).
+
+The amplitude is computed by `ripple` in `templates/figures.j2`. It takes off the straight line through the window's end points and then takes the first Fourier coefficient over whole periods. `tests/test_figures.py` holds it against a sine of 0.1 mV on an offset of 0.45 V with a drift of 2 mV a period, at three phases and over one and two periods, to 1 %. The drift alone would read 0.64 mV without the line taken off. The rejection and the choice of the worst cell are held against a hand calculation with the worst cell in each position.
+
+signoff draws mismatch samples at tt for a row that names no corners, so `psrr_mismatch` runs at tt only. The project's row `psrr_mismatch_corners` runs the same 40 samples at all seven corners, which is the budget of 280 supply-rejection samples in the plan.
+
+## Results
+
+`signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit cb9d8e8 (2026-12-21, four pinned cores), on the extracted cells of the chosen point:
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| pedestal_spread (sigma of 40 samples) | 5 mV | 4.54 mV | ss_cold | 0.46 mV |
+| psrr | 40 dB | 29.0 dB | ss_cold | -11.0 dB, unmet |
+| psrr_mismatch (40 samples at tt) | 40 dB | 31.1 dB | tt, sample 15 | -8.9 dB, unmet |
+| psrr_mismatch_corners (own, 40 samples at each corner) | 40 dB | 28.2 dB | ss_cold, sample 22 | -11.8 dB, unmet |
+
+The pedestal sigma was 4.52 mV at tt and 4.49 mV at ff_hot. The same run gives the rows that were met before the resize:
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| write_error | 0.4 mV | 0.174 mV | sf_hot | 0.226 mV |
+| droop | 5 mV | 3.68 mV | ff_hot | 1.32 mV |
+| inl | 2 mV | 1.90 mV | ff_hot | 0.10 mV |
+| inl_ghost (own) | 2 mV | 1.57 mV | ff_cold | 0.43 mV |
+| readout_settling | 500 ns | 258.4 ns | sf_hot | 241.6 ns |
+| column_boundary (own) | 0.4 mV | 0.0047 mV | ss_hot | 0.395 mV |
+
+The rejection of each level at each corner, nominal, in dB, with the drain-source voltage left to Q7 of the 0.6 V cell:
+
+| Corner | 0.2 V | 0.4 V | 0.6 V | Q7 (V) |
+|---|---|---|---|---|
+| tt | 63.9 | 39.5 | 31.4 | 0.208 |
+| ss_cold | 65.6 | 41.4 | 29.0 | 0.124 |
+| ss_hot | 64.0 | 38.5 | 29.5 | 0.198 |
+| ff_cold | 64.0 | 40.7 | 33.6 | 0.220 |
+| ff_hot | 62.8 | 38.8 | 31.7 | 0.300 |
+| sf_hot | 63.1 | 39.0 | 31.8 | 0.274 |
+| fs_cold | 64.5 | 39.5 | 30.4 | 0.148 |
+
+A cell at the reference's level cancels to 63 dB or more. The rejection falls with the level at every corner, and at the top of the span it is 30 dB, so the level-dependent paths below set it, not the reference cell. S of a cell takes 0.64 to 0.87 % of the ripple at 0.2 V and 0.26 to 0.46 % at 0.6 V through Q2D, and VREF follows the 0.2 V cell to within 1 %.
+
+## Sizing attempts
+
+The attempts were run on the rendered schematics with the project's `evaluate()` (the runs of 2026-12-21, by a scratch script with the same call as `scripts/sweep_candidates.py`, which gives the same write figures for the first two points of the table). Mismatch figures are the deviation over the same fixed seeds at tt, 1 to 32 where the table names no other count, so the candidates are compared sample by sample. On the schematic the point of commit 86b70d1 writes with 0.148 mV at ss_cold and droops 3.24 mV at ff_hot, where the extracted cells gave 0.197 and 3.63 mV in its sign-off run, and its pedestal sigma over seeds 1 to 40 was 6.07 mV against 6.80 mV on the extracted cells (`signoff run` of commit 1fc8cba).
+
+| Attempt | Change from the point of commit 86b70d1 | Pedestal sigma | Worst psrr | Rows lost |
+|---|---|---|---|---|
+| 0 | none | 6.07 mV (40 seeds) | 28.0 dB ss_cold | |
+| 1 | Q5, Q6 16/0.5 um in 4 fingers, Q7, Q8 30/2 um, Q9, Q10 8/1 um, 1.5 uA | | 41.4 dB sf_hot, all seven corners met | write 0.37 to 0.73 mV, ghost 30 to 40 mV, droop 26 to 33 mV |
+| 2 | Q5, Q6 6/0.25 um, Q9, Q10 8/0.25 um, Q2D 2/1 um | 4.49 mV (24 seeds, without the Q2D change) | 33.0 dB ff_cold, 48.1 dB ss_hot | write 1.0 mV at ss_cold |
+| 3 | Q9, Q10 8/0.25 um | 4.88 mV | | |
+| 4 | Q9, Q10 12/0.25 um, sinks 10/4 um | 4.23 mV | | write 0.409 mV at ss_cold |
+| 5 | Q9, Q10 16/0.25 um, sinks 10/4 um | 3.99 mV | | ghost 2.09 to 2.72 mV |
+| 6 | attempt 4 with 3 uA followers | 4.24 mV | 24.2 dB ss_cold | write 0.517 mV at ss_cold |
+| 7 | attempt 4 with Q2 at 4 um | 4.15 mV | 27.9 dB ss_cold | droop 6.3 mV at ff_hot |
+| 8 | Q5, Q6 6/0.5 um, Q9, Q10 12/0.5 um | 2.95 mV (24 seeds) | 29.4 dB ss_cold | write 0.75 mV, ghost 10 to 13 mV |
+| 9 | capacitor 12 x 12 um, Q1 11.5 um, Q1D 5.75 um, Q2 4.3 um, Q9, Q10 12/0.25 um, sinks 10/4 um | 4.22 mV | | none at ss_cold, ff_cold and ff_hot (write 0.269 mV, droop 3.79 mV, ghost 1.30 mV) |
+| 10 | capacitor 13 x 13 um, Q1 13.5 um, Q1D 6.75 um, Q2 4.6 um, Q9, Q10 14/0.25 um, sinks 10/4 um | 4.03 mV (40 seeds); extracted 5.11 to 5.23 mV (40 seeds) and 4.93 to 4.94 mV (200 seeds) | 27.4 dB ss_cold (extracted) | none at the seven corners, after extraction too (write 0.176 mV, droop 3.92 mV, INL 1.85 mV, ghost 1.28 mV) |
+| 11 | attempt 10 with Q5, Q6 3.5 um and Q9, Q10 16 um | 3.75 mV (40 seeds) | | ghost 1.82 mV at ff_cold |
+| 12 | capacitor 14 x 14 um, Q1 15.7 um, Q1D 7.85 um, Q2 5 um, Q5, Q6 4/0.25 um, Q9, Q10 16/0.25 um in four fingers, sinks 10/4 um | 3.65 mV (40 seeds); extracted 4.50 mV at ff_hot (40 seeds) | | none at the seven corners on the schematic (write 0.212 mV, droop 3.12 mV, INL 1.50 mV, ghost 1.75 mV); extracted INL 1.90 mV and ghost 1.57 mV at ff_hot |
+
+The pedestal spread comes from the readout halves. The write path's share is 0.8 mV (the sigma of S minus VREF), and the followers give the rest: Q9 against Q10 first, then Q5 against Q6 and the bus sinks. Reaching 4 mV on the schematic takes about 3 um2 of gate on each of Q9 and Q10. That gate loads A, and Q9 is fully on to the idle bus during a write. A then slews for longer after a rising write, Q5's gate couples the slew into S, and the write error at ss_cold passes its 0.4 mV bound (attempt 4, and about a third more after extraction). A larger follower current shortens the slew but moves more charge during the gate (attempt 6). Wider or longer Q5 and Q6 couple more (attempt 8), and a wider Q2 leaks more in hold (attempt 7).
+
+What breaks the tie is the storage capacitor. Scaling C, Q1, Q1D and Q2 together keeps the write time constant and the charge injected per volt, while the charge that Q5's gate couples from A moves S by less. Attempt 10 (commit ce39e81) met every other row after extraction, but its spread on the extracted cells was 20 to 30 % above the schematic's and missed the row in the sign-off run of commit 2dc9e80. Attempt 12 is the chosen point (commit 20757b6). Its capacitor is 1.96 times the old one, and Q2 grew by 1.67 times only, because its leakage sets the droop at ff_hot. Q9 and Q10 are drawn in four fingers, because with 8 um fingers the readout's layout broke five spacing rules of the kit's DRC (`signoff run` of commit cb9d8e8). The storage cell is now 42.4 by 20.3 um and the reference cell 83.0 by 36.9 um. The INL at ff_hot (1.90 mV after extraction in a `signoff sim` run of this point before its commit) is now the row with the least margin after the supply rejection.
+
+Three paths set the supply rejection at the top of the span. The plan's third review found the first two.
+- Q7 of a cell at 0.6 V is near triode. Q5 needs 0.43 to 0.50 V of Vsg at ss_cold for the sizes tried, which leaves Q7 100 to 170 mV. At the point of commit 86b70d1, A of the 0.6 V cell rippled 434 uV against 206 uV on the reference half (ss_cold, schematic).
+- Q9's drain follows VDD through the selects. A single sg13_lv_nmos at 20 uA and ss_cold moved its source by 3.6 % of its drain's change at a 0.6 V level and 2.5 % at 0.2 V (4/0.25 um), 2.7 and 1.9 % (16/1 um) and 2.3 and 1.6 % (32/2 um). The difference between levels is 0.7 to 1.1 % of the ripple, which alone limits the rejection at the output to 39 to 43 dB.
+- Q2D couples PHISN into S by 1.4 % at 0.2 V and 0.5 % at 0.6 V (tt, extracted). This path has the opposite sign to the other two.
+
+A point that meets 40 dB (attempt 1) does so with a low follower current, wide followers and a long Q9, and it fails the write, ghost and droop rows by large factors. Attempt 2 tunes the opposite sign of the Q2D path and moves the worst corner instead of removing it. A cascode on Q9's drain would remove the second path, but with OUT up to 0.62 V it needs its gate at about 1.3 V, above the 1.2 V rail. The next levers are a read select on Q9's source, so that Q9's gate does not load A during a write, and a cascode biased from the 1.5 V rail.
+
+## Checks of the mismatch runs
+
+signoff draws each sample on the kit's `_mismatch` sections with `.option seed=N`, N being the sample's number, and runs nominal decks on the plain sections. We checked both at one point, on the pedestal deck of commit 2dc9e80 at tt with the extracted cells of its 200-sample run. Samples 7 and 8 gave 4.9927 and 3.9012 mV, and each printed exactly the same figure (to the 11 digits that ngspice prints) when its deck was run again by hand. The same deck with the plain sections gave 4.7294 mV with seed 7 and with seed 8, so a nominal run has no spread.
+
+## Longer Monte Carlo
+
+`make montecarlo` runs `signoff sim` with 200 fixed-seed samples of the pedestal bench at its three corners and of the psrr bench at tt, and `kotka_sizer/montecarlo.py` writes the spread and the worst sample of each corner. It fails when a corner has fewer samples than asked or a sample has no figure.
+
+`make montecarlo` on commit 20757b6 (2026-12-21, extracted cells, seeds 1 to 200; the worst pedestal sample is the one farthest from the mean, the worst rejection the least):
+
+Pedestal, `pedestal_mv`:
+
+| Corner | Samples | Mean (mV) | Sigma (mV) | Worst sample | pedestal_mv (mV) |
+|---|---|---|---|---|---|
+| ff_hot | 200 | 6.158 | 4.281 | seed 87 | -5.656 |
+| ss_cold | 200 | 4.916 | 4.257 | seed 87 | -6.690 |
+| tt | 200 | 5.634 | 4.283 | seed 87 | -6.157 |
+
+Supply rejection, `psrr_db`:
+
+| Corner | Samples | Mean (dB) | Sigma (dB) | Worst sample | psrr_db (dB) |
+|---|---|---|---|---|---|
+| tt | 200 | 31.387 | 0.140 | seed 114 | 31.041 |
+
+
+The pedestal sigma is 4.26 to 4.28 mV at the three corners against the row's 5 mV, and `signoff sim` gave the same 4.28 mV at tt with its own (n - 1) deviation. Seed 87 is the worst sample at all three corners, 2.7 to 2.8 sigma below the mean. The mean, about 5 mV, is the offset of every data cell against the reference cell, which the spread row does not judge. The supply rejection moves by only 0.14 dB over the samples, so mismatch does not change its miss.
