@@ -72,7 +72,7 @@ The attempts were run on the rendered schematics with the project's `evaluate()`
 
 The pedestal spread comes from the readout halves. The write path's share is 0.8 mV (the sigma of S minus VREF), and the followers give the rest: Q9 against Q10 first, then Q5 against Q6 and the bus sinks. Reaching 4 mV on the schematic takes about 3 um2 of gate on each of Q9 and Q10. That gate loads A, and Q9 is fully on to the idle bus during a write. A then slews for longer after a rising write, Q5's gate couples the slew into S, and the write error at ss_cold passes its 0.4 mV bound (attempt 4, and about a third more after extraction). A larger follower current shortens the slew but moves more charge during the gate (attempt 6). Wider or longer Q5 and Q6 couple more (attempt 8), and a wider Q2 leaks more in hold (attempt 7).
 
-What breaks the tie is the storage capacitor. Scaling C, Q1, Q1D and Q2 together keeps the write time constant and the charge injected per volt, while the charge that Q5's gate couples from A moves S by less. Attempt 10 (commit ce39e81) met every other row after extraction, but its spread on the extracted cells was 20 to 30 % above the schematic's and missed the row in the sign-off run of commit 2dc9e80. Attempt 12 is the chosen point (commit 20757b6). Its capacitor is 1.96 times the old one, and Q2 grew by 1.67 times only, because its leakage sets the droop at ff_hot. Q9 and Q10 are drawn in four fingers, because with 8 um fingers the readout's layout broke five spacing rules of the kit's DRC (`signoff run` of commit cb9d8e8). The storage cell is now 42.4 by 20.3 um and the reference cell 83.0 by 36.9 um. The INL at ff_hot (1.90 mV after extraction in a `signoff sim` run of this point before its commit) is now the row with the least margin after the supply rejection.
+What breaks the tie is the storage capacitor. Scaling C, Q1, Q1D and Q2 together keeps the write time constant and the charge injected per volt, while the charge that Q5's gate couples from A moves S by less. Attempt 10 (commit ce39e81) met every other row after extraction, but its spread on the extracted cells was 20 to 30 % above the schematic's and missed the row in the sign-off run of commit 2dc9e80. Attempt 12 is the chosen point (commit 20757b6). Its capacitor is 1.96 times the old one, and Q2 grew by 1.67 times only, because its leakage sets the droop at ff_hot. Q9 and Q10 are drawn in four fingers, because with 8 um fingers the readout's layout broke six rules of the kit's DRC (`signoff run` of commit cb9d8e8). The storage cell is now 42.4 by 20.3 um and the reference cell 83.0 by 36.9 um. The INL at ff_hot (1.90 mV after extraction in a `signoff sim` run of this point before its commit) is now the row with the least margin after the supply rejection.
 
 Three paths set the supply rejection at the top of the span. The plan's third review found the first two.
 - Q7 of a cell at 0.6 V is near triode. Q5 needs 0.43 to 0.50 V of Vsg at ss_cold for the sizes tried, which leaves Q7 100 to 170 mV. At the point of commit 86b70d1, A of the 0.6 V cell rippled 434 uV against 206 uV on the reference half (ss_cold, schematic).
