@@ -87,8 +87,8 @@ Findings of the design review
        attempts of ``doc/pedestal_and_supply.md`` trade this path against
        the write, ghost and droop rows.
      - ``benches/psrr.sp`` in ``signoff run`` (``.ci/run`` on a clean clone
-       of commit cb9d8e8): 29.0 dB at ss_cold with Q7 at 0.124 V, nominal,
-       and 28.2 dB over the 40 mismatch samples at ss_cold
+       of commit 3b46c15): 29.0 dB at ss_cold with Q7 at 0.124 V, nominal,
+       and 28.3 dB over the 40 mismatch samples at ss_cold
        (``psrr_mismatch_corners``). The row stays open
        (``microstore:spec:psrr``).
    * - R6. The reference node carries the Q6 gates
@@ -100,9 +100,9 @@ Findings of the design review
        parallel (k is a variable from 1 to 16), and droop is judged on S,
        on S - VREF and on the differential output.
      - Droop and psrr benches with the tile's sixteen Q6 gates on VREF as
-       drawn devices. In ``signoff run`` of commit cb9d8e8 the worst droop
-       was 3.68 mV (ff_hot), and a cell written at the reference's level
-       rejected the ripple by 62.8 to 65.6 dB at the seven corners, with
+       drawn devices. In ``signoff run`` of commit 3b46c15 the worst droop
+       was 3.72 mV (ff_hot), and a cell written at the reference's level
+       rejected the ripple by 62.7 to 65.6 dB at the seven corners, with
        VREF rippling within 1 % of that cell's S. The psrr row is missed
        at the top of the span by the paths of R5 and minor point 1 of the
        third review.
@@ -157,8 +157,8 @@ Findings of the design review
      - The time table of the plan (Architecture of kotka-sizer and the
        Microstore tile, section Budgets).
      - ``.ci/run`` prints the time of each step. On four pinned cores the
-       present benches took 1927 s for ``signoff run`` and 90 s for the
-       tests (``.ci/run`` on a clean clone of commit cb9d8e8, 2026-12-21).
+       present benches took 1906 s for ``signoff run`` and 94 s for the
+       tests (``.ci/run`` on a clean clone of commit 3b46c15, 2026-12-21).
        The whole budget can only be measured once all benches exist.
    * - Level extremes at corners outside the specification
      - The plan named sf_cold and fs_hot for the level extremes, but the
@@ -312,8 +312,8 @@ that is not built yet stands in the reason of that part's row in
        the read, PHISN on the gates of Q2D among them, follow the same PWL
        of the ripple (``templates/psrr.sp.j2``, held by
        ``tests/test_netlist.py``).
-     - ``benches/psrr.sp`` in ``signoff run`` of commit cb9d8e8. S took
-       0.64 to 0.87 % of the ripple at 0.2 V and 0.26 to 0.46 % at 0.6 V
+     - ``benches/psrr.sp`` in ``signoff run`` of commit 3b46c15. S took
+       0.63 to 0.87 % of the ripple at 0.2 V and 0.26 to 0.46 % at 0.6 V
        through Q2D at the seven corners, with the 14 x 14 um capacitor.
    * - 5. CI time counts 160 mismatch samples where the specification asks
        400
@@ -323,10 +323,10 @@ that is not built yet stands in the reason of that part's row in
        so the project's row ``psrr_mismatch_corners`` runs the 40 samples
        of ``psrr_mismatch`` at all seven corners. One sample is one run of
        about 30 clock edges.
-     - ``signoff run`` of commit cb9d8e8 ran 120 pedestal and 320
-       supply-rejection samples. The specification step took 1603 s on four
+     - ``signoff run`` of commit 3b46c15 ran 120 pedestal and 320
+       supply-rejection samples. The specification step took 1619 s on four
        pinned cores, against 642 s before the two benches (commit f344de8),
-       so the new benches took about 960 s where the plan gives the mismatch
+       so the new benches took about 980 s where the plan gives the mismatch
        samples 600 s (``doc/benchmarks.md``).
 
 Third review
@@ -361,19 +361,19 @@ minor points. Each is tracked below with the test or run that covers it.
        held to a fixed 5 ps step.
      - TMAX and solver in each deck, the comparison in the bench's comment
        in ``signoff/microstore.toml``.
-     - ``.ci/run`` on four pinned cores, clean clone of commit cb9d8e8
-       (2026-12-21): 1927 s for ``signoff run`` (1603 s of it the
-       specification's benches) and 90 s for the tests. The mismatch
+     - ``.ci/run`` on four pinned cores, clean clone of commit 3b46c15
+       (2026-12-21): 1906 s for ``signoff run`` (1619 s of it the
+       specification's benches) and 94 s for the tests. The mismatch
        samples are over their line of the plan's budget table. The tile
        benches are not built yet.
    * - Minor 1. Q2D makes supply rejection depend on the level
-     - Held. S takes 0.64 to 0.87 % of the ripple at 0.2 V and 0.26 to
+     - Held. S takes 0.63 to 0.87 % of the ripple at 0.2 V and 0.26 to
        0.46 % at 0.6 V. This path lowers S's ripple at the top of the span,
        against the sign of the Q7 and Q9 paths, and a wider Q2D tuned the
        sum at some corners only (attempt 2 of
        ``doc/pedestal_and_supply.md``).
      - None. Q2D is 1/0.45 um, and the capacitor grew to 14 x 14 um.
-     - ``benches/psrr.sp`` in ``signoff run`` of commit cb9d8e8, 29.0 dB
+     - ``benches/psrr.sp`` in ``signoff run`` of commit 3b46c15, 29.0 dB
        at ss_cold. The row stays open (``microstore:spec:psrr``).
    * - Minor 2. Writing every INL level after the other extreme hides the
        ghost

@@ -67,4 +67,4 @@ The pedestal moved by 0.14 mV with the step, which is 3 % of the row's 5 mV boun
 
 Most of a psrr sample is its one write sequence. The same deck stopped at the end of the write took 8.2 s of the 11.2 s. A pedestal sample took 5.1 s against the plan's 3 s. Both decks keep TMAX and KLU. In the psrr deck KLU stopped at the first time step ("timestep too small" at a node of the reference cell) while the controls were sources stacked on the VDD source, and it also failed with controlled sources that add VDD. The deck now gives VDD and every control that is high during the read the same PWL of the ripple, 40 points a period, all referred to ground, and KLU runs it.
 
-With these decks the specification step of `signoff run` took 1603 s on four pinned cores (`.ci/run` on a clean clone of commit cb9d8e8), against 642 s before the pedestal and psrr benches were added (commit f344de8). The two benches ran 7 + 327 psrr runs and 120 pedestal samples in about 960 s, where the plan's budget table gives the 400 mismatch samples 600 s. The psrr sample is the larger share, at 11 s against the plan's 8 s, and most of it is the write sequence. This line is the next to be made faster, before the tile benches are added.
+With these decks the specification step of `signoff run` took 1619 s on four pinned cores (`.ci/run` on a clean clone of commit 3b46c15), against 642 s before the pedestal and psrr benches were added (commit f344de8). The two benches ran 327 psrr runs (7 nominal and 320 samples) and 120 pedestal samples in about 980 s, where the plan's budget table gives the 400 mismatch samples 600 s. The psrr sample is the larger share, at 11 s against the plan's 8 s, and most of it is the write sequence. This line is the next to be made faster, before the tile benches are added.

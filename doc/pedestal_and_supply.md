@@ -16,39 +16,41 @@ signoff draws mismatch samples at tt for a row that names no corners, so `psrr_m
 
 ## Results
 
-`signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit cb9d8e8 (2026-12-21, four pinned cores), on the extracted cells of the chosen point:
+`signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit 3b46c15 (2026-12-21, four pinned cores), on the extracted cells of the chosen point:
 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| pedestal_spread (sigma of 40 samples) | 5 mV | 4.54 mV | ss_cold | 0.46 mV |
+| pedestal_spread (sigma of 40 samples) | 5 mV | 4.06 mV | ff_hot | 0.94 mV |
 | psrr | 40 dB | 29.0 dB | ss_cold | -11.0 dB, unmet |
-| psrr_mismatch (40 samples at tt) | 40 dB | 31.1 dB | tt, sample 15 | -8.9 dB, unmet |
-| psrr_mismatch_corners (own, 40 samples at each corner) | 40 dB | 28.2 dB | ss_cold, sample 22 | -11.8 dB, unmet |
+| psrr_mismatch (40 samples at tt) | 40 dB | 31.1 dB | tt, sample 10 | -8.9 dB, unmet |
+| psrr_mismatch_corners (own, 40 samples at each corner) | 40 dB | 28.3 dB | ss_cold, sample 10 | -11.7 dB, unmet |
 
-The pedestal sigma was 4.52 mV at tt and 4.49 mV at ff_hot. The same run gives the rows that were met before the resize:
+The pedestal sigma was 4.03 mV at tt and 4.00 mV at ss_cold. The same run gives the rows that were met before the resize:
 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| write_error | 0.4 mV | 0.174 mV | sf_hot | 0.226 mV |
-| droop | 5 mV | 3.68 mV | ff_hot | 1.32 mV |
-| inl | 2 mV | 1.90 mV | ff_hot | 0.10 mV |
-| inl_ghost (own) | 2 mV | 1.57 mV | ff_cold | 0.43 mV |
-| readout_settling | 500 ns | 258.4 ns | sf_hot | 241.6 ns |
-| column_boundary (own) | 0.4 mV | 0.0047 mV | ss_hot | 0.395 mV |
+| write_error | 0.4 mV | 0.176 mV | sf_hot | 0.224 mV |
+| droop | 5 mV | 3.72 mV | ff_hot | 1.28 mV |
+| inl | 2 mV | 1.86 mV | ff_hot | 0.14 mV |
+| inl_ghost (own) | 2 mV | 1.59 mV | ff_cold | 0.41 mV |
+| readout_settling | 500 ns | 258.2 ns | sf_hot | 241.8 ns |
+| column_boundary (own) | 0.4 mV | 0.0043 mV | ss_hot | 0.396 mV |
+
+The three planted faults were caught in the same run: `quarter_width_switch` with 0.48 to 22.5 mV of write error, `phis_falls_at_next_column` with 0.67 to 3.98 mV of shift and `six_microamp_sink` with 687 to 778 ns of settling, each at all seven corners.
 
 The rejection of each level at each corner, nominal, in dB, with the drain-source voltage left to Q7 of the 0.6 V cell:
 
 | Corner | 0.2 V | 0.4 V | 0.6 V | Q7 (V) |
 |---|---|---|---|---|
 | tt | 63.9 | 39.5 | 31.4 | 0.208 |
-| ss_cold | 65.6 | 41.4 | 29.0 | 0.124 |
-| ss_hot | 64.0 | 38.5 | 29.5 | 0.198 |
-| ff_cold | 64.0 | 40.7 | 33.6 | 0.220 |
-| ff_hot | 62.8 | 38.8 | 31.7 | 0.300 |
-| sf_hot | 63.1 | 39.0 | 31.8 | 0.274 |
-| fs_cold | 64.5 | 39.5 | 30.4 | 0.148 |
+| ss_cold | 65.6 | 41.5 | 29.0 | 0.124 |
+| ss_hot | 63.8 | 38.4 | 29.5 | 0.198 |
+| ff_cold | 64.1 | 40.8 | 33.6 | 0.220 |
+| ff_hot | 62.7 | 38.7 | 31.7 | 0.300 |
+| sf_hot | 63.1 | 38.6 | 31.6 | 0.274 |
+| fs_cold | 64.6 | 39.5 | 30.4 | 0.148 |
 
-A cell at the reference's level cancels to 63 dB or more. The rejection falls with the level at every corner, and at the top of the span it is 30 dB, so the level-dependent paths below set it, not the reference cell. S of a cell takes 0.64 to 0.87 % of the ripple at 0.2 V and 0.26 to 0.46 % at 0.6 V through Q2D, and VREF follows the 0.2 V cell to within 1 %.
+A cell at the reference's level cancels to 62 dB or more. The rejection falls with the level at every corner, and at the top of the span it is 29 to 34 dB, so the level-dependent paths below set it, not the reference cell. S of a cell takes 0.63 to 0.87 % of the ripple at 0.2 V and 0.26 to 0.46 % at 0.6 V through Q2D, and VREF follows the 0.2 V cell to within 1 %.
 
 ## Sizing attempts
 
@@ -89,21 +91,21 @@ signoff draws each sample on the kit's `_mismatch` sections with `.option seed=N
 
 `make montecarlo` runs `signoff sim` with 200 fixed-seed samples of the pedestal bench at its three corners and of the psrr bench at tt, and `kotka_sizer/montecarlo.py` writes the spread and the worst sample of each corner. It fails when a corner has fewer samples than asked or a sample has no figure.
 
-`make montecarlo` on commit 20757b6 (2026-12-21, extracted cells, seeds 1 to 200; the worst pedestal sample is the one farthest from the mean, the worst rejection the least):
+`make montecarlo` on commit 3b46c15 (2026-12-21, extracted cells, seeds 1 to 200; the worst pedestal sample is the one farthest from the mean, the worst rejection the least):
 
 Pedestal, `pedestal_mv`:
 
 | Corner | Samples | Mean (mV) | Sigma (mV) | Worst sample | pedestal_mv (mV) |
 |---|---|---|---|---|---|
-| ff_hot | 200 | 6.158 | 4.281 | seed 87 | -5.656 |
-| ss_cold | 200 | 4.916 | 4.257 | seed 87 | -6.690 |
-| tt | 200 | 5.634 | 4.283 | seed 87 | -6.157 |
+| ff_hot | 200 | 5.961 | 4.182 | seed 194 | -6.037 |
+| ss_cold | 200 | 4.744 | 4.188 | seed 186 | -6.475 |
+| tt | 200 | 5.521 | 4.192 | seed 194 | -6.101 |
 
 Supply rejection, `psrr_db`:
 
 | Corner | Samples | Mean (dB) | Sigma (dB) | Worst sample | psrr_db (dB) |
 |---|---|---|---|---|---|
-| tt | 200 | 31.387 | 0.140 | seed 114 | 31.041 |
+| tt | 200 | 31.391 | 0.138 | seed 148 | 31.033 |
 
 
-The pedestal sigma is 4.26 to 4.28 mV at the three corners against the row's 5 mV, and `signoff sim` gave the same 4.28 mV at tt with its own (n - 1) deviation. Seed 87 is the worst sample at all three corners, 2.7 to 2.8 sigma below the mean. The mean, about 5 mV, is the offset of every data cell against the reference cell, which the spread row does not judge. The supply rejection moves by only 0.14 dB over the samples, so mismatch does not change its miss.
+The pedestal sigma is 4.18 to 4.19 mV at the three corners against the row's 5 mV, and `signoff sim` gave the same 4.19 mV at tt with its own (n - 1) deviation. The worst samples lie 2.7 to 2.9 sigma below the mean. The mean, about 5 mV, is the offset of every data cell against the reference cell, which the spread row does not judge. The 40 samples of the sign-off run gave 4.00 to 4.06 mV. The supply rejection moves by only 0.14 dB over the samples, so mismatch does not change its miss.
