@@ -1,6 +1,7 @@
 """Time step and solver of a bench: its deck as signoff runs it at tt, against a
-ten times smaller TMAX with the default solver, the other solver at the deck's
-TMAX and, for the write bench, a fixed 5 ps step."""
+ten times smaller TMAX with the default solver (also at the project's
+tolerances where the deck sets its own), the other solver at the deck's TMAX
+and, for the write bench, a fixed 5 ps step."""
 
 import argparse
 import re
@@ -53,8 +54,16 @@ def variants(deck, fixed):
     def default_solver(text):
         return re.sub(r"^(\.options\b.*?)\s+klu\b", r"\1", text, flags=re.IGNORECASE | re.MULTILINE)
 
+    def project_tolerances(text):
+        for _ in range(2):
+            text = re.sub(r"^(\.options\b.*?)\s+(?:reltol|trtol)=\S+", r"\1", text, flags=re.IGNORECASE | re.MULTILINE)
+        return re.sub(r"^\.options\s*\n", "", text, flags=re.IGNORECASE | re.MULTILINE)
+
     small = f"{float(ngspice_value(tmax)) / 10:g}"
     found = {"deck": deck, "tmax/10": default_solver(with_tran(f"tran {step} {stop} 0 {small}"))}
+    # A deck that sets its own tolerances is also held against the project's.
+    if project_tolerances(deck) != deck:
+        found["tmax/10, project tolerances"] = project_tolerances(found["tmax/10"])
     if default_solver(deck) != deck:
         found["default solver"] = default_solver(deck)
     else:
