@@ -5,7 +5,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds
 
-.PHONY: all venv netlists layout signoff test measure benchmark montecarlo
+.PHONY: all venv netlists layout signoff test measure benchmark montecarlo mismatch-time
 .DELETE_ON_ERROR:
 
 all: netlists layout signoff
@@ -67,3 +67,21 @@ montecarlo: netlists layout
 	$(PYTHON) -m kotka_sizer.montecarlo $(MONTECARLO_RUNS).psrr/spec/psrr --figure psrr_db --unit dB \
 		--worst least --title "Supply rejection" --minimum $(MONTECARLO_SAMPLES) > build/montecarlo/psrr.md
 	cat build/montecarlo/pedestal.md build/montecarlo/psrr.md
+
+# MISMATCH STEP TIME
+# The two mismatch benches alone, with the specification's samples, on the
+# cores that the plan's budget counts. A missed row makes signoff sim exit
+# non-zero, so each log is checked for its rows instead.
+MISMATCH_CORES ?= 0-3
+
+mismatch-time: netlists layout
+	mkdir -p build/mismatch
+	@start=$$(date +%s); \
+	taskset -c $(MISMATCH_CORES) signoff sim signoff/microstore.toml pedestal --samples 40 > build/mismatch/pedestal.log 2>&1; \
+	middle=$$(date +%s); \
+	taskset -c $(MISMATCH_CORES) signoff sim signoff/microstore.toml psrr --samples 40 > build/mismatch/psrr.log 2>&1; \
+	end=$$(date +%s); \
+	grep -q '^row pedestal_spread' build/mismatch/pedestal.log && grep -q '^row psrr_mismatch_corners' build/mismatch/psrr.log \
+		|| { echo "error: a mismatch run gave no rows, see build/mismatch/"; exit 1; }; \
+	grep -h '^row' build/mismatch/pedestal.log build/mismatch/psrr.log; \
+	echo "pedestal $$((middle - start)) s, psrr $$((end - middle)) s, both $$((end - start)) s on cores $(MISMATCH_CORES)"

@@ -147,7 +147,7 @@ def ripple_points(start, stop, amplitude, frequency_mhz, per_period):
     """(time in ns, offset in V) points of a sine from start to stop, per_period points a period.
 
     A PWL through these points is the sine with its fundamental low by about
-    (pi / per_period) ** 2 / 3, which is 0.2 % at 40 points.
+    (pi / per_period) ** 2 / 3, which is 0.2 % at 40 points and 0.8 % at 20.
     """
     period = 1000.0 / frequency_mhz
     step = period / per_period

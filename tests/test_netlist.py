@@ -172,3 +172,24 @@ def test_psrr_cells_take_the_clocks_of_their_half():
     assert cells["Xmiddle"][4:7] == ["PHIS1", "PHIS1N", "INH1"]
     assert cells["Xhigh"][4:7] == ["PHIS2", "PHIS2N", "INH2"]
     assert [cells[name][-5] for name in ("Xlow", "Xmiddle", "Xhigh")] == ["OUT1", "OUT2", "OUT3"]
+
+
+# VREF LOAD
+
+def vref_load(text):
+    """The m of each device of the vref_half subcircuit, and its instances."""
+    body = re.search(r"^\.subckt vref_half .*?$(.*?)^\.ends vref_half", text, re.MULTILINE | re.DOTALL).group(1)
+    multipliers = {line.split()[0]: line.split("m=")[-1] for line in body.splitlines() if line.startswith("X")}
+    return multipliers, [line for line in text.splitlines() if line.startswith("X") and line.endswith(" vref_half")]
+
+
+@pytest.mark.parametrize("template, cells", [
+    ("droop.sp.j2", 2), ("inl.sp.j2", 2), ("readout.sp.j2", 2), ("pedestal.sp.j2", 1), ("psrr.sp.j2", 3),
+])
+def test_vref_carries_sixteen_reference_halves(template, cells):
+    text = netlist.render(design_module.load(), template)
+    multipliers, placed = vref_load(text)
+
+    assert sum(1 for line in text.splitlines() if line.endswith(" ms_cell")) == cells
+    assert multipliers == {name: str(16 - cells) for name in ("XQ6", "XQ8", "XQ10", "XQ12", "XQ14")}
+    assert placed == ["Xvref VREF VBP OUTB1 VDD VSS vref_half"]

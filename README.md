@@ -11,7 +11,7 @@ make          # netlists, layouts and sign-off
 make test     # the project's tests
 ```
 
-Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`).
+Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes.
 
 The project needs these tools on the machine:
 
@@ -35,6 +35,7 @@ The project needs these tools on the machine:
 | `benches/` | the rendered benches: write, column boundary, droop, INL, readout, pedestal and supply rejection (generated, committed) |
 | `layout/` | KLayout Python that draws `ms_cell` (`storage_cell.py`) and `ms_ref` (`reference_cell.py`, from the storage cell's write-path routine) from SG13_dev PCells into `build/gds/` |
 | `scripts/compare_step.py` | runs a bench at tt as signoff does, with a ten times smaller TMAX and the default solver, to choose its time step and solver |
+| `scripts/compare_decks.py` | runs a bench's deck and the same bench at an earlier commit on the same extracted cells, corners and seeds, and tabulates the change of a figure |
 | `scripts/sweep_candidates.py` | evaluates candidate points of the variables on the schematics, nominal or over fixed-seed mismatch samples |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` (with a stand-in for ngspice that the runner's tests use) and the planted faults in `tests/faults/` |

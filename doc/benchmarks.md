@@ -68,3 +68,34 @@ The pedestal moved by 0.14 mV with the step, which is 3 % of the row's 5 mV boun
 Most of a psrr sample is its one write sequence. The same deck stopped at the end of the write took 8.2 s of the 11.2 s. A pedestal sample took 5.1 s against the plan's 3 s. Both decks keep TMAX and KLU. In the psrr deck KLU stopped at the first time step ("timestep too small" at a node of the reference cell) while the controls were sources stacked on the VDD source, and it also failed with controlled sources that add VDD. The deck now gives VDD and every control that is high during the read the same PWL of the ripple, 40 points a period, all referred to ground, and KLU runs it.
 
 With these decks the specification step of `signoff run` took 1619 s on four pinned cores (`.ci/run` on a clean clone of commit 3b46c15), against 642 s before the pedestal and psrr benches were added (commit f344de8). The two benches ran 327 psrr runs (7 nominal and 320 samples) and 120 pedestal samples in about 980 s, where the plan's budget table gives the 400 mismatch samples 600 s. The psrr sample is the larger share, at 11 s against the plan's 8 s, and most of it is the write sequence. This line is the next to be made faster, before the tile benches are added.
+
+# The mismatch benches
+
+The plan's budget gives the mismatch benches 10 minutes of `.ci/run` on four pinned cores. They are the pedestal bench with 40 samples at tt, ss_cold and ff_hot (120 runs) and the psrr bench with 40 samples at each of the seven corners and its seven nominal runs. `psrr_mismatch` and `psrr_mismatch_corners` share the 40 samples at tt, so signoff runs 287 psrr decks. `make mismatch-time` runs the two benches alone with `signoff sim`, pinned to cores 0 to 3, and prints the time of each.
+
+## Where a sample's time went
+
+A psrr sample of commit d0f8007 at tt took 7.9 s on one free core. ngspice's `rusage` and runs stopped early split it into 1.7 s of reading the deck and solving the operating point, 4.7 s for the write sequence (10 to 46 ns) and 1.3 s for the 2 us read. The write already held only the three cells and the reference cell, one sequence cut after column 1 with the tile's edges and gaps. Its cost is the breakpoints of its 48 clock and line edges: after each one ngspice cuts the step to a tenth of the last and then doubles it again, which gave 500 time points in 36 ns. The edges were kept. The device count set the cost of each point, and the step control the number of points.
+
+- **VREF load.** The tile's other reference halves were 13 (psrr) or 15 (pedestal) instances of five PSP devices, 65 to 75 of the deck's devices. They are one instance at m = 13 or 15 now (`templates/dut.j2`), which is the same circuit nominally. Removing them altogether gave the same iterations and 24 to 39 % less time, so they were a quarter to a third of a run.
+- **psrr step control.** The deck sets trtol 15 and reltol 3e-4, TMAX 25 ns and TSTEP 1 ns, skips the direct attempt at the operating point (which fell back to gmin stepping in 80 of the earlier deck's 82 runs at tt and ss_cold) and gives the ripple's PWL 20 points a period instead of 40. Its transient went from 2932 to 1630 Newton iterations at tt.
+- **Pedestal reads.** Each read is 500 ns instead of 1000 ns. The pedestal at 500 ns differed from the one at 1000 ns by 0.002 mV at tt and ss_cold (seeds 1 and 2).
+
+Tried and not kept: a sine source for the ripple with the controls stacked on it (KLU stopped at the first step, and the default solver took 6.4 s against 4.2 s), behavioural sources that add the sine to each control (over 120 s), reltol 1e-3 or trtol 10 to 25 in the pedestal deck (each moved single samples by 0.06 to 0.09 mV rms, seeds 1 to 8 at tt), and the halves with Q6 and Q8 only as the plan names them (the pedestal moved by 0.56 mV, because Q10's gate on AB shapes how VREF settles).
+
+How the figures moved, on one extraction and the same seeds (`scripts/compare_decks.py`), is given in each bench's comment in `signoff/microstore.toml`. The psrr figures moved by at most 0.09 dB. The pedestal's samples moved by up to 1.02 mV, because ngspice draws mismatch in netlist order and the bus sinks now take other draws (`doc/pedestal_and_supply.md`). Its 40-sample sigma went from 4.036 to 4.091 mV at tt and from 3.981 to 4.061 mV at ss_cold.
+
+## Time of the step
+
+`make mismatch-time` does what the runs below did: `taskset -c 0-3 signoff sim signoff/microstore.toml pedestal --samples 40`, then the same for `psrr`, each timed by the wall clock. The runs of 2026-12-21 (times of day in UTC) took, in seconds:
+
+| Decks | Run | Pedestal | psrr | Both |
+|---|---|---|---|---|
+| commit d0f8007 | 07:00, alone | 226 | 805 | 1031 |
+| commit d0f8007 | 08:58, alone | 243 | 693 | 936 |
+| commit d0f8007 | 09:30, alone | 232 | 714 | 946 |
+| this change | 09:14, alone | 145 | 354 | 500 |
+| this change | 09:39, alone | 166 | 375 | 541 |
+| commit d0f8007 on cores 0 to 3 and this change on cores 4 to 7 at once | 08:41 | 249 and 165 | 700 and 375 | 948 and 540 |
+
+The mismatch step is now 500 to 541 s where it was 936 to 1031 s, about 0.55 of its time, and it is inside its 600 s line with 10 to 17 % to spare. This machine is not steady. The same pedestal decks of an earlier form of this change took 169 s and 104 s in runs twenty minutes apart, so a single time is good to about a third. The time in `signoff run` of the closing `.ci/run` is in the design review table (second review, case 5).

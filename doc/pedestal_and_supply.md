@@ -1,14 +1,14 @@
 # Pedestal spread and supply rejection
 
-Two benches measure the rows that depend on mismatch and on the level of the stored sample. Both hold one extracted `ms_ref`, extracted `ms_cell` instances in column 1 of the tile on their own bus pairs, the tile's other reference halves on VREF as drawn devices, a 20 uA sink on each bus line and 10 pF on each side, as the droop, INL and readout benches do (`templates/dut.j2`). Cells in rows 3 and 4 take PHIS2 and INH2. The clocks come from `kotka_sizer/clocks.py`, with each write sequence cut after column 1 and followed by the reference slot, so that a mismatch sample has about 30 clock edges.
+Two benches measure the rows that depend on mismatch and on the level of the stored sample. Both hold one extracted `ms_ref`, extracted `ms_cell` instances in column 1 of the tile on their own bus pairs, the tile's other reference halves on VREF as one drawn half at m = 15 or 13, a 20 uA sink on each bus line and 10 pF on each side, as the droop, INL and readout benches do (`templates/dut.j2`). Cells in rows 3 and 4 take PHIS2 and INH2. The clocks come from `kotka_sizer/clocks.py`, with each write sequence cut after column 1 and followed by the reference slot, so that a mismatch sample has about 30 clock edges.
 
 The pedestal spread is met after a resize that scaled the storage capacitor with its switches and gave the followers more area. The supply rejection is not met. Its rows stay in `signoff/pending` with their best figures, and the sizing attempts below show why the readout, as drawn, cannot meet them together with the rows that are met.
 
 ## Benches
 
-**Pedestal** (`benches/pedestal.sp`, figure `pedestal.pedestal_mv`). The row-1 cell is written at 0.6 V and read, then written at 0.2 V, which is the baseline that the reference cell takes in both sequences, and read again. The 0.2 V level is therefore written after the other extreme of the span. The pedestal is the differential output of the second read divided by the gain between the two reads, which is the offset of the cell against the reference referred to the input. The bench also prints S minus the write line at 0.2 V and at 0.6 V (`pedestal_low_mv`, `pedestal_high_mv`) and VREF minus the line (`pedestal_reference_mv`). These show how much of the channel charge the dummies leave at each level.
+**Pedestal** (`benches/pedestal.sp`, figure `pedestal.pedestal_mv`). The row-1 cell is written at 0.6 V and read for 500 ns, then written at 0.2 V, which is the baseline that the reference cell takes in both sequences, and read again for 500 ns. The 0.2 V level is therefore written after the other extreme of the span. The pedestal is the differential output of the second read divided by the gain between the two reads, which is the offset of the cell against the reference referred to the input. The bench also prints S minus the write line at 0.2 V and at 0.6 V (`pedestal_low_mv`, `pedestal_high_mv`) and VREF minus the line (`pedestal_reference_mv`). These show how much of the channel charge the dummies leave at each level.
 
-**Supply rejection** (`benches/psrr.sp`, figure `psrr.psrr_db`). One write sequence puts 0.2, 0.4 and 0.6 V into the cells of rows 1 to 3 and the baseline into the reference cell. The three cells are then read at once, each on its own bus pair, while VDD carries 10 mV at 1 MHz from the read select on. VDD and every control that is high during the read (PHIFN of each row, PHIS1N and PHIS2N on the gates of Q2D, INH1, INH2 and the reference cell's PHIFN, PHISN and INH) follow the same PWL of the ripple, as drivers on the rippling rail would. The amplitudes are taken over the second period of the read, after the readout has settled. For each cell the rejection is 20 log of the rail's ripple over the differential ripple divided by the gain of the end-point line through the 0.2 V and 0.6 V cells, and the figure is the worst of the three. The bench also prints the ripple of each S node and of VREF, and the drain-source voltage left to Q7 of the 0.6 V cell (`mirror_margin_v`).
+**Supply rejection** (`benches/psrr.sp`, figure `psrr.psrr_db`). One write sequence puts 0.2, 0.4 and 0.6 V into the cells of rows 1 to 3 and the baseline into the reference cell. The three cells are then read at once, each on its own bus pair, while VDD carries 10 mV at 1 MHz from the read select on. VDD and every control that is high during the read (PHIFN of each row, PHIS1N and PHIS2N on the gates of Q2D, INH1, INH2 and the reference cell's PHIFN, PHISN and INH) follow the same PWL of the ripple, 20 points a period, as drivers on the rippling rail would. The amplitudes are taken over the second period of the read, after the readout has settled. For each cell the rejection is 20 log of the rail's ripple over the differential ripple divided by the gain of the end-point line through the 0.2 V and 0.6 V cells, and the figure is the worst of the three. The bench also prints the ripple of each S node and of VREF, and the drain-source voltage left to Q7 of the 0.6 V cell (`mirror_margin_v`).
 
 The amplitude is computed by `ripple` in `templates/figures.j2`. It takes off the straight line through the window's end points and then takes the first Fourier coefficient over whole periods. `tests/test_figures.py` holds it against a sine of 0.1 mV on an offset of 0.45 V with a drift of 2 mV a period, at three phases and over one and two periods, to 1 %. The drift alone would read 0.64 mV without the line taken off. The rejection and the choice of the worst cell are held against a hand calculation with the worst cell in each position.
 
@@ -86,6 +86,10 @@ A point that meets 40 dB (attempt 1) does so with a low follower current, wide f
 ## Checks of the mismatch runs
 
 signoff draws each sample on the kit's `_mismatch` sections with `.option seed=N`, N being the sample's number, and runs nominal decks on the plain sections. We checked both at one point, on the pedestal deck of commit 2dc9e80 at tt with the extracted cells of its 200-sample run. Samples 7 and 8 gave 4.9927 and 3.9012 mV, and each printed exactly the same figure (to the 11 digits that ngspice prints) when its deck was run again by hand. The same deck with the plain sections gave 4.7294 mV with seed 7 and with seed 8, so a nominal run has no spread.
+
+ngspice draws the mismatch of the devices in netlist order. A sample therefore keeps its draws only while the devices before it stay the same. Moving the tile's fifteen reference halves of the pedestal deck of commit d0f8007 from before the bus sinks to after them changed its samples by 0.41 mV rms (at most 0.70 mV, seeds 1 to 10 at tt on one extraction), because the sinks took other draws. The VREF load now comes last in every differential bench (`templates/dut.j2`).
+
+signoff extracts the cells afresh in every run, and the resistance extraction of `ms_ref` is not the same from run to run. Six runs of `signoff extract signoff/microstore.toml ms_ref` on the same GDS (2026-12-21) gave six different netlists. Each had the same 64 devices and the same 577 resistors and 220 capacitors by value, but tied the device terminals to other pieces of the VREF and VLO nets. On them the pedestal deck gave 9.67 to 9.83 mV at tt for seed 1. Between two `signoff sim` runs of the same decks the pedestal sigma at tt moved from 4.157 to 4.185 mV and the INL at tt from 1.240 to 1.255 mV. `ms_cell` gave the same netlist three times. Decks are therefore compared on one extraction (`scripts/compare_decks.py`). signoff itself is not changed here.
 
 ## Longer Monte Carlo
 

@@ -23,7 +23,7 @@ The layout (`layout/reference_cell.py`) places the k units in two rows of four. 
 
 ## Benches
 
-The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in rows 1 and 2 of column 1 (`templates/dut.j2`). The tile's other data cells are drawn as fourteen reference halves on VREF (Q6, Q8, Q10, Q12 and Q14, not selected), so VREF carries sixteen Q6 gates as in the tile. Each bus has its NMOS mirror sink and 10 pF. The clocks follow the tile's write sequence (`kotka_sizer/clocks.py`): sixteen 5.5 ns slots with a 5 ns gate, column by column, each half-column clock falling one slot after its last row's slot, INH one gap outside its PHIS, and the reference slot last. The cells' own rows pulse again in columns 2 to 4, with the line at the baseline. When the tile is drawn, `dut.j2` is the one include that changes.
+The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in rows 1 and 2 of column 1 (`templates/dut.j2`). The tile's other data cells are drawn as one reference half on VREF (Q6, Q8, Q10, Q12 and Q14, not selected) at m = 14, so VREF carries sixteen Q6 gates as in the tile. The kit draws the threshold and mobility of a device at m with the deviation of its whole area, as for the sum of separate devices, but its w and l once for all of them. Each bus has its NMOS mirror sink and 10 pF. The clocks follow the tile's write sequence (`kotka_sizer/clocks.py`): sixteen 5.5 ns slots with a 5 ns gate, column by column, each half-column clock falling one slot after its last row's slot, INH one gap outside its PHIS, and the reference slot last. The cells' own rows pulse again in columns 2 to 4, with the line at the baseline. When the tile is drawn, `dut.j2` is the one include that changes.
 
 | Bench | Sequence | Figures |
 |---|---|---|
