@@ -157,9 +157,10 @@ Findings of the design review
      - The time table of the plan (Architecture of kotka-sizer and the
        Microstore tile, section Budgets).
      - ``.ci/run`` prints the time of each step. On four pinned cores the
-       present benches took 1906 s for ``signoff run`` and 94 s for the
-       tests (``.ci/run`` on a clean clone of commit 3b46c15, 2026-12-21).
-       The whole budget can only be measured once all benches exist.
+       present benches took 975 s for ``signoff run`` and 93 s for the
+       tests (``.ci/run`` on a clean clone of commit 3a20c83, 2026-12-21),
+       against 1906 s and 94 s at commit 3b46c15. The whole budget can only
+       be measured once all benches exist.
    * - Level extremes at corners outside the specification
      - The plan named sf_cold and fs_hot for the level extremes, but the
        worst levels fell at sf_hot, sf_cold and fs_cold in different sizings.
@@ -327,7 +328,12 @@ that is not built yet stands in the reason of that part's row in
        supply-rejection samples. The specification step took 1619 s on four
        pinned cores, against 642 s before the two benches (commit f344de8),
        so the new benches took about 980 s where the plan gives the mismatch
-       samples 600 s (``doc/benchmarks.md``).
+       samples 600 s. With the cheaper decks of commit 3a20c83 the same
+       samples took 1490 run-seconds in the ``signoff run`` of its
+       ``.ci/run`` (2026-12-21), 372 s of four pinned cores, and the two
+       benches alone took 500 and 541 s (``make mismatch-time``, against
+       936 to 1031 s for the decks of commit d0f8007,
+       ``doc/benchmarks.md``).
 
 Third review
 ------------
@@ -361,11 +367,11 @@ minor points. Each is tracked below with the test or run that covers it.
        held to a fixed 5 ps step.
      - TMAX and solver in each deck, the comparison in the bench's comment
        in ``signoff/microstore.toml``.
-     - ``.ci/run`` on four pinned cores, clean clone of commit 3b46c15
-       (2026-12-21): 1906 s for ``signoff run`` (1619 s of it the
-       specification's benches) and 94 s for the tests. The mismatch
-       samples are over their line of the plan's budget table. The tile
-       benches are not built yet.
+     - ``.ci/run`` on four pinned cores, clean clone of commit 3a20c83
+       (2026-12-21): 975 s for ``signoff run`` (797 s of it the
+       specification's benches, 169 s the faults) and 93 s for the tests.
+       The mismatch samples are inside their line of the plan's budget
+       table. The tile benches are not built yet.
    * - Minor 1. Q2D makes supply rejection depend on the level
      - Held. S takes 0.63 to 0.87 % of the ripple at 0.2 V and 0.26 to
        0.46 % at 0.6 V. This path lowers S's ripple at the top of the span,

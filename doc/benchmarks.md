@@ -98,4 +98,4 @@ How the figures moved, on one extraction and the same seeds (`scripts/compare_de
 | this change | 09:39, alone | 166 | 375 | 541 |
 | commit d0f8007 on cores 0 to 3 and this change on cores 4 to 7 at once | 08:41 | 249 and 165 | 700 and 375 | 948 and 540 |
 
-The mismatch step is now 500 to 541 s where it was 936 to 1031 s, about 0.55 of its time, and it is inside its 600 s line with 10 to 17 % to spare. This machine is not steady. The same pedestal decks of an earlier form of this change took 169 s and 104 s in runs twenty minutes apart, so a single time is good to about a third. The time in `signoff run` of the closing `.ci/run` is in the design review table (second review, case 5).
+The mismatch step is now 500 to 541 s where it was 936 to 1031 s, about 0.55 of its time, and it is inside its 600 s line with 10 to 17 % to spare. This machine is not steady. The same pedestal decks of an earlier form of this change took 169 s and 104 s in runs twenty minutes apart, so a single time is good to about a third. In the `signoff run` of `.ci/run` on a clean clone of commit 3a20c83 (four pinned cores, empty HOME) the 407 mismatch runs took 1490 run-seconds, 372 s of the four cores (pedestal 122 s, psrr 250 s), read from the times of each run's deck and log. The whole specification step took 797 s there, against 1619 s at commit 3b46c15.

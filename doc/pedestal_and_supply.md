@@ -38,6 +38,8 @@ The pedestal sigma was 4.03 mV at tt and 4.00 mV at ss_cold. The same run gives 
 
 The three planted faults were caught in the same run: `quarter_width_switch` with 0.48 to 22.5 mV of write error, `phis_falls_at_next_column` with 0.67 to 3.98 mV of shift and `six_microamp_sink` with 687 to 778 ns of settling, each at all seven corners.
 
+The cheaper decks of commit 3a20c83 (`doc/benchmarks.md`) gave, in the `signoff run` of its `.ci/run` on a clean clone (2026-12-21), a pedestal sigma of 4.06 to 4.11 mV (worst at tt), a supply rejection of 28.98 dB at ss_cold nominal, 31.02 dB at tt (sample 15) and 28.34 dB at ss_cold (sample 10) over the samples. The other rows moved by less than 0.01 mV, and the readout's worst case went from 258.2 ns at sf_hot to 257.4 ns at ff_hot.
+
 The rejection of each level at each corner, nominal, in dB, with the drain-source voltage left to Q7 of the 0.6 V cell:
 
 | Corner | 0.2 V | 0.4 V | 0.6 V | Q7 (V) |
