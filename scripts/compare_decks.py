@@ -51,10 +51,10 @@ def run(folder):
 
 
 def differences(new, old):
-    """Per-seed change of a figure: (mean, seed of the largest change, that change), seeds in both runs only."""
-    seeds = sorted(set(new) & set(old))
-    if not seeds or set(new) != set(old):
+    """Per-seed change of a figure: (mean, seed of the largest change, that change). Both runs hold the same seeds."""
+    if not new or set(new) != set(old):
         raise CompareError(f"the runs hold different seeds: {sorted(set(new) ^ set(old))}")
+    seeds = sorted(new)
     changes = {seed: new[seed] - old[seed] for seed in seeds}
     largest = max(seeds, key=lambda seed: abs(changes[seed]))
     return sum(changes.values()) / len(changes), largest, changes[largest]
@@ -63,7 +63,7 @@ def differences(new, old):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
-    parser.add_argument("--against", default="d0f8007", help="the earlier commit")
+    parser.add_argument("--against", required=True, help="the earlier commit")
     parser.add_argument("--corner", action="append", help="corner, repeatable (default tt)")
     parser.add_argument("--samples", type=int, default=0)
     parser.add_argument("--figure", required=True)

@@ -83,7 +83,7 @@ A psrr sample of commit d0f8007 at tt took 7.9 s on one free core. ngspice's `ru
 
 Tried and not kept: a sine source for the ripple with the controls stacked on it (KLU stopped at the first step, and the default solver took 6.4 s against 4.2 s), behavioural sources that add the sine to each control (over 120 s), reltol 1e-3 or trtol 10 to 25 in the pedestal deck (each moved single samples by 0.06 to 0.09 mV rms, seeds 1 to 8 at tt), and the halves with Q6 and Q8 only as the plan names them (the pedestal moved by 0.56 mV, because Q10's gate on AB shapes how VREF settles).
 
-How the figures moved, on one extraction and the same seeds (`scripts/compare_decks.py`), is given in each bench's comment in `signoff/microstore.toml`. The psrr figures moved by at most 0.09 dB. The pedestal's samples moved by up to 1.02 mV, because ngspice draws mismatch in netlist order and the bus sinks now take other draws (`doc/pedestal_and_supply.md`). Its 40-sample sigma went from 4.036 to 4.091 mV at tt and from 3.981 to 4.061 mV at ss_cold.
+How the figures moved, on one extraction and the same seeds, is given in each bench's comment in `signoff/microstore.toml`. Those runs were `scripts/compare_decks.py psrr --against d0f8007 --corner tt --corner ss_cold --samples 40 --figure psrr_db --worst least`, the same for `pedestal` with `--figure pedestal_mv`, and `--figure droop_mv`, `inl_mv` and `settle_ns` for the droop, INL and readout benches at tt, each under `taskset -c 0-3` or `4-7`. The psrr figures moved by at most 0.09 dB. The pedestal's samples moved by up to 1.02 mV, because ngspice draws mismatch in netlist order and the bus sinks now take other draws (`doc/pedestal_and_supply.md`). Its 40-sample sigma went from 4.036 to 4.091 mV at tt and from 3.981 to 4.061 mV at ss_cold.
 
 ## Time of the step
 
