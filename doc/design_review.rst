@@ -330,7 +330,8 @@ that is not built yet stands in the reason of that part's row in
        so the new benches took about 980 s where the plan gives the mismatch
        samples 600 s. With the cheaper decks of commit 3a20c83 the same
        samples took 1490 run-seconds in the ``signoff run`` of its
-       ``.ci/run`` (2026-12-21), 372 s of four pinned cores, and the two
+       ``.ci/run`` (2026-12-21), 372 s of four pinned cores (534 and 559 s
+       in the ``.ci/run`` of commits 49dc89e and c92f0b1), and the two
        benches alone took 500 to 599 s (``make mismatch-time`` and the
        same commands, against 936 to 1031 s for the decks of commit
        d0f8007, ``doc/benchmarks.md``).

@@ -99,4 +99,4 @@ How the figures moved, on one extraction and the same seeds, is given in each be
 | this change, `make mismatch-time` in a clean clone of commit 6bcee94 | 10:33, alone | 170 | 429 | 599 |
 | commit d0f8007 on cores 0 to 3 and this change on cores 4 to 7 at once | 08:41 | 249 and 165 | 700 and 375 | 948 and 540 |
 
-The mismatch step alone now takes 500 to 599 s where it took 936 to 1031 s, about 0.55 of its time. That is inside its 600 s line, but the last run reached it. This machine is not steady. The same pedestal decks of an earlier form of this change took 169 s and 104 s in runs twenty minutes apart, so a single time is good to about a third. In the `signoff run` of `.ci/run` on a clean clone of commit 3a20c83 (four pinned cores, empty HOME) the 407 mismatch runs took 1490 run-seconds, 372 s of the four cores (pedestal 122 s, psrr 250 s), read from the times of each run's deck and log. The whole specification step took 797 s there, against 1619 s at commit 3b46c15. In `.ci/run` on a clean clone of commit 6bcee94, with the same decks, the mismatch runs took 2017 run-seconds, 504 s of the four cores (pedestal 167 s, psrr 337 s), and the specification step 992 s. Within `signoff run` the step is therefore 16 to 38 % inside its line. Alone, with signoff's extraction and the tail of its runs, it came to 599 s once. The next cheaper step would be the psrr read, whose window and ripple this change kept.
+The mismatch step alone now takes 500 to 599 s where it took 936 to 1031 s, about 0.55 of its time. That is inside its 600 s line, but the last run reached it. This machine is not steady. The same pedestal decks of an earlier form of this change took 169 s and 104 s in runs twenty minutes apart, so a single time is good to about a third. In the `signoff run` of `.ci/run` on a clean clone of commit 3a20c83 (four pinned cores, empty HOME) the 407 mismatch runs took 1490 run-seconds, 372 s of the four cores (pedestal 122 s, psrr 250 s), read from the times of each run's deck and log. The whole specification step took 797 s there, against 1619 s at commit 3b46c15. In `.ci/run` on a clean clone of commit 6bcee94, with the same decks, the mismatch runs took 2017 run-seconds, 504 s of the four cores (pedestal 167 s, psrr 337 s), and the specification step 992 s. Two later `.ci/run`s of the same decks, on clean clones of commits 49dc89e and c92f0b1, gave 534 s and 559 s of the four cores, with specification steps of 999 s and 1053 s. Within `signoff run` the step has therefore been 7 to 38 % inside its line, and it took longer as the session went on. Alone, with signoff's extraction and the tail of its runs, it came to 599 s once. The next cheaper step would be the psrr read, whose window and ripple this change kept.
