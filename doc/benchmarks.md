@@ -78,8 +78,10 @@ The plan's budget gives the mismatch benches 10 minutes of `.ci/run` on four pin
 A psrr sample of commit d0f8007 at tt took 7.9 s on one free core. ngspice's `rusage` and runs stopped early split it into 1.7 s of reading the deck and solving the operating point, 4.7 s for the write sequence (10 to 46 ns) and 1.3 s for the 2 us read. The write already held only the three cells and the reference cell, one sequence cut after column 1 with the tile's edges and gaps. Its cost is the breakpoints of its 48 clock and line edges: after each one ngspice cuts the step to a tenth of the last and then doubles it again, which gave 504 time points in the first 46 ns. The edges were kept. The device count set the cost of each point, and the step control the number of points.
 
 - **VREF load.** The tile's other reference halves were 13 (psrr) or 15 (pedestal) instances of five PSP devices, 65 to 75 of the deck's devices. They are one instance at m = 13 or 15 now (`templates/dut.j2`), which is the same circuit nominally. Removing them altogether gave about the same Newton iterations and 24 % (psrr) to 39 % (pedestal) less time, so they were a quarter to a third of a run.
-- **psrr step control.** The deck sets trtol 15 and reltol 3e-4, TMAX 25 ns and TSTEP 1 ns, skips the direct attempt at the operating point (which fell back to gmin stepping in 80 of the earlier deck's 82 runs at tt and ss_cold) and gives the ripple's PWL 20 points a period instead of 40. Its transient went from 2932 to 1630 Newton iterations at tt.
+- **psrr step control.** The deck sets trtol 15 and reltol 3e-4, TMAX 25 ns and TSTEP 1 ns, skips the direct attempt at the operating point (which fell back to gmin stepping in 80 of the earlier deck's 82 runs at tt and ss_cold) and gives the ripple's PWL 20 points a period instead of 40. Its Newton iterations, the operating point's included, went from 2932 to 1630 at tt (seed 1).
 - **Pedestal reads.** Each read is 500 ns instead of 1000 ns. The pedestal at 500 ns differed from the one at 1000 ns by 0.002 mV at tt and ss_cold (seeds 1 and 2).
+
+The figures of this section and the list below come from the decks of `signoff sim` runs at tt (and ss_cold where it is named), copied and edited by hand and run with `ngspice -b` under `taskset -c 0-3` or on one free core on 2026-12-21. Those edits were not kept as scripts; the changes that were kept are the committed decks, and `scripts/compare_step.py` and `scripts/compare_decks.py` rerun their comparisons.
 
 Tried and not kept: a sine source for the ripple with the controls stacked on it (KLU stopped at the first step, and the default solver took 6.4 s where the deck with KLU takes 4.1 to 4.8 s on one core), behavioural sources that add the sine to each control (not finished after 120 s), reltol 1e-3 or trtol 10 to 25 in the pedestal deck (each moved single samples by 0.06 to 0.09 mV rms, seeds 1 to 8 at tt), and the halves with Q6 and Q8 only as the plan names them (the pedestal moved by 0.56 mV, because Q10's gate on AB shapes how VREF settles).
 

@@ -89,7 +89,7 @@ A point that meets 40 dB (attempt 1) does so with a low follower current, wide f
 
 signoff draws each sample on the kit's `_mismatch` sections with `.option seed=N`, N being the sample's number, and runs nominal decks on the plain sections. We checked both at one point, on the pedestal deck of commit 2dc9e80 at tt with the extracted cells of its 200-sample run. Samples 7 and 8 gave 4.9927 and 3.9012 mV, and each printed exactly the same figure (to the 11 digits that ngspice prints) when its deck was run again by hand. The same deck with the plain sections gave 4.7294 mV with seed 7 and with seed 8, so a nominal run has no spread.
 
-ngspice draws the mismatch of the devices in netlist order. A sample therefore keeps its draws only while the devices before it stay the same. Moving the tile's fifteen reference halves of the pedestal deck of commit d0f8007 from before the bus sinks to after them changed its samples by 0.41 mV rms (at most 0.70 mV, seeds 1 to 10 at tt on one extraction), because the sinks took other draws. The VREF load now comes last in every differential bench (`templates/dut.j2`).
+ngspice draws the mismatch of the devices in netlist order. A sample therefore keeps its draws only while the devices before it stay the same. Moving the tile's fifteen reference halves of the pedestal deck of commit d0f8007 from before the bus sinks to after them changed its samples by 0.41 mV rms (at most 0.70 mV, seeds 1 to 10 at tt on one extraction, decks of a `scripts/compare_decks.py` run edited by hand on 2026-12-21), because the sinks took other draws. The VREF load now comes last in every differential bench (`templates/dut.j2`).
 
 signoff extracts the cells afresh in every run, and the resistance extraction of `ms_ref` is not the same from run to run. Six runs of `signoff extract signoff/microstore.toml ms_ref` on the same GDS (2026-12-21) gave six different netlists. Each had the same 64 devices and the same 577 resistors and 220 capacitors by value, but tied the device terminals to other pieces of the VREF and VLO nets. On them the pedestal deck gave 9.67 to 9.83 mV at tt for seed 1. Between two `signoff sim` runs of the same decks the pedestal sigma at tt moved from 4.157 to 4.185 mV and the INL at tt from 1.240 to 1.255 mV. `ms_cell` gave the same netlist three times. Decks are therefore compared on one extraction (`scripts/compare_decks.py`). signoff itself is not changed here.
 
