@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from storage_cell import (  # noqa: E402
-    BOTTOM_TRACKS, CONTACT_PITCH, MIM_Y, RING_BOTTOM, RING_WIDTH, SHIELD, TRACK_IN, TRACK_MID, TRACK_OUT,
+    BOTTOM_TRACKS, CONTACT_PITCH, MIM_Y, RING_BOTTOM, RING_WIDTH, SHIELD, TRACK_IN, TRACK_MID,
     TRACK_VLO, Cell, draw_write_unit, plan_write_path, run_script, snap)
 
 PLATE_MARGIN = 0.60        # cmim bottom plate beyond the MIM
@@ -62,11 +62,17 @@ def draw_reference_cell(layout, design):
             frame = tuple(snap(value) for value in (left, bottom, right, top))
             units[row, column] = draw_write_unit(c, device, x, y, frame, labelled=(row, column) == (0, 0))
 
-    # COLUMN LINES: joined along the bottom unit row
+    # COLUMN LINES: PHIS and PHISN joined along the bottom unit row, INH along the top edge
+    # INH would cross the VREF strips of Q2 on the bottom row's middle tracks.
     first, last = units[0, 0], units[0, columns - 1]
-    for net, track in (("PHIS", BOTTOM_TRACKS["PHIS"]), ("PHISN", BOTTOM_TRACKS["PHISN"]), ("INH", TRACK_OUT)):
+    for net, track in (("PHIS", BOTTOM_TRACKS["PHIS"]), ("PHISN", BOTTOM_TRACKS["PHISN"])):
         if columns > 1 and net in first.columns:
             c.hwire("Metal2", first.columns[net], last.columns[net], origins_y[0] + track)
+    if columns > 1:
+        y_inh = snap(origins_y[-1] + MIM_Y + cap["l"] + PLATE_MARGIN + PLATE_TO_EDGE - 0.85)
+        c.hwire("Metal2", first.columns["INH"], last.columns["INH"], y_inh)
+        for column in range(columns):
+            c.via(units[rows - 1, column].columns["INH"], y_inh, "Metal2", "Metal3")
 
     # ROW LINES AND M: joined in a channel left of the first unit column
     for net, x in lanes.items():
@@ -87,7 +93,10 @@ def draw_reference_cell(layout, design):
             neighbour = units[row, column + 1]
             c.box("TopMetal1", plate.right - 0.5, unit.s_bar - 0.82, neighbour.s_via_x, unit.s_bar + 0.82)
         if row + 1 < rows:
-            c.box("TopMetal1", plate.left, plate.top, plate.right, units[row + 1, column].top_plate.bottom)
+            above = units[row + 1, column].top_plate
+            c.box("TopMetal1", plate.left, plate.top, plate.right, above.bottom)
+            # the bottom plates meet under the strap, so it keeps its shield over the column clocks
+            c.box("Metal5", plate.left - PLATE_MARGIN, plate.top, plate.right + PLATE_MARGIN, above.bottom)
     first = units[0, 0]
     c.label("Metal1", "VREF", snap(0.5 * (first.s_via_x + first.q4.strips[0])), first.s_bar)
 

@@ -26,6 +26,8 @@ SUPPLY_WIDTH = 0.40
 VIA = 0.19
 VIA_PAD = 0.29             # via plus 0.05 on every side, meets every enclosure rule
 INNER_PAD = 0.39           # a pad that is only part of a stack must meet the 0.144 um2 area rule
+VREF_PAD = (0.50, 0.29)    # Metal3 pad of the VREF via, oblong across the line
+VREF_SHIELD = 0.70         # grounded Metal3 under the VREF line
 DEVICE_GAP = 0.60
 MIN_AREA = 0.144           # Metal2 to Metal5
 WELL_SPACE = 1.85          # n-wells on different nets (NW.b1 is 1.8)
@@ -38,12 +40,18 @@ CONTACT_PITCH = 0.40       # guard ring contacts
 
 # WRITE PATH PLAN (um above the unit's origin)
 ROW1, ROW1_TOP = 0.0, 4.0                       # NMOS band
-TRACK_IN, TRACK_VLO, TRACK_OUT, TRACK_MID = 0.45, 1.05, 2.25, 3.45
-BOTTOM_TRACKS = {"PHIF": -0.9, "PHIFN": -1.5, "RST": -2.1, "PHIS": -2.7, "PHISN": -3.3}
+TRACK_IN, TRACK_VLO, TRACK_OUT, TRACK_MID = 0.35, 1.05, 2.25, 3.45
+# The unselected cells of a pulsing row draw current from IN through Q1 and Q3,
+# so a narrow line drops tenths of a millivolt before the row's far cell. IN
+# fills the space between PHIF and VLO, and TRACK_IN is where its vias land.
+IN_SPAN = (-1.40, 0.65)
+# The clock tracks keep 0.6 um clear of Q2's storage-node strip, whose bottom end reaches y = -1.0 at a
+# 5 um finger, because nothing can shield a Metal2 line from the Metal1 right under it.
+BOTTOM_TRACKS = {"PHIF": -1.8, "PHIFN": -2.4, "RST": -3.0, "PHIS": -3.6, "PHISN": -4.2}
 S_BAR = 4.45
 SHIELD = (4.1, 4.9)
 MIM_Y = 1.0
-RING_BOTTOM = -4.6
+RING_BOTTOM = -5.5
 
 UPPER_ROW = ("Q5", "Q7", "Q11", "Q13", "Q14", "Q12", "Q8", "Q6")
 
@@ -273,7 +281,9 @@ def draw_write_unit(c, device, x, y, frame, labelled=True):
     # GUARD RING AND ROW LINES
     place_guard_ring(c, *frame)
     span = (ring_left, ring_right)
-    c.row_line("IN", track_in, span, label=labelled)
+    c.box("Metal2", span[0], y + IN_SPAN[0], span[1], y + IN_SPAN[1])
+    if labelled:
+        c.label("Metal2", "IN", span[0] + 0.3, track_in)
     c.row_line("VLO", track_vlo, span, label=labelled)
     for net in ("PHIF", "PHIFN", "RST"):
         c.row_line(net, bottom_tracks[net], span, label=labelled)
@@ -443,6 +453,28 @@ def join_switches(c, first, second, y):
     c.hwire("Metal2", first.strips[left[0]], second.strips[right[-1]], y)
 
 
+def draw_vref_line(c, x, y_via, column, vss_rows):
+    """VREF on Metal4 over a grounded Metal3 shield, which it leaves only at its via to Q6's gate.
+
+    The line crosses the row clocks on Metal2, so the shield lies between them.
+    """
+    c.via(x, y_via, "Metal1", "Metal2")
+    c.centred("Via2", x, y_via, VIA, VIA)
+    # oblong pads meet the area rule and keep the shield's gap short
+    c.centred("Metal2", x, y_via, VREF_PAD[0], VREF_PAD[1])
+    c.centred("Metal3", x, y_via, VREF_PAD[0], VREF_PAD[1])
+    c.centred("Via3", x, y_via, VIA, VIA)
+    c.centred("Metal4", x, y_via, VIA_PAD, VIA_PAD)
+    c.box("Metal4", x - METAL_WIDTH / 2, column[0], x + METAL_WIDTH / 2, column[1])
+    c.label("Metal4", "VREF", x, column[0] + 0.3)
+
+    gap = VREF_PAD[1] / 2 + 0.21
+    for bottom, top in ((column[0], y_via - gap), (y_via + gap, column[1])):
+        c.box("Metal3", x - VREF_SHIELD / 2, bottom, x + VREF_SHIELD / 2, top)
+    for y in vss_rows:
+        c.centred("Via2", x, y, VIA, VIA)
+
+
 def draw_storage_cell(layout, design):
     device = design["device"]
     cell = Cell(layout, design["cell"])
@@ -582,8 +614,7 @@ def draw_storage_cell(layout, design):
         q6.strip_via(strip, track_vss, reach=True)
     tie_to_tap(c, q6, 0, tap_ab)
     y = q6.gate_contact("top", over_vss)
-    c.via(q6.gates[0], y, "Metal1", "Metal3")
-    c.column_line("VREF", q6.gates[0], column)
+    draw_vref_line(c, q6.gates[0], y, column, (ring_bottom + 0.25, track_vss, ring_top - 0.25))
 
     return cell.cell
 
