@@ -3,9 +3,9 @@ export PDK_ROOT
 
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
-GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds
+GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds build/gds/ms_tile.gds
 
-.PHONY: all venv netlists layout signoff test measure benchmark montecarlo mismatch-time
+.PHONY: all venv netlists layout shield-rule signoff test measure benchmark montecarlo mismatch-time
 .DELETE_ON_ERROR:
 
 all: netlists layout signoff
@@ -35,7 +35,14 @@ build/gds/ms_ref.gds: layout/reference_cell.py $(LAYOUT_INPUTS)
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -rd output=$@ -r layout/reference_cell.py
 
+build/gds/ms_tile.gds: layout/tile.py layout/reference_cell.py $(wildcard layout/fill.py) $(LAYOUT_INPUTS)
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -rd output=$@ -r layout/tile.py
+
 # CHECKS
+shield-rule: $(VENV)/installed build/gds/ms_tile.gds
+	$(PYTHON) -m kotka_sizer.shield_rule build/gds/ms_tile.gds
+
 signoff: netlists layout
 	signoff run signoff/microstore.toml
 

@@ -120,6 +120,24 @@ def _reference(path, data, cell):
     return {"cell": name, "k": int(k)}
 
 
+def _tile(path, data, taken):
+    table = data.get("tile")
+    where = f"{path}: [tile]"
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: no [tile] table")
+    extra = set(table) - {"cell", "dummy"}
+    if extra:
+        raise DesignError(f"{where}: unknown keys {sorted(extra)}")
+    names = {}
+    for key in ("cell", "dummy"):
+        name = table.get(key)
+        if not isinstance(name, str) or not name.isidentifier() or name in taken:
+            raise DesignError(f"{where}: '{key}' must name a cell apart from {', '.join(taken)}, found {name!r}")
+        names[key] = name
+        taken = taken + [name]
+    return names
+
+
 def read_toml(path, error, what):
     """A TOML file, or the given error naming the file."""
     try:
@@ -153,7 +171,9 @@ def load(path=CHOSEN):
     checked = {name: _check_device(path, name, kind, devices[name], KITS[kit])
                for name, kind in DEVICES.items()}
 
-    design = {"kit": kit, "cell": cell, "device": checked, "reference": _reference(path, data, cell)}
+    reference = _reference(path, data, cell)
+    design = {"kit": kit, "cell": cell, "device": checked, "reference": reference,
+              "tile": _tile(path, data, [cell, reference["cell"]])}
     for section, keys in SECTIONS.items():
         table = data.get(section)
         if not isinstance(table, dict):

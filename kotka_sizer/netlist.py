@@ -11,12 +11,14 @@ TEMPLATES = design_module.ROOT / "templates"
 
 CELL_TEMPLATE = "storage_cell.sp.j2"
 REFERENCE_TEMPLATE = "reference_cell.sp.j2"
-CELL_TEMPLATES = (CELL_TEMPLATE, REFERENCE_TEMPLATE)
+TILE_TEMPLATE = "tile.sp.j2"
+CELL_TEMPLATES = (CELL_TEMPLATE, REFERENCE_TEMPLATE, TILE_TEMPLATE)
 
-# template, output path relative to the root ({cell} and {reference} are the cells' names)
+# template, output path relative to the root ({cell}, {reference} and {tile} are the cells' names)
 RENDERED = [
     (CELL_TEMPLATE, "cells/{cell}.spice"),
     (REFERENCE_TEMPLATE, "cells/{reference}.spice"),
+    (TILE_TEMPLATE, "cells/{tile}.spice"),
     ("write.sp.j2", "benches/write.sp"),
     ("boundary.sp.j2", "benches/boundary.sp"),
     ("droop.sp.j2", "benches/droop.sp"),
@@ -116,6 +118,53 @@ def ns(value):
     return _scaled(value, 1e-9, "n")
 
 
+def tile_port_groups():
+    """The tile's ports in the order of its subcircuit: shared, each row's, each column's, the reference cell's."""
+    groups = [["IN", "VLO", "VBP", "VBN", "OUT", "OUTB", "VDD", "VSS"]]
+    for row in range(1, clocks.ROWS + 1):
+        groups.append([f"PHIF_R{row}", f"PHIFN_R{row}", f"RST_R{row}", f"ROWSELN_R{row}"])
+    for column in range(1, clocks.COLUMNS + 1):
+        groups.append([f"PHIS1_C{column}", f"PHIS1N_C{column}", f"PHIS2_C{column}", f"PHIS2N_C{column}",
+                       f"INH1_C{column}", f"INH2_C{column}", f"COLSELN_C{column}"])
+    groups.append(["PHIF_REF", "PHIFN_REF", "PHIS_REF", "PHISN_REF", "INH_REF", "RST_REF"])
+    return groups
+
+
+def tile_ports():
+    return [port for group in tile_port_groups() for port in group]
+
+
+def tile_controls(pulses):
+    """Each control pin of the tile with its idle level ("low", "high" or "reset") and its pulses.
+
+    pulses maps a clock pin (PHIF_R2, PHIS1_C4, PHIS_REF) or an inhibit pin
+    (INH2_C4, INH_REF) to its pulses. An inverse pin (PHIFN_R2, PHIS1N_C4)
+    takes the pulses of its clock, and an inhibit pulses low.
+    """
+    shared = set(tile_port_groups()[0])
+    controls, pulsed = [], set()
+    for pin in tile_ports():
+        if pin in shared:
+            continue
+        stem, place = pin.split("_")
+        if stem.startswith("RST"):
+            controls.append((pin, "reset", []))
+        elif stem.startswith("PHI") and stem.endswith("N"):
+            controls.append((pin, "high", pulses.get(f"{stem[:-1]}_{place}", [])))
+        elif stem.startswith("PHI"):
+            controls.append((pin, "low", pulses.get(pin, [])))
+            pulsed.add(pin)
+        elif stem.startswith("INH"):
+            controls.append((pin, "high", pulses.get(pin, [])))
+            pulsed.add(pin)
+        else:
+            controls.append((pin, "high", []))
+    unknown = sorted(set(pulses) - pulsed)
+    if unknown:
+        raise ValueError(f"pulses for {', '.join(unknown)}: only the tile's clock and inhibit pins take pulses")
+    return controls
+
+
 def environment(template_dir=TEMPLATES):
     env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(template_dir)),
@@ -125,7 +174,9 @@ def environment(template_dir=TEMPLATES):
         extensions=["jinja2.ext.do"],
     )
     env.globals.update(num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, write_sequences=clocks.write_sequences,
-                       write_sequence=clocks.WriteSequence, ripple_points=clocks.ripple_points)
+                       write_sequence=clocks.WriteSequence, ripple_points=clocks.ripple_points,
+                       tile_port_groups=tile_port_groups, tile_controls=tile_controls,
+                       rows=clocks.ROWS, columns=clocks.COLUMNS, half_rows=clocks.HALF_ROWS)
     return env
 
 
@@ -160,7 +211,8 @@ def render_all(chosen=design_module.CHOSEN, root=design_module.ROOT, template_di
     design = design_module.load(chosen)
     written = []
     for template_name, output in RENDERED:
-        path = Path(root) / output.format(cell=design["cell"], reference=design["reference"]["cell"])
+        path = Path(root) / output.format(cell=design["cell"], reference=design["reference"]["cell"],
+                                          tile=design["tile"]["cell"])
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(render(design, template_name, template_dir))
         written.append(path)

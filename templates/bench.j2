@@ -46,3 +46,38 @@ Vref VREF 0 {{ num(bias.vlo) }}
 XQsink OUT VBN VSS VSS {{ sink.model }} w={{ um(sink.w) }} l={{ um(sink.l) }} ng={{ sink.ng }} m=1
 XQsinkb OUTB VBN VSS VSS {{ sink.model }} w={{ um(sink.w) }} l={{ um(sink.l) }} ng={{ sink.ng }} m=1
 {%- endmacro %}
+
+{#- Rails, VLO and the bias currents into the tile's VBP and VBN pins. #}
+{%- macro tile_bias(bias) -%}
+* SUPPLIES AND BIAS
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vlo VLO 0 {{ num(bias.vlo) }}
+Ifollower VBP 0 {{ ua(bias.follower_ua) }}
+Isink VDD VBN {{ ua(bias.sink_ua) }}
+{%- endmacro %}
+
+{#- A source on every clock and control pin of the tile. pulses maps a clock or
+    inhibit pin to its pulses; every other pin sits at its idle level, and the
+    resets fall at reset_end (ns). #}
+{%- macro tile_clocks(pulses, reset_end) -%}
+{%- filter trim %}
+{%- for pin, idle, pin_pulses in tile_controls(pulses) %}
+V{{ pin | lower }} {{ pin }} 0
+{%- if idle == "reset" %} PWL(0 {vdd} {{ ns(reset_end - 0.5) }} {vdd} {{ ns(reset_end) }} 0)
+{%- elif pin_pulses and idle == "low" %} {{ pwl(0, '{vdd}', edges(pin_pulses)) }}
+{%- elif pin_pulses %} {{ pwl('{vdd}', 0, edges(pin_pulses)) }}
+{%- elif idle == "low" %} 0
+{%- else %} {vdd}
+{%- endif %}
+{%- endfor %}
+{%- endfilter %}
+{%- endmacro %}
+
+{#- The tile, every pin on the bench node of its own name. #}
+{%- macro tile_instance(tile, name="Xtile") -%}
+{%- for group in tile_port_groups() %}
+{{- "\n+" if not loop.first else name }} {{ group | join(" ") }}
+{%- endfor %}
++ {{ tile.cell }}
+{%- endmacro %}

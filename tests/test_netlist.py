@@ -23,6 +23,8 @@ BAD_CASES = [
     ("large_reference", "[reference]: k must be a whole number from 1 to 16, found 17"),
     ("fractional_reference", "[reference]: k must be a whole number from 1 to 16, found 2.5"),
     ("no_reference", "no [reference] table"),
+    ("no_tile", "no [tile] table"),
+    ("dummy_named_as_cell", "[tile]: 'dummy' must name a cell apart from ms_cell, ms_ref, ms_tile, found 'ms_cell'"),
 ]
 
 
@@ -38,7 +40,7 @@ def test_committed_netlists_match_rendering(tmp_path):
     relative = sorted(path.relative_to(tmp_path).as_posix() for path in written)
     assert relative == ["benches/boundary.sp", "benches/droop.sp", "benches/inl.sp", "benches/pedestal.sp",
                         "benches/psrr.sp", "benches/readout.sp", "benches/write.sp", "cells/ms_cell.spice",
-                        "cells/ms_ref.spice"]
+                        "cells/ms_ref.spice", "cells/ms_tile.spice"]
     for name in relative:
         assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, run make netlists"
 
@@ -193,3 +195,119 @@ def test_vref_carries_sixteen_reference_halves(template, cells):
     assert sum(1 for line in text.splitlines() if line.endswith(" ms_cell")) == cells
     assert multipliers == {name: str(16 - cells) for name in ("XQ6", "XQ8", "XQ10", "XQ12", "XQ14")}
     assert placed == ["Xvref VREF VBP OUTB1 VDD VSS vref_half"]
+
+
+# TILE
+
+TILE_PORTS = (
+    "IN VLO VBP VBN OUT OUTB VDD VSS "
+    + " ".join(f"PHIF_R{r} PHIFN_R{r} RST_R{r} ROWSELN_R{r}" for r in range(1, 5)) + " "
+    + " ".join(f"PHIS1_C{c} PHIS1N_C{c} PHIS2_C{c} PHIS2N_C{c} INH1_C{c} INH2_C{c} COLSELN_C{c}" for c in range(1, 5))
+    + " PHIF_REF PHIFN_REF PHIS_REF PHISN_REF INH_REF RST_REF").split()
+
+
+def subcircuits(text):
+    """{name: (ports, [instance lines])} of a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", "", text)
+    found = {}
+    for match in re.finditer(r"^\.subckt (\S+) (.*?)$(.*?)^\.ends \1$", joined, re.MULTILINE | re.DOTALL):
+        body = [line.split() for line in match.group(3).splitlines() if line and not line.startswith("*")]
+        found[match.group(1)] = (match.group(2).split(), body)
+    return found
+
+
+@pytest.fixture(scope="module")
+def tile():
+    return subcircuits((ROOT / "cells" / "ms_tile.spice").read_text())
+
+
+def test_tile_ports_in_order(tile):
+    ports, _ = tile["ms_tile"]
+    assert ports == TILE_PORTS
+    assert netlist.tile_ports() == TILE_PORTS
+
+
+def test_tile_cells_take_the_clocks_of_their_row_and_half(tile):
+    cells = {line[0]: line[1:] for line in tile["ms_tile"][1] if line[-1] == "ms_cell"}
+
+    assert sorted(cells) == sorted(f"Xc{r}{c}" for r in range(1, 5) for c in range(1, 5))
+    assert cells["Xc24"] == ["IN", "PHIF_R2", "PHIFN_R2", "PHIS1_C4", "PHIS1N_C4", "INH1_C4", "RST_R2", "VLO", "VREF",
+                             "VBP", "ROWSELN_R2", "COLSELN_C4", "OUT", "OUTB", "VDD", "VSS", "ms_cell"]
+    assert cells["Xc31"][3:6] == ["PHIS2_C1", "PHIS2N_C1", "INH2_C1"]
+    assert all(nodes[12:14] == ["OUT", "OUTB"] for nodes in cells.values())
+
+
+def test_tile_edge_and_reference(tile):
+    design = design_module.load()
+    lines = {line[0]: line[1:] for line in tile["ms_tile"][1]}
+    sink, follower = design["device"]["QSINK"], design["device"]["Q7"]
+    sink_size = ["sg13_lv_nmos", f"w={sink['w']:g}u", f"l={sink['l']:g}u", f"ng={sink['ng']}", "m=1"]
+
+    assert lines["Xref"] == "IN PHIF_REF PHIFN_REF PHIS_REF PHISN_REF INH_REF RST_REF VLO VREF VSS ms_ref".split()
+    assert lines["XQsink_out"] == ["OUT", "VBN", "VSS", "VSS"] + sink_size
+    assert lines["XQsink_outb"] == ["OUTB", "VBN", "VSS", "VSS"] + sink_size
+    assert lines["XQbn"] == ["VBN", "VBN", "VSS", "VSS"] + sink_size
+    assert lines["XQbp"][:5] == ["VBP", "VBP", "VDD", "VDD", "sg13_lv_pmos"]
+    assert lines["XQbp"][5:7] == [f"w={follower['w']:g}u", f"l={follower['l']:g}u"]
+    assert sorted(name for name, nodes in lines.items() if nodes == ["VSS", "ms_dummy"]) == sorted(
+        f"Xdummy{index}" for index in range(1, 17))
+
+
+def test_tile_holds_no_ideal_element(tile):
+    for name, (_, body) in tile.items():
+        assert all(line[0].startswith("X") for line in body), name
+
+
+def test_edge_dummy_is_tied_off(tile):
+    design = design_module.load()
+    ports, body = tile["ms_dummy"]
+    capacitor, switch = design["device"]["C"], design["device"]["Q1"]
+
+    assert ports == ["VSS"]
+    assert body == [["XC", "VSS", "VSS", "cap_cmim", f"w={capacitor['w']:g}u", f"l={capacitor['l']:g}u", "m=1"],
+                    ["XQ1", "VSS", "VSS", "VSS", "VSS", "sg13_lv_nmos", f"w={switch['w']:g}u", f"l={switch['l']:g}u",
+                     f"ng={switch['ng']}", "m=1"]]
+
+
+# TILE BENCHES
+
+def pwl_edges(value):
+    """(time in ns, level) points of a PWL source."""
+    numbers = value[value.index("(") + 1:value.rindex(")")].split()
+    return [(float(time.rstrip("n")), level) for time, level in zip(numbers[::2], numbers[1::2])]
+
+
+@pytest.mark.parametrize("template", ["write.sp.j2", "boundary.sp.j2"])
+def test_tile_bench_drives_every_input_pin_once(template):
+    text = netlist.render(design_module.load(), template)
+    driven = [node for node, _ in sources(text).values()]
+    tile_line = next(line.split() for line in re.sub(r"\n\+", "", text).splitlines() if line.startswith("Xtile "))
+
+    assert tile_line[1:] == TILE_PORTS + ["ms_tile"]
+    inputs = [pin for pin in TILE_PORTS if pin not in ("VBP", "VBN", "OUT", "OUTB")]
+    assert sorted(driven) == sorted(inputs)
+    assert "Ifollower VBP 0 " in text and "Isink VDD VBN " in text
+
+
+def test_write_bench_windows():
+    text = netlist.render(design_module.load(), "write.sp.j2")
+    found = sources(text)
+    measured = dict(re.findall(r"^meas tran (\w+) find \S+ at=([0-9.]+)n$", text, re.MULTILINE))
+    row2 = pwl_edges(found["Vphif_r2"][1])
+    row3 = pwl_edges(found["Vphif_r3"][1])
+    phis2 = pwl_edges(found["Vphis2_c4"][1])
+    inh1 = pwl_edges(found["Vinh1_c4"][1])
+
+    # S is read on the top level of the second row-2 gate
+    assert row2[-3][0] < float(measured["s_top"]) < row2[-2][0]
+    # the lower-half window runs from the second row-3 gate to its PHIS2 falling, and holds INH1's rise
+    assert row3[-1][0] < float(measured["lower_gated"]) < inh1[-2][0]
+    assert inh1[-1][0] < float(measured["lower_joined"]) < phis2[-2][0]
+    assert found["Vinh2_c4"][1] != "{vdd}"
+
+
+def test_pulses_for_a_pin_that_takes_none_fail():
+    with pytest.raises(ValueError, match="PHIFN_R2, ROWSELN_R1"):
+        netlist.tile_controls({"PHIF_R2": [], "PHIFN_R2": [], "ROWSELN_R1": []})
+    with pytest.raises(ValueError, match="PHIF_R5"):
+        netlist.tile_controls({"PHIF_R5": []})

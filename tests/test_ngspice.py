@@ -253,8 +253,8 @@ def test_parametric_deck_matches_the_rendered_deck(setup, write_batch, tmp_path)
     bench = setup["benches"]["write"]
     moved = variables_module.apply(setup["chosen"], MOVED, setup["variables"])
     circuit, commands = netlist.split_deck(netlist.render(moved, bench.template))
-    plain = ngspice.run_plain(tmp_path, circuit, netlist.render(moved, netlist.CELL_TEMPLATE), setup["tt"],
-                              commands, options=setup["config"].options)
+    cells = "".join(netlist.render(moved, template) for template in netlist.CELL_TEMPLATES)
+    plain = ngspice.run_plain(tmp_path, circuit, cells, setup["tt"], commands, options=setup["config"].options)
 
     plain_deck = (tmp_path / "plain.sp").read_text()
     expressions = " ".join(re.findall(r"\{[^{}]*\}", plain_deck))

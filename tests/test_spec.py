@@ -53,8 +53,11 @@ def test_rows():
 def test_config_adds_own_rows_benches_and_options():
     config = spec.load_config()
 
-    own = {row.name: row for row in config.spec.rows[-3:]}
+    own = {row.name: row for row in config.spec.rows[-4:]}
     assert own["column_boundary"].max == 0.4
+    write = next(row for row in config.spec.rows if row.name == "write_error")
+    assert (own["write_error_lower_half"].max, own["write_error_lower_half"].unit) == (write.max, write.unit)
+    assert own["write_error_lower_half"].figure == "write.lower_half_mv"
     psrr = next(row for row in config.spec.rows if row.name == "psrr_mismatch")
     assert (own["psrr_mismatch_corners"].min, own["psrr_mismatch_corners"].samples) == (psrr.min, psrr.samples) == (40, 40)
     assert len(config.spec.corners_of(own["psrr_mismatch_corners"])) == 7

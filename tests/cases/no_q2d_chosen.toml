@@ -119,6 +119,10 @@ ng = 1
 cell = "ms_ref"
 k = 8
 
+[tile]
+cell = "ms_tile"
+dummy = "ms_dummy"
+
 # BIAS AND OPERATING CONDITIONS
 
 [bias]

@@ -1,6 +1,6 @@
 # kotka-sizer
 
-kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. Today the storage cell `ms_cell` and the reference cell `ms_ref` are drawn and clean in DRC and LVS. After extraction they meet the write, droop, INL and readout rows in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them the supply rejection (`doc/pedestal_and_supply.md`). The tile, the write-line buffer and the search come later, and every open item stands in `signoff/pending`.
+kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. The storage cell `ms_cell`, the reference cell `ms_ref` and the tile `ms_tile` (`doc/tile.md`) are drawn and clean in DRC and LVS, the tile with the kit's density rules and the project's own shield and guard-ring rule. After extraction the write and column-boundary rows are measured on the extracted tile. The droop, INL and readout rows are still measured in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them the supply rejection (`doc/pedestal_and_supply.md`). The other benches on the tile, the write-line buffer and the search come later, and every open item stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -20,7 +20,7 @@ The project needs these tools on the machine:
 - strace and stdbuf for the tests of the batch runner (`.ci/run` installs them if they are missing).
 - Python 3.11 or newer, with Jinja2 (installed into the environment by `make`).
 
-`.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time.
+`.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs the shield and guard-ring rule on the tile (`make shield-rule`), runs `make test`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time.
 
 ## Where things are
 
@@ -31,15 +31,17 @@ The project needs these tools on the machine:
 | `templates/` | Jinja2 templates of the cell schematics and the benches, with the shared device under test (`dut.j2`) and the figure computations (`figures.j2`) |
 | `kotka_sizer/` | the tool: design point reader (`design.py`), specification reader (`spec.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), Monte Carlo report (`montecarlo.py`), command line (`cli.py`) |
 | `scripts/benchmark_batch.py` | the batch runner against one ngspice process a candidate (`make benchmark`, results in `doc/benchmarks.md`) |
-| `cells/` | the rendered schematics of `ms_cell` and `ms_ref` (generated, committed) |
+| `cells/` | the rendered schematics of `ms_cell`, `ms_ref` and `ms_tile` (generated, committed) |
 | `benches/` | the rendered benches: write, column boundary, droop, INL, readout, pedestal and supply rejection (generated, committed) |
-| `layout/` | KLayout Python that draws `ms_cell` (`storage_cell.py`) and `ms_ref` (`reference_cell.py`, from the storage cell's write-path routine) from SG13_dev PCells into `build/gds/` |
+| `layout/` | KLayout Python that draws `ms_cell` (`storage_cell.py`), `ms_ref` (`reference_cell.py`, from the storage cell's write-path routine) and `ms_tile` (`tile.py`, which places the two cells and its edge dummies) from SG13_dev PCells into `build/gds/`, and the tile's density fill (`fill.py`) |
+| `kotka_sizer/shield_rule.py` | the project's layout rule on the built tile: no clock within 0.6 um of a storage node without grounded metal between, and one closed guard ring (`make shield-rule`) |
+| `scripts/floorplan.py` | draws the tile's floorplan figure in `doc/` from its GDS with KLayout's layout view |
 | `scripts/compare_step.py` | runs a bench at tt as signoff does, with a ten times smaller TMAX and the default solver, to choose its time step and solver |
 | `scripts/compare_decks.py` | runs a bench's deck and the same bench at an earlier commit on the same extracted cells, corners and seeds, and tabulates the change of a figure |
 | `scripts/sweep_candidates.py` | evaluates candidate points of the variables on the schematics, nominal or over fixed-seed mismatch samples |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` (with a stand-in for ngspice that the runner's tests use) and the planted faults in `tests/faults/` |
-| `doc/` | the storage cell, reference cell and pedestal and supply-rejection notes, the design review table, the runner and time-step benchmarks and, in `doc/runs/`, the decks of the review runs |
+| `doc/` | the storage cell, reference cell, tile and pedestal and supply-rejection notes, the design review table, the runner and time-step benchmarks and, in `doc/runs/`, the decks of the review runs |
 
 ## The batch runner
 

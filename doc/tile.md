@@ -1,0 +1,66 @@
+# The 4x4 tile
+
+`ms_tile` holds sixteen storage cells (`ms_cell`) in four rows and four columns, the reference cell (`ms_ref`, k = 8), sixteen edge dummies, the two bus sinks with their bias mirror, and one substrate guard ring around all of it. Its schematic is rendered from `templates/tile.sp.j2` and its layout is drawn by `layout/tile.py`, both from `design/chosen.toml`. The layout places the cells as drawn by their own routines (`draw_storage_cell`, `draw_reference_cell`, `draw_dummy`), so each cell is drawn once and placed as an instance.
+
+![Floorplan of the tile, drawn from build/gds/ms_tile.gds by scripts/floorplan.py](tile_floorplan.png)
+
+The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's layout view, filler hidden. The tile is 339.36 x 128.88 um, 43,735 um² (`ms_tile.area_um2` of `signoff run`).
+
+## Pins
+
+| Pin | Per | Function |
+|---|---|---|
+| IN | tile | write line, driven at the middle of its spine on the left |
+| VLO | tile | return of Q3 and Q4 |
+| VBP | tile | follower mirror: a current drawn from this pin sets Q7 and Q8 |
+| VBN | tile | sink mirror: a current fed into this pin sets the two bus sinks |
+| OUT, OUTB | tile | the bus pair, with its sinks at the tile's lower edge |
+| VDD, VSS | tile | 1.2 V rail and ground; VSS is also the guard ring |
+| PHIF_Rr, PHIFN_Rr | row r = 1 to 4 | row clock and its inverse for Q1D |
+| RST_Rr | row | reset |
+| ROWSELN_Rr | row | read select of the row, active low |
+| PHIS1_Cc, PHIS1N_Cc | column c = 1 to 4 | column clock of rows 1 and 2 and its inverse for Q2D |
+| PHIS2_Cc, PHIS2N_Cc | column | column clock of rows 3 and 4 and its inverse |
+| INH1_Cc, INH2_Cc | column | inhibit of rows 1 and 2, and of rows 3 and 4 |
+| COLSELN_Cc | column | read select of the column, active low |
+| PHIF_REF, PHIFN_REF, PHIS_REF, PHISN_REF, INH_REF, RST_REF | reference cell | its own clocks, inhibit and reset |
+
+Row pins are labelled at the left end of their row lines, PHIS1, INH1 and COLSELN at the top of row 1, PHIS2 and INH2 at the bottom of row 4, and the reference cell's pins on its own lines. The row lines run on Metal2 along the rows, and the column clocks, INH, the read selects and the buses run on Metal3 across them. VREF runs on Metal4.
+
+## Floorplan
+
+- **Array.** Cells abut and share the sides of their guard rings. Rows 2 and 3 are 2 um apart, and there PHIS, PHISN and INH of each column stop, so the upper half (rows 1 and 2) and the lower half (rows 3 and 4) have their own column clocks. OUT, OUTB, COLSELN, VREF and the grounded Metal3 lines cross the gap.
+- **Left edge.** IN, VLO, VBP and VDD join the rows on Metal3 spines. The write line's spine is 2 um wide and each row's stub lands on it through twelve vias, and the pin is at the spine's middle (see below).
+- **Lower edge.** OUT and OUTB join the columns on Metal2 and VREF on Metal4. The sinks, their diode and the follower mirror's diode are below the bottom dummies.
+- **Right.** The reference cell sits to the right of the right dummies with its row lines level with row 4's, so IN and VLO reach it straight on Metal2. VREF rises into its first unit's storage-node stack over a grounded Metal3 line.
+- **Edge dummies.** Each dummy is a data cell's capacitor and Q1, all on VSS, placed where a neighbour cell would have them: four above row 1, four below row 4 and four on each side. Every edge cell therefore has a capacitor at the cell pitch on each of its four sides, as an inner cell has; the corners have none.
+- **Guard ring.** One closed ring of p+ active, contacts and Metal1 surrounds the tile 2 um outside its outermost shape, and every row's VSS lines reach it on Metal2.
+- **Fill.** `layout/fill.py` fills Activ, GatPoly, Metal1 to Metal5 and both top metals to about 45 % on the filler datatype, and the tile passes the kit's density rules (`density = true`). No metal filler is drawn over the placed cells, because Magic drops the part of a wire's capacitance that goes to floating fill under it: with fill everywhere, the extraction read the storage node of a lone cell about a third low.
+
+## Shield and guard-ring rule
+
+The project's own rule (`kotka_sizer/shield_rule.py`, `make shield-rule`, run by CI) reads the built GDS, names nets by their labels, and checks two things.
+
+- No clock or control wire (a net whose name begins with PHIF, PHIS, INH, RST, ROWSELN or COLSELN, on Metal2 and above) comes within 0.6 um in plan of a storage node (S of a cell, or VREF, on any metal, the MIM top plate included), unless VSS metal on a level between the two covers every part of the storage node within that distance. On the same or adjacent levels nothing can lie between, so such an approach is a finding. A clock's own Metal1 is its gate contact at the switch and is not judged.
+- The tile's own p+ active is one polygon with exactly one hole, and every gate and capacitor of the tile lies in that hole.
+
+The rule found three things in the first drawing, all fixed in the cells.
+
+- VREF ran on Metal3 across the Metal2 row clocks in every cell. It now runs on Metal4 over a grounded Metal3 line, which it leaves only at its via to Q6's gate (oblong pads keep that gap short).
+- Q2's storage-node strip reaches 1 um below the write devices, and PHIF and PHIFN ran over and beside it on Metal2. The row clocks moved 0.9 um down, so PHIF keeps 0.65 um from the strip.
+- In the reference cell the INH join crossed the VREF strips of Q2, and the TopMetal1 strap between the unit rows crossed the column clocks over a gap between the bottom plates. INH now joins along the cell's top edge, and the bottom plates meet under the strap.
+
+The rule's tests (`tests/test_shield_rule.py`) run on small layouts built at test time. `tests/test_tile_layout.py` builds the tile from copies of the layout scripts with patches from `tests/cases/`: PHIF moved over Q2's strip, PHIF 0.59 um from it, and the ring drawn without its top side each fail, and PHIF 0.61 um from the strip passes.
+
+## The write line
+
+The unselected cells of a pulsing row conduct from IN to VLO through Q1 and Q3. On the extracted tile (`"rc"`) the far cell of row 2 then sees a lower line than the pin, and its write error at tt was:
+
+| Write line | Error at tt |
+|---|---|
+| 0.3 um Metal2, one via from each row to a 0.3 um spine | 0.674 mV |
+| 0.9 um Metal2, the same feed | 0.337 mV |
+| 2.05 um Metal2, the same feed | 0.365 mV |
+| 2.05 um Metal2, twelve vias from each row to a 2 um spine | 0.013 mV |
+
+In the third run the source drew 24.6 uA at the end of row 2's gate, and the line at the far cell's Q1 was 0.42 mV below the pin, while S was 0.05 mV above that local level. Most of the drop was in the single via of each row's stub. Each line of the table is one `signoff sim signoff/microstore.toml write --corner tt` on the layout of that step, 2026-12-21.
