@@ -102,14 +102,20 @@ def _check_device(path, name, kind, entry, ranges):
     return {"model": model, "w": w, "l": l, "ng": ng}
 
 
-def _reference(path, data, cell):
-    table = data.get("reference")
-    where = f"{path}: [reference]"
+def _table(path, data, section, keys):
+    """A table of the design point that holds only the given keys, and its place for messages."""
+    table = data.get(section)
+    where = f"{path}: [{section}]"
     if not isinstance(table, dict):
-        raise DesignError(f"{path}: no [reference] table")
-    extra = set(table) - {"cell", "k"}
+        raise DesignError(f"{path}: no [{section}] table")
+    extra = set(table) - set(keys)
     if extra:
         raise DesignError(f"{where}: unknown keys {sorted(extra)}")
+    return table, where
+
+
+def _reference(path, data, cell):
+    table, where = _table(path, data, "reference", ("cell", "k"))
     name = table.get("cell")
     if not isinstance(name, str) or not name.isidentifier() or name == cell:
         raise DesignError(f"{where}: 'cell' must name the reference cell apart from {cell}, found {name!r}")
@@ -121,13 +127,7 @@ def _reference(path, data, cell):
 
 
 def _tile(path, data, taken):
-    table = data.get("tile")
-    where = f"{path}: [tile]"
-    if not isinstance(table, dict):
-        raise DesignError(f"{path}: no [tile] table")
-    extra = set(table) - {"cell", "dummy"}
-    if extra:
-        raise DesignError(f"{where}: unknown keys {sorted(extra)}")
+    table, where = _table(path, data, "tile", ("cell", "dummy"))
     names = {}
     for key in ("cell", "dummy"):
         name = table.get(key)

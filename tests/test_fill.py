@@ -149,24 +149,20 @@ def test_activ_and_gatpoly_fillers_apart(filled):
     assert clear_of(activ, gatpoly, 0.8)
 
 
-@pytest.mark.parametrize("layer", METALS)
-def test_metal_filler_spacings(filled, layer):
-    layout, top, cell, _ = filled
-    shapes = filler(layout, cell, layer)
-    assert clear_of(drawn(layout, top, layer), shapes, 0.42)                                     # MFil.c
-    assert shapes.space_check(um(0.42)).is_empty()                                               # MFil.b
-    assert shapes.width_check(um(1.0)).is_empty()                                                # MFil.a1
-    assert all(polygon.bbox().width() < um(5.0) and polygon.bbox().height() < um(5.0) for polygon in shapes.each())
+# layer, space to drawn metal and between fillers, least width, greatest extent (um)
+METAL_LIMITS = [(layer, 0.42, 1.0, 5.0) for layer in METALS] + [(layer, 3.0, 5.0, 10.0) for layer in TOP_METALS]
 
 
-@pytest.mark.parametrize("layer", TOP_METALS)
-def test_top_metal_filler_spacings(filled, layer):
+@pytest.mark.parametrize("layer, space, width, extent", METAL_LIMITS)
+def test_metal_filler_spacings(filled, layer, space, width, extent):
+    # MFil.c, MFil.b, MFil.a1 and MFil.a2, and the same rules of the top metals
     layout, top, cell, _ = filled
     shapes = filler(layout, cell, layer)
-    assert clear_of(drawn(layout, top, layer), shapes, 3.0)                                      # TM1Fil.c
-    assert shapes.space_check(um(3.0)).is_empty()                                                # TM1Fil.b
-    assert shapes.width_check(um(5.0)).is_empty()                                                # TM1Fil.a
-    assert all(polygon.bbox().width() < um(10.0) and polygon.bbox().height() < um(10.0) for polygon in shapes.each())
+    assert clear_of(drawn(layout, top, layer), shapes, space)
+    assert shapes.space_check(um(space)).is_empty()
+    assert shapes.width_check(um(width)).is_empty()
+    assert all(polygon.bbox().width() < um(extent) and polygon.bbox().height() < um(extent)
+               for polygon in shapes.each())
 
 
 def test_front_end_filler_widths(filled):
