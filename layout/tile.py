@@ -224,7 +224,6 @@ class Tile:
             for column in range(1, COLUMNS + 1):
                 x0 = self.column_origin(column) + x
                 self.c.box(layer, x0 - width / 2, low - 0.01, x0 + width / 2, high + 0.01)
-        self.cell_columns = column_lines(self.storage, self.layout, frame)
 
     # pins
     def label_rows(self):
@@ -273,7 +272,6 @@ class Tile:
             # IN is driven at the middle of its spine, so no row is more than two rows from it
             self.label("Metal3", net, x, 0.5 * (min(ys) + max(ys)) if net == "IN" else max(ys))
             x = snap(x - width / 2)
-        self.spine_left = x - 0.5
 
     # OUT, OUTB and VREF below the array
     def draw_buses(self):
@@ -343,7 +341,6 @@ class Tile:
             t = Transistor(c, name, sink, x, top, top_aligned=True)
             self.bias_devices[name] = t
             x = snap(t.right + 1.5)
-        y_gate = None
         y_vbn = snap(top - sink["w"] / sink["ng"] - 1.2)
         y_vss = snap(y_vbn - 0.9)
         for name, t in self.bias_devices.items():
@@ -371,13 +368,11 @@ class Tile:
         # follower mirror diode in its own well, source and well on VDD
         q7 = self.device["Q7"]
         x = snap(qbn.right + 3.0)
-        p_top = top
-        qbp = Transistor(c, "QBP", q7, x, p_top, top_aligned=True)
+        qbp = Transistor(c, "QBP", q7, x, top, top_aligned=True)
         tap_x = snap(qbp.right + 0.25)
         tap = place_well(c, qbp.x - 0.31, tap_x + 1.0 + 0.24, qbp.y - 0.31, qbp.top + 0.31, tap_x)
         c.box("pSD", qbp.x - 0.30, qbp.y - 0.30, qbp.right + 0.05, qbp.top + 0.30)
         y_vdd = snap(qbp.y - 1.2)
-        y_vbp = snap(y_vdd - 0.9)
         for strip in qbp.parity(0):
             qbp.extend(strip, y_vdd)
             c.via(qbp.strips[strip], y_vdd, "Metal1", "Metal2")
@@ -395,7 +390,6 @@ class Tile:
         x_drain = qbp.strips[drains[-1]]
         c.hwire("Metal2", qbp.strips[drains[0]], x_drain, y_mid)
         c.vwire("Metal2", x_drain, y_mid, y_gate)
-        self.qbp = (qbp, y_gate, y_vdd)
 
         # VBP and VDD to their spines
         for net, y in (("VBP", y_gate), ("VDD", y_vdd)):
@@ -404,7 +398,6 @@ class Tile:
             c.via(spine, y, "Metal2", "Metal3")
             top_of_spine = self.row_origin(ROWS) + self.cell_ports[net][2]
             c.vwire("Metal3", spine, y, top_of_spine, SUPPLY_WIDTH if net == "VDD" else METAL_WIDTH)
-        self.bias_bottom = min(y_vbp, y_vss) - 1.0
 
     # tile guard ring
     def draw_ring(self):
