@@ -93,3 +93,16 @@ let psrr_{{ label }}_db = 20 * log10({{ supply }} * {{ gain }} / {{ output }})
 {%- endfor %}
 {{ least("psrr_db", figures) }}
 {%- endmacro %}
+
+{#- Change of a node across a pulse, less the node's own drift over an equal
+    window after the pulse, so a node that only drifts reads zero. before,
+    after and later are equally spaced times. Sets s_before, s_after, s_later,
+    drift_mv, shift_signed_mv and shift_mv. #}
+{%- macro shift_less_drift(expression, before, after, later) -%}
+meas tran s_before find {{ expression }} at={{ ns(before) }}
+meas tran s_after find {{ expression }} at={{ ns(after) }}
+meas tran s_later find {{ expression }} at={{ ns(later) }}
+let drift_mv = 1000 * (s_later - s_after)
+let shift_signed_mv = 1000 * (s_after - s_before) - drift_mv
+let shift_mv = abs(shift_signed_mv)
+{%- endmacro %}

@@ -286,3 +286,39 @@ def test_worst_rejection_with_a_missing_output_fails(tmp_path):
 
     assert errors
     assert "psrr_db" not in figures
+
+
+# SHIFT ACROSS A PULSE
+
+# A node that drifts linearly and steps once between the first two readings.
+SHIFT_DECK = """shift of a drifting node across a pulse
+{%- from "figures.j2" import shift_less_drift %}
+Bnode node 0 V = 0.2 + {{ drift }} * time + {{ step }} * (time > 20n)
+Rnode node 0 1k
+.control
+tran 0.1n 50n 0 0.1n
+{{ shift_less_drift("v(node)", 10.0, 25.0, 40.0) }}
+print shift_mv shift_signed_mv drift_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("step, drift", [(1.0e-3, -0.6e-3 / 15e-9), (-1.0e-3, 0.6e-3 / 15e-9)])
+def test_shift_less_drift_against_hand_calculation(tmp_path, step, drift):
+    figures, errors = run_deck(tmp_path, render(SHIFT_DECK, step=step, drift=drift))
+
+    assert not errors
+    # 0.6 mV of drift in each 15 ns window: the plain change would read 0.4 mV
+    # and a drift taken with the wrong sign 1.6 mV, against the 1 mV step.
+    assert figures["drift_mv"] == pytest.approx(drift * 15e-9 * 1e3, abs=1e-6)
+    assert figures["shift_signed_mv"] == pytest.approx(step * 1e3, abs=1e-6)
+    assert figures["shift_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_shift_of_a_node_that_only_drifts_is_zero(tmp_path):
+    figures, errors = run_deck(tmp_path, render(SHIFT_DECK, step=0.0, drift=0.6e-3 / 15e-9))
+
+    assert not errors
+    assert figures["shift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["drift_mv"] == pytest.approx(0.6, abs=1e-6)
