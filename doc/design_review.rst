@@ -278,15 +278,17 @@ that is not built yet stands in the reason of that part's row in
        0.233 V (ss_cold) with PHIS falling at that pulse, against 0.190,
        0.187 and 0.192 V with PHIS falling midway through its idle window.
        Falling 0.1 ns before the pulse still moved it by 6 to 31 mV.
-     - Fixed in the cell bench. The tile's clocking rule is not built yet.
-     - ``benches/boundary.sp`` and the project's row ``column_boundary``
-       (at most 0.4 mV). In ``signoff run signoff/microstore.toml`` the
-       worst shift was 0.0022 mV (ff_hot), and the fault
-       ``phis_falls_at_next_column`` failed the row with 0.64 to 4.35 mV.
-       The fault now makes PHIS fall centred on the next column's rising
-       row clock, where it first began to fall at that edge and moved the
-       cell by 41.7 to 108.7 mV.
-       The tile rule is in ``kotka:layout:tile``.
+     - Fixed in the tile's clocks. The tile has PHIS1 and PHIS2 for each
+       column, and its benches take every edge from
+       ``kotka_sizer/clocks.py``.
+     - ``benches/boundary.sp`` on the extracted tile and the project's row
+       ``column_boundary`` (at most 0.4 mV): a row-1 cell read across its
+       row's pulse for the next column. In the ``signoff run`` of the
+       ``.ci/run`` of commit 9568d76 (clean clone, 2026-12-21) the worst
+       shift was 0.0129 mV (ss_hot). The fault
+       ``phis_falls_at_next_column`` makes PHIS fall centred on the next
+       column's rising row clock, and in the same run it failed the row
+       with 2.83 to 8.81 mV.
    * - 2. The droop bench starts after the write disturb
      - Not simulated. The cell has INH, and the case concerns how the droop
        bench reads a cell without it.
@@ -299,9 +301,17 @@ that is not built yet stands in the reason of that part's row in
        27 ns while INH rises at 18.5 ns, kept 0.279 V (tt), 0.286 V (ff_hot)
        and 0.268 V (ss_cold), against 0.597 V with INH rising after its own
        PHIS.
-     - Not built yet (the tile). The cell has one INH pin for its own half.
-     - ``kotka:layout:tile``, whose reason now holds the rule. The write and
-       boundary benches already raise INH one gap after PHIS is low.
+     - Fixed in the tile. Each column has INH1 for rows 1 and 2 and INH2
+       for rows 3 and 4, broken in the gap between rows 2 and 3, each
+       rising one gap after its PHIS is low.
+     - ``benches/write.sp`` on the extracted tile and the project's row
+       ``write_error_lower_half`` (at most 0.4 mV): the row-3 cell of
+       column 4 from the end of its gate until its PHIS2 falls, while INH1
+       rises. Worst 0.1017 mV (ff_hot) in the ``signoff run`` of the
+       ``.ci/run`` of commit 9568d76. The fault ``one_inh_per_column``
+       joins the two INH lines in the schematic, the layout and the
+       benches, and in the same run it failed the row with 122.3 to
+       248.9 mV.
    * - 4. The ripple bench leaves out the path through the gate of Q2D
      - Held in part. Two cells in one deck, one with 10 mV at 1 MHz on PHISN
        and one quiet, differ on S by 4.4 and 4.3 mV/V (ss_cold), 4.9 and
@@ -353,13 +363,15 @@ minor points. Each is tracked below with the test or run that covers it.
    * - Fault 1. The next row's turn-on lands on the sampling instant
      - The slots of every bench are 5.5 ns long with a 5 ns gate and a
        0.5 ns gap in which no PHIF is high (``kotka_sizer/clocks.py``,
-       ``tests/test_clocks.py``). The cell benches drive the write line from
-       an ideal source, so the kick of the next row's gates is not
-       simulated yet.
+       ``tests/test_clocks.py``). The write bench holds the extracted tile
+       with row 3 pulsing after the written row-2 cell, so the next row's
+       gates kick the tile's own write line. The line is still driven by an
+       ideal source at the tile's pin.
      - The gap is in ``design/chosen.toml`` (``row_gap_ns``).
-     - The tile's write, INL and pedestal-position benches with the next
-       row pulsing, and the buffer bench, not built yet
-       (``kotka:layout:tile``, ``kotka:stretch:buffer``,
+     - ``benches/write.sp`` on the extracted tile: worst write error
+       0.0828 mV (fs_cold) in the ``signoff run`` of the ``.ci/run`` of
+       commit 9568d76. The INL and pedestal-position benches on the tile
+       and the buffer bench are not built yet (``kotka:stretch:buffer``,
        ``microstore:spec:npn_vce``).
    * - Fault 2. The CI time budget did not close
      - Every bench gives TMAX and uses KLU, chosen by one run at tt against a
@@ -372,7 +384,13 @@ minor points. Each is tracked below with the test or run that covers it.
        (2026-12-21): 975 s for ``signoff run`` (797 s of it the
        specification's benches, 169 s the faults) and 93 s for the tests.
        The mismatch samples are inside their line of the plan's budget
-       table. The tile benches are not built yet.
+       table. With the write and boundary benches on the extracted tile
+       (``.ci/run`` of commit 9568d76, clean clone, 2026-12-21) the job took
+       1575 s: 179 s of tests, 56 s of DRC, LVS and extraction, 881 s of
+       the specification's benches and 480 s of faults. The faults are over
+       their 6-minute line, because two of them now rerun the write bench
+       on the extracted tile at seven corners, so that line must be made
+       faster before the other tile benches are added.
    * - Minor 1. Q2D makes supply rejection depend on the level
      - Held. S takes 0.63 to 0.87 % of the ripple at 0.2 V and 0.26 to
        0.46 % at 0.6 V. This path lowers S's ripple at the top of the span,

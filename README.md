@@ -18,7 +18,9 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. It runs the kit's DRC, LVS, Magic extraction and every bench on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 - ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
 - strace and stdbuf for the tests of the batch runner (`.ci/run` installs them if they are missing).
-- Python 3.11 or newer, with Jinja2 (installed into the environment by `make`).
+- Python 3.11 or newer, with Jinja2 and the `klayout` module (installed into the environment by `make`).
+
+The project draws on two libraries of the field rather than code of its own. Jinja2 renders every netlist and bench from the one design point. KLayout's Python module (`klayout.db`) draws the layouts from the kit's own SG13_dev PCells, draws the tile's density fill with its region operations, and extracts the nets that the shield rule judges with its `LayoutToNetlist`, so the same engine that runs the kit's DRC deck reads our shapes. The kit's fill macros are written for KLayout's menu and fill every free area, over the cells too, where floating metal fill made Magic's extraction read the storage node low. The fill is therefore our own code, with the spacings of the kit's deck and no metal filler over the placed cells.
 
 `.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs the shield and guard-ring rule on the tile (`make shield-rule`), runs `make test`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time.
 

@@ -64,3 +64,27 @@ The unselected cells of a pulsing row conduct from IN to VLO through Q1 and Q3. 
 | 2.05 um Metal2, twelve vias from each row to a 2 um spine | 0.013 mV |
 
 In the third run the source drew 24.6 uA at the end of row 2's gate, and the line at the far cell's Q1 was 0.42 mV below the pin, while S was 0.05 mV above that local level. Most of the drop was in the single via of each row's stub. Each line of the table is one `signoff sim signoff/microstore.toml write --corner tt` on the layout of that step, 2026-12-21.
+
+## Rows measured on the extracted tile
+
+The write and boundary benches hold the extracted tile (`"rc"`) with the clocks of the plan's table: 5.5 ns slots with a 0.5 ns gap, each PHIS falling midway through its idle window, and each half's INH rising one gap after its PHIS is low. The write bench writes the far cell of row 2's lines (column 4) from 0.2 V to 0.6 V, with row 3 pulsing after it. Its row-3 cell stays joined to its M after its own gate until PHIS2 falls, while PHIS1 falls and INH1 rises for the upper half, and its change over that time is held to the write row's bound (`write_error_lower_half`). The boundary bench writes a row-1 cell of column 1 with 0.2 V and reads it across its row's pulse for column 2 with 0.6 V on the line.
+
+| Row | Bound | Worst | Corner | Margin |
+|---|---|---|---|---|
+| write_error | 0.4 mV | 0.0828 mV | fs_cold | 0.317 mV |
+| write_error_lower_half | 0.4 mV | 0.1017 mV | ff_hot | 0.298 mV |
+| column_boundary | 0.4 mV | 0.0129 mV | ss_hot | 0.387 mV |
+
+The figures are from `signoff run signoff/microstore.toml` in the `.ci/run` of commit 9568d76 on a clean clone, four pinned cores, 2026-12-21. The write error at tt was 0.0184 mV there, against 0.0135 mV in a `signoff sim` of the same layout and deck in the working tree. The two extractions of the tile had the same 6,335 resistors, but their values differed (their sum by 3.4 kOhm), as the extraction of the reference cell did between runs (`doc/pedestal_and_supply.md`).
+
+In the same run the planted faults failed their rows on the tile:
+
+| Fault | Row | Figure at the seven corners |
+|---|---|---|
+| `quarter_width_switch` (Q2 at a quarter of its width, schematic and layout) | write_error | 0.77 to 22.71 mV |
+| `one_inh_per_column` (both halves on INH1 in the schematic, the layout and the benches) | write_error_lower_half | 122.3 to 248.9 mV |
+| `phis_falls_at_next_column` (PHIS centred on the next column's rising row clock) | column_boundary | 2.83 to 8.81 mV |
+
+## Time
+
+On four pinned cores the `.ci/run` of commit 9568d76 took 1575 s, with 881 s for the specification's benches and 480 s for the faults. One write run of the extracted tile at tt takes about 60 s of one core with `"rc"` and 18.5 s with `"c"`, and the bench comments in `signoff/microstore.toml` give every step and solver that was tried. The faults are over their 6-minute line of the plan's budget, because `quarter_width_switch` and `one_inh_per_column` each rerun the write bench on the extracted tile at seven corners.
