@@ -3,8 +3,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
+from kotka_sizer import design as design_module
 from kotka_sizer import shield_rule
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +37,17 @@ def build_tile(directory, patch=None):
 def test_tile_passes(tmp_path):
     report = shield_rule.check(build_tile(tmp_path))
     assert report.findings == []
+
+
+def test_tile_holds_its_capacitors(tmp_path):
+    # LVS drops devices whose terminals are all on one net, so it cannot tell
+    # whether the edge dummies are drawn: count the MIM plates instead.
+    design = design_module.load(ROOT / "design" / "chosen.toml")
+    layout = kdb.Layout()
+    layout.read(str(build_tile(tmp_path)))
+    plates = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(36, 0)))
+    plates.merge()
+    assert plates.count() == 16 + design["reference"]["k"] + 16
 
 
 @pytest.mark.parametrize("patch, expected", [
