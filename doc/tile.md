@@ -15,7 +15,7 @@ The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's 
 | VBP | tile | follower mirror: a current drawn from this pin sets Q7 and Q8 |
 | VBN | tile | sink mirror: a current fed into this pin sets the two bus sinks |
 | OUT, OUTB | tile | the bus pair, with its sinks at the tile's lower edge |
-| VDD, VSS | tile | 1.2 V rail and ground; VSS is also the guard ring |
+| VDD, VSS | tile | 1.2 V rail and ground, VSS also on the guard ring |
 | PHIF_Rr, PHIFN_Rr | row r = 1 to 4 | row clock and its inverse for Q1D |
 | RST_Rr | row | reset |
 | ROWSELN_Rr | row | read select of the row, active low |
@@ -33,9 +33,9 @@ Row pins are labelled at the left end of their row lines, PHIS1, INH1 and COLSEL
 - **Left edge.** IN, VLO, VBP and VDD join the rows on Metal3 spines. The write line's spine is 2 um wide and each row's stub lands on it through twelve vias, and the pin is at the spine's middle (see below).
 - **Lower edge.** OUT and OUTB join the columns on Metal2 and VREF on Metal4. The sinks, their diode and the follower mirror's diode are below the bottom dummies.
 - **Right.** The reference cell sits to the right of the right dummies with its row lines level with row 4's, so IN and VLO reach it straight on Metal2. VREF rises into its first unit's storage-node stack over a grounded Metal3 line.
-- **Edge dummies.** Each dummy is a data cell's capacitor and Q1, all on VSS, placed where a neighbour cell would have them: four above row 1, four below row 4 and four on each side. Every edge cell therefore has a capacitor at the cell pitch on each of its four sides, as an inner cell has; the corners have none.
+- **Edge dummies.** Each dummy is a data cell's capacitor and Q1, all on VSS, placed where a neighbour cell would have them: four above row 1, four below row 4 and four on each side. Every edge cell therefore has a capacitor at the cell pitch on each of its four sides, as an inner cell has. The corners of the ring have no dummy.
 - **Guard ring.** One closed ring of p+ active, contacts and Metal1 surrounds the tile 2 um outside its outermost shape, and every row's VSS lines reach it on Metal2.
-- **Fill.** `layout/fill.py` fills Activ, GatPoly, Metal1 to Metal5 and both top metals to about 45 % on the filler datatype, and the tile passes the kit's density rules (`density = true`). No metal filler is drawn over the placed cells, because Magic drops the part of a wire's capacitance that goes to floating fill under it: with fill everywhere, the extraction read the storage node of a lone cell about a third low.
+- **Fill.** `layout/fill.py` fills Activ, GatPoly, Metal1 to Metal5 and both top metals towards a density of 45 % on the filler datatype, and the tile passes the kit's density rules (`density = true`). No metal filler is drawn over the placed cells, because Magic drops the part of a wire's capacitance that goes to floating fill under it. With fill everywhere, `signoff extract` gave the storage node of a lone cell 3.69 fF of wiring against 5.59 fF without fill (2026-12-21).
 
 ## Shield and guard-ring rule
 
@@ -63,7 +63,7 @@ The unselected cells of a pulsing row conduct from IN to VLO through Q1 and Q3. 
 | 2.05 um Metal2, the same feed | 0.365 mV |
 | 2.05 um Metal2, twelve vias from each row to a 2 um spine | 0.013 mV |
 
-In the third run the source drew 24.6 uA at the end of row 2's gate, and the line at the far cell's Q1 was 0.42 mV below the pin, while S was 0.05 mV above that local level. Most of the drop was in the single via of each row's stub. Each line of the table is one `signoff sim signoff/microstore.toml write --corner tt` on the layout of that step, 2026-12-21.
+The deck of the third run, rerun with ngspice and three more measures, read 24.6 uA from the source at the end of row 2's gate, the line at the far cell's Q1 0.42 mV below the pin, and S 0.05 mV above that local level. Most of the drop was in the single via of each row's stub. The first three lines are each one `signoff sim signoff/microstore.toml write --corner tt` on the layout of that step, and the last is the tt run of `signoff sim signoff/microstore.toml write` at all corners, 2026-12-21.
 
 ## Rows measured on the extracted tile
 
