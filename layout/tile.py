@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fill import draw_fill  # noqa: E402
 from reference_cell import draw_reference_cell  # noqa: E402
 from storage_cell import (  # noqa: E402
-    IN_SPAN, LAYERS, METAL_WIDTH, MIM_Y, PIN_LAYERS, RING_BOTTOM, ROW1, S_BAR, SUPPLY_WIDTH, VIA, VIA_PAD, Cell, Transistor,
+    IN_SPAN, INNER_PAD, LAYERS, METAL_WIDTH, MIM_Y, PIN_LAYERS, RING_BOTTOM, ROW1, S_BAR, SUPPLY_WIDTH, VIA, VIA_PAD, Cell, Transistor,
     draw_storage_cell, place_guard_ring, place_well, plan_write_path, run_script, snap)
 
 ROWS, COLUMNS, HALF_ROWS = 4, 4, 2
@@ -274,15 +274,13 @@ class Tile:
             self.label("Metal3", net, x, 0.5 * (min(ys) + max(ys)) if net == "IN" else max(ys))
             x = snap(x - width / 2)
 
-    # OUT, OUTB and VREF below the array
+    # OUT and OUTB below the array, and the VREF columns down to their line, which draw_reference draws
     def draw_buses(self):
-        frame = self.cell_frame
         bottom = self.array_bottom
         self.bus = {"OUT": snap(bottom - 1.0), "OUTB": snap(bottom - 1.0 - BUS_PITCH),
                     "VREF": snap(bottom - 1.0 - 2 * BUS_PITCH)}
         xs = {net: self.cell_ports[net][1] for net in ("OUT", "OUTB", "VREF")}
         for net, y in self.bus.items():
-            layer = "Metal4" if net == "VREF" else "Metal2"
             columns = [self.column_origin(column) + xs[net] for column in range(1, COLUMNS + 1)]
             for x in columns:
                 if net == "VREF":
@@ -290,9 +288,9 @@ class Tile:
                 else:
                     self.c.box("Metal3", x - METAL_WIDTH / 2, y, x + METAL_WIDTH / 2, bottom + 0.01)
                     self.c.via(x, y, "Metal2", "Metal3")
-            start = min(columns) if net == "VREF" else self.spines["IN"]
-            self.c.box(layer, start - VIA_PAD / 2, y - METAL_WIDTH / 2, max(columns) + VIA_PAD / 2,
-                       y + METAL_WIDTH / 2)
+            if net != "VREF":
+                self.c.box("Metal2", self.spines["IN"] - VIA_PAD / 2, y - METAL_WIDTH / 2,
+                           max(columns) + VIA_PAD / 2, y + METAL_WIDTH / 2)
         self.label("Metal2", "OUT", self.column_origin(1) + xs["OUT"], self.bus["OUT"])
         self.label("Metal2", "OUTB", self.column_origin(1) + xs["OUTB"], self.bus["OUTB"])
         self.vref_x = [self.column_origin(column) + xs["VREF"] for column in range(1, COLUMNS + 1)]
@@ -327,7 +325,7 @@ class Tile:
         self.c.box("Metal4", self.vref_x[0] - VIA_PAD / 2, y_bus - METAL_WIDTH / 2, x_vref + METAL_WIDTH / 2,
                    y_bus + METAL_WIDTH / 2)
         self.c.box("Metal4", x_vref - METAL_WIDTH / 2, y_bus - METAL_WIDTH / 2, x_vref + METAL_WIDTH / 2, y_vref)
-        shield_top = snap(y_vref - 0.39 / 2 - 0.25)
+        shield_top = snap(y_vref - INNER_PAD / 2 - 0.25)
         self.c.box("Metal3", x_vref - 0.35, self.reference_box[1], x_vref + 0.35, shield_top)
         self.c.centred("Via2", x_vref, y_vss, VIA, VIA)
 
