@@ -4,7 +4,7 @@
 
 ![Floorplan of the tile, drawn from build/gds/ms_tile.gds by scripts/floorplan.py](tile_floorplan.png)
 
-The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's layout view, filler hidden. The tile is 339.36 x 128.88 um, 43,735 um² (`ms_tile.area_um2` of `signoff run`).
+The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's layout view, filler hidden. The tile is 339.36 x 128.88 um, 43,735 um² (`ms_tile.area_um2` of the `signoff run` in the `.ci/run` of commit 9568d76).
 
 ## Pins
 
