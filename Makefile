@@ -23,7 +23,11 @@ netlists: $(VENV)/installed
 	$(PYTHON) -m kotka_sizer.netlist
 
 LAYOUT_INPUTS = layout/storage_cell.py design/chosen.toml kotka_sizer/design.py
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd chosen=design/chosen.toml
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder under a fixed name and deletes them after loading, so two klayout
+# runs that share a temporary folder can delete each other's file (seen when
+# the sign-off built several faults at once).  Each target gets its own folder.
+KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(abspath build/tmp/$(@F)) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd chosen=design/chosen.toml
 
 layout: $(GDS)
 

@@ -27,7 +27,12 @@ def run_layout(script, chosen, output):
     # the error cases below would then pass for the wrong reason.
     assert (ROOT / script).is_file(), f"{script} does not exist"
 
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    # An own temporary folder beside the output: the kit's PCell library writes
+    # and deletes fixed-name files there, so klayout runs must not share one.
+    scratch = Path(output).parent / "tmp"
+    scratch.mkdir(exist_ok=True)
+    env = dict(os.environ, TMPDIR=str(scratch),
+               KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     return subprocess.run(
         [klayout, "-zz", "-rd", f"chosen={chosen}", "-rd", f"output={output}", "-r", script],
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)

@@ -26,7 +26,12 @@ def build_tile(directory, patch=None):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     output = directory / "ms_tile.gds"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+    # An own temporary folder: the kit's PCell library writes and deletes
+    # fixed-name files there, so klayout runs must not share one.
+    scratch = directory / "tmp"
+    scratch.mkdir()
+    env = dict(os.environ, TMPDIR=str(scratch),
+               KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
     result = subprocess.run(
         [klayout, "-zz", "-rd", "chosen=design/chosen.toml", "-rd", f"output={output}", "-r", "layout/tile.py"],
         cwd=directory, env=env, capture_output=True, text=True, timeout=300)
