@@ -14,14 +14,15 @@ PWL(0 {{ num(start_level) }}
 {%- endfor %})
 {%- endmacro %}
 
-{#- Rails, VLO and the VBP and VBN mirrors of a cell bench. #}
-{%- macro bias_network(bias, device, supply="{vdd}") -%}
+{#- Rails, VLO and the VBP and VBN mirrors of a cell bench. diode and well
+    name the nets of the VBP diode's source and well. #}
+{%- macro bias_network(bias, device, supply="{vdd}", diode="VDD", well="VDD") -%}
 * SUPPLIES AND BIAS
 Vdd VDD 0 {{ supply }}
 Vss VSS 0 0
 Vlo VLO 0 {{ num(bias.vlo) }}
 Ifollower VBP 0 {{ ua(bias.follower_ua) }}
-XQbp VBP VBP VDD VDD {{ device.Q7.model }} w={{ um(device.Q7.w) }} l={{ um(device.Q7.l) }} ng={{ device.Q7.ng }} m=1
+XQbp VBP VBP {{ diode }} {{ well }} {{ device.Q7.model }} w={{ um(device.Q7.w) }} l={{ um(device.Q7.l) }} ng={{ device.Q7.ng }} m=1
 Isink VDD VBN {{ ua(bias.sink_ua) }}
 {%- set sink = device.QSINK %}
 XQbn VBN VBN VSS VSS {{ sink.model }} w={{ um(sink.w) }} l={{ um(sink.l) }} ng={{ sink.ng }} m=1

@@ -1,16 +1,26 @@
 {#- The device under test of the differential benches: the reference cell, data
     cells of column 1 on their own bus pairs, and the reference halves that the
     tile's other cells hang on VREF. Each cell is (instance, row, bus pair),
-    and rows 3 and 4 take the second half's PHIS2 and INH2. #}
-{%- from "devices.j2" import mos with context %}
+    and rows 3 and 4 take the second half's PHIS2 and INH2. With split rails
+    the mirror sources, the selects and the wells go to VDD_MIRROR, VDD_SELECT
+    and VDD_WELL, and the data cells are instances of the cell's variant with
+    those pins (named as the cell with _paths added), which the bench defines. #}
+{%- from "cell_devices.j2" import reference_half with context %}
 {%- from "bench.j2" import bus_pair %}
-{%- macro dut(cells, pairs, load="10p") -%}
-{%- set halves = 16 - cells | length -%}
+{%- macro dut(cells, pairs, load="10p", split_rails=False) -%}
+{%- set halves = 16 - cells | length %}
+{%- if split_rails %}
+{%- set mirror, select, well = "VDD_MIRROR", "VDD_SELECT", "VDD_WELL" %}
+{%- set rails, suffix = "VDD_MIRROR VDD_SELECT VDD_WELL", "_paths" %}
+{%- else %}
+{%- set mirror, select, well = "VDD", "VDD", "VDD" %}
+{%- set rails, suffix = "VDD", "" %}
+{%- endif -%}
 * DEVICE UNDER TEST
 Xref IN PHIFR PHIFNR PHISR PHISNR INHR RST VLO VREF VSS {{ reference.cell }}
 {%- for instance, row, pair in cells %}
 {%- set half = (row - 1) // 2 + 1 %}
-{{ instance }} IN PHIF{{ row }} PHIFN{{ row }} PHIS{{ half }} PHIS{{ half }}N INH{{ half }} RST VLO VREF VBP ROWSELN{{ row }} COLSELN1 OUT{{ pair }} OUTB{{ pair }} VDD VSS {{ cell }}
+{{ instance }} IN PHIF{{ row }} PHIFN{{ row }} PHIS{{ half }} PHIS{{ half }}N INH{{ half }} RST VLO VREF VBP ROWSELN{{ row }} COLSELN1 OUT{{ pair }} OUTB{{ pair }} {{ rails }} VSS {{ cell ~ suffix }}
 {%- endfor %}
 
 * BUSES
@@ -27,12 +37,8 @@ Xref IN PHIFR PHIFNR PHISR PHISNR INHR RST VLO VREF VSS {{ reference.cell }}
 * load's spread is larger than drawn, and it is common to every cell of a tile.
 * ngspice draws mismatch in netlist order, so the load comes last and its form
 * leaves the draws of the cells and the sinks alone.
-.subckt vref_half VREF VBP OUTB VDD VSS
-{{- mos("Q6", "VSS", "VREF", "AB", "AB", halves) }}
-{{- mos("Q8", "AB", "VBP", "VDD", "VDD", halves) }}
-{{- mos("Q10", "D10", "AB", "OUTB", "VSS", halves) }}
-{{- mos("Q12", "D10", "VDD", "N12", "VDD", halves) }}
-{{- mos("Q14", "N12", "VDD", "VDD", "VDD", halves) }}
-.ends vref_half
-Xvref VREF VBP OUTB1 VDD VSS vref_half
+.subckt vref_half{{ suffix }} VREF VBP OUTB {{ rails }} VSS
+{{- reference_half(halves, select, select, mirror, select, well) }}
+.ends vref_half{{ suffix }}
+Xvref VREF VBP OUTB1 {{ rails }} VSS vref_half{{ suffix }}
 {%- endmacro %}

@@ -82,6 +82,17 @@ meas tran {{ name }}_quadrature integ {{ name }}_sine from={{ ns(start) }} to={{
 let {{ name }}_mv = 1000 * 2 / {{ ns(stop - start) }} * sqrt({{ name }}_in_phase ^ 2 + {{ name }}_quadrature ^ 2)
 {%- endmacro %}
 
+{#- Signed phasor of the sine that ripple measures, with the phase counted
+    from START: the ripple is NAME_real_mv x cos(w (t - START)) less
+    NAME_imaginary_mv x sin(w (t - START)). Sets NAME_mv, NAME_real_mv and
+    NAME_imaginary_mv. #}
+{%- macro phasor(name, expression, start, periods, frequency) -%}
+{%- set length = periods * 1000.0 / frequency -%}
+{{ ripple(name, expression, start, periods, frequency) }}
+let {{ name }}_real_mv = 1000 * 2 / {{ ns(length) }} * {{ name }}_in_phase
+let {{ name }}_imaginary_mv = -1000 * 2 / {{ ns(length) }} * {{ name }}_quadrature
+{%- endmacro %}
+
 {#- Supply rejection of each output, referred to the input: the supply's
     ripple over the output's ripple divided by the gain, in dB. Each output is
     (label, ripple in mV). Sets psrr_LABEL_db and psrr_db, the least. #}

@@ -247,6 +247,57 @@ def test_ripple_past_the_end_of_the_run_fails(tmp_path):
     assert "x_mv" not in figures
 
 
+# The same drifting sine with a sign, whose phase at the window's start is
+# known: A sin(w t + phase) is A sin(w (t - start) + w start + phase).
+PHASOR_DECK = """signed phasor of a drifting sine
+{%- from "figures.j2" import phasor %}
+Bsignal x 0 V = {{ offset }} + {{ drift }} * time + {{ amplitude }} * sin(2 * 3.141592653589793 * 1e6 * time + {{ phase }})
+R1 x 0 1k
+.control
+tran 1n {{ stop }}n 0 2n
+{{ phasor("x", "v(x)", start, 1, 1.0) }}
+print x_mv x_real_mv x_imaginary_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])
+@pytest.mark.parametrize("amplitude", [0.1e-3, -0.1e-3])
+def test_phasor_of_a_drifting_sine(tmp_path, phase, amplitude):
+    start = 1300.0
+    figures, errors = run_deck(tmp_path, render(PHASOR_DECK, offset=0.45, drift=2e3, amplitude=amplitude,
+                                                phase=phase, start=start, stop=start + 1010))
+    at_start = phase + 2 * math.pi * 1e6 * start * 1e-9
+
+    # A sin(u) is the real part of A e^(j (u - pi/2)), so the phasor is
+    # A sin(at_start) + j (-A cos(at_start)).
+    assert not errors
+    assert figures["x_real_mv"] == pytest.approx(1e3 * amplitude * math.sin(at_start), abs=0.001)
+    assert figures["x_imaginary_mv"] == pytest.approx(-1e3 * amplitude * math.cos(at_start), abs=0.001)
+    assert math.hypot(figures["x_real_mv"], figures["x_imaginary_mv"]) == pytest.approx(figures["x_mv"], rel=1e-6)
+
+
+def test_phasor_of_a_cosine_and_a_sine_at_the_start(tmp_path):
+    # phase -pi/2 at the start is -A cos: real -A. Phase 0 is +A sin: imaginary -A.
+    start, amplitude = 1300.0, 0.1e-3
+    for phase, real, imaginary in ((-math.pi / 2, -0.1, 0.0), (0.0, 0.0, -0.1)):
+        figures, errors = run_deck(tmp_path, render(PHASOR_DECK, offset=0.45, drift=0.0, amplitude=amplitude,
+                                                    phase=phase - 2 * math.pi * 1.3, start=start,
+                                                    stop=start + 1010))
+        assert not errors
+        assert figures["x_real_mv"] == pytest.approx(real, abs=1e-3)
+        assert figures["x_imaginary_mv"] == pytest.approx(imaginary, abs=1e-3)
+
+
+def test_phasor_past_the_end_of_the_run_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, render(PHASOR_DECK, offset=0.45, drift=0.0, amplitude=1e-3, phase=0.0,
+                                                start=1300.0, stop=2200))
+
+    assert errors, "a window past the end of the run must be reported"
+    assert "x_real_mv" not in figures and "x_imaginary_mv" not in figures
+
+
 REJECTION_DECK = """rejection of three outputs
 {%- from "figures.j2" import worst_rejection %}
 V1 a 0 1
