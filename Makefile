@@ -5,7 +5,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds build/gds/ms_tile.gds
 
-.PHONY: all venv netlists layout shield-rule signoff test measure benchmark montecarlo mismatch-time
+.PHONY: all venv netlists layout shield-rule signoff test measure model benchmark montecarlo mismatch-time
 .DELETE_ON_ERROR:
 
 all: netlists layout signoff
@@ -56,6 +56,12 @@ test: $(VENV)/installed
 # SCHEMATIC MEASUREMENTS
 measure: $(VENV)/installed
 	$(PYTHON) -m kotka_sizer.cli measure
+
+# HAND MODEL
+# The hand model of the chosen point beside the same quantities simulated on
+# the schematic, at every corner; it stops on a ratio outside 0.5 to 2.
+model: $(VENV)/installed
+	$(PYTHON) -m kotka_sizer.cli model
 
 benchmark: $(VENV)/installed
 	taskset -c 0 $(PYTHON) scripts/benchmark_batch.py --bench write

@@ -92,12 +92,17 @@ def main(argv=None):
     # after the command reach the command's own parser unchanged.
     commands.add_parser("render", add_help=False, help="write the cell and bench netlists from the design point")
     commands.add_parser("measure", add_help=False, help="measure every bench at every corner on the schematic")
+    commands.add_parser("model", add_help=False,
+                        help="hand model beside the simulated figures at every corner, with the agreement stop")
 
     args, rest = parser.parse_known_args(argv)
     if args.command == "render":
         return netlist.main(rest)
     if args.command == "measure":
         return measure_command(rest)
+    if args.command == "model":
+        from kotka_sizer.model import model_command
+        return model_command(rest)
 
 
 if __name__ == "__main__":
