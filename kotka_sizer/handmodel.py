@@ -221,8 +221,13 @@ def rejection_db(share):
     return 20 * math.log10(1 / abs(share))
 
 
-def compute(design, corner, figures, requests):
-    """Every hand figure of one corner from the sweep results of its requests' rounds."""
+def compute(design, corner, figures, requests, reference_level=BASELINE):
+    """Every hand figure of one corner from the sweep results of its requests' rounds.
+
+    reference_level is the level the reference cell is written at, one of LEVELS.
+    """
+    if reference_level not in LEVELS:
+        raise HandModelError(f"the reference level {reference_level} V is not one of {LEVELS}")
     name = corner.name
     vdd = corner.vdd
 
@@ -357,7 +362,7 @@ def compute(design, corner, figures, requests):
         ripple["phifn_inh"] = 0.0
         return {group: complex(value) for group, value in ripple.items()}
 
-    reference = half(BASELINE, k * capacitance, VREF_FOLLOWERS, k)
+    reference = half(reference_level, k * capacitance, VREF_FOLLOWERS, k)
     for level in LEVELS:
         cell = half(level, capacitance, 1, 1)
         for group in GROUPS:
@@ -369,7 +374,7 @@ def compute(design, corner, figures, requests):
     return result
 
 
-def run(design, corners, folder=None, jobs=None, measure=None):
+def run(design, corners, folder=None, jobs=None, measure=None, reference_level=BASELINE):
     """The hand model at every corner: three rounds of single-device sweeps, then the figures.
 
     Each round sends the requests of every corner to every corner, so that a
@@ -398,4 +403,5 @@ def run(design, corners, folder=None, jobs=None, measure=None):
             round_requests[corner.name] = entry.rounds()[step](get)
         figures.update(sweep(round_requests))
 
-    return {corner.name: compute(design, corner, figures, requests[corner.name]) for corner in corners}
+    return {corner.name: compute(design, corner, figures, requests[corner.name], reference_level)
+            for corner in corners}

@@ -241,6 +241,24 @@ def markdown(comparisons, corners):
     return "\n".join(lines)
 
 
+def summary(comparisons, corners):
+    """One table with a row a quantity and a column a corner, each cell hand / simulated."""
+    marks = {"agrees": "", "shown": "", "below floor": " (under floor)", "disagrees": " (DISAGREES)",
+             "missing": " (MISSING)"}
+    found = {(entry.quantity, entry.corner): entry for entry in comparisons}
+    lines = ["| Quantity | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for quantity in QUANTITIES:
+        cells = []
+        for corner in corners:
+            entry = found.get((quantity, corner))
+            if entry is None:
+                cells.append("none (MISSING)")
+                continue
+            cells.append(f"{_format(entry.hand)} / {_format(entry.simulated)}{marks[entry.verdict]}")
+        lines.append(f"| {quantity} | {QUANTITIES[quantity][0]} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def write_csv(comparisons, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
@@ -332,9 +350,10 @@ def model_command(argv=None):
     table = markdown(comparisons, names)
     out.mkdir(parents=True, exist_ok=True)
     (out / "table.md").write_text(table)
+    (out / "summary.md").write_text(summary(comparisons, names))
     write_csv(comparisons, out / "table.csv")
     print(table, end="")
-    print(f"wrote {out / 'table.md'} and {out / 'table.csv'}")
+    print(f"wrote {out / 'table.md'}, {out / 'summary.md'} and {out / 'table.csv'}")
 
     stopped = failures(comparisons)
     for entry in stopped:

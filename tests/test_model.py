@@ -121,3 +121,11 @@ def test_share_sizes_are_percent():
     assert entry.hand == pytest.approx(5.0)
     assert entry.simulated == pytest.approx(5.0)
     assert entry.hand_phase == pytest.approx(math.degrees(math.atan2(4, 3)))
+
+
+def test_summary_marks_what_is_not_agreed():
+    comparisons = [model.Comparison("gm5_us", "tt", 50.0, 51.0), model.Comparison("gm5_us", "ff_hot", 50.0, 120.0),
+                   model.Comparison("write_error_mv", "tt", 0.01, 0.02)]
+    text = model.summary(comparisons, ["tt", "ff_hot"])
+    assert "| gm5_us | uS | 50 / 51 | 50 / 120 (DISAGREES) |" in text
+    assert "| write_error_mv | mV | 0.01 / 0.02 (under floor) | none (MISSING) |" in text
