@@ -90,7 +90,12 @@ Findings of the design review
        of commit 3b46c15): 29.0 dB at ss_cold with Q7 at 0.124 V, nominal,
        and 28.3 dB over the 40 mismatch samples at ss_cold
        (``psrr_mismatch_corners``). The row stays open
-       (``microstore:spec:psrr``).
+       (``microstore:spec:psrr``). ``make model`` on commit a2ce61f
+       (schematic) gives Q7 0.1165 V by hand and 0.1164 V simulated at
+       ss_cold and 0.6 V, and ``scripts/path_table.py`` on commit a4aa159
+       splits the rejection there into the Q7 mirror (+2.3 % of the
+       ripple), Q9's drain (+2.0 %) and Q2D (-0.4 %), by hand and
+       simulated, at every corner (``doc/hand_model.md``).
    * - R6. The reference node carries the Q6 gates
      - With 16 Q6 gates on VREF, VREF rippled 19 to 30 mV/V against 1.4 to
        1.6 mV/V on a data node (32 to 37 dB). Gate tunnelling moved VREF
@@ -399,7 +404,11 @@ minor points. Each is tracked below with the test or run that covers it.
        ``doc/pedestal_and_supply.md``).
      - None. Q2D is 1/0.45 um, and the capacitor grew to 14 x 14 um.
      - ``benches/psrr.sp`` in ``signoff run`` of commit 3b46c15, 29.0 dB
-       at ss_cold. The row stays open (``microstore:spec:psrr``).
+       at ss_cold. The row stays open (``microstore:spec:psrr``). The path
+       deck of ``doc/hand_model.md`` (``python -m kotka_sizer.psrr_paths``
+       and ``scripts/path_table.py`` on commit a4aa159, schematic) puts the
+       Q2D path at -0.38 to -0.54 % of the ripple at 0.6 V over the seven
+       corners, against -0.41 to -0.59 % by hand.
    * - Minor 2. Writing every INL level after the other extreme hides the
        ghost
      - Fixed. The INL bench writes every level after the same level and
