@@ -11,27 +11,40 @@ from kotka_sizer.evaluate import evaluate
 MEASURE_OUT = design_module.ROOT / "build" / "measure"
 
 
+def point_arguments(parser, out, out_help):
+    """The options of a command that runs a design point: its files, its output folder and the runs at once."""
+    parser.add_argument("--config", default=str(spec.CONFIG), help="sign-off configuration (TOML)")
+    parser.add_argument("--chosen", default=str(design_module.CHOSEN), help="design point (TOML)")
+    parser.add_argument("--variables", default=str(variables_module.VARIABLES), help="bounded variables (TOML)")
+    parser.add_argument("--out", default=str(out), help=out_help)
+    parser.add_argument("--jobs", type=int, default=None, help="runs side by side (default: the usable cores)")
+
+
+def load_point(args):
+    """The configuration, design point and variables that the options name, or None after printing the error."""
+    try:
+        config = spec.load_config(args.config)
+        chosen = design_module.load(args.chosen)
+        return config, chosen, variables_module.load(args.variables, chosen)
+    except (spec.SpecError, design_module.DesignError, variables_module.VariableError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return None
+
+
 def measure_command(argv):
     parser = argparse.ArgumentParser(
         prog="kotka-sizer measure",
         description="Run every bench that has a template for the chosen design point at every corner of the "
                     "specification, on the schematic, and write the measure table.")
-    parser.add_argument("--config", default=str(spec.CONFIG), help="sign-off configuration (TOML)")
-    parser.add_argument("--chosen", default=str(design_module.CHOSEN), help="design point (TOML)")
-    parser.add_argument("--variables", default=str(variables_module.VARIABLES), help="bounded variables (TOML)")
-    parser.add_argument("--out", default=str(MEASURE_OUT), help="folder of the table and the run folders")
-    parser.add_argument("--jobs", type=int, default=None, help="runs side by side (default: the usable cores)")
+    point_arguments(parser, MEASURE_OUT, "folder of the table and the run folders")
     parser.add_argument("--bench", action="append", default=None,
                         help="run only this bench (repeat for more; default: every bench that has a template)")
     args = parser.parse_args(argv)
 
-    try:
-        config = spec.load_config(args.config)
-        chosen = design_module.load(args.chosen)
-        variables = variables_module.load(args.variables, chosen)
-    except (spec.SpecError, design_module.DesignError, variables_module.VariableError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    loaded = load_point(args)
+    if loaded is None:
         return 2
+    config, chosen, variables = loaded
 
     out = Path(args.out)
     benches = [name for name, deck in config.benches.items() if netlist.bench_template(deck)]

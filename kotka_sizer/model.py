@@ -8,8 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kotka_sizer import design as design_module
-from kotka_sizer import handmodel, netlist, ngspice, psrr_paths, spec
-from kotka_sizer import variables as variables_module
+from kotka_sizer import cli, handmodel, netlist, ngspice, psrr_paths
 from kotka_sizer.evaluate import evaluate
 
 MODEL_OUT = design_module.ROOT / "build" / "model"
@@ -310,21 +309,14 @@ def model_command(argv=None):
         prog="kotka-sizer model",
         description="Run the hand model of a design point at every corner, simulate the same quantities on the "
                     "schematic, and stop when any simulated figure lies outside 0.5 to 2 times the hand figure.")
-    parser.add_argument("--config", default=str(spec.CONFIG), help="sign-off configuration (TOML)")
-    parser.add_argument("--chosen", default=str(design_module.CHOSEN), help="design point (TOML)")
-    parser.add_argument("--variables", default=str(variables_module.VARIABLES), help="bounded variables (TOML)")
-    parser.add_argument("--out", default=str(MODEL_OUT), help="folder of the sweeps, the runs and the table")
+    cli.point_arguments(parser, MODEL_OUT, "folder of the sweeps, the runs and the table")
     parser.add_argument("--corner", action="append", default=None, help="run only this corner (repeat for more)")
-    parser.add_argument("--jobs", type=int, default=None, help="runs side by side (default: the usable cores)")
     args = parser.parse_args(argv)
 
-    try:
-        config = spec.load_config(args.config)
-        design = design_module.load(args.chosen)
-        variables = variables_module.load(args.variables, design)
-    except (spec.SpecError, design_module.DesignError, variables_module.VariableError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    loaded = cli.load_point(args)
+    if loaded is None:
         return 2
+    config, design, variables = loaded
     corners = config.spec.corners
     if args.corner:
         unknown = sorted(set(args.corner) - {corner.name for corner in corners})
