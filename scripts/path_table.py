@@ -13,8 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kotka_sizer import design as design_module  # noqa: E402
-from kotka_sizer import evaluate, handmodel, psrr_paths, spec  # noqa: E402
-from kotka_sizer import variables as variables_module  # noqa: E402
+from kotka_sizer import handmodel, psrr_paths, spec  # noqa: E402
 
 
 def main(argv=None):
@@ -26,22 +25,16 @@ def main(argv=None):
 
     config = spec.load_config()
     design = design_module.load(args.chosen)
-    variables = variables_module.load(variables_module.VARIABLES, design)
     corners = config.spec.corners
     folder = Path(args.folder)
 
     hand = handmodel.run(design, corners, folder=folder / "sweeps", jobs=args.jobs)
     simulated = psrr_paths.run(design, corners, folder / "table" / "paths", jobs=args.jobs)
-    runs = evaluate.evaluate(config, design, variables, [{}], folder / "table" / "bench", bench_names=["psrr"],
-                             corners=corners, jobs_at_once=args.jobs)
-    names = dict(zip(handmodel.LEVELS, ("low", "middle", "high")))
+    bench = psrr_paths.bench_rejection(config, design, corners, folder / "table" / "bench", args.jobs)
 
     lines = ["| Corner | Level | " + " | ".join(handmodel.GROUPS) + " | Hand sum | Simulated sum | psrr bench |",
              "|---|---|" + "---|" * (len(handmodel.GROUPS) + 3)]
     for corner in corners:
-        bench = runs[("psrr", corner.name, None)][0]
-        if bench.failed:
-            raise SystemExit(f"the psrr bench failed at {corner.name}: {bench.reason}")
         for level in handmodel.LEVELS:
             cells = []
             for group in handmodel.GROUPS:
@@ -51,7 +44,7 @@ def main(argv=None):
             summed = psrr_paths.summed(simulated[corner.name])[level]
             lines.append(f"| {corner.name} | {level:g} V | " + " | ".join(cells)
                          + f" | {handmodel.rejection_db(total):.1f} dB | {psrr_paths.rejection_db(summed):.1f} dB "
-                         f"| {bench.figures[f'psrr_{names[level]}_db']:.1f} dB |")
+                         f"| {bench[corner.name][level]:.1f} dB |")
     print("\n".join(lines))
     return 0
 
