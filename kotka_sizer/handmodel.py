@@ -1,8 +1,8 @@
-import cmath
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from kotka_sizer import sweeps
+from kotka_sizer import ngspice, sweeps
 from kotka_sizer.sweeps import Capacitor, Device, Forced, Point
 
 BOLTZMANN = 1.380649e-23
@@ -29,6 +29,10 @@ CHANNEL_SPLIT = 0.5
 CHARGE_POINTS = 13
 
 GROUPS = ("mirror", "bias", "select", "well", "phisn", "phifn_inh")
+
+# |VDS| and |VSB| of the followers' gm/ID tables, wide enough for every corner
+FOLLOWER_VDS = (0.4, 0.6, 0.8, 1.0, 1.2)
+Q9_VSB = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
 
 
 class HandModelError(Exception):
@@ -221,10 +225,11 @@ def rejection_db(share):
     return 20 * math.log10(1 / abs(share))
 
 
-def compute(design, corner, figures, requests, reference_level=BASELINE):
+def compute(design, corner, figures, requests, tables, reference_level=BASELINE):
     """Every hand figure of one corner from the sweep results of its requests' rounds.
 
-    reference_level is the level the reference cell is written at, one of LEVELS.
+    tables holds the gm/ID tables of Q5 and Q9 at the corner. reference_level
+    is the level the reference cell is written at, one of LEVELS.
     """
     if reference_level not in LEVELS:
         raise HandModelError(f"the reference level {reference_level} V is not one of {LEVELS}")
@@ -306,9 +311,29 @@ def compute(design, corner, figures, requests, reference_level=BASELINE):
     gmb9 = {level: get(requests.q9[level], "gmb") for level in LEVELS}
     gds9 = {level: get(requests.q9[level], "gds") for level in LEVELS}
     gds_sink = {level: get(requests.sinks[level], "gds") for level in LEVELS}
-    out["gm5_us"] = gm5[TOP] * 1e6
-    out["gm9_us"] = gm9[TOP] * 1e6
-    out["gm9_low_us"] = gm9[BASELINE] * 1e6
+    # The followers' gm from their gm/ID at the current density they run at
+    q5, q9 = requests.q["Q5"], requests.q["Q9"]
+    current5 = abs(get(requests.q7[TOP], "id"))
+    try:
+        out["q5_gm_id"] = tables["Q5"].gm_id(current5 / q5.w, source[TOP], 0.0)
+        out["q9_gm_id"] = tables["Q9"].gm_id(requests.sink / q9.w, vdd - outputs[TOP], outputs[TOP])
+        q9_low = tables["Q9"].gm_id(requests.sink / q9.w, vdd - outputs[BASELINE], outputs[BASELINE])
+    except (KeyError, sweeps.SweepError) as error:
+        raise HandModelError(f"{name}: gm/ID table: {error}") from None
+    out["gm5_us"] = out["q5_gm_id"] * current5 * 1e6
+    out["gm9_us"] = out["q9_gm_id"] * requests.sink * 1e6
+    out["gm9_low_us"] = q9_low * requests.sink * 1e6
+    out["q9_vgs_top_v"] = source[TOP] - outputs[TOP]
+
+    # PER UNIT OF SIZE
+    q1, q2 = requests.q["Q1"], requests.q["Q2"]
+    out["q1_ron_kohm_um"] = q1.w / get(requests.q1_on, "gds") / 1e3
+    out["q2_ron_kohm_um"] = q2.w / get(requests.q2_on, "gds") / 1e3
+    for label, level in (("low", BASELINE), ("high", TOP)):
+        out[f"q2_off_{label}_pa_per_um"] = get(requests.q2_off[level], "id") / q2.w * 1e12
+    out["q5_gate_pa_per_um2"] = get(requests.q5[TOP], "ig") / (q5.w * q5.l) * 1e12
+    for level in LEVELS:
+        out[f"q7_gds_{int(round(level * 1000))}mv_us"] = gds7[level] * 1e6
 
     # READOUT INTO THE BUS LOAD
     node = {level: gm9[level] + gmb9[level] + gds9[level] + gds_sink[level] for level in LEVELS}
@@ -374,7 +399,7 @@ def compute(design, corner, figures, requests, reference_level=BASELINE):
     return result
 
 
-def run(design, corners, folder=None, jobs=None, measure=None, reference_level=BASELINE):
+def run(design, corners, folder=None, jobs=None, measure=None, reference_level=BASELINE, table=None):
     """The hand model at every corner: three rounds of single-device sweeps, then the figures.
 
     Each round sends the requests of every corner to every corner, so that a
@@ -403,5 +428,28 @@ def run(design, corners, folder=None, jobs=None, measure=None, reference_level=B
             round_requests[corner.name] = entry.rounds()[step](get)
         figures.update(sweep(round_requests))
 
-    return {corner.name: compute(design, corner, figures, requests[corner.name], reference_level)
+    tables = follower_tables(design, corners, options.get("folder", "build/model"), jobs, table)
+    return {corner.name: compute(design, corner, figures, requests[corner.name], tables[corner.name],
+                                 reference_level)
             for corner in corners}
+
+
+def follower_tables(design, corners, folder, jobs=None, table=None):
+    """gm/ID tables of Q5 and Q9 at every corner, one finger wide, side by side."""
+    table = table or sweeps.gmid_table
+    wanted = {"Q5": (0.0,), "Q9": Q9_VSB}
+
+    def one(corner, name):
+        entry = device(design, name)
+        return table(corner, entry.model, entry.l, FOLLOWER_VDS, wanted[name], folder=folder, jobs=1,
+                     w=entry.w / entry.ng)
+
+    with ThreadPoolExecutor(max_workers=jobs or ngspice.workers()) as pool:
+        futures = [(corner.name, name, pool.submit(one, corner, name)) for corner in corners for name in wanted]
+        found = {}
+        for corner_name, name, future in futures:
+            try:
+                found.setdefault(corner_name, {})[name] = future.result()
+            except sweeps.SweepError as error:
+                raise HandModelError(f"{corner_name}: gm/ID table of {name}: {error}") from None
+    return found

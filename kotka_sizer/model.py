@@ -258,6 +258,16 @@ def summary(comparisons, corners):
     return "\n".join(lines) + "\n"
 
 
+def hand_table(results, corners):
+    """Every figure of the hand model, a row a figure and a column a corner."""
+    names = list(dict.fromkeys(name for corner in corners for name in results[corner].figures))
+    lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for name in names:
+        lines.append(f"| {name} | " + " | ".join(_format(results[corner].figures.get(name)) for corner in corners)
+                     + " |")
+    return "\n".join(lines) + "\n"
+
+
 def write_csv(comparisons, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
@@ -343,9 +353,10 @@ def model_command(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     (out / "table.md").write_text(table)
     (out / "summary.md").write_text(summary(comparisons, names))
+    (out / "hand.md").write_text(hand_table(hand_results, names))
     write_csv(comparisons, out / "table.csv")
     print(table, end="")
-    print(f"wrote {out / 'table.md'}, {out / 'summary.md'} and {out / 'table.csv'}")
+    print(f"wrote {out / 'table.md'}, {out / 'summary.md'}, {out / 'hand.md'} and {out / 'table.csv'}")
 
     stopped = failures(comparisons)
     for entry in stopped:

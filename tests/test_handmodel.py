@@ -10,6 +10,13 @@ CHOSEN = design_module.load(design_module.CHOSEN)
 CORNER = SimpleNamespace(name="tt", temp=27.0, vdd=1.2)
 
 
+class FakeTable:
+    """gm/ID of 20 /V at every current density and bias."""
+
+    def gm_id(self, id_w, vds, vsb):
+        return 20.0
+
+
 class FakeSweeps:
     """Sweep figures made up for the hand model: every request gets the same
     device figures unless one is set for it, and Forced requests solve their
@@ -19,6 +26,7 @@ class FakeSweeps:
         self.overrides = overrides or {}
         self.missing = set(missing)
         self.calls = 0
+        self.tables = 0
 
     def figures(self, request):
         if isinstance(request, handmodel.Capacitor):
@@ -31,16 +39,24 @@ class FakeSweeps:
         found.update(self.overrides.get(request, {}))
         return found
 
+    def table(self, corner, model, l, vds, vsb, **options):
+        self.tables += 1
+        return FakeTable()
+
     def __call__(self, corners, requests, **options):
         self.calls += 1
         return {(corner.name, request): self.figures(request) for corner in corners for request in requests
                 if request not in self.missing}
 
 
+def run(sweeps, corners=(CORNER,)):
+    return handmodel.run(CHOSEN, list(corners), measure=sweeps, table=sweeps.table)
+
+
 def test_write_error_against_a_hand_calculation():
     requests = handmodel.Requests(CHOSEN, CORNER)
     sweeps = FakeSweeps({requests.q1_on: {"gds": 1e-3}, requests.q2_on: {"gds": 0.5e-3}})
-    result = handmodel.run(CHOSEN, [CORNER], measure=sweeps)["tt"]
+    result = run(sweeps)["tt"]
 
     # 1 kOhm and 2 kOhm in series with 200 fF is 0.6 ns. The chosen point's
     # PHIF holds its top level for 5 - (0.1 + 0.2) / 2 = 4.85 ns, which is
@@ -89,7 +105,7 @@ def test_droop_takes_the_leakage_of_each_device_with_its_sign():
     # At 0.6 V, Q2 and Q4 leak out of S and Q2D's gate feeds 0.5 pA in.
     overrides = {requests.q2_off[0.6]: {"id": 2e-12}, requests.q4_off[0.6]: {"id": 1e-12},
                  requests.q2d_on[0.6]: {"ig": 0.5e-12}}
-    result = handmodel.run(CHOSEN, [CORNER], measure=FakeSweeps(overrides))["tt"]
+    result = run(FakeSweeps(overrides))["tt"]
     assert result.figures["leakage_high_pa"] == pytest.approx(2.5)
     assert result.figures["droop_high_mv"] == pytest.approx(-1e3 * 2.5e-12 * 10e-6 / 200e-15)
 
@@ -103,7 +119,7 @@ def test_settling_slews_then_settles():
 
 def test_paths_do_not_depend_on_the_level_when_the_devices_do_not():
     requests = handmodel.Requests(CHOSEN, CORNER)
-    result = handmodel.run(CHOSEN, [CORNER], measure=FakeSweeps())["tt"]
+    result = run(FakeSweeps())["tt"]
     # Every device figure is the same at every level, so a data cell at any
     # level differs from the reference half only in VREF's load, and each
     # path's share is the same at the three levels.
@@ -127,7 +143,7 @@ def test_rejection_of_two_paths_of_opposite_sign():
 def test_a_missing_sweep_names_its_request_and_corner():
     requests = handmodel.Requests(CHOSEN, CORNER)
     with pytest.raises(handmodel.HandModelError, match=r"tt: no sweep result for Point\(device=Device\(model='sg13_lv_nmos', w=5.0"):
-        handmodel.run(CHOSEN, [CORNER], measure=FakeSweeps(missing={requests.q2_on}))
+        run(FakeSweeps(missing={requests.q2_on}))
 
 
 def test_a_missing_figure_is_named():
@@ -136,19 +152,39 @@ def test_a_missing_figure_is_named():
     sweeps.figures = lambda request, original=sweeps.figures: (
         {} if isinstance(request, handmodel.Capacitor) else original(request))
     with pytest.raises(handmodel.HandModelError, match="has no figure c"):
-        handmodel.run(CHOSEN, [CORNER], measure=sweeps)
+        run(sweeps)
 
 
 def test_a_garbled_figure_fails():
     requests = handmodel.Requests(CHOSEN, CORNER)
     with pytest.raises(handmodel.HandModelError, match="gds = nan"):
-        handmodel.run(CHOSEN, [CORNER], measure=FakeSweeps({requests.q1_on: {"gds": math.nan}}))
+        run(FakeSweeps({requests.q1_on: {"gds": math.nan}}))
 
 
 def test_every_corner_is_swept_in_each_round():
     other = SimpleNamespace(name="ss_cold", temp=-40.0, vdd=1.2)
     sweeps = FakeSweeps()
-    results = handmodel.run(CHOSEN, [CORNER, other], measure=sweeps)
+    results = run(sweeps, (CORNER, other))
     assert sorted(results) == ["ss_cold", "tt"]
     assert sweeps.calls == 6
+    assert sweeps.tables == 4  # Q5 and Q9 at each corner
     assert results["ss_cold"].figures["ktc_uv"] < results["tt"].figures["ktc_uv"]
+
+
+def test_follower_gm_is_gm_over_id_times_the_current():
+    result = run(FakeSweeps())["tt"]
+    # 20 /V at the 20 uA of the bus sink is 400 uS.
+    assert result.figures["gm9_us"] == pytest.approx(400.0)
+    assert result.figures["q9_gm_id"] == 20.0
+
+
+def test_a_gm_id_table_that_cannot_answer_fails_with_its_name():
+    sweeps = FakeSweeps()
+
+    class Outside(FakeTable):
+        def gm_id(self, id_w, vds, vsb):
+            raise handmodel.sweeps.SweepError(f"ID/W {id_w:g} A/um is outside the table")
+
+    sweeps.table = lambda *arguments, **options: Outside()
+    with pytest.raises(handmodel.HandModelError, match="tt: gm/ID table: ID/W .* is outside the table"):
+        run(sweeps)

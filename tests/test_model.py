@@ -129,3 +129,11 @@ def test_summary_marks_what_is_not_agreed():
     text = model.summary(comparisons, ["tt", "ff_hot"])
     assert "| gm5_us | uS | 50 / 51 | 50 / 120 (DISAGREES) |" in text
     assert "| write_error_mv | mV | 0.01 / 0.02 (under floor) | none (MISSING) |" in text
+
+
+def test_hand_table_keeps_each_corner_in_its_column():
+    results = {"tt": SimpleNamespace(figures={"gm5_us": 50.0, "ktc_uv": 118.0}),
+               "ss_cold": SimpleNamespace(figures={"gm5_us": 60.0})}
+    text = model.hand_table(results, ["tt", "ss_cold"])
+    assert "| gm5_us | 50 | 60 |" in text
+    assert "| ktc_uv | 118 | none |" in text
