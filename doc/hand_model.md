@@ -6,7 +6,25 @@ The hand model (`kotka_sizer/handmodel.py`) computes the budgets of the plan for
 
 `kotka_sizer/sweeps.py` runs single sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos devices and the cap_cmim capacitor at a corner, one ngspice process with one thread a corner and the corners side by side. A request either fixes all four terminal voltages (`Point`) or drives the source with a DC current and solves its voltage (`Forced`, which also serves the two mirror diodes). Each request gives the drain and gate currents, gm, gmb, gds, the gate capacitances cgg, cgs and cgd and the source voltage. Results are cached in `build/model/cache/` under the corner's settings, the request and the text of the sweep code, so a second run of the same point runs no ngspice. `tests/test_sweeps.py` holds each kind of figure against a second method (finite differences of the drain current, AC runs, the kit's capacitance per area).
 
-The sweeps use the design's widths and finger counts, because the on-resistance and VGS per micrometre depend on the width per finger. Q2 at 5 um has 7.0 kOhm um at ss_cold against 10.6 kOhm um for a 1 um device, which is the plan's budget figure.
+The sweeps use the design's widths and finger counts, because the on-resistance and VGS per micrometre depend on the width per finger. Q2 at 5 um has 7.0 kOhm um at ss_cold (the table below), while `tests/test_sweeps.py` holds a 1 um device at L = 0.25 um between the plan's 9 and 11 kOhm um.
+
+The figures of single devices that the model reads, per unit of size where that is the custom (`build/model/hand.md` of the `make model` run named below; currents are into the drain or gate):
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|---|
+| Q1 on-resistance at 0.6 V, gate at the rail | kOhm um | 4.114 | 6.145 | 5.717 | 2.951 | 3.436 | 4.933 | 3.446 |
+| Q2 on-resistance at 0.6 V, gate at the rail | kOhm um | 4.473 | 7.045 | 6.249 | 3.196 | 3.633 | 5.337 | 3.771 |
+| Q2 drain current in hold, S at 0.2 V, M at VLO | pA/um | -0.04877 | 0.0005705 | -0.2813 | 0.01186 | -8.155 | -0.7584 | 0.005609 |
+| Q2 drain current in hold, S at 0.6 V, M at VLO | pA/um | 0.1093 | 0.01012 | 0.2036 | 0.1856 | 4.64 | 0.4687 | 0.08958 |
+| Q5 gate current, S at 0.6 V | pA/um2 | -0.1514 | -0.1591 | -0.06384 | -0.2564 | 1.45 | 0.5077 | -0.2115 |
+| Q5 Vsg at its current, S at 0.6 V | V | 0.401 | 0.4835 | 0.4098 | 0.3902 | 0.3099 | 0.3352 | 0.4608 |
+| Q9 Vgs at the sink's current, S at 0.6 V | V | 0.3849 | 0.4829 | 0.3955 | 0.3798 | 0.2893 | 0.3616 | 0.4111 |
+| Q5 gm/ID, S at 0.6 V | 1/V | 21.01 | 26.15 | 18.41 | 25.17 | 18.1 | 18.15 | 25.84 |
+| Q9 gm/ID, S at 0.6 V | 1/V | 22.83 | 27.38 | 20.19 | 26.91 | 19.96 | 20.16 | 26.74 |
+| Q7 output conductance, S at 0.2 V | uS | 0.1828 | 0.2732 | 0.1555 | 0.2324 | 0.1318 | 0.137 | 0.2617 |
+| Q7 output conductance, S at 0.6 V | uS | 0.6169 | 1.704 | 0.6803 | 0.681 | 0.3269 | 0.3698 | 1.182 |
+
+In hold, Q2 leaks into S at 0.2 V (below VLO) and out of it at 0.6 V at the hot corners. At the cold corners its gate-drain tunnelling is larger than its channel current, so it draws a little current from S at both levels. Q7's output conductance at 0.6 V is 2.5 to 6.2 times that at 0.2 V, most at ss_cold, where Q7 keeps 0.117 V.
 
 The model runs in six rounds, each round one deck a corner:
 
@@ -16,6 +34,8 @@ The model runs in six rounds, each round one deck a corner:
 4. Q7 and Q9 at Q5's source.
 5. The bus sinks at OUT, and Q9 as it sits in a write.
 6. Q5 at the instant a full-span write is read.
+
+The gm/ID tables of Q5 and Q9 are swept beside them, one finger wide.
 
 ## Equations
 
@@ -31,7 +51,7 @@ so A rises at I/C_A (1 - exp(-u)), 40 to 45 V/us when the write is read. That ri
 
 **Pedestal per volt.** A falling gate hands half its channel to each side and a rising dummy takes its whole channel. The gate charge of each switch is the integral of its cgg from 0 to the rail with drain and source at the level, and the pedestal per volt is (-dQ1/dV/2 + dQ1D/dV - dQ2/dV/2 + dQ2D/dV)/C.
 
-**Levels.** A is Q5's source at Q7's current, Q7 keeps VDD less A, OUT is Q9's source at the sink's current, and the sink needs 2 I/gm to stay saturated.
+**Levels.** A is Q5's source at Q7's current, Q7 keeps VDD less A, OUT is Q9's source at the sink's current, and the sink needs 2 I/gm to stay saturated. The followers' gm is their gm/ID at the current density they run at, times their current, from DC sweeps of one finger over |VDS| and |VSB| (`sweeps.gmid_table`), with Q9's source at OUT above its bulk.
 
 **Readout.** The bus settles with C_L/(gm9 + gmb9 + gds9 + gds of the sink). A rising read takes ln(512) of these, and a falling read first slews the whole step at the sink's current.
 
@@ -54,7 +74,7 @@ A simulated figure agrees when it lies between 0.5 and 2 times the hand figure. 
 
 ## Results at the chosen point
 
-`make model` on commit a2ce61f (2026-12-21, schematic, four cores), hand / simulated:
+`make model` on commit 484ac10 (2026-12-21, schematic, four cores), hand / simulated:
 
 | Quantity | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|---|
@@ -70,13 +90,13 @@ A simulated figure agrees when it lies between 0.5 and 2 times the hand figure. 
 | out_high_v | V | 0.6161 / 0.6135 | 0.6006 / 0.5987 | 0.6143 / 0.6116 | 0.6104 / 0.6079 | 0.6206 / 0.6177 | 0.5736 / 0.5714 | 0.6497 / 0.6468 |
 | sink_vdsat_v | V | 0.2353 / 0.2277 | 0.1937 / 0.1836 | 0.2907 / 0.2793 | 0.1849 / 0.1791 | 0.2779 / 0.2719 | 0.3042 / 0.2862 | 0.1853 / 0.181 |
 | sink_margin_v | V | 0.03556 / 0.04384 | 0.05964 / 0.07086 | -0.01954 / -0.007306 | 0.07752 / 0.08394 | -0.0007864 / 0.005587 | -0.0744 / -0.05446 | 0.1174 / 0.122 |
-| gm5_us | uS | 50.9 / 50.91 | 59.86 / 59.97 | 44.58 / 44.6 | 60.82 / 60.83 | 45.14 / 45.14 | 44.99 / 45 | 60.2 / 60.26 |
-| gm9_us | uS | 456.6 / 469.9 | 547.8 / 559.8 | 403.9 / 411.8 | 538.3 / 559.9 | 399.2 / 413 | 403.4 / 410.9 | 534.4 / 556.3 |
-| gm9_low_us | uS | 472.6 / 459.7 | 574 / 550.8 | 417 / 403.5 | 560.5 / 546.4 | 409.6 / 402 | 414.3 / 395.4 | 558.6 / 547.5 |
+| gm5_us | uS | 50.91 / 50.91 | 59.95 / 59.97 | 44.6 / 44.6 | 60.83 / 60.83 | 45.13 / 45.14 | 44.98 / 45 | 60.24 / 60.26 |
+| gm9_us | uS | 456.5 / 469.9 | 547.7 / 559.8 | 403.9 / 411.8 | 538.2 / 559.9 | 399.2 / 413 | 403.2 / 410.9 | 534.8 / 556.3 |
+| gm9_low_us | uS | 472.1 / 459.7 | 573.6 / 550.8 | 416.6 / 403.5 | 559.9 / 546.4 | 409.3 / 402 | 414 / 395.4 | 558.1 / 547.5 |
 | settle_rise_ns | ns | 118.3 / 90.02 | 99.71 / 76.93 | 132.8 / 104.9 | 101.4 / 73.55 | 134.4 / 89.65 | 133.2 / 101.4 | 101.9 / 75.74 |
 | settle_fall_ns | ns | 287.6 / 244.8 | 269.2 / 233 | 300.6 / 257.7 | 271.7 / 230.7 | 303.2 / 256.4 | 299.5 / 258.1 | 271.5 / 229.2 |
 
-Every quantity above its floor agrees, at all seven corners, so no quantity is listed as a miss. The same run agrees on every path's share and on the sum at every corner and level (the path table below).
+Every quantity above its floor agrees, at all seven corners, so no quantity is listed as a miss. The same run agrees on every path's share and on the sum at every corner and level (the path table below). `make model` on commit a2ce61f, before the followers' gm came from their gm/ID tables, agreed as well.
 
 - The write error is set by A's rise, not by settling. We reran the write decks of that run at ss_cold and ff_hot with S less the line written out. S crosses the line 1.5 to 4 ns into the gate and is still rising when the error is read, and the error is S above the line, as the hand model has it. Q9's gate is most of A's load, so a larger Q9 lowers the write error and a wider Q5 raises it (the lever table).
 - The droop is leakage only at ff_hot, where hand and simulation agree (1.6 against 1.8 mV at 0.2 V). At the other corners the leakage moves S by less than 0.2 mV and the bench's S moves 0.08 to 0.34 mV down, which this model does not explain. Both are under the floor.
