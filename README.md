@@ -11,7 +11,7 @@ make          # netlists, layouts and sign-off
 make test     # the project's tests
 ```
 
-Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, writes `build/model/table.md`, `summary.md` and `table.csv`, and exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`.
+Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, writes `build/model/table.md`, `summary.md`, `hand.md` and `table.csv`, and exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`.
 
 The project needs these tools on the machine:
 
