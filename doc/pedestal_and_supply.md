@@ -83,7 +83,7 @@ Three paths set the supply rejection at the top of the span. The plan's third re
 - Q9's drain follows VDD through the selects. A single sg13_lv_nmos at 20 uA and ss_cold moved its source by 3.6 % of its drain's change at a 0.6 V level and 2.5 % at 0.2 V (4/0.25 um), 2.7 and 1.9 % (16/1 um) and 2.3 and 1.6 % (32/2 um). The difference between levels is 0.7 to 1.1 % of the ripple, which alone limits the rejection at the output to 39 to 43 dB.
 - Q2D couples PHISN into S by 1.4 % at 0.2 V and 0.5 % at 0.6 V (tt, extracted). This path has the opposite sign to the other two.
 
-`doc/hand_model.md` measures these paths apart at every corner, by hand and with an analysis deck that ripples one group of terminals at a time. At ss_cold and 0.6 V, on the schematic, the Q7 mirror leaves +2.3 % of the ripple, Q9's drain +2.0 % and Q2D -0.4 %, and Q9's drain is the larger part at the other six corners.
+`doc/hand_model.md` measures these paths apart at every corner, by hand and with an analysis deck that ripples one group of terminals at a time. At ss_cold and 0.6 V, on the schematic, the Q7 mirror leaves +2.3 % of the ripple, Q9's drain +2.0 % and Q2D -0.4 %, and Q9's drain is the larger part at the other six corners (`scripts/path_table.py` on commit a4aa159, 2026-12-21).
 
 A point that meets 40 dB (attempt 1) does so with a low follower current, wide followers and a long Q9, and it fails the write, ghost and droop rows by large factors. Attempt 2 tunes the opposite sign of the Q2D path and moves the worst corner instead of removing it. A cascode on Q9's drain would remove the second path, but with OUT up to 0.62 V it needs its gate at about 1.3 V, above the 1.2 V rail. The next levers are a read select on Q9's source, so that Q9's gate does not load A during a write, and a cascode biased from the 1.5 V rail.
 
