@@ -136,9 +136,15 @@ class Transistor:
         self.top = snap(self.y + self.finger)
         params = {"model": device["model"], "w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": str(self.ng)}
         placed = cell.pcell(self.PCELLS[device["model"]], params, self.x, self.y)
-        self.strips = [snap(self.x + 0.15 + k * self.pitch) for k in range(self.ng + 1)]
+        self.strips = self.strip_positions(device, self.x)
         self.gates = [snap(self.x + 0.34 + self.l / 2 + k * self.pitch) for k in range(self.ng)]
         self._check(placed)
+
+    @staticmethod
+    def strip_positions(device, x):
+        """x of each source and drain strip of the device's PCell placed at x."""
+        pitch = device["l"] + 0.38
+        return [snap(snap(x) + 0.15 + k * pitch) for k in range(device["ng"] + 1)]
 
     @staticmethod
     def footprint(device):

@@ -98,7 +98,7 @@ def draw_dummy(layout, design):
 
     # capacitor with its top plate strapped to the bottom plate beside it
     cap = device["C"]
-    s_via_x = snap(plan.q2 + 0.15 + device["Q2"]["l"] + 0.38)    # where a cell's Q2 has its S strip
+    s_via_x = Transistor.strip_positions(device["Q2"], plan.q2)[1]    # where a cell's Q2 has its S strip
     s_bar = S_BAR
     c.pcell("cmim", {"w": f"{cap['w']:g}u", "l": f"{cap['l']:g}u"}, plan.mim_x, MIM_Y)
     c.via(s_via_x, s_bar, "Metal1", "Metal5")
