@@ -22,7 +22,7 @@ MARKER = re.compile(rf"^{MARK} (begin|end) (\d+) (\S+)\s*$")
 # parsed apart, so a figure named error_mv is not taken for an error.
 ERRORS = re.compile(
     r"\berror\b|\babort|\bfatal\b|timestep too small|out of bounds|singular|not available|failed!|"
-    r"segmentation fault|no such vector|unknown (?:parameter|subckt|model)",
+    r"segmentation fault|no such vector|unknown (?:parameter|subckt|model)|simulation interrupted",
     re.IGNORECASE)
 TITLE_ECHO = re.compile(r"^\s*(Circuit:|Reset re-loads circuit)")
 
@@ -87,12 +87,14 @@ def _check_commands(commands):
             raise RunnerError(f"control line {line!r} belongs to the deck, not to a candidate")
 
 
-def batch_deck(circuit, cell, head, defaults, candidates, numbers):
+def batch_deck(circuit, cell, head, defaults, candidates, numbers, step_limit=None):
     """One deck that loads the models once and runs the given candidates in turn."""
     title, _, body = circuit.partition("\n")
     lines = [title, head.rstrip("\n")]
     lines += [f".param {name}={_value(value)}" for name, value in defaults.items()]
     lines += [cell.rstrip("\n"), body.rstrip("\n"), ".control"]
+    # reset clears a stop, so each candidate sets its own after its reset
+    stop = [f"stop after {int(step_limit)}"] if step_limit is not None else []
     for number in numbers:
         candidate = candidates[number]
         _check_commands(candidate.commands)
@@ -105,7 +107,7 @@ def batch_deck(circuit, cell, head, defaults, candidates, numbers):
         values = dict(defaults, **candidate.params)
         lines += ["destroy all", f"echo {MARK} begin {number} $curplot"]
         lines += [f"alterparam {name}={_value(value)}" for name, value in values.items()]
-        lines += ["reset"] + list(candidate.commands) + [f"echo {MARK} end {number} $curplot"]
+        lines += ["reset"] + stop + list(candidate.commands) + [f"echo {MARK} end {number} $curplot"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -184,8 +186,10 @@ def error_lines(lines):
 class Batch:
     """Candidates of one bench at one corner or mismatch sample, in one run folder."""
 
-    def __init__(self, folder, circuit, cell, corner, defaults, sample=None, options="", ngspice="ngspice"):
+    def __init__(self, folder, circuit, cell, corner, defaults, sample=None, options="", ngspice="ngspice",
+                 step_limit=None):
         self.folder = Path(folder)
+        self.step_limit = step_limit  # time points a candidate may take before it counts as failed
         self.circuit = circuit
         self.cell = cell
         self.corner = corner
@@ -198,7 +202,8 @@ class Batch:
     def _start(self, numbers, candidates):
         self.processes += 1
         deck = self.folder / f"batch{self.processes}.sp"
-        deck.write_text(batch_deck(self.circuit, self.cell, self.head, self.defaults, candidates, numbers))
+        deck.write_text(batch_deck(self.circuit, self.cell, self.head, self.defaults, candidates, numbers,
+                                   self.step_limit))
         return _ngspice(self.ngspice, deck, self.folder)
 
     def run(self, candidates):

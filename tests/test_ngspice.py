@@ -263,3 +263,23 @@ def test_parametric_deck_matches_the_rendered_deck(setup, write_batch, tmp_path)
     assert "vdd" in used
     assert not plain.failed, plain.reason
     assert results[1].figures["error_mv"] == pytest.approx(plain.figures["error_mv"], abs=1e-3)
+
+
+# TIME-POINT LIMIT
+
+RC_DECK = "rc low-pass\nV1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)\nR1 in out 1k\nC1 out 0 1p\n"
+RC_COMMANDS = ["tran 10p 100n 0 0.1n", "meas tran level find v(out) at=95n", "let level_v = level",
+               "print level_v"]
+
+
+@pytest.mark.parametrize("limit, failed", [(50, True), (100000, False)])
+def test_run_past_its_time_point_limit_fails(tmp_path, limit, failed):
+    corner = spec.Corner("tt", "tt", 1.2, 27.0)
+    batch = Batch(tmp_path, RC_DECK, "", corner, {"width": 1.0}, step_limit=limit)
+    results = batch.run([Candidate({}, RC_COMMANDS), Candidate({}, RC_COMMANDS)])
+    assert [result.failed for result in results] == [failed, failed]
+    assert batch.processes == (2 if failed else 1)
+    if failed:
+        assert "simulation interrupted" in results[0].reason
+    else:
+        assert results[0].figures["level_v"] == pytest.approx(results[1].figures["level_v"])
