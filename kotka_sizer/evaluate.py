@@ -12,15 +12,25 @@ class Bench:
     circuit: str  # parametric, rendered once
 
 
-def prepare(config, design, variables):
-    """The parametric cells and the circuits of every bench that has a template."""
+def templates_of(config):
+    """The template of every bench of the configuration that has one."""
+    found = {}
+    for name, deck in config.benches.items():
+        template = netlist.bench_template(deck)
+        if template is not None:
+            found[name] = template
+    return found
+
+
+def prepare(config, design, variables, templates=None):
+    """The parametric cells and the circuits of every bench that has a template.
+
+    templates maps a bench name to its template, in place of the configuration's benches.
+    """
     parametric = variables_module.parametrize(design, variables)
     cell = "".join(netlist.render(parametric, template) for template in netlist.CELL_TEMPLATES)
     benches = {}
-    for name, deck in config.benches.items():
-        template = netlist.bench_template(deck)
-        if template is None:
-            continue
+    for name, template in (templates if templates is not None else templates_of(config)).items():
         circuit, _ = netlist.split_deck(netlist.render(parametric, template))
         benches[name] = Bench(name, template, circuit)
     variables_module.check_used(variables, [cell] + [bench.circuit for bench in benches.values()])

@@ -314,6 +314,31 @@ def simulate(config, design, variables, corners, folder, jobs=None):
     return bench_results, decks, paths
 
 
+def agreement(config, design, variables, corners, out, jobs=None):
+    """Hand and simulated figures of a design point side by side, written to out; returns the comparisons."""
+    out = Path(out)
+    hand_results = handmodel.run(design, corners, folder=out / "sweeps", jobs=jobs)
+    bench_results, decks, paths = simulate(config, design, variables, corners, out / "runs", jobs)
+    names = [corner.name for corner in corners]
+    hand = {name: hand_figures(hand_results[name]) for name in names}
+    simulated = {corner.name: simulated_figures(corner, bench_results, decks.get(("model_readout.sp.j2", corner.name)),
+                                                decks.get(("model_noise.sp.j2", corner.name)), paths)
+                 for corner in corners}
+    comparisons = compare(hand, simulated, names)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "table.md").write_text(markdown(comparisons, names))
+    (out / "summary.md").write_text(summary(comparisons, names))
+    (out / "hand.md").write_text(hand_table(hand_results, names))
+    write_csv(comparisons, out / "table.csv")
+    return comparisons
+
+
+def stop_lines(comparisons):
+    """One line for every quantity that stops a run, with both figures."""
+    return [f"{entry.verdict}: {entry.quantity} at {entry.corner}: hand {_format(entry.hand)}, "
+            f"simulated {_format(entry.simulated)} {entry.unit}" for entry in failures(comparisons)]
+
+
 def model_command(argv=None):
     parser = argparse.ArgumentParser(
         prog="kotka-sizer model",
@@ -337,29 +362,14 @@ def model_command(argv=None):
     out = Path(args.out)
 
     try:
-        hand_results = handmodel.run(design, corners, folder=out / "sweeps", jobs=args.jobs)
-        bench_results, decks, paths = simulate(config, design, variables, corners, out / "runs", args.jobs)
+        comparisons = agreement(config, design, variables, corners, out, args.jobs)
     except (handmodel.HandModelError, ngspice.RunnerError, ModelError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-
-    names = [corner.name for corner in corners]
-    hand = {name: hand_figures(hand_results[name]) for name in names}
-    simulated = {corner.name: simulated_figures(corner, bench_results, decks.get(("model_readout.sp.j2", corner.name)),
-                                                decks.get(("model_noise.sp.j2", corner.name)), paths)
-                 for corner in corners}
-    comparisons = compare(hand, simulated, names)
-    table = markdown(comparisons, names)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "table.md").write_text(table)
-    (out / "summary.md").write_text(summary(comparisons, names))
-    (out / "hand.md").write_text(hand_table(hand_results, names))
-    write_csv(comparisons, out / "table.csv")
-    print(table, end="")
+    print((out / "table.md").read_text(), end="")
     print(f"wrote {out / 'table.md'}, {out / 'summary.md'}, {out / 'hand.md'} and {out / 'table.csv'}")
 
-    stopped = failures(comparisons)
-    for entry in stopped:
-        print(f"{entry.verdict}: {entry.quantity} at {entry.corner}: hand {_format(entry.hand)}, "
-              f"simulated {_format(entry.simulated)} {entry.unit}", file=sys.stderr)
+    stopped = stop_lines(comparisons)
+    for line in stopped:
+        print(line, file=sys.stderr)
     return 1 if stopped else 0

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import tempfile
+import threading
 from bisect import bisect_left
 from dataclasses import asdict, dataclass, is_dataclass
 from pathlib import Path
@@ -302,7 +303,18 @@ def _describe(requests, most=3):
     return text
 
 
+_STARTED = [0]
+_STARTED_LOCK = threading.Lock()
+
+
+def runs_started():
+    """How many sweep decks this process has started, cached figures not counted."""
+    return _STARTED[0]
+
+
 def _run(batches, jobs):
+    with _STARTED_LOCK:
+        _STARTED[0] += len(batches)
     try:
         return ngspice.run_batches(batches, jobs_at_once=jobs or ngspice.workers())
     except ngspice.RunnerError as error:
