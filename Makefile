@@ -5,7 +5,8 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds build/gds/ms_tile.gds
 
-.PHONY: all venv netlists layout shield-rule signoff test measure model benchmark montecarlo mismatch-time
+.PHONY: all venv netlists layout shield-rule signoff test measure model search check-search benchmark benchmark-search \
+	montecarlo mismatch-time
 .DELETE_ON_ERROR:
 
 all: netlists layout signoff
@@ -63,9 +64,25 @@ measure: $(VENV)/installed
 model: $(VENV)/installed
 	$(PYTHON) -m kotka_sizer.cli model
 
+# SEARCH
+# The corner-complete search on the schematic benches, seeded by the hand
+# model after its agreement stop. A second run resumes the same study.
+SEARCH_BUDGET ?= 40
+
+search: $(VENV)/installed
+	$(PYTHON) -m kotka_sizer.cli search --budget $(SEARCH_BUDGET)
+
+# A short fixed-seed search on the single-cell write bench, whose best point
+# is rerun at every corner; the typical-only fault must fail it.
+check-search: $(VENV)/installed
+	$(PYTHON) -m kotka_sizer.check_search
+
 benchmark: $(VENV)/installed
 	taskset -c 0 $(PYTHON) scripts/benchmark_batch.py --bench write
 	taskset -c 0 $(PYTHON) scripts/benchmark_batch.py --bench op --candidates 20
+
+benchmark-search: $(VENV)/installed
+	$(PYTHON) scripts/benchmark_search.py
 
 # LONGER MONTE CARLO
 # The two mismatch rows with 200 fixed-seed samples on the extracted cells,

@@ -107,6 +107,8 @@ def main(argv=None):
     commands.add_parser("measure", add_help=False, help="measure every bench at every corner on the schematic")
     commands.add_parser("model", add_help=False,
                         help="hand model beside the simulated figures at every corner, with the agreement stop")
+    commands.add_parser("search", add_help=False,
+                        help="corner-complete search seeded by the hand model, and its front")
 
     args, rest = parser.parse_known_args(argv)
     if args.command == "render":
@@ -116,6 +118,9 @@ def main(argv=None):
     if args.command == "model":
         from kotka_sizer.model import model_command
         return model_command(rest)
+    if args.command == "search":
+        from kotka_sizer.search import search_command
+        return search_command(rest)
 
 
 if __name__ == "__main__":

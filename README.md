@@ -1,6 +1,6 @@
 # kotka-sizer
 
-kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. The storage cell `ms_cell`, the reference cell `ms_ref` and the tile `ms_tile` (`doc/tile.md`) are drawn and clean in DRC and LVS, the tile with the kit's density rules and the project's own shield and guard-ring rule. After extraction the write and column-boundary rows are measured on the extracted tile. The droop, INL and readout rows are still measured in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them the supply rejection (`doc/pedestal_and_supply.md`). A hand model of the cell (`doc/hand_model.md`) computes every budget of the plan from single-device sweeps at each corner and stops when the simulated figure is off by more than a factor of two, and an analysis deck takes the supply rejection apart path by path. The other benches on the tile, the write-line buffer and the search come later, and every open item stands in `signoff/pending`.
+kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. The storage cell `ms_cell`, the reference cell `ms_ref` and the tile `ms_tile` (`doc/tile.md`) are drawn and clean in DRC and LVS, the tile with the kit's density rules and the project's own shield and guard-ring rule. After extraction the write and column-boundary rows are measured on the extracted tile. The droop, INL and readout rows are still measured in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them the supply rejection (`doc/pedestal_and_supply.md`). A hand model of the cell (`doc/hand_model.md`) computes every budget of the plan from single-device sweeps at each corner and stops when the simulated figure is off by more than a factor of two, and an analysis deck takes the supply rejection apart path by path. A search (`doc/search.md`) sizes the bounded variables with every binding row as a constraint at every corner, seeded by the hand model, and writes the front of its feasible points. The other benches on the tile, the write-line buffer and the choice of a point from the front come later, and every open item stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -13,14 +13,18 @@ make test     # the project's tests
 
 Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, writes `build/model/table.md`, `summary.md`, `hand.md` and `table.csv`, and exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`.
 
+`make search` (`kotka-sizer search`) runs the search on the schematic benches with a budget of `SEARCH_BUDGET` trials (40 unless given), after the hand model's agreement stop at the design point, and writes `build/search/front.csv`, `front.png` and `trials.csv`. Its study is kept in `build/search/microstore.db`, so a second run resumes it, and `--storage` takes any database URL that SQLAlchemy reads, so workers on several machines can share one study. `make check-search` runs a short fixed-seed search on the single-cell write bench and reruns its best point at every corner; signoff runs it as the check of the typical-only fault. `make benchmark-search` counts the bench runs until the first corner-complete feasible point for this search and for a typical-first one (`doc/benchmarks.md`).
+
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It runs the kit's DRC, LVS, Magic extraction and every bench on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 - ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
 - strace and stdbuf for the tests of the batch runner (`.ci/run` installs them if they are missing).
-- Python 3.11 or newer, with Jinja2 and the `klayout` module (installed into the environment by `make`).
+- Python 3.11 or newer, with Jinja2, Optuna, matplotlib, tqdm and the `klayout` module (installed into the environment by `make`).
 
-The project draws on two libraries of the field rather than code of its own, and leaves a third out. Jinja2 renders every netlist and bench from the one design point. KLayout's Python module (`klayout.db`) draws the layouts from the kit's own SG13_dev PCells, draws the tile's density fill with its region operations, and extracts the nets that the shield rule judges with its `LayoutToNetlist`, so the same engine that runs the kit's DRC deck reads our shapes. The kit's fill macros are written for KLayout's menu and fill every free area, over the cells too, where floating metal fill made Magic's extraction read the storage node low. The fill is therefore our own code, with the spacings of the kit's deck and no metal filler over the placed cells. The hand model reads gm/ID against ID/W from our own sweeps of the kit's devices (`kotka_sizer/sweeps.py`) and interpolates them itself. pygmid's `Lookup` reads such tables and agreed with ours on the grid, but past the swept range it returns a number with a warning, where a figure outside the table must stop the model, and it would bring SciPy and matplotlib into the environment for a one-dimensional interpolation.
+The project draws on libraries of the field rather than code of its own, and leaves one out. Jinja2 renders every netlist and bench from the one design point. KLayout's Python module (`klayout.db`) draws the layouts from the kit's own SG13_dev PCells, draws the tile's density fill with its region operations, and extracts the nets that the shield rule judges with its `LayoutToNetlist`, so the same engine that runs the kit's DRC deck reads our shapes. The kit's fill macros are written for KLayout's menu and fill every free area, over the cells too, where floating metal fill made Magic's extraction read the storage node low. The fill is therefore our own code, with the spacings of the kit's deck and no metal filler over the placed cells. The hand model reads gm/ID against ID/W from our own sweeps of the kit's devices (`kotka_sizer/sweeps.py`) and interpolates them itself. pygmid's `Lookup` reads such tables and agreed with ours on the grid, but past the swept range it returns a number with a warning, where a figure outside the table must stop the model, and it would bring SciPy into the environment for a one-dimensional interpolation.
+
+The search runs on Optuna rather than pymoo. Both handle constraints: pymoo through the constrained domination of its genetic algorithms, Optuna through a constraint value a row that its TPE sampler reads, preferring feasible trials and ranking infeasible ones by their violation. Optuna keeps a study in any SQLAlchemy database, so a stopped search resumes and several workers share one study, and its ask-and-tell interface lets a trial run in stages that stop at the first miss. pymoo keeps its population in memory, so storage, resumption and shared work would have been our own code, and a genetic population of some tens of points a generation is large against the tens of trials that the tile's benches allow. matplotlib draws the front and tqdm shows the search's progress.
 
 `.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs the shield and guard-ring rule on the tile (`make shield-rule`), runs `make test`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time.
 
@@ -31,11 +35,13 @@ The project draws on two libraries of the field rather than code of its own, and
 | `design/chosen.toml` | the chosen sizes and bias of every device, the one source of sizes for schematic, bench and layout |
 | `design/variables.toml` | the bounded variables of the search, each naming the entries of `chosen.toml` that it sets |
 | `templates/` | Jinja2 templates of the cell schematics and the benches, with the shared device under test (`dut.j2`) and the figure computations (`figures.j2`) |
-| `kotka_sizer/` | the tool: design point reader (`design.py`), specification reader (`spec.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), Monte Carlo report (`montecarlo.py`), device sweeps (`sweeps.py`), hand model (`handmodel.py`) and its agreement stop (`model.py`), supply rejection path by path (`psrr_paths.py`), command line (`cli.py`) |
+| `kotka_sizer/` | the tool: design point reader (`design.py`), specification reader (`spec.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), Monte Carlo report (`montecarlo.py`), device sweeps (`sweeps.py`), hand model (`handmodel.py`) and its agreement stop (`model.py`), supply rejection path by path (`psrr_paths.py`), search (`search.py`) and its own check (`check_search.py`), command line (`cli.py`) |
 | `scripts/hand_levers.py`, `scripts/path_table.py` | the lever table and the path table of `doc/hand_model.md` |
 | `scripts/benchmark_batch.py` | the batch runner against one ngspice process a candidate (`make benchmark`, results in `doc/benchmarks.md`) |
+| `scripts/benchmark_search.py` | the search against a typical-first search on the own check's problem (`make benchmark-search`, results in `doc/benchmarks.md`) |
 | `cells/` | the rendered schematics of `ms_cell`, `ms_ref` and `ms_tile` (generated, committed) |
 | `benches/` | the rendered benches: write, column boundary, droop, INL, readout, pedestal and supply rejection (generated, committed) |
+| `templates/write_cell.sp.j2` | the write bench on one storage cell, which only the search's own check runs |
 | `layout/` | KLayout Python that draws `ms_cell` (`storage_cell.py`), `ms_ref` (`reference_cell.py`, from the storage cell's write-path routine) and `ms_tile` (`tile.py`, which places the two cells and its edge dummies) from SG13_dev PCells into `build/gds/`, and the tile's density fill (`fill.py`) |
 | `kotka_sizer/shield_rule.py` | the project's layout rule on the built tile: no clock within 0.6 um of a storage node without grounded metal between, and one closed guard ring (`make shield-rule`) |
 | `scripts/floorplan.py` | draws the tile's floorplan figure in `doc/` from its GDS with KLayout's layout view |
@@ -44,7 +50,7 @@ The project draws on two libraries of the field rather than code of its own, and
 | `scripts/sweep_candidates.py` | evaluates candidate points of the variables on the schematics, nominal or over fixed-seed mismatch samples |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` (with a stand-in for ngspice that the runner's tests use) and the planted faults in `tests/faults/` |
-| `doc/` | the storage cell, reference cell, tile, hand model and pedestal and supply-rejection notes, the design review table, the runner and time-step benchmarks and, in `doc/runs/`, the decks of the review runs |
+| `doc/` | the storage cell, reference cell, tile, hand model, search and pedestal and supply-rejection notes, the design review table, the runner and time-step benchmarks and, in `doc/runs/`, the decks of the review runs |
 
 ## The batch runner
 

@@ -1,0 +1,57 @@
+# Sizing search
+
+The search sizes the bounded variables of `design/variables.toml` against the specification. A point is feasible only when every binding row passes at every corner of its own on the schematic, the mismatch rows with their samples and statistic. The search starts from the hand model, keeps its study in a database, and writes the front of its feasible points. `kotka_sizer/search.py` holds it, `kotka-sizer search` (`make search`) runs it on the benches of `signoff/microstore.toml`, and `make check-search` runs a short search on one storage cell as the check of the typical-only fault.
+
+## A trial
+
+Each trial is one candidate, judged in three stages that stop at the first miss, so that most candidates are rejected cheaply.
+
+1. **Hand model.** The hand model (`doc/hand_model.md`) computes the write error, the droop, the readout settling and the supply rejection at every corner. At the design point the agreement stop holds every simulated figure within 0.5 to 2 times the hand figure, so the hand model rejects a candidate only when the end of that band most in the row's favour still misses the row. A write error of 0.81 mV by hand is rejected (at best 0.405 mV), and 0.79 mV goes on to the benches. For the supply rejection the band applies to the ripple's share, so a hand figure under 33.98 dB is rejected. The hand model never accepts a point, and a point it cannot compute goes on to the benches.
+2. **Nominal rows.** Each nominal row is run at its corners in order of how often that row and corner failed in the study so far, so the corner that kills most candidates runs first. The runs go in waves of as many runs as the worker has cores, every row of a bench is judged from the same run, and the stage stops after the first wave with a miss.
+3. **Mismatch rows.** The pedestal and supply-rejection rows run their samples (`.option seed=N`, N from 1 to 40) on the `_mismatch` sections and judge the row's statistic. A row without a statistic must pass with every sample, so its worst sample is judged. A sample row that names no corners runs at tt, as signoff draws it.
+
+A row that no bench measures, a run that fails (any error text from ngspice, a crash, an unparsed line) and a run that prints no figure for the row count as violated. Every run has a fixed count of time points (`STEP_LIMITS`, about ten times the most that each bench took at the chosen point over the seven corners). A run that reaches it is stopped by ngspice (`stop after N`, set after each candidate's `reset`) and counts as failed, so a run that does not converge cannot hang the search. Each trial records its runs by stage, the rows and corners it missed, its figures and the reasons.
+
+The buffer bench does not exist yet, so the `npn_vce` row cannot be measured and every candidate of the full search is infeasible until it does. The stages still run the other rows, so the search learns their margins, and the front stays empty.
+
+## Objectives
+
+| Objective | Sense | How it is found |
+|---|---|---|
+| `margin` | largest | least normalised margin over the binding rows: (bound − figure) / bound for an upper bound, (figure − bound) / bound for a lower one, and −1 for a row that could not be measured |
+| `current_ma` | least | the 16x16 array's current by hand: 512 first followers at the follower current and two bus sinks, until the array bench exists |
+| `area_um2` | least | the storage cell's area by hand: twice the sum of its devices' footprints, each finger's width plus 0.6 um by its gates and three diffusions of 0.6 um, and the capacitor plus 1.2 um on each side |
+
+At the chosen point the hand area is 794 um², against 897 um² drawn (`ms_cell.area_um2` in the `signoff run` of `.ci/run` on commit bead282). A test holds the hand area within a factor of two of the drawn cell's bounding box, and one holds the current at a hand-worked point (1 uA followers and 25 uA sinks give 0.562 mA).
+
+The constraints that the sampler sees are one value a row: the row's least normalised margin with its sign turned, 1 for a row that could not be measured, and 0 for a row that the stages did not reach. Optuna's TPE sampler prefers feasible trials and ranks the others by their summed violation. Whether a trial is feasible is decided by the rule above and stored with it, and only those trials make the front.
+
+## Seeds and the agreement stop
+
+A new study first runs the agreement stop of `kotka-sizer model` at the design point at every corner (`build/search/agreement/`). If any simulated figure lies outside 0.5 to 2 times the hand figure, the study is marked stopped with both figures printed, and no trial runs. The first trials are the hand model's seed points:
+
+- the design point of `design/chosen.toml`;
+- the searched widths of the design point scaled together to the hand model's bound, found by bisection (five halvings) on the hand model's least margin between the widths' lower bounds and the design point. Where the design point itself fails by hand, as the supply rejection does today, this seed is left out and the log says so.
+
+## The study
+
+The study is kept in SQLite (`build/search/<study>.db`) unless `--storage` names another database URL, so a stopped search resumes where it stopped and several workers can share one study. The budget is a count of trials. Each trial has its own sampler seed, made of the study's seed and the trial's number, so a study that is stopped and resumed draws the same candidates as one run through (a test holds this). Workers take trials under a file lock beside the SQLite file, so two workers never take the same trial or run past the budget. A trial left running by a worker of the same machine that has died goes back into the queue with its candidate. On a database server there is no lock, so at the very end of the budget each further worker may run one trial more.
+
+At the end, the worker writes `front.csv` (the feasible trials that no other feasible trial dominates), `trials.csv` (every trial with its runs, stage and misses) and `front.png`, and prints the front. With no feasible trial it says so and names the rows and corners missed most often.
+
+## The own check and the typical-only fault
+
+`make check-search` (`kotka_sizer/check_search.py`) runs a 16-trial search with sampler seed 1 on the write bench of one storage cell (`templates/write_cell.sp.j2`), with the widths of Q1 and Q2 free, the `write_error` row at the seven corners and the cell area as the only objective. It then reruns the best feasible point at every corner of the specification, apart from the search, and fails, naming each corner, when the point misses the row there. The typical-only fault (`tests/faults/typical_only_search.patch`) makes the search judge tt only, and signoff runs the check on a clean copy and on the patched copy.
+
+| Run (cores 0 to 3 of this machine, commit bead282 with this change) | Time | Result |
+|---|---|---|
+| `make check-search` | 62 s | 16 trials, 4 feasible, 126 bench runs; best point Q1 6.80 um, Q2 9.01 um, 785 um², error 0.115 to 0.204 mV at the seven corners |
+| the same under the typical-only patch | 25 s | best point Q1 3.38 um, Q2 4.12 um, 0.134 mV at tt and 4.98, 3.54 and 0.92 mV at ss_cold, ss_hot and sf_hot |
+
+The single-cell bench runs at TMAX 0.05 ns with KLU, in 0.6 to 0.7 s a run on one core. Near the bound its error is the tail of the settling, and a coarser step makes that tail decay too fast. At ss_cold with Q1 at 10.99 um and Q2 at 3.5 um, TMAX 0.05 ns gave -0.4214 mV, 0.005 ns with the default solver and a fixed 5 ps step both -0.4242 mV, 0.1 ns -0.4143 mV and 0.5 ns -0.3228 mV. At the chosen point every step gave 0.1640 to 0.1641 mV at tt, because there the error is the follower's coupling, which holds S 0.1 to 0.2 mV above the line, and not settling.
+
+## Findings
+
+- **The tile write bench reads low near its bound.** Its TMAX of 0.5 ns was chosen by comparison runs at the chosen point, where the error does not depend on the step. On the schematic tile at the point where the single-cell bench binds at ss_cold, the tile bench read 0.331 mV at 0.5 ns against 0.4035 mV at 0.05 ns. A search that runs the tile write bench can therefore accept a point up to about 0.09 mV past the write bound. The bench is unchanged, so a point that the search finds near the write bound must be confirmed with a smaller step.
+- **The write error changes sign.** With wide switches S ends above the line, and near the binding widths the settling error is negative, so the two cancel and `error_mv`, the magnitude, is V-shaped in the widths rather than monotonic.
+- **The hand model rejects most candidates of the check.** In the benchmark of `doc/benchmarks.md`, 10 to 12 of the 16 trials of each corner-complete study were rejected by hand, and no trial that reached the benches missed there.
