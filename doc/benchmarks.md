@@ -102,3 +102,26 @@ How the figures moved, on one extraction and the same seeds, is given in each be
 | commit d0f8007 on cores 0 to 3 and this change on cores 4 to 7 at once | 08:41 | 249 and 165 | 700 and 375 | 948 and 540 |
 
 The mismatch step alone now takes 500 to 599 s where it took 936 to 1031 s, about 0.55 of its time. That is inside its 600 s line, but the last run reached it. This machine is not steady. The same pedestal decks of an earlier form of this change took 169 s and 104 s in runs twenty minutes apart, so a single time is good to about a third. In the `signoff run` of `.ci/run` on a clean clone of commit 3a20c83 (four pinned cores, empty HOME) the 407 mismatch runs took 1490 run-seconds, 372 s of the four cores (pedestal 122 s, psrr 250 s), read from the times of each run's deck and log. The whole specification step took 797 s there, against 1619 s at commit 3b46c15. In `.ci/run` on a clean clone of commit 6bcee94, with the same decks, the mismatch runs took 2017 run-seconds, 504 s of the four cores (pedestal 167 s, psrr 337 s), and the specification step 992 s. Two later `.ci/run`s of the same decks, on clean clones of commits 49dc89e and c92f0b1, gave 534 s and 559 s of the four cores, with specification steps of 999 s and 1053 s. Within `signoff run` the step has therefore been 7 to 38 % inside its line, and it took longer as the session went on. Alone, with signoff's extraction and the tail of its runs, it came to 599 s once. The next cheaper step would be the psrr read, whose window and ripple this change kept.
+
+# The search against a typical-first search
+
+The search judges every candidate at every corner, in stages that stop at the first miss. The other way is a typical-first search, which judges tt only and then checks its best points at the other corners. We counted the bench runs each needs until its first corner-complete feasible point with `make benchmark-search` (`scripts/benchmark_search.py`), on the problem of the search's own check: the single-cell write bench, the widths of Q1 and Q2 free, the `write_error` row and the cell area as the objective (`doc/search.md`). Both searches start from the same two seed points of the hand model and have the same trial budget (16) and sampler seed. The typical-first search runs its whole budget at tt, then checks its feasible points in order of area, each at the other six corners up to its first miss, until one passes all seven. Hand-model decks are not counted. They were 98 in each corner-complete study and 23 in each typical-first one, which runs the hand model at tt only.
+
+The run of 2026-12-21 on cores 0 to 3, with the search of commit 651ff5b (the run preceded a change that only serialises the making of the database), for sampler seeds 1 to 5:
+
+| Sampler seed | Counted from | Corner-complete | Typical-first | Ratio |
+|---|---|---|---|---|
+| 1 | every trial | 7 (trial 0) | 13 (trial 11) | 1.86 |
+| 1 | the seed points' own trials left out | 21 (trial 11) | 13 (trial 11) | 0.62 |
+| 2 | every trial | 7 (trial 0) | 13 (trial 9) | 1.86 |
+| 2 | the seed points' own trials left out | 21 (trial 9) | 13 (trial 9) | 0.62 |
+| 3 | every trial | 7 (trial 0) | 18 (trial 1) | 2.57 |
+| 3 | the seed points' own trials left out | 21 (trial 11) | 12, none found | none |
+| 4 | every trial | 7 (trial 0) | 14 (trial 10) | 2.00 |
+| 4 | the seed points' own trials left out | 21 (trial 10) | 14 (trial 10) | 0.67 |
+| 5 | every trial | 7 (trial 0) | 13 (trial 10) | 1.86 |
+| 5 | the seed points' own trials left out | 21 (trial 10) | 13 (trial 10) | 0.62 |
+
+Counted over every trial, the typical-first search needed 71 runs against 35 over the five seeds, a ratio of 2.03. The corner-complete search finds the design point feasible in its first trial, while the typical-first search first spends its budget at tt and then checks points smaller than the design point, which fail at ss_cold, ss_hot or sf_hot.
+
+The design point is a seed and is feasible, so we also counted with the seed points' own trials left out as a found point (their runs still count). Then the corner-complete search needed 21 runs in every case: 14 for the two seeds and 7 for its first feasible candidate, because the hand model rejected every infeasible candidate (10 to 12 of the 16) before any bench ran. The typical-first search needed 12 to 14, a ratio of 0.63 over the four seeds where both found a point. With seed 3 none of the typical-first search's own feasible points at tt passed the other corners. On this problem, where one bench run a corner is cheap and the hand model rejects most candidates, judging tt first costs fewer runs but finds points that miss the slow corners, and sometimes none that passes them.
