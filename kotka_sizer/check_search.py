@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from kotka_sizer import cli, evaluate, ngspice, search
+from kotka_sizer import cli, measure, ngspice, search
 from kotka_sizer import variables as variables_module
 
 CHECK_OUT = search.SEARCH_OUT / "check"
@@ -45,15 +45,6 @@ def recheck(problem, runner, point):
                 value = result.figures[row.key]
                 found.append((row, corner, value, "" if search.margin(row, value) >= 0 else "past its bound"))
     return found
-
-
-def bound_text(row):
-    parts = []
-    if row.max is not None:
-        parts.append(f"at most {row.max:g}")
-    if row.min is not None:
-        parts.append(f"at least {row.min:g}")
-    return " and ".join(parts)
 
 
 def main(argv=None):
@@ -103,7 +94,7 @@ def main(argv=None):
         if reason:
             missed.append((row, corner, shown, reason))
     for row, corner, shown, reason in missed:
-        print(f"check-search: the best point misses {row.name} at {corner.name}: {shown} ({bound_text(row)}; "
+        print(f"check-search: the best point misses {row.name} at {corner.name}: {shown} ({measure.limit(row)}; "
               f"{reason})")
     if missed:
         return 1
