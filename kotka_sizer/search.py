@@ -526,7 +526,9 @@ class Search:
                 continue
             attrs = {key: value for key, value in trial.user_attrs.items() if key == "seed_point"}
             attrs["retry_of"] = trial.number
-            study.enqueue_trial(trial.params, user_attrs=attrs)
+            # a seed's point is fixed before its first suggestion, so both are carried over
+            params = dict(trial.system_attrs.get("fixed_params", {}), **trial.params)
+            study.enqueue_trial(params, user_attrs=attrs)
             self.storage.set_trial_user_attr(trial._trial_id, "stale", True)
             self.storage.set_trial_state_values(trial._trial_id, state=TrialState.FAIL)
 

@@ -324,3 +324,19 @@ def test_check_counts_a_run_without_its_figure_as_a_miss(point):
     runner = StandIn(lambda bench, corner, sample, values: None if corner == "tt" else {"error_mv": 0.1})
     found = check_search.recheck(problem, runner, {"q1_w": 2.0, "q2_w": 2.0})
     assert [(corner.name, reason) for _, corner, _, reason in found if reason] == [("tt", "no figure error_mv")]
+
+
+def test_trial_of_a_worker_that_died_runs_again(point, tmp_path):
+    worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=3, startup=3,
+                           seeds=[{"q1_w": 15.7, "q2_w": 5.0}], runner=StandIn(falling_error, jobs=7))
+    study = worker.open()
+    trial_id = worker.take(study)
+    dead = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    worker.storage.set_trial_user_attr(trial_id, "worker", f"{search.socket.gethostname()}:{dead.stdout.strip()}")
+
+    worker.run()
+    trials = worker._study().get_trials()
+    assert [trial.state.name for trial in trials] == ["FAIL", "COMPLETE", "COMPLETE", "COMPLETE"]
+    assert trials[0].user_attrs["stale"] is True
+    retried = [trial for trial in trials if trial.user_attrs.get("retry_of") == 0]
+    assert len(retried) == 1 and retried[0].params == {"q1_w": 15.7, "q2_w": 5.0}
