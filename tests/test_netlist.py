@@ -280,7 +280,7 @@ def pwl_edges(value):
 @pytest.mark.parametrize("template", ["write.sp.j2", "boundary.sp.j2"])
 def test_tile_bench_drives_every_input_pin_once(template):
     text = netlist.render(design_module.load(), template)
-    driven = [node for node, _ in sources(text).values()]
+    driven = [node for node, _ in sources(text).values() if node != "WINDOW"]  # the write bench's step window
     tile_line = next(line.split() for line in re.sub(r"\n\+", "", text).splitlines() if line.startswith("Xtile "))
 
     assert tile_line[1:] == TILE_PORTS + ["ms_tile"]
@@ -311,3 +311,13 @@ def test_pulses_for_a_pin_that_takes_none_fail():
         netlist.tile_controls({"PHIF_R2": [], "PHIFN_R2": [], "ROWSELN_R1": []})
     with pytest.raises(ValueError, match="PHIF_R5"):
         netlist.tile_controls({"PHIF_R5": []})
+
+
+def test_write_bench_holds_its_step_over_the_written_gate():
+    text = netlist.render(design_module.load(), "write.sp.j2")
+    found = sources(text)
+    window = [time for time, _ in pwl_edges(found["Vwindow"][1])][1:]
+    top = float(re.search(r"^meas tran s_top find \S+ at=([0-9.]+)n$", text, re.MULTILINE).group(1))
+    steps = [later - earlier for earlier, later in zip(window, window[1:])]
+    assert max(steps) == pytest.approx(0.2)
+    assert window[0] <= top - 4.9 and window[-1] >= top
