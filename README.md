@@ -26,7 +26,7 @@ The project draws on libraries of the field rather than code of its own, and lea
 
 The search runs on Optuna rather than pymoo. Both handle constraints: pymoo through the constrained domination of its genetic algorithms, Optuna through a constraint value a row that its TPE sampler reads, preferring feasible trials and ranking infeasible ones by their violation. Optuna keeps a study in any SQLAlchemy database, so a stopped search resumes and several workers share one study, and its ask-and-tell interface lets a trial run in stages that stop at the first miss. pymoo keeps its population in memory, so storage, resumption and shared work would have been our own code, and a genetic population of some tens of points a generation is large against the tens of trials that the tile's benches allow. matplotlib draws the front and tqdm shows the search's progress.
 
-`.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs the shield and guard-ring rule on the tile (`make shield-rule`), runs `make test`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time.
+`.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs the shield and guard-ring rule on the tile (`make shield-rule`), runs `make test` and `make check-search`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time. signoff runs `make check-search` again on a copy with the typical-only fault planted.
 
 ## Where things are
 

@@ -107,7 +107,7 @@ The mismatch step alone now takes 500 to 599 s where it took 936 to 1031 s, abou
 
 The search judges every candidate at every corner, in stages that stop at the first miss. The other way is a typical-first search, which judges tt only and then checks its best points at the other corners. We counted the bench runs each needs until its first corner-complete feasible point with `make benchmark-search` (`scripts/benchmark_search.py`), on the problem of the search's own check: the single-cell write bench, the widths of Q1 and Q2 free, the `write_error` row and the cell area as the objective (`doc/search.md`). Both searches start from the same two seed points of the hand model and have the same trial budget (16) and sampler seed. The typical-first search runs its whole budget at tt, then checks its feasible points in order of area, each at the other six corners up to its first miss, until one passes all seven. Hand-model decks are not counted. They were 98 in each corner-complete study and 23 in each typical-first one, which runs the hand model at tt only.
 
-The run of 2026-12-21 on cores 0 to 3, with the search of commit 651ff5b (the run preceded a change that only serialises the making of the database), for sampler seeds 1 to 5:
+The run of 2026-12-21 on cores 0 to 3, at commit fdeecc3 (291 s in all), for sampler seeds 1 to 5:
 
 | Sampler seed | Counted from | Corner-complete | Typical-first | Ratio |
 |---|---|---|---|---|

@@ -43,15 +43,17 @@ At the end, the worker writes `front.csv` (the feasible trials that no other fea
 
 `make check-search` (`kotka_sizer/check_search.py`) runs a 16-trial search with sampler seed 1 on the write bench of one storage cell (`templates/write_cell.sp.j2`), with the widths of Q1 and Q2 free, the `write_error` row at the seven corners and the cell area as the only objective. It then reruns the best feasible point at every corner of the specification, apart from the search, and fails, naming each corner, when the point misses the row there. The typical-only fault (`tests/faults/typical_only_search.patch`) makes the search judge tt only, and signoff runs the check on a clean copy and on the patched copy.
 
-| Run (cores 0 to 3 of this machine, commit bead282 with this change) | Time | Result |
+| Run (cores 0 to 3 of this machine, commit fdeecc3) | Time | Result |
 |---|---|---|
-| `make check-search` | 62 s | 16 trials, 4 feasible, 126 bench runs; best point Q1 6.80 um, Q2 9.01 um, 785 um², error 0.115 to 0.204 mV at the seven corners |
-| the same under the typical-only patch | 25 s | best point Q1 3.38 um, Q2 4.12 um, 0.134 mV at tt and 4.98, 3.54 and 0.92 mV at ss_cold, ss_hot and sf_hot |
+| `make check-search` | 56 s | 16 trials, 4 feasible, 126 bench runs; best point Q1 6.80 um, Q2 9.01 um, 785 um², error 0.114 to 0.202 mV at the seven corners |
+| the same under the typical-only patch | 20 s | best point Q1 3.38 um, Q2 4.12 um, 0.227 mV at tt and 5.26, 3.80 and 1.08 mV at ss_cold, ss_hot and sf_hot |
+
+In the `.ci/run` of commit dad69d0 signoff caught the fault with the same three corners and figures.
 
 The single-cell bench runs at TMAX 0.05 ns with KLU, in 0.6 to 0.7 s a run on one core. Near the bound its error is the tail of the settling, and a coarser step makes that tail decay too fast. At ss_cold with Q1 at 10.99 um and Q2 at 3.5 um, TMAX 0.05 ns gave -0.4214 mV, 0.005 ns with the default solver and a fixed 5 ps step both -0.4242 mV, 0.1 ns -0.4143 mV and 0.5 ns -0.3228 mV. At the chosen point every step gave 0.1640 to 0.1641 mV at tt, because there the error is the follower's coupling, which holds S 0.1 to 0.2 mV above the line, and not settling.
 
 ## Findings
 
-- **The tile write bench reads low near its bound.** Its TMAX of 0.5 ns was chosen by comparison runs at the chosen point, where the error does not depend on the step. On the schematic tile at the point where the single-cell bench binds at ss_cold, the tile bench read 0.331 mV at 0.5 ns against 0.4035 mV at 0.05 ns. A search that runs the tile write bench can therefore accept a point up to about 0.09 mV past the write bound. The bench is unchanged, so a point that the search finds near the write bound must be confirmed with a smaller step.
+- **The tile write bench read low near its bound.** Its TMAX of 0.5 ns had been chosen by comparison runs at the chosen point, where the error does not depend on the step. On the schematic tile at ss_cold with Q1 at 10.99 um and Q2 at 3.5 um, it read -0.3351 mV at 0.5 ns against -0.4043 mV at 0.05 ns, so a search could have accepted a point about 0.07 mV past the write bound. The bench now holds the step at 0.2 ns over the written gate with a source of breakpoints, which gave -0.4050 mV there (the bench comment in `signoff/microstore.toml` has the runs).
 - **The write error changes sign.** With wide switches S ends above the line, and near the binding widths the settling error is negative, so the two cancel and `error_mv`, the magnitude, is V-shaped in the widths rather than monotonic.
 - **The hand model rejects most candidates of the check.** In the benchmark of `doc/benchmarks.md`, 10 to 12 of the 16 trials of each corner-complete study were rejected by hand, and no trial that reached the benches missed there.
