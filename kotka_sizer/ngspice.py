@@ -22,7 +22,8 @@ MARKER = re.compile(rf"^{MARK} (begin|end) (\d+) (\S+)\s*$")
 # parsed apart, so a figure named error_mv is not taken for an error.
 ERRORS = re.compile(
     r"\berror\b|\babort|\bfatal\b|timestep too small|out of bounds|singular|not available|failed!|"
-    r"segmentation fault|no such vector|unknown (?:parameter|subckt|model)|simulation interrupted",
+    r"segmentation fault|no such vector|unknown (?:parameter|subckt|model)|simulation interrupted|"
+    r"condition met: stop",
     re.IGNORECASE)
 TITLE_ECHO = re.compile(r"^\s*(Circuit:|Reset re-loads circuit)")
 
@@ -93,8 +94,11 @@ def batch_deck(circuit, cell, head, defaults, candidates, numbers, step_limit=No
     lines = [title, head.rstrip("\n")]
     lines += [f".param {name}={_value(value)}" for name, value in defaults.items()]
     lines += [cell.rstrip("\n"), body.rstrip("\n"), ".control"]
-    # reset clears a stop, so each candidate sets its own after its reset
-    stop = [f"stop after {int(step_limit)}"] if step_limit is not None else []
+    # A stop counts the time points of each analysis. One that is met leaves a
+    # pause that would cut the next analysis short, even when it was met on the
+    # last point, so a candidate that reaches the count fails and the next one
+    # starts in a fresh process.
+    stop = ["delete all", f"stop after {int(step_limit)}"] if step_limit is not None else []
     for number in numbers:
         candidate = candidates[number]
         _check_commands(candidate.commands)

@@ -272,7 +272,8 @@ RC_COMMANDS = ["tran 10p 100n 0 0.1n", "meas tran level find v(out) at=95n", "le
                "print level_v"]
 
 
-@pytest.mark.parametrize("limit, failed", [(50, True), (100000, False)])
+# The deck takes 1209 time points, and a run that reaches the limit fails.
+@pytest.mark.parametrize("limit, failed", [(1209, True), (1210, False)])
 def test_run_past_its_time_point_limit_fails(tmp_path, limit, failed):
     corner = spec.Corner("tt", "tt", 1.2, 27.0)
     batch = Batch(tmp_path, RC_DECK, "", corner, {"width": 1.0}, step_limit=limit)
@@ -280,6 +281,6 @@ def test_run_past_its_time_point_limit_fails(tmp_path, limit, failed):
     assert [result.failed for result in results] == [failed, failed]
     assert batch.processes == (2 if failed else 1)
     if failed:
-        assert "simulation interrupted" in results[0].reason
+        assert "condition met: stop" in results[0].reason
     else:
         assert results[0].figures["level_v"] == pytest.approx(results[1].figures["level_v"])

@@ -10,7 +10,7 @@ Each trial is one candidate, judged in three stages that stop at the first miss,
 2. **Nominal rows.** Each nominal row is run at its corners in order of how often that row and corner failed in the study so far, so the corner that kills most candidates runs first. The runs go in waves of as many runs as the worker has cores, every row of a bench is judged from the same run, and the stage stops after the first wave with a miss.
 3. **Mismatch rows.** The pedestal and supply-rejection rows run their samples (`.option seed=N`, N from 1 to 40) on the `_mismatch` sections and judge the row's statistic. A row without a statistic must pass with every sample, so its worst sample is judged. A sample row that names no corners runs at tt, as signoff draws it.
 
-A row that no bench measures, a run that fails (any error text from ngspice, a crash, an unparsed line) and a run that prints no figure for the row count as violated. Every run has a fixed count of time points (`STEP_LIMITS`, about ten times the most that each bench took at the chosen point over the seven corners). A run that reaches it is stopped by ngspice (`stop after N`, set after each candidate's `reset`) and counts as failed, so a run that does not converge cannot hang the search. Each trial records its runs by stage, the rows and corners it missed, its figures and the reasons.
+A row that no bench measures, a run that fails (any error text from ngspice, a crash, an unparsed line) and a run that prints no figure for the row count as violated. Every run has a fixed count of time points (`STEP_LIMITS`, about ten times the most that each bench took at the chosen point over the seven corners). A run that reaches it is stopped by ngspice (`stop after N`, set after each candidate's `reset`) and counts as failed, even when its last point is the Nth, so a run that does not converge cannot hang the search. Each trial records its runs by stage, the rows and corners it missed, its figures and the reasons.
 
 The buffer bench does not exist yet, so the `npn_vce` row cannot be measured and every candidate of the full search is infeasible until it does. The stages still run the other rows, so the search learns their margins, and the front stays empty.
 
