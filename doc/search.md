@@ -35,7 +35,7 @@ A new study first runs the agreement stop of `kotka-sizer model` at the design p
 
 ## The study
 
-The study is kept in SQLite (`build/search/<study>.db`) unless `--storage` names another database URL, so a stopped search resumes where it stopped and several workers can share one study. The budget is a count of trials. Each trial has its own sampler seed, made of the study's seed and the trial's number, so a study that is stopped and resumed draws the same candidates as one run through (a test holds this). Workers take trials under a file lock beside the SQLite file, so two workers never take the same trial or run past the budget. A trial left running by a worker of the same machine that has died goes back into the queue with its candidate. On a database server there is no lock, so at the very end of the budget each further worker may run one trial more.
+The study is kept in SQLite (`build/search/<study>.db`) unless `--storage` names another database URL, so a stopped search resumes where it stopped and several workers can share one study. The budget is a count of trials. Each trial has its own sampler seed, made of the study's seed and the trial's number, so a study that is stopped and resumed draws the same candidates as one run through (a test holds this). Workers take trials under a file lock beside the SQLite file, so two workers never take the same trial or run past the budget. A trial left running by a worker of the same machine that has died goes back into the queue with its candidate. On a database server there is no lock, so at the very end of the budget each further worker may run one trial more, and the server's driver for SQLAlchemy (psycopg2 for PostgreSQL, say) must be installed by hand, because the project installs none. Only SQLite was run here.
 
 At the end, the worker writes `front.csv` (the feasible trials that no other feasible trial dominates), `trials.csv` (every trial with its runs, stage and misses) and `front.png`, and prints the front. With no feasible trial it says so and names the rows and corners missed most often.
 
@@ -51,6 +51,16 @@ At the end, the worker writes `front.csv` (the feasible trials that no other fea
 In the `.ci/run` of commit dad69d0 signoff caught the fault with the same three corners and figures.
 
 The single-cell bench runs at TMAX 0.05 ns with KLU, in 0.6 to 0.7 s a run on one core. Near the bound its error is the tail of the settling, and a coarser step makes that tail decay too fast. At ss_cold with Q1 at 10.99 um and Q2 at 3.5 um, TMAX 0.05 ns gave -0.4214 mV, 0.005 ns with the default solver and a fixed 5 ps step both -0.4242 mV, 0.1 ns -0.4143 mV and 0.5 ns -0.3228 mV. At the chosen point every step gave 0.1640 to 0.1641 mV at tt, because there the error is the follower's coupling, which holds S 0.1 to 0.2 mV above the line, and not settling.
+
+## A first run on the full benches
+
+`kotka-sizer search --budget 4 --out /tmp/search_smoke` on commit 651ff5b ran the agreement stop at the design point (every quantity agreed), found no hand-sized seed, because the hand model's least margin is -0.28 at the design point (the supply rejection), and ran four trials:
+
+- Trial 0, the design point, was rejected by the hand model on the supply rejection at every corner (29 to 32 dB by hand, at best 35 to 38 dB).
+- Trials 1 to 3 were drawn at random. The hand model could not compute any of them, because a follower's operating point fell outside its gm/ID table (a drain-source voltage of 1.31 V, or a source-bulk voltage outside 0.1 to 0.7 V), so each went on to the benches, where the supply-rejection bench, now first in order, missed at the first four corners it ran. One of those runs failed in ngspice (`argument out of range for log10`) and counted as a miss.
+- Every trial also missed `npn_vce`, which has no bench, so the front is empty.
+
+This was a test of the command, not a sizing attempt. The first full search is the next step of the work.
 
 ## Findings
 
