@@ -56,7 +56,7 @@ The single-cell bench runs at TMAX 0.05 ns with KLU, in 0.6 to 0.7 s a run on on
 
 `kotka-sizer search --budget 4 --out /tmp/search_smoke` on commit 651ff5b ran the agreement stop at the design point (every quantity agreed), found no hand-sized seed, because the hand model's least margin is -0.28 at the design point (the supply rejection), and ran four trials:
 
-- Trial 0, the design point, was rejected by the hand model on the supply rejection at six corners (28.6 to 32.4 dB by hand, at best 34.7 to 38.4 dB). At ff_cold the hand figure was 34.3 dB, which the band does not reject.
+- Trial 0, the design point, was rejected by the hand model on the supply rejection at six corners (28.6 to 32.4 dB by hand, at best 34.7 to 38.4 dB). At ff_cold the hand figure was 34.1 dB, which the band does not reject.
 - Trials 1 to 3 were drawn at random. The hand model could not compute any of them, because a follower's operating point fell outside its gm/ID table (a drain-source voltage of 1.31 V, or a source-bulk voltage outside 0.1 to 0.7 V), so each went on to the benches, where the supply-rejection bench, now first in order, missed at the first four corners it ran. One of those runs failed in ngspice (`argument out of range for log10`) and counted as a miss.
 - Every trial also missed `npn_vce`, which has no bench, so the front is empty.
 
