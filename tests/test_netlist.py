@@ -319,5 +319,5 @@ def test_write_bench_holds_its_step_over_the_written_gate():
     window = [time for time, _ in pwl_edges(found["Vwindow"][1])][1:]
     top = float(re.search(r"^meas tran s_top find \S+ at=([0-9.]+)n$", text, re.MULTILINE).group(1))
     steps = [later - earlier for earlier, later in zip(window, window[1:])]
-    assert max(steps) == pytest.approx(0.2)
+    assert max(steps) == pytest.approx(0.3)
     assert window[0] <= top - 4.9 and window[-1] >= top

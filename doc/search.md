@@ -64,6 +64,6 @@ This was a test of the command, not a sizing attempt. The first full search is t
 
 ## Findings
 
-- **The tile write bench read low near its bound.** Its TMAX of 0.5 ns had been chosen by comparison runs at the chosen point, where the error does not depend on the step. On the schematic tile at ss_cold with Q1 at 10.99 um and Q2 at 3.5 um, it read -0.3351 mV at 0.5 ns against -0.4043 mV at 0.05 ns, so a search could have accepted a point about 0.07 mV past the write bound. The bench now holds the step at 0.2 ns over the written gate with a source of breakpoints, which gave -0.4050 mV there (the bench comment in `signoff/microstore.toml` has the runs).
+- **The tile write bench read low near its bound.** Its TMAX of 0.5 ns had been chosen by comparison runs at the chosen point, where the error does not depend on the step. On the schematic tile at ss_cold with Q1 at 10.99 um and Q2 at 3.5 um, it read -0.3351 mV at 0.5 ns against -0.4043 mV at 0.05 ns, so a search could have accepted a point about 0.07 mV past the write bound. The bench now holds the step at 0.3 ns over the written gate with a source of breakpoints and runs at trtol 10, which gave -0.4012 mV there (the bench comment in `signoff/microstore.toml` has the runs).
 - **The write error changes sign.** With wide switches S ends above the line, and near the binding widths the settling error is negative, so the two cancel and `error_mv`, the magnitude, is V-shaped in the widths rather than monotonic.
 - **The hand model rejects most candidates of the check.** In the benchmark of `doc/benchmarks.md`, 10 to 12 of the 16 trials of each corner-complete study were rejected by hand, and no trial that reached the benches missed there.
