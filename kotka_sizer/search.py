@@ -213,14 +213,17 @@ def feasible(problem, outcome):
     return True
 
 
+def unmeasured(outcome, row):
+    """The row has no bench, or a run of it failed or printed no figure."""
+    return row.name in outcome.reasons or any(key[0] == row.name for key in outcome.reasons if isinstance(key, tuple))
+
+
 def constraints(problem, outcome):
     """One value a row, at most zero when the row is met where it was judged."""
     values = []
     for row in problem.rows:
-        unmeasured = row.name in outcome.reasons or any(
-            key[0] == row.name for key in outcome.reasons if isinstance(key, tuple))
         least = outcome.row_margin(row)
-        if unmeasured and (least is None or least >= 0):
+        if unmeasured(outcome, row) and (least is None or least >= 0):
             values.append(UNMEASURED)
         elif least is None:
             values.append(0.0)
@@ -233,9 +236,7 @@ def least_margin(problem, outcome):
     found = []
     for row in problem.rows:
         least = outcome.row_margin(row)
-        unmeasured = row.name in outcome.reasons or any(
-            key[0] == row.name for key in outcome.reasons if isinstance(key, tuple))
-        if unmeasured:
+        if unmeasured(outcome, row):
             least = -UNMEASURED if least is None else min(least, -UNMEASURED)
         if least is not None:
             found.append(least)
