@@ -57,6 +57,18 @@ class SearchError(Exception):
     pass
 
 
+class HandFailure(Exception):
+    """The hand model could not compute a point; count is the decks it ran before it stopped."""
+
+    def __init__(self, message, count):
+        super().__init__(message)
+        self.count = count
+
+
+# What the hand model raises at a point that leaves its tables or its equations.
+HAND_ERRORS = (handmodel.HandModelError, sweeps.SweepError, KeyError, ValueError, ZeroDivisionError)
+
+
 # HAND FIGURES
 
 def array_current_ma(design):
@@ -275,8 +287,11 @@ class Runner:
     def hand(self, values, corners):
         """{corner: figures} of the hand model at the point, and the count of decks it ran."""
         before = sweeps.runs_started()
-        results = handmodel.run(self.problem.point(values), corners, folder=self.folder.parent / "sweeps",
-                                jobs=self.jobs)
+        try:
+            results = handmodel.run(self.problem.point(values), corners, folder=self.folder.parent / "sweeps",
+                                    jobs=self.jobs)
+        except HAND_ERRORS as error:
+            raise HandFailure(str(error), sweeps.runs_started() - before) from None
         return {name: result.figures for name, result in results.items()}, sweeps.runs_started() - before
 
 
@@ -312,8 +327,9 @@ def _hand_stage(problem, runner, values, outcome):
                if any(corner in problem.corners_of(row) for row in rows)]
     try:
         figures, count = runner.hand(values, corners)
-    except (handmodel.HandModelError, sweeps.SweepError, KeyError, ValueError, ZeroDivisionError) as error:
+    except (HandFailure, *HAND_ERRORS) as error:
         # The hand model may only reject, so a point it cannot compute goes on to the benches.
+        outcome.runs["hand"] += getattr(error, "count", 0)
         outcome.reasons["hand model"] = f"not computed ({error})"
         return True
     outcome.runs["hand"] += count
@@ -768,23 +784,29 @@ def hand_seeds(problem, runner, steps=5):
     if not corners:
         return seeds, notes
 
-    def least(factor):
-        figures, _ = runner.hand(problem.values(_scaled(problem, factor)), corners)
+    def margin_at(factor):
+        """None where the hand model cannot compute the point, which counts as a miss."""
+        try:
+            figures, _ = runner.hand(problem.values(_scaled(problem, factor)), corners)
+        except (HandFailure, *HAND_ERRORS):
+            return None
         return hand_margin(problem, figures)
 
-    at_start = least(1.0)
+    at_start = margin_at(1.0)
     if at_start is None or at_start < 0:
         notes.append(f"no hand-sized seed: the hand model's least margin is {at_start} at the design point")
         return seeds, notes
     values = variables_module.defaults(problem.variables, problem.design)
     low = max(problem.variables[name].min / values[name] for name in widths)
     high = 1.0
-    if least(low) >= 0:
+    at_low = margin_at(low)
+    if at_low is not None and at_low >= 0:
         high = low
     else:
         for _ in range(steps):
             middle = math.sqrt(low * high)
-            if least(middle) >= 0:
+            found = margin_at(middle)
+            if found is not None and found >= 0:
                 high = middle
             else:
                 low = middle

@@ -340,3 +340,14 @@ def test_trial_of_a_worker_that_died_runs_again(point, tmp_path):
     assert trials[0].user_attrs["stale"] is True
     retried = [trial for trial in trials if trial.user_attrs.get("retry_of") == 0]
     assert len(retried) == 1 and retried[0].params == {"q1_w": 15.7, "q2_w": 5.0}
+
+
+def test_hand_seed_takes_a_point_the_hand_model_cannot_compute_as_a_miss(point):
+    problem = problem_of(point, hand=True)
+
+    def hand(corner, values):
+        if values["q1_w"] < 0.3 * 15.7:
+            raise ZeroDivisionError("no current")
+        return {"write_error_mv": 0.4 * 0.6 * 15.7 / values["q1_w"]}
+    seeds, _ = search.hand_seeds(problem, StandIn(None, hand=hand), steps=8)
+    assert seeds[1]["q1_w"] / 15.7 == pytest.approx(0.6, rel=0.03)
