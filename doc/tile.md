@@ -87,4 +87,4 @@ In the same run the planted faults failed their rows on the tile:
 
 ## Time
 
-On four pinned cores the `.ci/run` of commit 9568d76 took 1575 s, with 881 s for the specification's benches and 480 s for the faults. One write run of the extracted tile at tt took about 60 s of one core with `"rc"` and 18.5 s with `"c"` before the write deck was shortened, and 29 s with `"rc"` after, on a quiet core (444 time points against about 670), and the bench comments in `signoff/microstore.toml` give every step and solver that was tried. The faults are over their 6-minute line of the plan's budget, because `quarter_width_switch` and `one_inh_per_column` each rerun the write bench on the extracted tile at seven corners.
+On four pinned cores the `.ci/run` of commit 9568d76 took 1575 s, with 881 s for the specification's benches and 480 s for the faults. One write run of the extracted tile at tt took about 60 s of one core with `"rc"` and 18.5 s with `"c"` before the write deck was shortened, and 29 s with `"rc"` after, on a quiet core (444 time points against about 670), and the bench comments in `signoff/microstore.toml` give every step and solver that was tried. The faults were over their 6-minute line of the plan's budget, because `quarter_width_switch` and `one_inh_per_column` each rerun the write bench on the extracted tile at seven corners. With the shorter write deck the `.ci/run` of commit 11d138f took 259 s for the five faults (the search's own check among them) and 680 s for the specification's benches.
