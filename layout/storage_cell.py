@@ -129,7 +129,7 @@ class Transistor:
         self.cell, self.name = cell, name
         self.w, self.l, self.ng = device["w"], device["l"], device["ng"]
         self.finger = snap(self.w / self.ng)
-        self.pitch = self.l + 0.38
+        self.pitch = self.finger_pitch(device)
         self.width = self.footprint(device)
         self.x = snap(x)
         self.y = snap(y - self.finger) if top_aligned else snap(y)
@@ -141,14 +141,18 @@ class Transistor:
         self._check(placed)
 
     @staticmethod
-    def strip_positions(device, x):
+    def finger_pitch(device):
+        return device["l"] + 0.38
+
+    @classmethod
+    def strip_positions(cls, device, x):
         """x of each source and drain strip of the device's PCell placed at x."""
-        pitch = device["l"] + 0.38
+        pitch = cls.finger_pitch(device)
         return [snap(snap(x) + 0.15 + k * pitch) for k in range(device["ng"] + 1)]
 
-    @staticmethod
-    def footprint(device):
-        return device["ng"] * (device["l"] + 0.38) + 0.30
+    @classmethod
+    def footprint(cls, device):
+        return device["ng"] * cls.finger_pitch(device) + 0.30
 
     def _check(self, placed):
         metal = placed.layout().layer(*LAYERS["Metal1"])
