@@ -486,10 +486,6 @@ class Search:
         # the first worker makes the database's tables, so the others wait for it
         with _lock(self.url):
             self.storage = optuna.storages.RDBStorage(self.url, engine_kwargs=self._engine_options())
-        for point in self.seeds:
-            unknown = sorted(set(point) - set(problem.free))
-            if unknown:
-                raise SearchError(f"a seed point sets variables that are not searched: {', '.join(unknown)}")
 
     def _engine_options(self):
         if self.url.startswith("sqlite"):
@@ -502,7 +498,12 @@ class Search:
                                  sampler=sampler(self.seed, number, self.startup))
 
     def open(self, setup=None):
-        """Create the study with its seeds, or load it; setup(study) runs once, before the seeds go in."""
+        """Create the study with its seeds, or load it.
+
+        setup(study) runs once, when the study is made, and returns the seed
+        points in place of the ones given to the search; it raises SearchError
+        to stop the study for good.
+        """
         import optuna
         directions = [SENSES[name] for name in self.problem.objectives]
         signature = self.problem.signature()
@@ -523,12 +524,17 @@ class Search:
                 return study
             study.set_user_attr("problem", signature)
             study.set_user_attr("seed", self.seed)
+            seeds = self.seeds
             if setup is not None:
-                stop = setup(study)
-                if stop:
-                    study.set_user_attr("stopped", stop)
-                    raise SearchError(stop)
-            for index, point in enumerate(self.seeds):
+                try:
+                    seeds = setup(study)
+                except SearchError as error:
+                    study.set_user_attr("stopped", str(error))
+                    raise
+            for index, point in enumerate(seeds):
+                unknown = sorted(set(point) - set(self.problem.free))
+                if unknown:
+                    raise SearchError(f"a seed point sets variables that are not searched: {', '.join(unknown)}")
                 study.enqueue_trial(point, user_attrs={"seed_point": index})
             return study
 
@@ -622,8 +628,10 @@ class Search:
         return study.tell(trial, self.objectives(values, outcome))
 
     def run(self, setup=None, progress=None):
-        """Work on the study until its budget is spent; returns the trials this worker ran."""
-        study = self.open(setup)
+        """Open the study and work on it until its budget is spent; returns the trials this worker ran."""
+        return self.work(self.open(setup), progress)
+
+    def work(self, study, progress=None):
         ran = []
         while True:
             trial_id = self.take(study)
@@ -880,13 +888,13 @@ def search_command(argv=None):
         comparisons = model.agreement(config, design, variables, config.spec.corners, out / "agreement", args.jobs)
         stopped = model.stop_lines(comparisons)
         if stopped:
-            return "the hand model disagrees with the simulation at the design point:\n" + "\n".join(stopped)
+            raise SearchError("the hand model disagrees with the simulation at the design point:\n"
+                              + "\n".join(stopped))
         seeds, notes = hand_seeds(problem, runner)
         for note in notes:
             print(f"seed: {note}", flush=True)
-        search.seeds = seeds
         study.set_user_attr("seeds", notes)
-        return None
+        return seeds
 
     try:
         search = Search(problem, args.study, out=out, storage=args.storage, seed=args.seed, budget=args.budget,
@@ -894,11 +902,7 @@ def search_command(argv=None):
         study = search.open(setup)
         bar, progress = _progress_bar(search)
         with bar:
-            while True:
-                trial_id = search.take(study)
-                if trial_id is None:
-                    break
-                progress(search.run_trial(trial_id))
+            search.work(study, progress)
     except (SearchError, handmodel.HandModelError, model.ModelError, ngspice.RunnerError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

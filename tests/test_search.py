@@ -351,3 +351,21 @@ def test_hand_seed_takes_a_point_the_hand_model_cannot_compute_as_a_miss(point):
         return {"write_error_mv": 0.4 * 0.6 * 15.7 / values["q1_w"]}
     seeds, _ = search.hand_seeds(problem, StandIn(None, hand=hand), steps=8)
     assert seeds[1]["q1_w"] / 15.7 == pytest.approx(0.6, rel=0.03)
+
+
+def test_setup_that_stops_the_study_stops_it_for_every_later_worker(point, tmp_path):
+    def disagrees(study):
+        raise search.SearchError("disagrees: write_error_mv at tt")
+
+    worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=2, runner=StandIn(falling_error))
+    with pytest.raises(search.SearchError, match="disagrees"):
+        worker.run(setup=disagrees)
+    with pytest.raises(search.SearchError, match="was stopped: disagrees"):
+        worker.run()
+
+
+def test_setup_gives_the_seed_points(point, tmp_path):
+    worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=1, startup=3,
+                           runner=StandIn(falling_error, jobs=7))
+    worker.run(setup=lambda study: [{"q1_w": 9.0, "q2_w": 4.0}])
+    assert worker.trials()[0].params == {"q1_w": 9.0, "q2_w": 4.0}
