@@ -1,7 +1,10 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +14,13 @@ from kotka_sizer.measure import MeasureError, parse_figures
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib",
+               "cornerDIO.lib", "sg13g2_bondpad.lib")  # every file that header() names
+STALL_WINDOW = 120.0  # s of wall time without CPU time before a run is ended
+
+# Reason of every candidate of a process that failed before its first
+# candidate, which no candidate's values can cause.
+LOAD_FAILURE = "the deck did not reach its first candidate"
 
 # The diode library has typical, slow and fast sections only.
 DIODE_SECTION = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
@@ -29,6 +39,10 @@ TITLE_ECHO = re.compile(r"^\s*(Circuit:|Reset re-loads circuit)")
 
 
 class RunnerError(Exception):
+    pass
+
+
+class StalledError(RunnerError):
     pass
 
 
@@ -208,7 +222,8 @@ class Batch:
         deck = self.folder / f"batch{self.processes}.sp"
         deck.write_text(batch_deck(self.circuit, self.cell, self.head, self.defaults, candidates, numbers,
                                    self.step_limit))
-        return _ngspice(self.ngspice, deck, self.folder)
+        returncode, output = _ngspice(self.ngspice, deck, self.folder)
+        return returncode, output, _log(deck)
 
     def run(self, candidates):
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -219,7 +234,7 @@ class Batch:
         # Every restart leaves at least one candidate judged, so the loop ends
         # after at most one process per candidate.
         while remaining:
-            returncode, output = self._start(remaining, candidates)
+            returncode, output, log = self._start(remaining, candidates)
             blocks, order, stray = _blocks(output)
             process = self.processes
             if stray:
@@ -228,7 +243,7 @@ class Batch:
                                              reason=f"candidate markers out of order: {stray[0].strip()}")
                 break
             if not order or order[0] != remaining[0]:
-                reason = _load_failure(output, returncode)
+                reason = _load_failure(output, self.ngspice, returncode, log)
                 for number in remaining:
                     results[number] = Result(number, failed=True, reason=reason, process=process)
                 break
@@ -241,7 +256,7 @@ class Batch:
                 block = blocks[number]
                 if block["end"] is None:
                     results[number] = Result(number, failed=True, process=process,
-                                             reason=f"ngspice ended during the candidate ({_exit(returncode)})")
+                                             reason=f"{_exit(self.ngspice, returncode, log)} during the candidate")
                     restart_from = position + 1
                     break
                 results[number] = judge(number, block, process)
@@ -255,32 +270,123 @@ class Batch:
                 for number in remaining:
                     if not results[number].failed:
                         results[number].failed = True
-                        results[number].reason = f"ngspice exited with {_exit(returncode)}"
+                        results[number].reason = _exit(self.ngspice, returncode, log)
             remaining = remaining[restart_from:] if restart_from is not None else []
         return [results[number] for number in range(len(candidates))]
 
 
-def _exit(returncode):
+def _log(deck):
+    return deck.with_suffix(".log")
+
+
+def _exit(command, returncode, log):
     if returncode < 0:
-        return f"signal {-returncode}"
-    return f"exit code {returncode}"
+        return f"{command} was ended by signal {-returncode} (log {log})"
+    return f"{command} exited with exit code {returncode} (log {log})"
 
 
-def _load_failure(output, returncode):
+def _load_failure(output, command, returncode, log):
     errors = error_lines(output.splitlines())
-    detail = errors[0] if errors else _exit(returncode)
-    return f"the deck did not reach its first candidate: {detail}"
+    detail = errors[0] if errors else _exit(command, returncode, log)
+    return f"{LOAD_FAILURE}: {detail}"
+
+
+# TOOLS
+
+def _check_simulator(command):
+    if shutil.which(command) is None and not Path(command).is_file():
+        raise RunnerError(f"{command} is not on PATH")
+
+
+def check_tools(ngspice_command="ngspice"):
+    """Raise RunnerError when the simulator or a file of the kit that every deck loads is missing."""
+    _check_simulator(ngspice_command)
+    needed = [KIT, *(KIT / "models" / name for name in MODEL_FILES), *(KIT / "osdi" / name for name in OSDI)]
+    for path in needed:
+        if not path.exists():
+            raise RunnerError(f"the IHP SG13G2 kit is not at {KIT.parents[1]} (PDK_ROOT={PDK_ROOT}): no {path}")
+
+
+# PROCESSES
+
+_STOPPING = threading.Event()  # set while run_batches ends its batches after an interrupt
+
+
+def _group_cpu(group):
+    """Clock ticks of CPU time used by the processes of a group, children they waited for included."""
+    ticks = 0
+    for entry in os.scandir("/proc"):
+        if not entry.name.isdigit():
+            continue
+        try:
+            with open(f"/proc/{entry.name}/stat") as stream:
+                stat = stream.read()
+        except OSError:
+            continue
+        fields = stat[stat.rindex(")") + 2:].split()
+        if int(fields[2]) == group:
+            ticks += sum(int(value) for value in fields[11:15])
+    return ticks
+
+
+def _end(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
+
+
+def _watch(process, command, folder, window):
+    # A run that computes uses CPU time however loaded the machine is. Only a
+    # process that used none for a whole window (asleep or blocked) is ended,
+    # where a wall-time limit would also end slow runs on a busy machine. The
+    # whole group is counted because a wrapper (strace, a shell script) waits
+    # while its child computes.
+    poll = min(1.0, window / 4)
+    used = _group_cpu(process.pid)
+    changed = time.monotonic()
+    while True:
+        try:
+            process.wait(timeout=poll)
+            return
+        except subprocess.TimeoutExpired:
+            pass
+        if _STOPPING.is_set():
+            _end(process)
+            raise RunnerError(f"{command} was ended by an interrupt; run folder {folder}")
+        now = _group_cpu(process.pid)
+        if now != used:
+            used, changed = now, time.monotonic()
+        elif time.monotonic() - changed >= window:
+            _end(process)
+            raise StalledError(f"{command} made no progress for {window:g} s (no CPU time used) and was ended; "
+                               f"run folder {folder}")
 
 
 def _ngspice(command, deck, folder):
-    if shutil.which(command) is None and not Path(command).is_file():
-        raise RunnerError(f"{command} is not on PATH")
+    _check_simulator(command)
+    if _STOPPING.is_set():
+        raise RunnerError(f"{command} was not started after an interrupt; run folder {folder}")
     line_buffered = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    process = subprocess.run([*line_buffered, command, "-b", deck.name], cwd=folder, env=env,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    (folder / deck.with_suffix(".log").name).write_text(process.stdout)
-    return process.returncode, process.stdout
+    log = Path(folder) / _log(deck).name
+
+    # Ctrl-C at the terminal never reaches a process of its own session. The
+    # finally clause ends it instead.
+    with open(log, "w") as stream:
+        try:
+            process = subprocess.Popen([*line_buffered, command, "-b", deck.name], cwd=folder, env=env,
+                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
+                                       start_new_session=True)
+        except OSError as error:
+            raise RunnerError(f"{command} could not be started: {error}") from None
+    try:
+        _watch(process, command, folder, STALL_WINDOW)
+    finally:
+        if process.returncode is None:
+            _end(process)
+    return process.returncode, log.read_text(errors="replace")
 
 
 def run_plain(folder, circuit, cell, corner, commands, params=None, sample=None, options="", ngspice="ngspice"):
@@ -300,7 +406,7 @@ def run_plain(folder, circuit, cell, corner, commands, params=None, sample=None,
     errors = error_lines(output.splitlines())
     if errors or returncode != 0:
         result.failed = True
-        result.reason = f"ngspice reported: {errors[0]}" if errors else f"ngspice exited with {_exit(returncode)}"
+        result.reason = f"ngspice reported: {errors[0]}" if errors else _exit(ngspice, returncode, _log(deck))
     return result
 
 
@@ -314,12 +420,40 @@ def workers():
 
 def run_batches(jobs, jobs_at_once=None, progress=None):
     """Run Batch jobs side by side, one run folder each; jobs is a list of (key, Batch, candidates)."""
+    errors = []  # of the batches, in the order they were raised
+
+    def run(batch, candidates):
+        # A worker takes the next batch as soon as its own one fails, before
+        # the queue is cancelled, so it looks for an earlier error first.
+        if errors:
+            raise RunnerError("not started after an earlier batch failed")
+        try:
+            return batch.run(candidates)
+        except Exception as error:
+            errors.append(error)
+            raise
+
     outcome = {}
-    with ThreadPoolExecutor(max_workers=jobs_at_once or workers()) as pool:
-        futures = {pool.submit(batch.run, candidates): key for key, batch, candidates in jobs}
+    pool = ThreadPoolExecutor(max_workers=jobs_at_once or workers())
+    try:
+        futures = {pool.submit(run, batch, candidates): key for key, batch, candidates in jobs}
         for done, future in enumerate(as_completed(futures), start=1):
             key = futures[future]
             outcome[key] = future.result()
             if progress:
                 progress(done, len(futures), key, outcome[key])
+    except BaseException as error:
+        # Queued batches are cancelled. Running ones are left to finish, which
+        # takes at most one stall window when they hang, but after an
+        # interrupt their processes are ended at once.
+        if not isinstance(error, Exception):
+            _STOPPING.set()
+        try:
+            pool.shutdown(wait=True, cancel_futures=True)
+        finally:
+            _STOPPING.clear()
+        if isinstance(error, Exception) and errors and error is not errors[0]:
+            raise errors[0] from None
+        raise
+    pool.shutdown()
     return outcome

@@ -1,5 +1,6 @@
 import re
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -7,11 +8,14 @@ import pytest
 from kotka_sizer import design as design_module
 from kotka_sizer import evaluate, netlist, ngspice, spec
 from kotka_sizer import variables as variables_module
-from kotka_sizer.ngspice import Batch, Candidate, RunnerError
+from kotka_sizer.ngspice import Batch, Candidate, RunnerError, StalledError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FAKE = CASES / "fake_ngspice.py"
+HUNG = CASES / "hung_ngspice.py"
+BUSY = CASES / "busy_ngspice.py"
+CORNER = spec.Corner("tt", "tt", 1.2, 27.0)
 LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 
@@ -76,9 +80,8 @@ def test_error_lines():
 
 # RUNNER LOGIC, ON A STAND-IN FOR NGSPICE
 
-def fake_batch(tmp_path, circuit="fake bench\n"):
-    return Batch(tmp_path, circuit, "", spec.Corner("tt", "tt", 1.2, 27.0), {"behave": 0, "size": 0},
-                 ngspice=str(FAKE))
+def fake_batch(tmp_path, circuit="fake bench\n", command=FAKE):
+    return Batch(tmp_path, circuit, "", CORNER, {"behave": 0, "size": 0}, ngspice=str(command))
 
 
 def fake(behave, size):
@@ -92,7 +95,7 @@ def calls(folder):
 @pytest.mark.parametrize("behave, reason", [
     (1, "unparsed output (figure size_v has no number"),
     (2, "ngspice reported: Error: measure  size_v  find(AT) : out of interval"),
-    (3, "ngspice ended during the candidate (signal 11)"),
+    (3, f"{FAKE} was ended by signal 11 (log "),
     (4, "the candidate made no new plot"),
     (5, "old plot tran1 was still current at the start"),
 ])
@@ -124,10 +127,22 @@ def test_deck_that_does_not_load_fails_every_candidate(tmp_path):
 
 
 def test_missing_ngspice_fails(tmp_path):
-    batch = Batch(tmp_path, "fake bench\n", "", spec.Corner("tt", "tt", 1.2, 27.0), {"size": 0},
-                  ngspice="no-such-ngspice")
+    batch = Batch(tmp_path, "fake bench\n", "", CORNER, {"size": 0}, ngspice="no-such-ngspice")
     with pytest.raises(RunnerError, match="no-such-ngspice is not on PATH"):
         batch.run([Candidate({"size": 1.0}, ["op"])])
+
+
+def test_ngspice_that_exits_with_an_error_is_named(tmp_path):
+    failing = tmp_path / "failing_ngspice"
+    failing.write_text("#!/bin/sh\n# Stands in for an ngspice that fails before it prints anything.\nexit 1\n")
+    failing.chmod(0o755)
+    results = fake_batch(tmp_path / "batch", command=failing).run([fake(0, 1.0)])
+    plain = ngspice.run_plain(tmp_path / "plain", "fake bench\n", "", CORNER, ["op"], ngspice=str(failing))
+
+    assert results[0].reason == (f"the deck did not reach its first candidate: {failing} exited with exit code 1 "
+                                 f"(log {tmp_path / 'batch' / 'batch1.log'})")
+    assert plain.failed
+    assert plain.reason == f"{failing} exited with exit code 1 (log {tmp_path / 'plain' / 'plain.log'})"
 
 
 def test_candidate_with_an_unknown_parameter_fails(tmp_path):
@@ -138,6 +153,97 @@ def test_candidate_with_an_unknown_parameter_fails(tmp_path):
 def test_unevaluated_expression_in_a_command_fails(tmp_path):
     with pytest.raises(RunnerError, match="unevaluated expression"):
         fake_batch(tmp_path).run([Candidate({"size": 1.0}, ["tran 5p {((36.05-(phif_fall_ns/2.0))*1e-09)}"])])
+
+
+# STALLED RUNS
+
+@pytest.fixture
+def short_window(monkeypatch):
+    monkeypatch.setattr(ngspice, "STALL_WINDOW", 1.0)
+
+
+def gone(folder):
+    return not Path(f"/proc/{int((folder / 'pid').read_text())}").exists()
+
+
+def test_hung_ngspice_is_ended(tmp_path, short_window):
+    start = time.monotonic()
+    with pytest.raises(StalledError) as raised:
+        fake_batch(tmp_path, command=HUNG).run([fake(0, 1.0)])
+
+    assert time.monotonic() - start < 4
+    assert str(raised.value) == (f"{HUNG} made no progress for 1 s (no CPU time used) and was ended; "
+                                 f"run folder {tmp_path}")
+    assert gone(tmp_path)
+    assert "ngspice stand-in: waiting" in (tmp_path / "batch1.log").read_text()
+
+
+def test_busy_ngspice_is_not_ended(tmp_path, short_window, monkeypatch):
+    monkeypatch.setenv("BUSY_NGSPICE_SECONDS", "3")
+    results = fake_batch(tmp_path, command=BUSY).run([fake(0, 1.5)])
+    assert results[0].figures == {"size_v": 1.5}, results[0].reason
+
+
+def test_first_stall_stops_the_batches(tmp_path, short_window):
+    folders = [tmp_path / f"batch{number}" for number in range(4)]
+    jobs = [(number, fake_batch(folder, command=HUNG), [fake(0, 1.0)]) for number, folder in enumerate(folders)]
+    start = time.monotonic()
+    with pytest.raises(StalledError, match="batch0$"):
+        ngspice.run_batches(jobs, jobs_at_once=1)
+
+    assert time.monotonic() - start < 4
+    assert [folder.exists() for folder in folders] == [True, False, False, False]
+
+
+def test_interrupt_ends_the_running_batches(tmp_path):
+    hung, clean = tmp_path / "hung", tmp_path / "clean"
+
+    def interrupt(*_):
+        while not (hung / "pid").exists():
+            time.sleep(0.05)
+        raise KeyboardInterrupt
+
+    jobs = [("hung", fake_batch(hung, command=HUNG), [fake(0, 1.0)]), ("clean", fake_batch(clean), [fake(0, 1.0)])]
+    start = time.monotonic()
+    with pytest.raises(KeyboardInterrupt):
+        ngspice.run_batches(jobs, jobs_at_once=2, progress=interrupt)
+
+    assert time.monotonic() - start < 4
+    assert gone(hung) and not ngspice._STOPPING.is_set()
+
+
+# TOOLS
+
+def test_missing_simulator_fails_the_check():
+    with pytest.raises(RunnerError, match="^no-such-ngspice is not on PATH$"):
+        ngspice.check_tools("no-such-ngspice")
+
+
+def test_missing_kit_file_fails_the_check(monkeypatch, tmp_path):
+    kit = tmp_path / "ihp-sg13g2"
+    monkeypatch.setattr(ngspice, "PDK_ROOT", tmp_path)
+    monkeypatch.setattr(ngspice, "KIT", kit / "libs.tech" / "ngspice")
+    with pytest.raises(RunnerError) as raised:
+        ngspice.check_tools()
+    assert str(raised.value) == f"the IHP SG13G2 kit is not at {kit} (PDK_ROOT={tmp_path}): no {ngspice.KIT}"
+
+    # Every file that a deck loads, each left out in turn
+    files = [Path(name) for name in re.findall(r"^(?:\.lib|\.include|osdi) (\S+)",
+                                               ngspice.header(CORNER) + ngspice.spiceinit(), re.M)]
+    assert len(files) == 11
+    for path in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.touch()
+    ngspice.check_tools()
+    for path in files:
+        path.unlink()
+        with pytest.raises(RunnerError, match=f"^the IHP SG13G2 kit is not at .*: no {re.escape(str(path))}$"):
+            ngspice.check_tools()
+        path.touch()
+
+
+def test_installed_kit_passes_the_check():
+    ngspice.check_tools()
 
 
 # NGSPICE
