@@ -5,8 +5,8 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 GDS = build/gds/ms_cell.gds build/gds/ms_ref.gds build/gds/ms_tile.gds
 
-.PHONY: all venv netlists layout shield-rule signoff test measure model search check-search benchmark benchmark-search \
-	montecarlo mismatch-time
+.PHONY: all venv netlists rendered layout shield-rule signoff test measure model search check-search benchmark \
+	benchmark-search montecarlo mismatch-time
 .DELETE_ON_ERROR:
 
 all: netlists layout signoff
@@ -22,6 +22,11 @@ $(VENV)/installed: pyproject.toml
 # NETLISTS AND LAYOUT
 netlists: $(VENV)/installed
 	$(PYTHON) -m kotka_sizer.netlist
+
+# The same rendering into build/, which signoff holds equal to the committed
+# cells and benches, so CI renders here and leaves the committed files alone.
+rendered: $(VENV)/installed
+	$(PYTHON) -m kotka_sizer.netlist --root build/rendered
 
 LAYOUT_INPUTS = layout/storage_cell.py design/chosen.toml kotka_sizer/design.py
 # The kit's PCell library writes its preprocessed modules to the temporary
@@ -48,7 +53,7 @@ build/gds/ms_tile.gds: layout/tile.py layout/reference_cell.py $(wildcard layout
 shield-rule: $(VENV)/installed build/gds/ms_tile.gds
 	$(PYTHON) -m kotka_sizer.shield_rule build/gds/ms_tile.gds
 
-signoff: netlists layout
+signoff: netlists rendered layout
 	signoff run signoff/microstore.toml
 
 test: $(VENV)/installed

@@ -32,18 +32,7 @@ def instances(text):
     return {line.split()[0] for line in text.splitlines() if line.startswith("X")}
 
 
-# COMMITTED NETLISTS
-
-def test_committed_netlists_match_rendering(tmp_path):
-    written = netlist.render_all(root=tmp_path)
-
-    relative = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    assert relative == ["benches/boundary.sp", "benches/droop.sp", "benches/inl.sp", "benches/pedestal.sp",
-                        "benches/psrr.sp", "benches/readout.sp", "benches/write.sp", "cells/ms_cell.spice",
-                        "cells/ms_ref.spice", "cells/ms_tile.spice"]
-    for name in relative:
-        assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, run make netlists"
-
+# RENDER COMMAND
 
 def test_render_command(tmp_path):
     assert cli.main(["render", "--root", str(tmp_path)]) == 0
