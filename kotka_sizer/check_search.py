@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from kotka_sizer import cli, measure, ngspice, search
+from kotka_sizer import inputs, measure, ngspice, search
 from kotka_sizer import variables as variables_module
 
 CHECK_OUT = search.SEARCH_OUT / "check"
@@ -52,10 +52,10 @@ def main(argv=None):
         prog="check-search",
         description="Run a short fixed-seed search on the single-cell write bench with the switch widths free and "
                     "the cell area as its objective, then rerun its best feasible point at every corner.")
-    cli.point_arguments(parser, CHECK_OUT, "folder of the check's study and runs (emptied first)")
+    inputs.arguments(parser, CHECK_OUT, "folder of the check's study and runs (emptied first)")
     args = parser.parse_args(argv)
 
-    loaded = cli.load_point(args)
+    loaded = inputs.load(args)
     if loaded is None:
         return 2
     config, design, variables = loaded
@@ -64,12 +64,14 @@ def main(argv=None):
     try:
         problem = problem_of(config, design, variables)
         runner = search.Runner(problem, out / "runs", args.jobs)
-        seeds, notes = search.hand_seeds(problem, runner)
+        print("seeds: the design point, and its widths scaled to the hand model's bound", flush=True)
+        seeds, notes = search.hand_seeds(problem, runner, report=lambda line: print(f"  {line}", flush=True))
         for note in notes:
-            print(f"seed: {note}")
+            print(f"seed: {note}", flush=True)
+        print(f"search: {BUDGET} trials with sampler seed {SEED}", flush=True)
         study = search.Search(problem, STUDY, out=out, seed=SEED, budget=BUDGET, startup=STARTUP, seeds=seeds,
                               runner=runner, jobs=args.jobs)
-        study.run()
+        study.run(progress=lambda trial: print(f"  {search.trial_line(trial)}", flush=True))
     except (search.SearchError, ngspice.RunnerError, variables_module.VariableError, ValueError) as error:
         print(f"check-search: error: {error}")
         return 2
@@ -87,6 +89,7 @@ def main(argv=None):
           + ", ".join(f"{name} = {value:.4g}" for name, value in point.items())
           + f", {problem.objectives[0]} {chosen.values[0]:.4g}")
 
+    print("rerun of the best point at every corner", flush=True)
     missed = []
     for row, corner, value, reason in recheck(problem, runner, point):
         shown = "no figure" if value is None else f"{value:.4g} {row.unit}"

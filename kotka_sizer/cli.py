@@ -4,31 +4,11 @@ import time
 from pathlib import Path
 
 from kotka_sizer import design as design_module
-from kotka_sizer import measure, netlist, ngspice, spec
+from kotka_sizer import inputs, measure, model, netlist, ngspice, search, spec
 from kotka_sizer import variables as variables_module
 from kotka_sizer.evaluate import evaluate
 
 MEASURE_OUT = design_module.ROOT / "build" / "measure"
-
-
-def point_arguments(parser, out, out_help):
-    """The options of a command that runs a design point: its files, its output folder and the runs at once."""
-    parser.add_argument("--config", default=str(spec.CONFIG), help="sign-off configuration (TOML)")
-    parser.add_argument("--chosen", default=str(design_module.CHOSEN), help="design point (TOML)")
-    parser.add_argument("--variables", default=str(variables_module.VARIABLES), help="bounded variables (TOML)")
-    parser.add_argument("--out", default=str(out), help=out_help)
-    parser.add_argument("--jobs", type=int, default=None, help="runs side by side (default: the usable cores)")
-
-
-def load_point(args):
-    """The configuration, design point and variables that the options name, or None after printing the error."""
-    try:
-        config = spec.load_config(args.config)
-        chosen = design_module.load(args.chosen)
-        return config, chosen, variables_module.load(args.variables, chosen)
-    except (spec.SpecError, design_module.DesignError, variables_module.VariableError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return None
 
 
 def measure_command(argv):
@@ -36,15 +16,20 @@ def measure_command(argv):
         prog="kotka-sizer measure",
         description="Run every bench that has a template for the chosen design point at every corner of the "
                     "specification, on the schematic, and write the measure table.")
-    point_arguments(parser, MEASURE_OUT, "folder of the table and the run folders")
+    inputs.arguments(parser, MEASURE_OUT, "folder of the table and the run folders")
     parser.add_argument("--bench", action="append", default=None,
                         help="run only this bench (repeat for more; default: every bench that has a template)")
     args = parser.parse_args(argv)
 
-    loaded = load_point(args)
+    loaded = inputs.load(args)
     if loaded is None:
         return 2
     config, chosen, variables = loaded
+    try:
+        pending = spec.load_pending(config.pending_path)
+    except spec.SpecError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     out = Path(args.out)
     benches = [name for name, deck in config.benches.items() if netlist.bench_template(deck)]
@@ -79,6 +64,8 @@ def measure_command(argv):
 
     print()
     print(table, end="")
+    missed = [name for name, row_entries in entries.items()
+              if not row_entries[0].row.stretch and any(entry.failed for entry in row_entries)]
     for row in unmeasured:
         if row.bench in benches:
             reason = "mismatch rows are judged by signoff run"
@@ -86,14 +73,24 @@ def measure_command(argv):
             reason = f"bench {row.bench} not run"
         else:
             reason = f"no bench {row.bench}"
+            if not row.stretch:
+                missed.append(row.name)
         print(f"not measured: {row.name} ({reason})")
     print(f"wrote {out / 'table.md'} and {out / 'table.csv'}")
+    return verdict(config, pending, missed)
 
-    missed = [name for name, row_entries in entries.items()
-              if not row_entries[0].row.stretch and any(entry.failed for entry in row_entries)]
-    if missed:
-        print(f"missed: {', '.join(missed)}", file=sys.stderr)
+
+def verdict(config, pending, missed):
+    """0 when every missed binding row stands on the pending list (OPEN), 1 otherwise."""
+    listed = {name: spec.pending_key(pending, config.name, name) for name in missed}
+    for name, key in listed.items():
+        if key is not None:
+            print(f"open: {name} (pending as {key})")
+    unlisted = [name for name, key in listed.items() if key is None]
+    if unlisted:
+        print(f"missed: {', '.join(unlisted)}", file=sys.stderr)
         return 1
+    print("measure: OPEN, every missed row is on the pending list" if missed else "measure: every row met")
     return 0
 
 
@@ -116,11 +113,9 @@ def main(argv=None):
     if args.command == "measure":
         return measure_command(rest)
     if args.command == "model":
-        from kotka_sizer.model import model_command
-        return model_command(rest)
+        return model.model_command(rest)
     if args.command == "search":
-        from kotka_sizer.search import search_command
-        return search_command(rest)
+        return search.search_command(rest)
 
 
 if __name__ == "__main__":

@@ -3,12 +3,13 @@ import cmath
 import csv
 import math
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from kotka_sizer import design as design_module
-from kotka_sizer import cli, handmodel, netlist, ngspice, psrr_paths
+from kotka_sizer import handmodel, inputs, netlist, ngspice, psrr_paths, sweeps
 from kotka_sizer.evaluate import evaluate
 
 MODEL_OUT = design_module.ROOT / "build" / "model"
@@ -289,13 +290,23 @@ def run_deck(design, template, corner, folder):
     return result.figures
 
 
-def simulate(config, design, variables, corners, folder, jobs=None):
+def simulate(config, design, variables, corners, folder, jobs=None, report=None):
     """Bench runs, the model's own decks and the path deck at every corner."""
     folder = Path(folder)
+    report = report or (lambda line: None)
+    started = time.monotonic()
+
+    def progress(done, total, key, results):
+        state = "failed: " + results[0].reason if results[0].failed else "done"
+        report(f"[{done}/{total}] {' at '.join(str(part) for part in key[:2])}: {state} "
+               f"({time.monotonic() - started:.0f} s)")
+
+    report(f"simulated: benches {', '.join(BENCHES)} at {len(corners)} corners")
     runs = evaluate(config, design, variables, [{}], folder / "benches", bench_names=list(BENCHES),
-                    corners=corners, jobs_at_once=jobs)
+                    corners=corners, jobs_at_once=jobs, progress=progress)
     bench_results = {(bench, corner): outcome[0] for (bench, corner, _), outcome in runs.items()}
 
+    report("simulated: the model's readout and noise decks")
     decks = {}
     with ThreadPoolExecutor(max_workers=jobs or ngspice.workers()) as pool:
         futures = {}
@@ -310,15 +321,22 @@ def simulate(config, design, variables, corners, folder, jobs=None):
                 print(f"error: {error}", file=sys.stderr)
                 decks[key] = None
 
-    paths = psrr_paths.run(design, corners, folder / "paths", jobs=jobs)
+    report("simulated: the supply-rejection path decks")
+    started = time.monotonic()
+    paths = psrr_paths.run(design, corners, folder / "paths", jobs=jobs, progress=progress)
     return bench_results, decks, paths
 
 
-def agreement(config, design, variables, corners, out, jobs=None):
-    """Hand and simulated figures of a design point side by side, written to out; returns the comparisons."""
+def agreement(config, design, variables, corners, out, jobs=None, report=None):
+    """Hand and simulated figures of a design point side by side, written to out; returns the comparisons.
+
+    report(line) is told each stage and run as it ends.
+    """
     out = Path(out)
+    report = report or (lambda line: None)
+    report(f"hand model: single-device sweeps at {len(corners)} corners")
     hand_results = handmodel.run(design, corners, folder=out / "sweeps", jobs=jobs)
-    bench_results, decks, paths = simulate(config, design, variables, corners, out / "runs", jobs)
+    bench_results, decks, paths = simulate(config, design, variables, corners, out / "runs", jobs, report)
     names = [corner.name for corner in corners]
     hand = {name: hand_figures(hand_results[name]) for name in names}
     simulated = {corner.name: simulated_figures(corner, bench_results, decks.get(("model_readout.sp.j2", corner.name)),
@@ -333,6 +351,11 @@ def agreement(config, design, variables, corners, out, jobs=None):
     return comparisons
 
 
+# What the agreement stop raises when it cannot compare.
+AGREEMENT_ERRORS = (handmodel.HandModelError, sweeps.SweepError, psrr_paths.PathsError, ngspice.RunnerError,
+                    ModelError, ValueError)
+
+
 def stop_lines(comparisons):
     """One line for every quantity that stops a run, with both figures."""
     return [f"{entry.verdict}: {entry.quantity} at {entry.corner}: hand {_format(entry.hand)}, "
@@ -344,11 +367,11 @@ def model_command(argv=None):
         prog="kotka-sizer model",
         description="Run the hand model of a design point at every corner, simulate the same quantities on the "
                     "schematic, and stop when any simulated figure lies outside 0.5 to 2 times the hand figure.")
-    cli.point_arguments(parser, MODEL_OUT, "folder of the sweeps, the runs and the table")
+    inputs.arguments(parser, MODEL_OUT, "folder of the sweeps, the runs and the table")
     parser.add_argument("--corner", action="append", default=None, help="run only this corner (repeat for more)")
     args = parser.parse_args(argv)
 
-    loaded = cli.load_point(args)
+    loaded = inputs.load(args)
     if loaded is None:
         return 2
     config, design, variables = loaded
@@ -362,8 +385,8 @@ def model_command(argv=None):
     out = Path(args.out)
 
     try:
-        comparisons = agreement(config, design, variables, corners, out, args.jobs)
-    except (handmodel.HandModelError, ngspice.RunnerError, ModelError, ValueError) as error:
+        comparisons = agreement(config, design, variables, corners, out, args.jobs, report=_print)
+    except AGREEMENT_ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print((out / "table.md").read_text(), end="")
@@ -372,4 +395,19 @@ def model_command(argv=None):
     stopped = stop_lines(comparisons)
     for line in stopped:
         print(line, file=sys.stderr)
+    print(verdict_line(comparisons))
     return 1 if stopped else 0
+
+
+def _print(line):
+    print(line, flush=True)
+
+
+def verdict_line(comparisons):
+    """The closing line: every quantity agrees, or how many stop the run."""
+    judged = [entry for entry in comparisons if entry.floor is not None]
+    stopped = failures(comparisons)
+    band = f"{BAND[0]:g} to {BAND[1]:g}"
+    if stopped:
+        return f"model: {len(stopped)} of {len(judged)} comparisons are missing or lie outside {band}"
+    return f"model: every quantity agrees, {len(judged)} comparisons within {band} or under their floors"

@@ -66,7 +66,7 @@ def summed(shares_of_corner):
     return total
 
 
-def run(design, corners, folder, jobs=None, options=None):
+def run(design, corners, folder, jobs=None, options=None, progress=None):
     """Each group's share, and the share with every group rippling at once, at every corner.
 
     One ngspice process a corner and group, in its own run folder. Returns
@@ -84,7 +84,7 @@ def run(design, corners, folder, jobs=None, options=None):
             batch = ngspice.Batch(Path(folder) / corner.name / case, circuit, cell, corner, parameters(()),
                                   options=options)
             batches.append(((corner.name, case), batch, [ngspice.Candidate(parameters(rippling), commands)]))
-    outcome = ngspice.run_batches(batches, jobs)
+    outcome = ngspice.run_batches(batches, jobs, progress)
 
     result, failures = {}, []
     for corner in corners:

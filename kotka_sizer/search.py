@@ -1,16 +1,18 @@
+import argparse
 import csv
 import fcntl
 import json
 import math
 import os
 import socket
+import sys
 import warnings
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from kotka_sizer import design as design_module
-from kotka_sizer import evaluate, handmodel, ngspice, sweeps
+from kotka_sizer import evaluate, handmodel, inputs, model, ngspice, sweeps
 from kotka_sizer import variables as variables_module
 
 SEARCH_OUT = design_module.ROOT / "build" / "search"
@@ -282,7 +284,14 @@ class Runner:
                                                                           bench, values))
             jobs.append(((bench_name, corner_name, sample), batch, [candidate]))
         outcome = ngspice.run_batches(jobs, self.jobs)
-        return {key: results[0] for key, results in outcome.items()}
+        found = {key: results[0] for key, results in outcome.items()}
+        # The deck loads at the design point's values and takes the
+        # candidate's after that, so a load failure says nothing of the point.
+        for (bench_name, corner_name, sample), result in found.items():
+            if result.failed and result.reason.startswith(ngspice.LOAD_FAILURE):
+                where = corner_name if sample is None else f"{corner_name}, sample {sample}"
+                raise ngspice.RunnerError(f"{bench_name} at {where}: {result.reason}")
+        return found
 
     def hand(self, values, corners):
         """{corner: figures} of the hand model at the point, and the count of decks it ran."""
@@ -464,6 +473,13 @@ def _worker_tag():
     return f"{socket.gethostname()}:{os.getpid()}"
 
 
+def _is_ready(study):
+    """The study's seeds are queued; a study of an earlier version shows it by a seed trial."""
+    if study.user_attrs.get("ready"):
+        return True
+    return any("seed_point" in trial.user_attrs for trial in study.get_trials(deepcopy=False))
+
+
 class Search:
     """A study of one problem: its seeds, its budget by count, its workers and its front."""
 
@@ -498,45 +514,60 @@ class Search:
                                  sampler=sampler(self.seed, number, self.startup))
 
     def open(self, setup=None):
-        """Create the study with its seeds, or load it.
+        """Load the study, or make it with its seeds; sets self.created.
 
-        setup(study) runs once, when the study is made, and returns the seed
-        points in place of the ones given to the search; it raises SearchError
-        to stop the study for good.
+        setup() runs before the study exists and returns the seed points in
+        place of the ones given to the search. A study is stored only once
+        its seeds are queued, so a setup that fails, is interrupted or is
+        killed leaves no study behind, and the next run starts from setup
+        again.
         """
         import optuna
         directions = [SENSES[name] for name in self.problem.objectives]
         signature = self.problem.signature()
+        self.created = False
+        self.removed = ""
         with _lock(self.url):
-            try:
-                study = optuna.create_study(study_name=self.study_name, storage=self.storage, directions=directions,
-                                            sampler=sampler(self.seed, 0, self.startup))
-            except optuna.exceptions.DuplicatedStudyError:
-                study = self._study()
-                stored = study.user_attrs.get("problem")
-                if stored != json.loads(json.dumps(signature)):
-                    raise SearchError(f"study {self.study_name} in {self.url} was made for another problem") from None
+            study = self._stored()
+            if study is not None and not _is_ready(study):
+                # an earlier first run ended between making the study and queueing its seeds
+                self.removed = f"study {self.study_name} held no queued seeds and was made anew"
+                optuna.delete_study(study_name=self.study_name, storage=self.storage)
+                study = None
+            if study is not None:
+                if study.user_attrs.get("problem") != json.loads(json.dumps(signature)):
+                    raise SearchError(f"study {self.study_name} in {self.url} was made for another problem")
                 if study.user_attrs.get("seed") != self.seed:
                     raise SearchError(f"study {self.study_name} was made with sampler seed "
-                                      f"{study.user_attrs.get('seed')}, not {self.seed}") from None
-                if study.user_attrs.get("stopped"):
-                    raise SearchError(f"study {self.study_name} was stopped: {study.user_attrs['stopped']}")
+                                      f"{study.user_attrs.get('seed')}, not {self.seed}")
                 return study
-            study.set_user_attr("problem", signature)
-            study.set_user_attr("seed", self.seed)
-            seeds = self.seeds
-            if setup is not None:
-                try:
-                    seeds = setup(study)
-                except SearchError as error:
-                    study.set_user_attr("stopped", str(error))
-                    raise
-            for index, point in enumerate(seeds):
+
+            seeds = self.seeds if setup is None else setup()
+            for point in seeds:
                 unknown = sorted(set(point) - set(self.problem.free))
                 if unknown:
                     raise SearchError(f"a seed point sets variables that are not searched: {', '.join(unknown)}")
+            study = optuna.create_study(study_name=self.study_name, storage=self.storage, directions=directions,
+                                        sampler=sampler(self.seed, 0, self.startup))
+            study.set_user_attr("problem", signature)
+            study.set_user_attr("seed", self.seed)
+            for index, point in enumerate(seeds):
                 study.enqueue_trial(point, user_attrs={"seed_point": index})
+            study.set_user_attr("ready", True)
+            self.created = True
             return study
+
+    def _stored(self):
+        """The stored study of this name, or None."""
+        import optuna
+        names = optuna.study.get_all_study_names(self.storage)
+        return self._study() if self.study_name in names else None
+
+    def spent(self, study):
+        """The trials of the budget already taken."""
+        from optuna.trial import TrialState
+        return sum(1 for trial in study.get_trials(deepcopy=False)
+                   if trial.state in (TrialState.COMPLETE, TrialState.RUNNING))
 
     def _recover(self, study):
         """Trials left running by a worker of this host that is gone go back into the queue."""
@@ -547,13 +578,20 @@ class Search:
             name, _, pid = tag.rpartition(":")
             if name != host or not pid.isdigit() or _alive(int(pid)):
                 continue
-            attrs = {key: value for key, value in trial.user_attrs.items() if key == "seed_point"}
-            attrs["retry_of"] = trial.number
             # a seed's point is fixed before its first suggestion, so both are carried over
             params = dict(trial.system_attrs.get("fixed_params", {}), **trial.params)
-            study.enqueue_trial(params, user_attrs=attrs)
-            self.storage.set_trial_user_attr(trial._trial_id, "stale", True)
-            self.storage.set_trial_state_values(trial._trial_id, state=TrialState.FAIL)
+            self._requeue(study, trial._trial_id, trial.number, params, trial.user_attrs,
+                          f"its worker {tag} ended during the trial")
+
+    def _requeue(self, study, trial_id, number, params, user_attrs, reason):
+        """Fail a trial that a worker could not finish, and queue its point again under a new number."""
+        from optuna.trial import TrialState
+        attrs = {key: value for key, value in user_attrs.items() if key == "seed_point"}
+        attrs["retry_of"] = number
+        study.enqueue_trial(params, user_attrs=attrs)
+        self.storage.set_trial_user_attr(trial_id, "stale", True)
+        self.storage.set_trial_user_attr(trial_id, "error", reason)
+        self.storage.set_trial_state_values(trial_id, state=TrialState.FAIL)
 
     def take(self, study):
         """A trial id for this worker, or None when the budget is spent."""
@@ -609,12 +647,18 @@ class Search:
         params = self.suggest(trial)
         values = self.problem.values(params)
         runner = self.runner or Runner(self.problem, self.out / "runs" / self.study_name, self.jobs)
+        # A run that cannot be made (no simulator, a hung one, an interrupt) says
+        # nothing of the point, so the point goes back into the queue.
         try:
             outcome = evaluate_candidate(self.problem, runner, number, values, self.history(study))
         except ngspice.RunnerError as error:
-            trial.set_user_attr("error", str(error))
-            study.tell(trial, state=TrialState.FAIL)
+            with _lock(self.url):
+                self._requeue(study, trial_id, number, params, trial.user_attrs, str(error))
             raise SearchError(f"trial {number}: {error}") from None
+        except KeyboardInterrupt:
+            with _lock(self.url):
+                self._requeue(study, trial_id, number, params, trial.user_attrs, "interrupted")
+            raise
         is_feasible = feasible(self.problem, outcome)
         trial.set_user_attr("feasible", is_feasible)
         for row, value in zip(self.problem.rows, constraints(self.problem, outcome)):
@@ -642,6 +686,10 @@ class Search:
             if progress:
                 progress(frozen)
         return ran
+
+    def every_trial(self):
+        """Every trial of the study in any state, in order of number."""
+        return sorted(self._study().get_trials(deepcopy=False), key=lambda item: item.number)
 
     def trials(self):
         """Every evaluated trial of the study, in order of number."""
@@ -682,8 +730,25 @@ def best(trials, objectives):
     return min(points, key=lambda trial: (-trial.values[0] if sense == "maximize" else trial.values[0], trial.number))
 
 
-def write_front(trials, problem, folder):
-    """front.csv and front.png of the study's trials; returns the front."""
+def _state(trial):
+    state = getattr(trial, "state", None)
+    return "complete" if state is None else {"WAITING": "queued"}.get(state.name, state.name.lower())
+
+
+def _note(trial, trials):
+    """Why a trial has no figures, and the trial that ran its point again."""
+    note = trial.user_attrs.get("error", "")
+    again = [other.number for other in trials if other.user_attrs.get("retry_of") == trial.number]
+    if again:
+        note += f"; run again as trial {again[0]}"
+    return note
+
+
+def write_front(trials, problem, folder, every=None):
+    """front.csv, trials.csv and front.png of the study's trials; returns the front.
+
+    every holds all the study's trials, failed and queued ones too, for trials.csv.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     points = front(trials, problem.objectives)
@@ -698,14 +763,17 @@ def write_front(trials, problem, folder):
                              *(runs.get(stage, 0) for stage in STAGES)])
     with open(folder / "trials.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["trial", "feasible", *names, *problem.free, "runs_hand", "runs_nominal", "runs_mismatch",
-                         "stopped_at", "failed"])
-        for trial in trials:
+        writer.writerow(["trial", "state", "feasible", *names, *problem.free, "runs_hand", "runs_nominal",
+                         "runs_mismatch", "stopped_at", "failed", "note"])
+        for trial in every if every is not None else trials:
             runs = trial.user_attrs.get("runs", {})
-            writer.writerow([trial.number, trial.user_attrs.get("feasible"), *(f"{value:.6g}" for value in trial.values),
-                             *(f"{trial.params[name]:.6g}" for name in problem.free),
+            values = trial.values if trial.values is not None else [None] * len(names)
+            writer.writerow([trial.number, _state(trial), trial.user_attrs.get("feasible", ""),
+                             *("" if value is None else f"{value:.6g}" for value in values),
+                             *("" if name not in trial.params else f"{trial.params[name]:.6g}"
+                               for name in problem.free),
                              *(runs.get(stage, 0) for stage in STAGES), trial.user_attrs.get("stopped_at", ""),
-                             " ".join(trial.user_attrs.get("failed", []))])
+                             " ".join(trial.user_attrs.get("failed", [])), _note(trial, every or trials)])
     plot_front(trials, points, problem, folder / "front.png")
     return points
 
@@ -775,7 +843,7 @@ def _scaled(problem, factor):
     return point
 
 
-def hand_seeds(problem, runner, steps=5):
+def hand_seeds(problem, runner, steps=5, report=None):
     """The design point, and its searched widths scaled together to the hand model's bound.
 
     The scale is found by bisection on the hand model's least margin, between
@@ -797,12 +865,18 @@ def hand_seeds(problem, runner, steps=5):
         try:
             figures, _ = runner.hand(problem.values(_scaled(problem, factor)), corners)
         except (HandFailure, *HAND_ERRORS):
-            return None
-        return hand_margin(problem, figures)
+            found = None
+        else:
+            found = hand_margin(problem, figures)
+        if report:
+            report(f"widths times {factor:.3f}: hand margin "
+                   + ("not computed" if found is None else f"{found:.3f}"))
+        return found
 
     at_start = margin_at(1.0)
     if at_start is None or at_start < 0:
-        notes.append(f"no hand-sized seed: the hand model's least margin is {at_start} at the design point")
+        shown = "not computed" if at_start is None else f"{at_start:.3f}"
+        notes.append(f"no hand-sized seed: the hand model's least margin is {shown} at the design point")
         return seeds, notes
     values = variables_module.defaults(problem.variables, problem.design)
     low = max(problem.variables[name].min / values[name] for name in widths)
@@ -834,8 +908,22 @@ def _progress_bar(search):
         runs = trial.user_attrs.get("runs", {})
         state = "feasible" if trial.user_attrs.get("feasible") else f"stopped at {trial.user_attrs.get('stopped_at')}"
         bar.set_postfix_str(f"trial {trial.number} {state}, runs {sum(runs.values())}")
+        bar.write(trial_line(trial))
         bar.update(1)
     return bar, progress
+
+
+def trial_line(trial):
+    """One line on a finished trial for a log."""
+    runs = trial.user_attrs.get("runs", {})
+    if trial.user_attrs.get("feasible"):
+        state = "feasible"
+    else:
+        missed = trial.user_attrs.get("failed", [])
+        state = f"stopped at {trial.user_attrs.get('stopped_at') or 'the end'}"
+        if missed:
+            state += f", missed {', '.join(missed[:3])}" + (f" and {len(missed) - 3} more" if len(missed) > 3 else "")
+    return f"trial {trial.number}: {state}, {sum(runs.values())} runs"
 
 
 def front_table(points, problem):
@@ -849,16 +937,11 @@ def front_table(points, problem):
 
 
 def search_command(argv=None):
-    import argparse
-    import sys
-
-    from kotka_sizer import cli, model
-
     parser = argparse.ArgumentParser(
         prog="kotka-sizer search",
         description="Search the bounded variables for points that meet every binding row at every corner on the "
                     "schematic, seeded by the hand model, and write the front of the feasible points.")
-    cli.point_arguments(parser, SEARCH_OUT, "folder of the study, its runs and the front")
+    inputs.arguments(parser, SEARCH_OUT, "folder of the study, its runs and the front")
     parser.add_argument("--study", default="microstore", help="study name (default: microstore)")
     parser.add_argument("--storage", default=None,
                         help="database URL of the study (default: sqlite:///OUT/STUDY.db); workers on several "
@@ -870,7 +953,7 @@ def search_command(argv=None):
     if args.budget < 1:
         parser.error("--budget must be at least 1")
 
-    loaded = cli.load_point(args)
+    loaded = inputs.load(args)
     if loaded is None:
         return 2
     config, design, variables = loaded
@@ -882,33 +965,56 @@ def search_command(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    def setup(study):
-        # The agreement stop: hand and simulated figures at the first seed.
-        print("agreement of the hand model at the design point, every corner", flush=True)
-        comparisons = model.agreement(config, design, variables, config.spec.corners, out / "agreement", args.jobs)
+    notes = []
+
+    def setup():
+        print("agreement stop: the hand model against the simulation at the design point, every corner",
+              flush=True)
+        comparisons = model.agreement(config, design, variables, config.spec.corners, out / "agreement", args.jobs,
+                                      report=lambda line: print(f"  {line}", flush=True))
         stopped = model.stop_lines(comparisons)
         if stopped:
             raise SearchError("the hand model disagrees with the simulation at the design point:\n"
                               + "\n".join(stopped))
-        seeds, notes = hand_seeds(problem, runner)
-        for note in notes:
+        print(model.verdict_line(comparisons), flush=True)
+        print("seeds: the design point, and its widths scaled to the hand model's bound", flush=True)
+        seeds, found = hand_seeds(problem, runner, report=lambda line: print(f"  {line}", flush=True))
+        for note in found:
             print(f"seed: {note}", flush=True)
-        study.set_user_attr("seeds", notes)
+        notes.extend(found)
         return seeds
 
+    study = None
     try:
         search = Search(problem, args.study, out=out, storage=args.storage, seed=args.seed, budget=args.budget,
                         startup=args.startup, runner=runner, jobs=args.jobs)
         study = search.open(setup)
-        bar, progress = _progress_bar(search)
-        with bar:
-            search.work(study, progress)
-    except (SearchError, handmodel.HandModelError, model.ModelError, ngspice.RunnerError, ValueError) as error:
+        if search.removed:
+            print(search.removed)
+        if search.created:
+            study.set_user_attr("seeds", notes)
+        spent = search.spent(study)
+        if not search.created:
+            print(f"resuming study {args.study} in {search.url}: {spent} of its budget of {args.budget} trials taken")
+        if spent >= args.budget:
+            print(f"the budget of {args.budget} trials is spent, so no trial runs (a larger --budget goes on)")
+        else:
+            bar, progress = _progress_bar(search)
+            with bar:
+                search.work(study, progress)
+    except (SearchError, *model.AGREEMENT_ERRORS) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        if study is None:
+            print("interrupted before the study was stored, so the next run starts again from the agreement stop",
+                  file=sys.stderr)
+        else:
+            print("interrupted: the study keeps its finished trials, and the next run resumes it", file=sys.stderr)
+        return 130
 
     trials = search.trials()
-    points = write_front(trials, problem, out)
+    points = write_front(trials, problem, out, every=search.every_trial())
     print(front_table(points, problem), end="")
     print(f"wrote {out / 'front.csv'}, {out / 'front.png'} and {out / 'trials.csv'}")
     if not points:

@@ -1,3 +1,4 @@
+import fnmatch
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -76,6 +77,11 @@ class Config:
     spec: Spec
     benches: dict  # bench name -> deck path, relative to the root
     options: str   # [spice] options, as signoff applies them
+    name: str = ""
+
+    @property
+    def pending_path(self):
+        return self.path.parent / "pending"
 
 
 def _number(where, table, key):
@@ -213,4 +219,40 @@ def load_config(path=CONFIG, root=ROOT):
     options = data.get("spice", {}).get("options", "")
     if not isinstance(options, str):
         raise SpecError(f"{path}: [spice] options must be a string")
-    return Config(path=path, spec=spec, benches=benches, options=options)
+    name = data.get("name", path.stem)
+    if not isinstance(name, str) or not name:
+        raise SpecError(f"{path}: name must be a string")
+    return Config(path=path, spec=spec, benches=benches, options=options, name=name)
+
+
+# PENDING LIST
+
+def load_pending(path):
+    """{key: reason} of the open items; a missing file has none."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        text = path.read_text()
+    except OSError as reason:
+        raise SpecError(f"{path}: cannot read the pending list ({reason.strerror})") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not 2 <= len(key.split(":")) <= 3 or not all(key.split(":")):
+            raise SpecError(f"{path}:{number}: not a key of the form NAME:CHECK or NAME:CHECK:ITEM: {line.strip()!r}")
+        found[key] = reason.strip()
+    return found
+
+
+def pending_key(pending, config_name, row_name):
+    """The pending key under which a row of the specification stands open, or None."""
+    for key in pending:
+        parts = key.split(":")
+        if parts[1] != "spec" or not fnmatch.fnmatchcase(config_name, parts[0]):
+            continue
+        if len(parts) == 2 or fnmatch.fnmatchcase(row_name, parts[2]):
+            return key
+    return None

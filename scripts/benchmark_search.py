@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kotka_sizer import check_search, cli, search  # noqa: E402
+from kotka_sizer import check_search, inputs, search  # noqa: E402
 
 
 def bench_runs(trial):
@@ -86,11 +86,11 @@ def corners_checked(problem, runner, trials, past_seeds, checked):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    cli.point_arguments(parser, search.SEARCH_OUT / "benchmark", "folder of the studies (emptied first)")
+    inputs.arguments(parser, search.SEARCH_OUT / "benchmark", "folder of the studies (emptied first)")
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5], help="sampler seeds")
     parser.add_argument("--budget", type=int, default=check_search.BUDGET)
     args = parser.parse_args(argv)
-    loaded = cli.load_point(args)
+    loaded = inputs.load(args)
     if loaded is None:
         return 2
     config, design, variables = loaded

@@ -47,8 +47,29 @@ def test_measure_fails_a_missed_row(tmp_path, capsys):
                       '[[bench]]\nname = "write"\ndeck = "benches/write.sp"\n\n'
                       '[[spec]]\nname = "write_tight"\nfigure = "write.error_mv"\nmax = 0.02\nunit = "mV"\n')
 
-    assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out")]) == 1
+    assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out"), "--bench", "write"]) == 1
     captured = capsys.readouterr()
     assert "[7/7] " in captured.out
-    assert captured.err.splitlines()[-1] == "missed: write_tight"
+    # a binding row without a bench in the configuration is missed as well
+    assert captured.err.splitlines()[-1] == ("missed: write_tight, droop, inl, pedestal_spread, psrr, psrr_mismatch, "
+                                             "readout_settling, npn_vce")
     assert "| write_tight | at most 0.02 mV |" in captured.out
+
+    # the same misses on the configuration's pending list leave the run open
+    (tmp_path / "pending").write_text("tight:spec:write_t*   a stricter row than the write bench meets\n"
+                                      "t*:spec:*             no bench in this configuration\n")
+    assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out"), "--bench", "write"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "open: write_tight (pending as tight:spec:write_t*)" in printed
+    assert "open: npn_vce (pending as t*:spec:*)" in printed
+    assert printed[-1] == "measure: OPEN, every missed row is on the pending list"
+
+
+def test_measure_with_a_garbled_pending_list_runs_nothing(tmp_path, capsys):
+    config = tmp_path / "signoff" / "microstore.toml"
+    config.parent.mkdir()
+    config.write_text('include = "signoff/microstore.limits.toml"\n')
+    (config.parent / "pending").write_text("microstore-spec-psrr   a key without its check\n")
+    assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out")]) == 2
+    assert "pending:1: not a key of the form NAME:CHECK or NAME:CHECK:ITEM" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

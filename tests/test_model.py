@@ -92,10 +92,15 @@ def test_command_stops_on_a_disagreement(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(model, "simulate", lambda *args, **options: ({}, {}, {}))
     monkeypatch.setattr(model, "simulated_figures", lambda corner, *args: dict(agreeing))
     assert model.model_command(["--corner", "tt", "--out", str(tmp_path)]) == 0
+    judged = sum(1 for quantity in model.QUANTITIES.values() if quantity[1] is not None)
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last == f"model: every quantity agrees, {judged} comparisons within 0.5 to 2 or under their floors"
 
     agreeing["ktc_uv"] = 2.01
     assert model.model_command(["--corner", "tt", "--out", str(tmp_path)]) == 1
-    assert "disagrees: ktc_uv at tt: hand 1, simulated 2.01" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert "disagrees: ktc_uv at tt: hand 1, simulated 2.01" in captured.err
+    assert captured.out.splitlines()[-1] == f"model: 1 of {judged} comparisons are missing or lie outside 0.5 to 2"
 
 
 def test_command_refuses_an_unknown_corner(tmp_path, capsys):

@@ -353,19 +353,90 @@ def test_hand_seed_takes_a_point_the_hand_model_cannot_compute_as_a_miss(point):
     assert seeds[1]["q1_w"] / 15.7 == pytest.approx(0.6, rel=0.03)
 
 
-def test_setup_that_stops_the_study_stops_it_for_every_later_worker(point, tmp_path):
-    def disagrees(study):
-        raise search.SearchError("disagrees: write_error_mv at tt")
+@pytest.mark.parametrize("failure", [search.SearchError("disagrees: write_error_mv at tt"), KeyboardInterrupt(),
+                                     ngspice.RunnerError("ngspice exited with exit code 1")],
+                         ids=["disagreement", "interrupt", "simulator"])
+def test_setup_that_fails_leaves_no_study_and_runs_again(point, tmp_path, failure):
+    def fails():
+        raise failure
 
-    worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=2, runner=StandIn(falling_error))
-    with pytest.raises(search.SearchError, match="disagrees"):
-        worker.run(setup=disagrees)
-    with pytest.raises(search.SearchError, match="was stopped: disagrees"):
-        worker.run()
-
-
-def test_setup_gives_the_seed_points(point, tmp_path):
     worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=1, startup=3,
                            runner=StandIn(falling_error, jobs=7))
-    worker.run(setup=lambda study: [{"q1_w": 9.0, "q2_w": 4.0}])
+    with pytest.raises(type(failure)):
+        worker.run(setup=fails)
+    assert worker._stored() is None
+
+    calls = []
+
+    def gives_the_design_point():
+        calls.append(1)
+        return [{"q1_w": 15.7, "q2_w": 5.0}]
+    worker.run(setup=gives_the_design_point)
+    assert calls == [1]
+    assert worker.created and worker.trials()[0].params == {"q1_w": 15.7, "q2_w": 5.0}
+
+
+def test_study_stored_without_its_seeds_is_made_anew(point, tmp_path):
+    import optuna
+    worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=1, startup=3,
+                           runner=StandIn(falling_error, jobs=7))
+    # what a first run of an earlier version left when it was killed during its agreement stop
+    spoiled = optuna.create_study(study_name="study", storage=worker.storage, directions=["minimize"])
+    spoiled.set_user_attr("problem", worker.problem.signature())
+    spoiled.set_user_attr("seed", 5)
+
+    worker.run(setup=lambda: [{"q1_w": 15.7, "q2_w": 5.0}])
+    assert worker.removed == "study study held no queued seeds and was made anew"
+    assert worker.trials()[0].params == {"q1_w": 15.7, "q2_w": 5.0}
+
+
+def test_setup_runs_only_for_a_new_study(point, tmp_path):
+    worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=2, startup=3,
+                           runner=StandIn(falling_error, jobs=7))
+    worker.run(setup=lambda: [{"q1_w": 9.0, "q2_w": 4.0}])
+    assert worker.created
+
+    def must_not_run():
+        raise AssertionError("setup of a stored study")
+    worker.run(setup=must_not_run)
+    assert not worker.created
     assert worker.trials()[0].params == {"q1_w": 9.0, "q2_w": 4.0}
+
+
+def test_trial_whose_runs_cannot_be_made_goes_back_into_the_queue(point, tmp_path):
+    class Broken(StandIn):
+        def runs(self, number, values, keys):
+            raise ngspice.RunnerError("ngspice made no progress for 1 s (no CPU time used) and was ended")
+
+    worker = search.Search(problem_of(point), "study", out=tmp_path, seed=5, budget=2, startup=3,
+                           seeds=[{"q1_w": 15.7, "q2_w": 5.0}], runner=Broken(falling_error, jobs=7))
+    with pytest.raises(search.SearchError, match="trial 0: ngspice made no progress"):
+        worker.run()
+
+    worker.runner = StandIn(falling_error, jobs=7)
+    worker.run()
+    every = worker.every_trial()
+    assert [trial.state.name for trial in every] == ["FAIL", "COMPLETE", "COMPLETE"]
+    assert every[1].params == {"q1_w": 15.7, "q2_w": 5.0} and every[1].user_attrs["retry_of"] == 0
+
+    search.write_front(worker.trials(), worker.problem, tmp_path, every=every)
+    with open(tmp_path / "trials.csv") as stream:
+        lines = list(search.csv.DictReader(stream))
+    assert [line["trial"] for line in lines] == ["0", "1", "2"]
+    assert lines[0]["state"] == "fail"
+    assert lines[0]["note"] == ("ngspice made no progress for 1 s (no CPU time used) and was ended; "
+                                "run again as trial 1")
+
+
+def test_resumed_study_with_its_budget_spent_says_so(point, tmp_path, capsys):
+    config, design, variables = point
+    problem = search.Problem(config, design, variables, tuple(variables), search.evaluate.templates_of(config),
+                             hand=False)
+    search.Search(problem, "microstore", out=tmp_path, seed=1, budget=1, seeds=[{}],
+                  runner=StandIn(lambda *args: {})).run()
+
+    assert search.search_command(["--out", str(tmp_path), "--budget", "1"]) == 0
+    printed = capsys.readouterr().out
+    assert f"resuming study microstore in sqlite:///{tmp_path / 'microstore.db'}: 1 of its budget of 1" in printed
+    assert "the budget of 1 trials is spent, so no trial runs (a larger --budget goes on)" in printed
+    assert "no feasible point in 1 trials" in printed

@@ -100,3 +100,37 @@ def test_own_row_on_an_unknown_corner(tmp_path):
                       '[[spec]]\nname = "x"\nfigure = "write.x"\nmax = 1\ncorners = ["nocorner"]\n')
     with pytest.raises(SpecError, match=re.escape(f"{config}: row 'x': corners not in the specification")):
         spec.load_config(config)
+
+
+# PENDING LIST
+
+def test_pending_rows_of_the_specification(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# OPEN\n\nmicrostore:spec:psrr*   unmet\nkotka:tool:front   not built\n"
+                    "micro*:spec:npn_vce    no bench\nmicrostore:drc   tool: seen\n")
+    pending = spec.load_pending(path)
+    assert list(pending) == ["microstore:spec:psrr*", "kotka:tool:front", "micro*:spec:npn_vce", "microstore:drc"]
+    assert pending["microstore:spec:psrr*"] == "unmet"
+    assert spec.pending_key(pending, "microstore", "psrr_mismatch_corners") == "microstore:spec:psrr*"
+    assert spec.pending_key(pending, "microstore", "npn_vce") == "micro*:spec:npn_vce"
+    assert spec.pending_key(pending, "microstore", "write_error") is None
+    assert spec.pending_key(pending, "other", "psrr") is None
+    assert spec.pending_key({"microstore:spec": ""}, "microstore", "droop") == "microstore:spec"
+
+
+def test_missing_pending_list_has_no_rows(tmp_path):
+    assert spec.load_pending(tmp_path / "pending") == {}
+
+
+@pytest.mark.parametrize("line", ["psrr unmet", "microstore::psrr unmet", "a:b:c:d unmet"])
+def test_garbled_pending_row_fails(tmp_path, line):
+    path = tmp_path / "pending"
+    path.write_text(f"microstore:spec:droop   fine\n{line}\n")
+    with pytest.raises(SpecError, match="pending:2: not a key"):
+        spec.load_pending(path)
+
+
+def test_configuration_name_and_its_pending_list():
+    config = spec.load_config()
+    assert config.name == "microstore"
+    assert config.pending_path == ROOT / "signoff" / "pending"
