@@ -11,9 +11,32 @@ make          # netlists, layouts and sign-off
 make test     # the project's tests
 ```
 
-Both make their own Python environment in `build/venv` on first use. `make measure` runs every bench that has a template at every corner of the specification on the schematic, and writes the measure table to `build/measure/` (`table.md` and `table.csv`, with the margin of each row). It prints each run as it finishes and exits non-zero when a row that gates is missed or has no figure. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, writes `build/model/table.md`, `summary.md`, `hand.md` and `table.csv`, and exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`.
+Both make their own Python environment in `build/venv` on first use. The make targets:
 
-`make search` (`kotka-sizer search`) runs the search on the schematic benches with a budget of `SEARCH_BUDGET` trials (40 unless given), after the hand model's agreement stop at the design point, and writes `build/search/front.csv`, `front.png` and `trials.csv`. Its study is kept in `build/search/microstore.db`, so a second run resumes it, and `--storage` takes any database URL that SQLAlchemy reads, so workers on several machines can share one study. `make check-search` runs a short fixed-seed search on the single-cell write bench and reruns its best point at every corner; signoff runs it as the check of the typical-only fault. `make benchmark-search` counts the bench runs until the first corner-complete feasible point for this search and for a typical-first one (`doc/benchmarks.md`).
+| Target | Writes | Time on four cores | Ends today with |
+|---|---|---|---|
+| `make` | the netlists, `build/rendered/`, the layouts and `build/signoff/microstore/` | about 15 min | `SIGNOFF OPEN`: psrr, psrr_mismatch, psrr_mismatch_corners and npn_vce are on the pending list |
+| `make test` | nothing outside pytest's temporary folders | 2.5 min | every test passing |
+| `make netlists` | `cells/` and `benches/` from `design/chosen.toml` | 1 s | the files written |
+| `make rendered` | the same into `build/rendered/`, which signoff holds equal to the committed files | 1 s | the files written |
+| `make layout` | `build/gds/ms_cell.gds`, `ms_ref.gds` and `ms_tile.gds` | 9 s | the three cells drawn |
+| `make shield-rule` | nothing, it prints its verdict | 1 s | clean |
+| `make measure` | `build/measure/table.md`, `table.csv` and the run folders | 65 s | OPEN: psrr missed (28.4 dB at ss_cold) and npn_vce without a bench, both pending |
+| `make model` | `build/model/table.md`, `summary.md`, `hand.md` and `table.csv` | 45 s | every quantity agrees |
+| `make search` | `build/search/microstore.db`, `front.csv`, `front.png` and `trials.csv` | about 8 min, from a 4-trial run of 84 s | an empty front, because every trial misses npn_vce, which has no bench, and psrr |
+| `make check-search` | `build/search/check/` | 49 s | the best point meets write_error at every corner |
+| `make benchmark` | nothing, it prints its table | 52 s, on one core of its own | both ways print equal figures |
+| `make benchmark-search` | `build/search/benchmark/` | 5 min | the counts of `doc/benchmarks.md` |
+| `make mismatch-time` | `build/mismatch/` | 8 to 10 min | both mismatch benches timed, the psrr rows unmet |
+| `make montecarlo` | `build/montecarlo/pedestal.md` and `psrr.md` | not timed here | the spread and the worst sample of each corner |
+
+The times were taken with `taskset` on cores 4 to 7 of this machine (`make test` on cores 0 to 3), on the work tree that became commits 296b52f to 74191e0. `make`'s time is that of the `signoff run` step of `.ci/run` on commit 513d438 (876 s), `make benchmark-search` took 291 s on commit fdeecc3, and `make mismatch-time` 500 to 599 s on the commits of `doc/benchmarks.md`.
+
+`make measure` runs every bench that has a template at every corner of the specification on the schematic, prints each run as it finishes and writes the measure table with the margin of each row. Like `signoff run`, it ends OPEN and exits 0 when every missed binding row stands on `signoff/pending` (a row without a bench counts as missed), and it exits non-zero when a missed row is not listed. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, prints each stage and run, and ends with one line that says whether every quantity agrees. It exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes.
+
+`make search` (`kotka-sizer search`) runs the search on the schematic benches with a budget of `SEARCH_BUDGET` trials (40 unless given), after the hand model's agreement stop at the design point. Its study is kept in `build/search/microstore.db` and is stored only once the agreement stop has passed and the seed points are queued, so a second run resumes it and a first run that was stopped starts again from the agreement stop. `--storage` takes any database URL that SQLAlchemy reads, so workers on several machines can share one study. `make check-search` runs a short fixed-seed search on the single-cell write bench and reruns its best point at every corner; signoff runs it as the check of the typical-only fault. `make benchmark-search` counts the bench runs until the first corner-complete feasible point for this search and for a typical-first one (`doc/benchmarks.md`).
+
+Every command that runs a design point first checks that ngspice is on the path and that the kit's model libraries and OSDI files are under `$PDK_ROOT/ihp-sg13g2`, and names what is missing before any run.
 
 The project needs these tools on the machine:
 
@@ -26,7 +49,7 @@ The project draws on libraries of the field rather than code of its own, and lea
 
 The search runs on Optuna rather than pymoo. Both handle constraints: pymoo through the constrained domination of its genetic algorithms, Optuna through a constraint value a row that its TPE sampler reads, preferring feasible trials and ranking infeasible ones by their violation. Optuna keeps a study in any SQLAlchemy database, so a stopped search resumes and several workers share one study, and its ask-and-tell interface lets a trial run in stages that stop at the first miss. pymoo keeps its population in memory, so storage, resumption and shared work would have been our own code, and a genetic population of some tens of points a generation is large against the tens of trials that the tile's benches allow. matplotlib draws the front and tqdm shows the search's progress.
 
-`.ci/run` is the CI job. It checks the tools, builds every netlist and layout from source, runs the shield and guard-ring rule on the tile (`make shield-rule`), runs `make test` and `make check-search`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time. signoff runs `make check-search` again on a copy with the typical-only fault planted.
+`.ci/run` is the CI job. It checks the tools, renders every netlist into `build/rendered/` and builds every layout from source, runs the shield and guard-ring rule on the tile (`make shield-rule`), runs `make test` and `make check-search`, prints `signoff/pending` and runs `signoff run signoff/microstore.toml` whole, with each step's time. signoff runs `make check-search` again on a copy with the typical-only fault planted.
 
 ## Where things are
 
@@ -35,7 +58,7 @@ The search runs on Optuna rather than pymoo. Both handle constraints: pymoo thro
 | `design/chosen.toml` | the chosen sizes and bias of every device, the one source of sizes for schematic, bench and layout |
 | `design/variables.toml` | the bounded variables of the search, each naming the entries of `chosen.toml` that it sets |
 | `templates/` | Jinja2 templates of the cell schematics and the benches, with the shared device under test (`dut.j2`) and the figure computations (`figures.j2`) |
-| `kotka_sizer/` | the tool: design point reader (`design.py`), specification reader (`spec.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), Monte Carlo report (`montecarlo.py`), device sweeps (`sweeps.py`), hand model (`handmodel.py`) and its agreement stop (`model.py`), supply rejection path by path (`psrr_paths.py`), search (`search.py`) and its own check (`check_search.py`), command line (`cli.py`) |
+| `kotka_sizer/` | the tool: design point reader (`design.py`), specification and pending-list reader (`spec.py`), the options and inputs that every command shares (`inputs.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), Monte Carlo report (`montecarlo.py`), device sweeps (`sweeps.py`), hand model (`handmodel.py`) and its agreement stop (`model.py`), supply rejection path by path (`psrr_paths.py`), search (`search.py`) and its own check (`check_search.py`), command line (`cli.py`) |
 | `scripts/hand_levers.py`, `scripts/path_table.py` | the lever table and the path table of `doc/hand_model.md` |
 | `scripts/benchmark_batch.py` | the batch runner against one ngspice process a candidate (`make benchmark`, results in `doc/benchmarks.md`) |
 | `scripts/benchmark_search.py` | the search against a typical-first search on the own check's problem (`make benchmark-search`, results in `doc/benchmarks.md`) |
@@ -54,6 +77,6 @@ The search runs on Optuna rather than pymoo. Both handle constraints: pymoo thro
 
 ## The batch runner
 
-The tool runs a bench for many candidates at once. Each corner, and each mismatch sample on the kit's `_mismatch` sections with `.option seed=N`, is one ngspice process in its own run folder with one thread, and the processes share the usable cores. The cell and the bench circuit are rendered once with every variable as an ngspice parameter, so the process reads the model libraries once. Before each candidate it destroys the old plots, sets every parameter with `alterparam` and resets. The bench's `.control` lines are rendered at each candidate's values. A candidate fails on any error or abort text, unparsed output, a crash or a missing new plot, and then the rest of the batch goes on in a fresh process.
+The tool runs a bench for many candidates at once. Each corner, and each mismatch sample on the kit's `_mismatch` sections with `.option seed=N`, is one ngspice process in its own run folder with one thread, and the processes share the usable cores. The cell and the bench circuit are rendered once with every variable as an ngspice parameter, so the process reads the model libraries once. Before each candidate it destroys the old plots, sets every parameter with `alterparam` and resets. The bench's `.control` lines are rendered at each candidate's values. A candidate fails on any error or abort text, unparsed output, a crash or a missing new plot, and then the rest of the batch goes on in a fresh process. A process that uses no CPU time for 120 s (asleep at a prompt or blocked) is ended, and the runs still queued are not started, so a hung simulator stops a command with one message that names it and its run folder. Because a run that computes always uses CPU time, the guard cannot end a slow run on a loaded machine. ngspice reads no standard input and writes its output straight to the run folder's log.
 
-`make netlists` renders `cells/` and `benches/` from `design/chosen.toml`. A test fails when the committed files differ from a fresh rendering, so run it after every change of the design point.
+`make netlists` renders `cells/` and `benches/` from `design/chosen.toml`, so run it after every change of the design point. `make rendered` writes the same files into `build/rendered/`, and signoff's `rebuilt` check holds the committed files equal to them.

@@ -12,6 +12,14 @@ Each trial is one candidate, judged in three stages that stop at the first miss,
 
 A row that no bench measures, a run that fails (any error text from ngspice, a crash, an unparsed line) and a run that prints no figure for the row count as violated. Every run has a fixed count of time points (`STEP_LIMITS`, about ten times the most that each bench took at the chosen point over the seven corners). A run that reaches it is stopped by ngspice (`stop after N`, set after each candidate's `reset`) and counts as failed, even when its last point is the Nth, so a run that does not converge cannot hang the search. Each trial records its runs by stage, the rows and corners it missed, its figures and the reasons.
 
+Some failures say nothing of the candidate, and they stop the search instead of marking the point infeasible:
+
+- a deck that never reaches its first candidate, because every process loads the bench at the design point's values and takes the candidate's by `alterparam` after that (a simulator that exits with an error, a missing model file);
+- a simulator that stops making progress. The batch runner ends a process that has used no CPU time for 120 s and stops the batches still queued. A run that computes always uses CPU time, however slow or loaded the machine, so this guard can end only a process that sleeps or waits (at a prompt, on a lock) and never changes the verdict of a run that works;
+- an interrupt (Ctrl-C).
+
+The trial is then marked failed with the reason, and its point goes back into the queue under a new number, so the next run evaluates the same point first. A seed point is never lost this way.
+
 The buffer bench does not exist yet, so the `npn_vce` row cannot be measured and every candidate of the full search is infeasible until it does. The stages still run the other rows, so the search learns their margins, and the front stays empty.
 
 ## Objectives
@@ -28,16 +36,18 @@ The constraints that the sampler sees are one value a row: the row's least norma
 
 ## Seeds and the agreement stop
 
-A new study first runs the agreement stop of `kotka-sizer model` at the design point at every corner (`build/search/agreement/`). If any simulated figure lies outside 0.5 to 2 times the hand figure, the study is marked stopped with both figures printed, and no trial runs. The first trials are the hand model's seed points:
+A new study first runs the agreement stop of `kotka-sizer model` at the design point at every corner (`build/search/agreement/`). If any simulated figure lies outside 0.5 to 2 times the hand figure, the search stops with both figures printed, and no trial runs. The study is stored only after the stop has passed and its seed points are queued, all under the file lock. A first run that fails, is interrupted or is killed before that leaves no study, and the next run starts again from the agreement stop. A study stored by an earlier version of the tool without its seeds (it made the study before the stop) is removed and made anew, with a line that says so. The first trials are the hand model's seed points:
 
 - the design point of `design/chosen.toml`;
 - the searched widths of the design point scaled together to the hand model's bound, found by bisection (five halvings) on the hand model's least margin between the widths' lower bounds and the design point. Where the design point itself fails by hand, as the supply rejection does today, this seed is left out and the log says so.
 
 ## The study
 
-The study is kept in SQLite (`build/search/<study>.db`) unless `--storage` names another database URL, so a stopped search resumes where it stopped and several workers can share one study. The budget is a count of trials. Each trial has its own sampler seed, made of the study's seed and the trial's number, so a study that is stopped and resumed draws the same candidates as one run through (a test holds this). Workers take trials under a file lock beside the SQLite file, so two workers never take the same trial or run past the budget. A trial left running by a worker of the same machine that has died goes back into the queue with its candidate. On a database server there is no lock, so at the very end of the budget each further worker may run one trial more, and the server's driver for SQLAlchemy (psycopg2 for PostgreSQL, say) must be installed by hand, because the project installs none. Only SQLite was run here.
+The study is kept in SQLite (`build/search/<study>.db`) unless `--storage` names another database URL, so a stopped search resumes where it stopped and several workers can share one study. The budget is a count of trials. Each trial has its own sampler seed, made of the study's seed and the trial's number, so a study that is stopped and resumed draws the same candidates as one run through (a test holds this). Workers take trials under a file lock beside the SQLite file, so two workers never take the same trial or run past the budget. A trial left running by a worker of the same machine that has died goes back into the queue with its candidate. On a database server there is no lock, so at the very end of the budget each further worker may run one trial more, and the server's driver for SQLAlchemy (psycopg2 for PostgreSQL, say) must be installed by hand, because the project installs none. Without the lock, a second worker that starts while the first is storing a new study could find it before its seeds are queued and remove it, so on a server the first worker is started alone. Only SQLite was run here.
 
-At the end, the worker writes `front.csv` (the feasible trials that no other feasible trial dominates), `trials.csv` (every trial with its runs, stage and misses) and `front.png`, and prints the front. With no feasible trial it says so and names the rows and corners missed most often.
+The command prints each stage as it runs: every bench run of the agreement stop, the hand margin at each step of the seed bisection, and one line a trial with the stage that stopped it and the rows it missed. A resumed study prints how much of its budget is taken, and one whose budget is spent says that no trial runs.
+
+At the end, the worker writes `front.csv` (the feasible trials that no other feasible trial dominates), `trials.csv` (every trial in any state, with its runs, stage and misses, and for a failed trial its reason and the trial that ran its point again) and `front.png`, and prints the front. With no feasible trial it says so and names the rows and corners missed most often.
 
 ## The own check and the typical-only fault
 
