@@ -376,8 +376,12 @@ minor points. Each is tracked below with the test or run that covers it.
      - ``benches/write.sp`` on the extracted tile: worst write error
        0.0828 mV (fs_cold) in the ``signoff run`` of the ``.ci/run`` of
        commit 9568d76. The INL and pedestal-position benches on the tile
-       and the buffer bench are not built yet (``kotka:stretch:buffer``,
-       ``microstore:spec:npn_vce``).
+       are not built yet. ``benches/buffer.sp`` drives the extracted tile's
+       line from the npn13G2 buffer with each row's own PHIF kicking it:
+       every written cell ended within 0.19 mV of the line at the end of its
+       gate at the seven corners (``signoff sim`` of the buffer bench,
+       ``doc/buffer.md``). The buffer has no layout, so ``npn_vce`` stays
+       open.
    * - Fault 2. The CI time budget did not close
      - Every bench gives TMAX and uses KLU, chosen by one run at tt against a
        ten times smaller TMAX (``scripts/compare_step.py``, with its runs in

@@ -15,8 +15,13 @@ KITS = {
         "sg13_hv_nmos": {"w": (0.30, 10.0), "l": (0.45, 10.0)},
         "sg13_hv_pmos": {"w": (0.30, 10.0), "l": (0.40, 10.0)},
         "cap_cmim": {"w": (1.14, 73.0), "l": (1.14, 73.0)},
+        "rppd": {"w": (0.5, 10.0), "l": (0.5, 100.0)},
+        "npn13G2": {"nx": (1, 10)},
     },
 }
+
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_pmos": "pmos",
+         "cap_cmim": "cap", "rppd": "res", "npn13G2": "npn"}
 
 # Every device of the storage cell, with the model kind it must have.
 CELL_DEVICES = {
@@ -29,10 +34,14 @@ OPTIONAL = {"Q2D"}  # width 0 leaves the device out
 
 # Devices that the tile places once at its edge, not in every cell.
 EDGE_DEVICES = {"QSINK": "nmos"}
-DEVICES = CELL_DEVICES | EDGE_DEVICES
+
+# The write-line buffer: the npn follower, its base resistor, the mirror sink
+# and the sink's diode.
+BUFFER_DEVICES = {"QB": "npn", "RB": "res", "QBS": "nmos", "QBD": "nmos"}
+DEVICES = CELL_DEVICES | EDGE_DEVICES | BUFFER_DEVICES
 
 SECTIONS = {
-    "bias": ("vlo", "follower_ua", "sink_ua"),
+    "bias": ("vlo", "follower_ua", "sink_ua", "buffer_ua"),
     "timing": ("row_gate_ns", "row_gap_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns"),
 }
 
@@ -73,16 +82,18 @@ def _check_device(path, name, kind, entry, ranges):
     model = entry.get("model")
     if model not in ranges:
         raise DesignError(f"{where}: model {model!r} is not a device of this kit")
-    if kind not in model:
+    if KINDS[model] != kind:
         raise DesignError(f"{where}: model {model} is not a {kind}")
-    known = {"model", "w", "l"} | ({"ng"} if kind != "cap" else set())
+    if kind == "npn":
+        return _check_npn(where, entry, ranges[model])
+    known = {"model", "w", "l"} | ({"ng"} if kind in ("nmos", "pmos") else set())
     extra = set(entry) - known
     if extra:
         raise DesignError(f"{where}: unknown keys {sorted(extra)}")
     w = number(where, entry, "w")
     l = number(where, entry, "l")
     ng = 1
-    if kind != "cap":
+    if kind in ("nmos", "pmos"):
         ng = entry.get("ng")
         if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
             raise DesignError(f"{where}: 'ng' must be a whole number of at least 1, found {ng!r}")
@@ -100,6 +111,17 @@ def _check_device(path, name, kind, entry, ranges):
     if not lmin <= l <= lmax:
         raise DesignError(f"{where}: length {l:g} um is outside the kit's {lmin:g} to {lmax:g} um for {model}")
     return {"model": model, "w": w, "l": l, "ng": ng}
+
+
+def _check_npn(where, entry, ranges):
+    extra = set(entry) - {"model", "nx"}
+    if extra:
+        raise DesignError(f"{where}: unknown keys {sorted(extra)}")
+    nx = entry.get("nx")
+    low, high = ranges["nx"]
+    if isinstance(nx, bool) or not isinstance(nx, int) or not low <= nx <= high:
+        raise DesignError(f"{where}: 'nx' must be a whole number of emitters from {low} to {high}, found {nx!r}")
+    return {"model": entry["model"], "nx": nx}
 
 
 def _table(path, data, section, keys):
@@ -138,6 +160,14 @@ def _tile(path, data, taken):
     return names
 
 
+def _buffer(path, data, taken):
+    table, where = _table(path, data, "buffer", ("cell",))
+    name = table.get("cell")
+    if not isinstance(name, str) or not name.isidentifier() or name in taken:
+        raise DesignError(f"{where}: 'cell' must name the buffer apart from {', '.join(taken)}, found {name!r}")
+    return {"cell": name}
+
+
 def read_toml(path, error, what):
     """A TOML file, or the given error naming the file."""
     try:
@@ -172,8 +202,9 @@ def load(path=CHOSEN):
                for name, kind in DEVICES.items()}
 
     reference = _reference(path, data, cell)
-    design = {"kit": kit, "cell": cell, "device": checked, "reference": reference,
-              "tile": _tile(path, data, [cell, reference["cell"]])}
+    tile = _tile(path, data, [cell, reference["cell"]])
+    design = {"kit": kit, "cell": cell, "device": checked, "reference": reference, "tile": tile,
+              "buffer": _buffer(path, data, [cell, reference["cell"], tile["cell"], tile["dummy"]])}
     for section, keys in SECTIONS.items():
         table = data.get(section)
         if not isinstance(table, dict):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotka_sizer import netlist, ngspice
+from kotka_sizer import netlist, ngspice, vce
 from kotka_sizer import variables as variables_module
 
 
@@ -10,6 +10,11 @@ class Bench:
     name: str
     template: str
     circuit: str  # parametric, rendered once
+    npn: tuple = ()  # instance paths of the npn13G2 that it holds
+
+    def checked(self, result):
+        """A run's result, failed when the bench holds an npn13G2 and the run lacks its VCE figures."""
+        return vce.check(result, self.npn)
 
 
 def templates_of(config):
@@ -32,8 +37,12 @@ def prepare(config, design, variables, templates=None):
     benches = {}
     for name, template in (templates if templates is not None else templates_of(config)).items():
         circuit, _ = netlist.split_deck(netlist.render(parametric, template))
-        benches[name] = Bench(name, template, circuit)
-    variables_module.check_used(variables, [cell] + [bench.circuit for bench in benches.values()])
+        benches[name] = Bench(name, template, circuit, tuple(vce.devices(circuit, cell)))
+    # A variable may move only benches that this run leaves out (the buffer's
+    # current moves only the buffer bench), so every bench template counts.
+    others = [netlist.render(parametric, template) for template in netlist.bench_templates()
+              if template not in {bench.template for bench in benches.values()}]
+    variables_module.check_used(variables, [cell] + [bench.circuit for bench in benches.values()] + others)
     return cell, benches
 
 
@@ -70,4 +79,10 @@ def evaluate(config, design, variables, candidates, folder, bench_names=None, co
                 batch = ngspice.Batch(where, bench.circuit, cell, corner, defaults, sample=sample,
                                       options=config.options, ngspice=ngspice_command)
                 jobs.append(((name, corner.name, sample), batch, runs))
-    return ngspice.run_batches(jobs, jobs_at_once, progress)
+
+    def checked(done, total, key, results):
+        for result in results:
+            benches[key[0]].checked(result)
+        if progress:
+            progress(done, total, key, results)
+    return ngspice.run_batches(jobs, jobs_at_once, checked)

@@ -31,3 +31,19 @@ def load(args, simulator=True):
         print(f"error: {error}", file=sys.stderr)
         return None
     return config, chosen, variables
+
+
+def corner_argument(parser):
+    parser.add_argument("--corner", action="append", default=None, help="run only this corner (repeat for more)")
+
+
+def corners(config, names):
+    """The corners that --corner names, or every corner without it; None after printing an unknown name."""
+    found = config.spec.corners
+    if not names:
+        return found
+    unknown = sorted(set(names) - {corner.name for corner in found})
+    if unknown:
+        print(f"error: no corner named {', '.join(unknown)}", file=sys.stderr)
+        return None
+    return [corner for corner in found if corner.name in names]

@@ -368,20 +368,16 @@ def model_command(argv=None):
         description="Run the hand model of a design point at every corner, simulate the same quantities on the "
                     "schematic, and stop when any simulated figure lies outside 0.5 to 2 times the hand figure.")
     inputs.arguments(parser, MODEL_OUT, "folder of the sweeps, the runs and the table")
-    parser.add_argument("--corner", action="append", default=None, help="run only this corner (repeat for more)")
+    inputs.corner_argument(parser)
     args = parser.parse_args(argv)
 
     loaded = inputs.load(args)
     if loaded is None:
         return 2
     config, design, variables = loaded
-    corners = config.spec.corners
-    if args.corner:
-        unknown = sorted(set(args.corner) - {corner.name for corner in corners})
-        if unknown:
-            print(f"error: no corner named {', '.join(unknown)}", file=sys.stderr)
-            return 2
-        corners = [corner for corner in corners if corner.name in args.corner]
+    corners = inputs.corners(config, args.corner)
+    if corners is None:
+        return 2
     out = Path(args.out)
 
     try:

@@ -12,13 +12,15 @@ TEMPLATES = design_module.ROOT / "templates"
 CELL_TEMPLATE = "storage_cell.sp.j2"
 REFERENCE_TEMPLATE = "reference_cell.sp.j2"
 TILE_TEMPLATE = "tile.sp.j2"
-CELL_TEMPLATES = (CELL_TEMPLATE, REFERENCE_TEMPLATE, TILE_TEMPLATE)
+BUFFER_TEMPLATE = "line_buffer.sp.j2"
+CELL_TEMPLATES = (CELL_TEMPLATE, REFERENCE_TEMPLATE, TILE_TEMPLATE, BUFFER_TEMPLATE)
 
 # template, output path relative to the root ({cell}, {reference} and {tile} are the cells' names)
 RENDERED = [
     (CELL_TEMPLATE, "cells/{cell}.spice"),
     (REFERENCE_TEMPLATE, "cells/{reference}.spice"),
     (TILE_TEMPLATE, "cells/{tile}.spice"),
+    (BUFFER_TEMPLATE, "cells/{buffer}.spice"),
     ("write.sp.j2", "benches/write.sp"),
     ("boundary.sp.j2", "benches/boundary.sp"),
     ("droop.sp.j2", "benches/droop.sp"),
@@ -26,6 +28,7 @@ RENDERED = [
     ("readout.sp.j2", "benches/readout.sp"),
     ("pedestal.sp.j2", "benches/pedestal.sp"),
     ("psrr.sp.j2", "benches/psrr.sp"),
+    ("buffer.sp.j2", "benches/buffer.sp"),
 ]
 
 
@@ -199,6 +202,11 @@ def split_deck(text):
     return "\n".join(circuit[:-1]) + "\n", commands
 
 
+def bench_templates():
+    """The template of every bench deck that the project renders."""
+    return [template_name for template_name, _ in RENDERED if template_name not in CELL_TEMPLATES]
+
+
 def bench_template(deck):
     """The template that renders a bench deck, or None for a deck that is not rendered."""
     for template_name, output in RENDERED:
@@ -212,7 +220,7 @@ def render_all(chosen=design_module.CHOSEN, root=design_module.ROOT, template_di
     written = []
     for template_name, output in RENDERED:
         path = Path(root) / output.format(cell=design["cell"], reference=design["reference"]["cell"],
-                                          tile=design["tile"]["cell"])
+                                          tile=design["tile"]["cell"], buffer=design["buffer"]["cell"])
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(render(design, template_name, template_dir))
         written.append(path)

@@ -34,8 +34,10 @@ HAND_BAND = (0.5, 2.0)
 # Time points a run may take before it counts as failed: about ten times the
 # most that each bench took at the chosen point over the seven corners on the
 # schematic (kotka-sizer measure on commit bead282: write 670, boundary 341,
-# droop 4001, inl 26796, readout 6913, pedestal 916, psrr 578).
+# droop 4001, inl 26796, readout 6913, pedestal 916, psrr 578; buffer 994 on
+# the work tree of its first sizing).
 STEP_LIMITS = {
+    "buffer": 10000,
     "write": 7000,
     "boundary": 3500,
     "droop": 40000,
@@ -284,7 +286,7 @@ class Runner:
                                                                           bench, values))
             jobs.append(((bench_name, corner_name, sample), batch, [candidate]))
         outcome = ngspice.run_batches(jobs, self.jobs)
-        found = {key: results[0] for key, results in outcome.items()}
+        found = {key: self.benches[key[0]].checked(results[0]) for key, results in outcome.items()}
         # The deck loads at the design point's values and takes the
         # candidate's after that, so a load failure says nothing of the point.
         for (bench_name, corner_name, sample), result in found.items():

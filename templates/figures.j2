@@ -4,12 +4,13 @@
 
 {#- Settling of a read: time from the select edge until the expression stays
     within 1/512 of its own step, taken from the value at the select edge to
-    the value at the end of the window. Sets NAME_ns. #}
-{%- macro settle(name, expression, select, end) -%}
+    the value at the end of the window, or within band (V) where one is given.
+    Sets NAME_ns. #}
+{%- macro settle(name, expression, select, end, band=None) -%}
 meas tran {{ name }}_start find {{ expression }} at={{ ns(select) }}
 meas tran {{ name }}_final find {{ expression }} at={{ ns(end) }}
 let {{ name }}_step = {{ name }}_final - {{ name }}_start
-let {{ name }}_band = abs({{ name }}_step) / 512
+let {{ name }}_band = {{ "abs(%s_step) / 512" % name if band is none else band }}
 let {{ name }}_outside = (time ge {{ ns(select) }}) and (time le {{ ns(end) }}) and (abs({{ expression }} - {{ name }}_final) gt {{ name }}_band)
 let {{ name }}_ns = 1e9 * (vecmax({{ name }}_outside * time) - {{ ns(select) }})
 {%- endmacro %}

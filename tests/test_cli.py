@@ -14,7 +14,8 @@ def test_measure_two_benches_at_every_corner(tmp_path, capsys):
     assert "[14/14] " in printed
     assert "| write_error | at most 0.4 mV |" in printed
     assert "not measured: droop (bench droop not run)" in printed
-    assert "not measured: npn_vce (no bench buffer)" in printed
+    assert "not measured: npn_vce (bench buffer not run)" in printed
+    assert "not measured: array_current (no bench array)" in printed
     with (tmp_path / "table.csv").open() as handle:
         lines = list(csv.DictReader(handle))
     for row in ("write_error", "column_boundary"):

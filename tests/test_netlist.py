@@ -95,22 +95,37 @@ def test_q2d_follows_its_width(tmp_path):
 
 # KIT RANGES
 
-@pytest.mark.parametrize("model", sorted(design_module.KITS["ihp-sg13g2"]))
-@pytest.mark.parametrize("key", ["w", "l"])
+RANGES = design_module.KITS["ihp-sg13g2"]
+
+
+@pytest.mark.parametrize("model, key", [(model, key) for model in sorted(RANGES) for key in RANGES[model]])
 def test_kit_range_edges(model, key):
-    kind = "cap" if model.startswith("cap") else model.split("_")[-1]
-    ranges = design_module.KITS["ihp-sg13g2"]
-    low, high = ranges[model][key]
-    inside = {name: round(sum(bounds) / 2, 2) for name, bounds in ranges[model].items()}
-    for value, fits in ((low, True), (high, True), (round(low - 0.01, 2), False), (round(high + 0.01, 2), False)):
+    kind = design_module.KINDS[model]
+    low, high = RANGES[model][key]
+    step = 1 if key == "nx" else 0.01
+    inside = {name: round(sum(bounds) / 2, 2) if name != "nx" else low for name, bounds in RANGES[model].items()}
+    message = "must be a whole number of emitters" if key == "nx" else "outside the kit's"
+    for value, fits in ((low, True), (high, True), (round(low - step, 2), False), (round(high + step, 2), False)):
         entry = dict(inside, model=model, **{key: value})
-        if kind != "cap":
+        if kind in ("nmos", "pmos"):
             entry["ng"] = 1
         if fits:
-            design_module._check_device("case", "Q", kind, entry, ranges)
+            design_module._check_device("case", "Q", kind, entry, RANGES)
         else:
-            with pytest.raises(DesignError, match="outside the kit's"):
-                design_module._check_device("case", "Q", kind, entry, ranges)
+            with pytest.raises(DesignError, match=message):
+                design_module._check_device("case", "Q", kind, entry, RANGES)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"model": "npn13G2", "nx": 1.5}, "'nx' must be a whole number of emitters from 1 to 10, found 1.5"),
+    ({"model": "npn13G2", "nx": 1, "w": 1.0}, r"unknown keys \['w'\]"),
+    ({"model": "rppd", "w": 1.0, "l": 0.5, "ng": 2}, r"unknown keys \['ng'\]"),
+    ({"model": "sg13_lv_nmos", "w": 1.0, "l": 0.5, "ng": 1}, "model sg13_lv_nmos is not a npn"),
+])
+def test_buffer_device_entries(entry, message):
+    kind = "res" if entry["model"] == "rppd" else "npn"
+    with pytest.raises(DesignError, match=message):
+        design_module._check_device("case", "QB", kind, entry, RANGES)
 
 
 # DECKS
@@ -276,6 +291,25 @@ def test_tile_bench_drives_every_input_pin_once(template):
     inputs = [pin for pin in TILE_PORTS if pin not in ("VBP", "VBN", "OUT", "OUTB")]
     assert sorted(driven) == sorted(inputs)
     assert "Ifollower VBP 0 " in text and "Isink VDD VBN " in text
+
+
+def test_buffer_bench_drives_the_line_through_the_buffer():
+    text = netlist.render(design_module.load(), "buffer.sp.j2")
+    driven = [node for node, _ in sources(text).values()]
+    tile_line = next(line.split() for line in re.sub(r"\n\+", "", text).splitlines() if line.startswith("Xtile "))
+
+    assert tile_line[1:] == TILE_PORTS + ["ms_tile"]
+    inputs = [pin for pin in TILE_PORTS if pin not in ("IN", "VBP", "VBN", "OUT", "OUTB")]
+    assert sorted(node for node in driven if node in TILE_PORTS) == sorted(inputs)
+    assert "\nXbuf VIN IN VBUF VBN VSS ms_buffer\n" in text
+
+
+def test_buffer_holds_no_ideal_element():
+    cells = subcircuits(netlist.render(design_module.load(), netlist.BUFFER_TEMPLATE))
+    ports, body = cells["ms_buffer"]
+    assert ports == ["VIN", "OUT", "VBUF", "VBN", "VSS"]
+    assert [line[0] for line in body] == ["XRB", "XQB", "XQBS", "XQBD"]
+    assert [line[-1] for line in body if line[0] == "XQB"] == ["Nx=1"]
 
 
 def test_write_bench_windows():

@@ -95,6 +95,16 @@ def test_row_without_a_bench_is_infeasible(point):
     assert search.least_margin(problem, outcome) == -search.UNMEASURED
 
 
+@pytest.mark.parametrize("largest, feasible", [(1.51, False), (1.49, True)])
+def test_point_past_the_vce_bound_is_rejected(point, largest, feasible):
+    problem = problem_of(point, names=("npn_vce",))
+    runner = StandIn(lambda *args: {"vce_max_v": largest})
+    runner.benches["buffer"] = None
+    outcome = outcome_of(problem, runner)
+    assert search.feasible(problem, outcome) is feasible
+    assert [key[1] for _, key in runner.order] == (list(CORNERS) if feasible else ["tt"])
+
+
 def test_failed_run_is_infeasible(point):
     problem = problem_of(point)
     runner = StandIn(lambda *args: {"error_mv": 0.1}, fail=lambda number, key: key[1] == "ff_cold")

@@ -65,7 +65,8 @@ def test_config_adds_own_rows_benches_and_options():
     assert own["inl_ghost"].figure == "inl.ghost_mv"
     assert config.benches == {"write": "benches/write.sp", "boundary": "benches/boundary.sp",
                               "droop": "benches/droop.sp", "inl": "benches/inl.sp", "readout": "benches/readout.sp",
-                              "pedestal": "benches/pedestal.sp", "psrr": "benches/psrr.sp"}
+                              "pedestal": "benches/pedestal.sp", "psrr": "benches/psrr.sp",
+                              "buffer": "benches/buffer.sp"}
     assert config.options == "reltol=1e-4"
 
 

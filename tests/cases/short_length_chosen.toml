@@ -121,10 +121,37 @@ k = 8
 
 # BIAS AND OPERATING CONDITIONS
 
+# WRITE-LINE BUFFER
+
+[device.QB]
+model = "npn13G2"
+nx = 1
+
+[device.RB]
+model = "rppd"
+w = 1.0
+l = 0.5
+
+[device.QBS]
+model = "sg13_lv_nmos"
+w = 40.0
+l = 0.5
+ng = 4
+
+[device.QBD]
+model = "sg13_lv_nmos"
+w = 4.0
+l = 0.5
+ng = 1
+
+[buffer]
+cell = "ms_buffer"
+
 [bias]
 vlo = 0.2           # V, return of Q3 and Q4
 follower_ua = 1.0   # Q7 and Q8, mirrored from the tile's VBP pin
 sink_ua = 25.0      # bus sink at the tile edge, one for OUT and one for OUTB
+buffer_ua = 200.0   # write-line buffer's sink
 
 [timing]
 row_gate_ns = 5.0      # PHIF high, 50 % to 50 %

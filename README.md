@@ -1,6 +1,6 @@
 # kotka-sizer
 
-kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. The storage cell `ms_cell`, the reference cell `ms_ref` and the tile `ms_tile` (`doc/tile.md`) are drawn and clean in DRC and LVS, the tile with the kit's density rules and the project's own shield and guard-ring rule. After extraction the write and column-boundary rows are measured on the extracted tile. The droop, INL and readout rows are still measured in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them the supply rejection (`doc/pedestal_and_supply.md`). A hand model of the cell (`doc/hand_model.md`) computes every budget of the plan from single-device sweeps at each corner and stops when the simulated figure is off by more than a factor of two, and an analysis deck takes the supply rejection apart path by path. A search (`doc/search.md`) sizes the bounded variables with every binding row as a constraint at every corner, seeded by the hand model, and writes the front of its feasible points. The other benches on the tile, the write-line buffer and the choice of a point from the front come later, and every open item stands in `signoff/pending`.
+kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially. The storage cell `ms_cell`, the reference cell `ms_ref` and the tile `ms_tile` (`doc/tile.md`) are drawn and clean in DRC and LVS, the tile with the kit's density rules and the project's own shield and guard-ring rule. After extraction the write and column-boundary rows are measured on the extracted tile. The droop, INL and readout rows are still measured in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them the supply rejection (`doc/pedestal_and_supply.md`). A hand model of the cell (`doc/hand_model.md`) computes every budget of the plan from single-device sweeps at each corner and stops when the simulated figure is off by more than a factor of two, and an analysis deck takes the supply rejection apart path by path. A search (`doc/search.md`) sizes the bounded variables with every binding row as a constraint at every corner, seeded by the hand model, and writes the front of its feasible points. The write-line buffer `ms_buffer` (`doc/buffer.md`), an npn13G2 follower on the 1.5 V rail, is sized and simulated driving the extracted tile, and a VCE monitor fails any run of a bench that holds an npn13G2 without its largest VCE. The buffer has no layout, so its rows stay open. The other benches on the tile and the choice of a point from the front come later, and every open item stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -15,24 +15,24 @@ Both make their own Python environment in `build/venv` on first use. The make ta
 
 | Target | Writes | Time on four cores | Ends today with |
 |---|---|---|---|
-| `make` | the netlists, `build/rendered/`, the layouts and `build/signoff/microstore/` | about 15 min | `SIGNOFF OPEN`: psrr, psrr_mismatch, psrr_mismatch_corners and npn_vce are on the pending list |
+| `make` | the netlists, `build/rendered/`, the layouts and `build/signoff/microstore/` | about 17 min | `SIGNOFF OPEN`: psrr, psrr_mismatch, psrr_mismatch_corners and npn_vce (met on the buffer's schematic, which has no layout) are on the pending list |
 | `make test` | nothing outside pytest's temporary folders | 2.5 min | every test passing |
 | `make netlists` | `cells/` and `benches/` from `design/chosen.toml` | 1 s | the files written |
 | `make rendered` | the same into `build/rendered/`, which signoff holds equal to the committed files | 1 s | the files written |
 | `make layout` | `build/gds/ms_cell.gds`, `ms_ref.gds` and `ms_tile.gds` | 9 s | the three cells drawn |
 | `make shield-rule` | nothing, it prints its verdict | 1 s | clean |
-| `make measure` | `build/measure/table.md`, `table.csv` and the run folders | 65 s | OPEN: psrr missed (28.4 dB at ss_cold) and npn_vce without a bench, both pending |
+| `make measure` | `build/measure/table.md`, `table.csv` and the run folders | 80 s | OPEN: psrr missed (28.4 dB at ss_cold), pending |
 | `make model` | `build/model/table.md`, `summary.md`, `hand.md` and `table.csv` | 45 s | every quantity agrees |
-| `make search` | `build/search/microstore.db`, `front.csv`, `front.png` and `trials.csv` | about 8 min, from a 4-trial run of 84 s | an empty front, because every trial misses npn_vce, which has no bench, and psrr |
+| `make search` | `build/search/microstore.db`, `front.csv`, `front.png` and `trials.csv` | about 8 min, from a 4-trial run of 84 s | an empty front, because every trial misses psrr |
 | `make check-search` | `build/search/check/` | 49 s | the best point meets write_error at every corner |
 | `make benchmark` | nothing, it prints its table | 52 s, on one core of its own | both ways print equal figures |
 | `make benchmark-search` | `build/search/benchmark/` | 5 min | the counts of `doc/benchmarks.md` |
 | `make mismatch-time` | `build/mismatch/` | 8 to 10 min | both mismatch benches timed, the psrr rows unmet |
 | `make montecarlo` | `build/montecarlo/pedestal.md` and `psrr.md` | not timed here | the spread and the worst sample of each corner |
 
-The times were taken with `taskset` on cores 4 to 7 of this machine (`make test` on cores 0 to 3), on the work tree that became commits 296b52f to 74191e0. `make`'s time is that of the `signoff run` step of `.ci/run` on commit 513d438 (876 s), `make benchmark-search` took 291 s on commit fdeecc3, and `make mismatch-time` 500 to 599 s on the commits of `doc/benchmarks.md`.
+The times were taken with `taskset` on cores 4 to 7 of this machine (`make test` on cores 0 to 3), on the work tree that became commits 296b52f to 74191e0, and `make measure` again on cores 0 to 3 with the buffer bench, on the work tree that became commit BUFFER_COMMIT. `make`'s time is that of the `signoff run` step of `.ci/run` on commit 513d438 (876 s), `make benchmark-search` took 291 s on commit fdeecc3, and `make mismatch-time` 500 to 599 s on the commits of `doc/benchmarks.md`.
 
-`make measure` runs every bench that has a template at every corner of the specification on the schematic, prints each run as it finishes and writes the measure table with the margin of each row. Like `signoff run`, it ends OPEN and exits 0 when every missed binding row stands on `signoff/pending` (a row without a bench counts as missed), and it exits non-zero when a missed row is not listed. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, prints each stage and run, and ends with one line that says whether every quantity agrees. It exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes.
+`make measure` runs every bench that has a template at every corner of the specification on the schematic, prints each run as it finishes and writes the measure table with the margin of each row. Like `signoff run`, it ends OPEN and exits 0 when every missed binding row stands on `signoff/pending` (a row without a bench counts as missed), and it exits non-zero when a missed row is not listed. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, prints each stage and run, and ends with one line that says whether every quantity agrees. It exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`, and `python -m kotka_sizer.buffer_hand` the write-line buffer's output resistance and bandwidth by hand beside its bench. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes.
 
 `make search` (`kotka-sizer search`) runs the search on the schematic benches with a budget of `SEARCH_BUDGET` trials (40 unless given), after the hand model's agreement stop at the design point. Its study is kept in `build/search/microstore.db` and is stored only once the agreement stop has passed and the seed points are queued, so a second run resumes it and a first run that was stopped starts again from the agreement stop. `--storage` takes any database URL that SQLAlchemy reads, so workers on several machines can share one study. `make check-search` runs a short fixed-seed search on the single-cell write bench and reruns its best point at every corner; signoff runs it as the check of the typical-only fault. `make benchmark-search` counts the bench runs until the first corner-complete feasible point for this search and for a typical-first one (`doc/benchmarks.md`).
 
@@ -62,10 +62,11 @@ The search runs on Optuna rather than pymoo. Both handle constraints: pymoo thro
 | `scripts/hand_levers.py`, `scripts/path_table.py` | the lever table and the path table of `doc/hand_model.md` |
 | `scripts/benchmark_batch.py` | the batch runner against one ngspice process a candidate (`make benchmark`, results in `doc/benchmarks.md`) |
 | `scripts/benchmark_search.py` | the search against a typical-first search on the own check's problem (`make benchmark-search`, results in `doc/benchmarks.md`) |
-| `cells/` | the rendered schematics of `ms_cell`, `ms_ref` and `ms_tile` (generated, committed) |
-| `benches/` | the rendered benches: write, column boundary, droop, INL, readout, pedestal and supply rejection (generated, committed) |
+| `cells/` | the rendered schematics of `ms_cell`, `ms_ref`, `ms_tile` and `ms_buffer` (generated, committed) |
+| `benches/` | the rendered benches: write, column boundary, droop, INL, readout, pedestal, supply rejection and write-line buffer (generated, committed) |
 | `templates/write_cell.sp.j2` | the write bench on one storage cell, which only the search's own check runs |
 | `layout/` | KLayout Python that draws `ms_cell` (`storage_cell.py`), `ms_ref` (`reference_cell.py`, from the storage cell's write-path routine) and `ms_tile` (`tile.py`, which places the two cells and its edge dummies) from SG13_dev PCells into `build/gds/`, and the tile's density fill (`fill.py`) |
+| `kotka_sizer/vce.py`, `kotka_sizer/buffer_hand.py` | the VCE monitor of every bench that holds an npn13G2, and the buffer's hand check against its bench (`templates/buffer_line.sp.j2` gives the line's capacitance) |
 | `kotka_sizer/shield_rule.py` | the project's layout rule on the built tile: no clock within 0.6 um of a storage node without grounded metal between, and one closed guard ring (`make shield-rule`) |
 | `scripts/floorplan.py` | draws the tile's floorplan figure in `doc/` from its GDS with KLayout's layout view |
 | `scripts/compare_step.py` | runs a bench at tt as signoff does, with a ten times smaller TMAX and the default solver, to choose its time step and solver |
@@ -73,7 +74,7 @@ The search runs on Optuna rather than pymoo. Both handle constraints: pymoo thro
 | `scripts/sweep_candidates.py` | evaluates candidate points of the variables on the schematics, nominal or over fixed-seed mismatch samples |
 | `signoff/` | the locked specification, the sign-off configuration and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` (with a stand-in for ngspice that the runner's tests use) and the planted faults in `tests/faults/` |
-| `doc/` | the storage cell, reference cell, tile, hand model, search and pedestal and supply-rejection notes, the design review table, the runner and time-step benchmarks and, in `doc/runs/`, the decks of the review runs |
+| `doc/` | the storage cell, reference cell, tile, write-line buffer, hand model, search and pedestal and supply-rejection notes, the design review table, the runner and time-step benchmarks and, in `doc/runs/`, the decks of the review runs |
 
 ## The batch runner
 

@@ -20,7 +20,7 @@ Some failures say nothing of the candidate, and they stop the search instead of 
 
 The trial is then marked failed with the reason, and its point goes back into the queue under a new number, so the next run evaluates the same point first. A seed point is never lost this way.
 
-The buffer bench does not exist yet, so the `npn_vce` row cannot be measured and every candidate of the full search is infeasible until it does. The stages still run the other rows, so the search learns their margins, and the front stays empty.
+The buffer bench (`doc/buffer.md`) measures the `npn_vce` row, and the VCE monitor fails a run of a bench that holds an npn13G2 without the largest VCE of each of them, so such a run counts as unmeasured. The supply rejection still misses at the design point, so the front stays empty.
 
 ## Objectives
 

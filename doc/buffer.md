@@ -1,0 +1,111 @@
+# Write-line buffer ms_buffer
+
+`ms_buffer` drives the tile's write line IN. It is an npn13G2 emitter follower with its collector on the 1.5 V rail (`vbuf`), a base resistor and an NMOS mirror sink. The buffer is a neighbour of the tile that the tool sizes and simulates but does not lay out, so signoff holds it as a schematic (`cells/ms_buffer.spice`, rendered from `templates/line_buffer.sp.j2` and `design/chosen.toml`) and runs no DRC or LVS on it.
+
+The emitter sits one Vbe below the base (0.77 V at ff_hot to 0.90 V at ss_cold at 400 uA), so the input runs from about 0.97 V (line at 0.2 V, ff_hot) to 1.50 V (line at 0.6 V, ss_cold), where the base-collector junction is at zero bias. The collector stays on 1.5 V, so the largest VCE is 1.5 V less the lowest level of the line, and it stays under the 1.5 V of `npn_vce` as long as the line never goes below ground, at the operating point and at every PHIF edge.
+
+## Pins
+
+| Pin | Function |
+|---|---|
+| VIN | input, the base side of the base resistor |
+| OUT | emitter, the write line |
+| VBUF | 1.5 V rail, the follower's collector |
+| VBN | sink mirror: a current fed into this pin sets the sink at four times that current |
+| VSS | ground and substrate |
+
+## Devices
+
+| Device | Type | Size | Connects | Role |
+|---|---|---|---|---|
+| QB | npn13G2 | Nx = 1 | collector VBUF, base B, emitter OUT | follower |
+| RB | rppd | 1.0 / 0.5 um, 195 Ohm by hand | VIN to B | damps the follower against the line's capacitance |
+| QBS | sg13_lv_nmos | 40 / 0.5 um, 4 fingers | OUT to VSS, gate VBN | sink, 400 uA |
+| QBD | sg13_lv_nmos | 10 / 0.5 um, 1 finger | diode on VBN | the sink's mirror diode, 100 uA from outside the block |
+
+The sink and its diode have fingers of the same width and length, so their ratio of four does not depend on the narrow-width effects of unequal fingers. The sink is wide, so that it stays in saturation with the line at 0.2 V. The buffer's variables of the search are the follower's emitters (`qb_nx`), the base resistor's length (`rb_l`), the sink's width and length (`buffer_sink_w`, `buffer_sink_l`) and the sink current (`buffer_ua`).
+
+## Bench
+
+`benches/buffer.sp` (`templates/buffer.sp.j2`) holds the buffer and the tile, which signoff extracts. One write sequence writes column 4, its rows at 0.2, 0.6, 0.2 and 0.6 V and then the reference slot at the 0.2 V baseline. The line therefore steps up before rows 2 and 4 and down before row 3 and the reference slot, in the middle of the gap before each slot, and each row's own rising PHIF kicks the line half a gap after its step. The unselected cells of the pulsing row conduct from the line through Q1 and Q3 to VLO, as in operation. The level at the buffer's input is the line's target plus the Vbe of a replica npn13G2 at the buffer's current, on a rail of its own, so the line sits near 0.2 and 0.6 V at every corner.
+
+| Figure | Row | How it is read |
+|---|---|---|
+| `vce_max_v` | `npn_vce` | the largest VCE of every npn13G2 of the bench (the follower and its replica) over the whole run, the operating point and every PHIF edge included |
+| `settle_ns` | `buffer_settling` | for each of the four steps, from the start of the step at the input until the line at the tile's IN pin stays within 0.4 mV of its level at the end of the following gate; the worst of the four |
+| `bandwidth_mhz` | `buffer_bandwidth` | -3 dB point of the line against the buffer's input, AC at the operating point of the start (tile in reset, no row gate open) |
+| `current_ua` | `buffer_current` | current into the VBUF pin at the operating point of the start |
+| `kick_error_mv` | none | the largest difference of a written cell's storage node and the line just before its PHIF falls, over rows 1 to 4, each of which takes the kick of its own PHIF |
+| `rout_ohm` | none | the follower's output resistance at 50 MHz |
+
+The VCE monitor (`kotka_sizer/vce.py`) finds every npn13G2 that a bench holds, through the subcircuits it instantiates, and fails a run that does not print the largest VCE of each of them and their largest as `vce_max_v`. The search and `kotka-sizer measure` apply it to every run, and the `npn_vce` row rejects a point above 1.5 V like any other binding row.
+
+The bench reads the line at the tile's IN pin, where the buffer drives the spine of the write line (`doc/tile.md`). On the extracted tile the far pieces of the line carry names that Magic gives them and that change with the layout, so they are not probed. The write error of the far cell on the same extraction is the write bench's.
+
+## Results
+
+`signoff sim signoff/microstore.toml buffer` on the extracted tile ("rc"), on the work tree that became commit BUFFER_COMMIT, cores 0 to 3.
+
+| Corner | VCE (V) | Settle rise (ns) | Settle fall (ns) | Bandwidth (MHz) | Current (uA) | Kick error (mV) | Output resistance (Ohm) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.348 | 3.805 | 4.524 | 1579 | 339.8 | 0.152 | 113.7 |
+| ss_cold | 1.344 | 3.805 | 4.556 | 1596 | 306.8 | 0.119 | 112.4 |
+| ss_hot | 1.351 | 3.864 | 4.787 | 1313 | 337.6 | 0.145 | 135.0 |
+| ff_cold | 1.342 | 3.599 | 4.181 | 2007 | 336.2 | 0.069 | 90.3 |
+| ff_hot | 1.349 | 3.819 | 4.504 | 1557 | 361.1 | 0.133 | 115.4 |
+| sf_hot | 1.350 | 3.835 | 4.677 | 1404 | 343.7 | 0.189 | 126.5 |
+| fs_cold | 1.345 | 3.600 | 4.337 | 1814 | 328.6 | 0.092 | 99.8 |
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| npn_vce | at most 1.5 V | 1.351 V | ss_hot | 0.149 V |
+| buffer_settling (stretch) | at most 5 ns | 4.787 ns | ss_hot | 0.213 ns |
+| buffer_bandwidth (stretch) | at least 100 MHz | 1313 MHz | ss_hot | 1213 MHz |
+| buffer_current (stretch) | at most 500 uA | 361.1 uA | ff_hot | 138.9 uA |
+
+The falling step before the reference slot sets the settling at every corner. The follower turns off on a falling step and the sink slews the line, and the reference cell's eight write paths then open onto it. The rising steps settle in 3.6 to 3.9 ns, most of which is the written cell charging through its switches, which loads the line through the follower's output resistance until the cell has settled. Every written cell ended within 0.19 mV of the line at the end of its gate, so the kick of its own PHIF was recovered within the gate at every corner.
+
+The current is the follower's collector current. The 100 uA that sets the mirror comes from outside the block and is not counted. The line sits 0.4 to 10.6 mV off the level at the input (`rowN_offset_mv`), because the follower carries the line's load current and the replica does not. That offset is common to every cell and is a gain and offset error of the write, not of the memory.
+
+## Hand check
+
+The follower's output resistance is Vt / Ic plus the emitter resistance (7.13 Ohm x 4 / Nx in the kit's model card) plus the base resistor over beta + 1. With the line's capacitance it gives a time constant and a bandwidth. `python -m kotka_sizer.buffer_hand` takes Ic and beta from the buffer bench's operating point, the line's capacitance from an AC run of the tile's IN pin alone (`templates/buffer_line.sp.j2`, 262 to 265 fF on the schematic), and prints both beside the bench, on the schematic. `tests/test_buffer.py` holds the ratio at tt within 0.5 to 2.
+
+`python -m kotka_sizer.buffer_hand` on the work tree that became commit BUFFER_COMMIT, schematic:
+
+| Corner | Output resistance, hand (Ohm) | Bench (Ohm) | Ratio | Bandwidth, hand (MHz) | Bench (MHz) | Ratio | Time constant, hand (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 105.0 | 114.1 | 1.09 | 5772 | 4891 | 0.85 | 27.6 |
+| ss_cold | 94.5 | 112.8 | 1.19 | 6394 | 4993 | 0.78 | 24.9 |
+| ss_hot | 120.7 | 135.4 | 1.12 | 4976 | 4035 | 0.81 | 32.0 |
+| ff_cold | 88.5 | 90.6 | 1.02 | 6874 | 6250 | 0.91 | 23.2 |
+| ff_hot | 114.3 | 115.7 | 1.01 | 5315 | 4744 | 0.89 | 29.9 |
+| sf_hot | 118.8 | 126.9 | 1.07 | 5071 | 4305 | 0.85 | 31.4 |
+| fs_cold | 90.0 | 100.2 | 1.11 | 6754 | 5654 | 0.84 | 23.6 |
+
+The hand bandwidth counts the tile's line only, not the sink's drain or the follower's own capacitance, so it reads 9 to 22 % high. The bench's resistance is taken at 50 MHz, because the follower's self-heating lifts its output resistance by about a tenth towards 1 MHz. On the extracted tile the bandwidth falls to 1.3 to 2.0 GHz, because the spine and the row wires add to the line's capacitance.
+
+The line's time constant is 23 to 32 ps, two orders under the settling time. The settling is set by the written cell's own write (a write time constant of about 0.5 ns, `doc/hand_model.md`) and by the falling step's slew through the sink, not by the follower's output resistance.
+
+## Sizing attempts
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 1 | first hand sizing: 200 uA, diode 4 um in one finger against the sink's four of 10 um | `signoff sim signoff/microstore.toml buffer`, extracted | VCE 1.355 to 1.370 V; settling 4.88 to 5.08 ns, past 5 ns at four corners; current 204 to 267 uA |
+| 2 | diode 10 um in one finger, so the mirror ratio is four at equal fingers; 200, 300 and 400 uA | `scripts/sweep_candidates.py '[{}, {"buffer_ua": 300}, {"buffer_ua": 400}]' --benches buffer`, schematic | settling at worst 5.00, 4.66 and 4.28 ns; current 168 to 211, 236 to 286 and 306 to 361 uA |
+| 3 | 400 uA, the chosen point | `signoff sim signoff/microstore.toml buffer`, extracted | every row met, table above |
+
+The search holds only the binding rows as constraints, and the buffer's only binding row (`npn_vce`) has a margin of 0.15 V at every size tried. Its stretch rows were therefore sized by these runs, and the buffer's variables join the search with every other variable.
+
+## Step and solver
+
+The bench runs with a TMAX of 0.05 ns and KLU. `scripts/compare_step.py buffer --fixed` ran its deck at tt on the extracted tile ("rc") on the work tree that became commit BUFFER_COMMIT, four variants at once on cores 4 to 7:
+
+| Variant | Wall time (s) | settle_ns | settle_rise_ns | vce_max_v | kick_error_mv | bandwidth_mhz | current_ua |
+|---|---|---|---|---|---|---|---|
+| the deck: TMAX 0.05 ns, KLU | 58 | 4.5235 | 3.8050 | 1.34752 | 0.1519 | 1579.5 | 339.84 |
+| default solver at 0.05 ns | 524 | 4.5235 | 3.8050 | 1.34752 | 0.1519 | 1579.5 | 339.84 |
+| fixed 5 ps step, KLU | 315 | 4.5555 | 3.8125 | 1.34734 | 0.1516 | 1579.5 | 339.84 |
+| TMAX 0.005 ns, default solver | stopped after 24 min of CPU time, unfinished | | | | | | |
+
+The settling reads 0.03 ns under the 5 ps step's, which is the resolution of the time points at the end of the band, and 0.2 ns of the row's margin is left at ss_hot. The VCE agrees to 0.2 mV.
