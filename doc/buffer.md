@@ -44,7 +44,7 @@ The bench reads the line at the tile's IN pin, where the buffer drives the spine
 
 ## Results
 
-`signoff sim signoff/microstore.toml buffer` on the extracted tile ("rc"), on the work tree that became commit BUFFER_COMMIT, cores 0 to 3.
+`signoff sim signoff/microstore.toml buffer` on the extracted tile ("rc"), on the work tree that became commit 8a90e34, cores 0 to 3.
 
 | Corner | VCE (V) | Settle rise (ns) | Settle fall (ns) | Bandwidth (MHz) | Current (uA) | Kick error (mV) | Output resistance (Ohm) |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The current is the follower's collector current. The 100 uA that sets the mirror
 
 The follower's output resistance is Vt / Ic plus the emitter resistance (7.13 Ohm x 4 / Nx in the kit's model card) plus the base resistor over beta + 1. With the line's capacitance it gives a time constant and a bandwidth. `python -m kotka_sizer.buffer_hand` takes Ic and beta from the buffer bench's operating point, the line's capacitance from an AC run of the tile's IN pin alone (`templates/buffer_line.sp.j2`, 262 to 265 fF on the schematic), and prints both beside the bench, on the schematic. `tests/test_buffer.py` holds the ratio at tt within 0.5 to 2.
 
-`python -m kotka_sizer.buffer_hand` on the work tree that became commit BUFFER_COMMIT, schematic:
+`python -m kotka_sizer.buffer_hand` on the work tree that became commit 8a90e34, schematic:
 
 | Corner | Output resistance, hand (Ohm) | Bench (Ohm) | Ratio | Bandwidth, hand (MHz) | Bench (MHz) | Ratio | Time constant, hand (ps) |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The search holds only the binding rows as constraints, and the buffer's only bin
 
 ## Step and solver
 
-The bench runs with a TMAX of 0.05 ns and KLU. `scripts/compare_step.py buffer --fixed` ran its deck at tt on the extracted tile ("rc") on the work tree that became commit BUFFER_COMMIT, four variants at once on cores 4 to 7:
+The bench runs with a TMAX of 0.05 ns and KLU. `scripts/compare_step.py buffer --fixed` ran its deck at tt on the extracted tile ("rc") on the work tree that became commit 8a90e34, four variants at once on cores 4 to 7:
 
 | Variant | Wall time (s) | settle_ns | settle_rise_ns | vce_max_v | kick_error_mv | bandwidth_mhz | current_ua |
 |---|---|---|---|---|---|---|---|
