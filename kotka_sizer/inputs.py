@@ -14,18 +14,17 @@ def arguments(parser, out, out_help):
     parser.add_argument("--jobs", type=int, default=None, help="runs side by side (default: the usable cores)")
 
 
-def load(args, simulator=True):
+def load(args):
     """The configuration, design point and variables that the options name, or None after printing the error.
 
-    With simulator set, ngspice and the kit's models must be in place too, so
-    a command that runs the point stops before its first run.
+    ngspice and the kit's models must be in place too, so a command that runs
+    the point stops before its first run.
     """
     try:
         config = spec.load_config(args.config)
         chosen = design_module.load(args.chosen)
         variables = variables_module.load(args.variables, chosen)
-        if simulator:
-            ngspice.check_tools()
+        ngspice.check_tools()
     except (spec.SpecError, design_module.DesignError, variables_module.VariableError,
             ngspice.RunnerError) as error:
         print(f"error: {error}", file=sys.stderr)

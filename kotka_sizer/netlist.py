@@ -15,7 +15,7 @@ TILE_TEMPLATE = "tile.sp.j2"
 BUFFER_TEMPLATE = "line_buffer.sp.j2"
 CELL_TEMPLATES = (CELL_TEMPLATE, REFERENCE_TEMPLATE, TILE_TEMPLATE, BUFFER_TEMPLATE)
 
-# template, output path relative to the root ({cell}, {reference} and {tile} are the cells' names)
+# template, output path relative to the root ({cell}, {reference}, {tile} and {buffer} are the cells' names)
 RENDERED = [
     (CELL_TEMPLATE, "cells/{cell}.spice"),
     (REFERENCE_TEMPLATE, "cells/{reference}.spice"),
