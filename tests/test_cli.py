@@ -1,5 +1,6 @@
 import csv
 from pathlib import Path
+from types import SimpleNamespace
 
 from kotka_sizer import cli
 
@@ -56,14 +57,22 @@ def test_measure_fails_a_missed_row(tmp_path, capsys):
                                              "readout_settling, npn_vce")
     assert "| write_tight | at most 0.02 mV |" in captured.out
 
-    # the same misses on the configuration's pending list leave the run open
-    (tmp_path / "pending").write_text("tight:spec:write_t*   a stricter row than the write bench meets\n"
-                                      "t*:spec:*             no bench in this configuration\n")
-    assert cli.main(["measure", "--config", str(config), "--out", str(tmp_path / "out"), "--bench", "write"]) == 0
+
+def test_misses_on_the_pending_list_leave_the_measure_open(capsys):
+    pending = {"tight:spec:write_t*": "a stricter row than the write bench meets",
+               "t*:spec:*": "no bench in this configuration"}
+    assert cli.verdict(SimpleNamespace(name="tight"), pending, ["write_tight", "npn_vce"]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert "open: write_tight (pending as tight:spec:write_t*)" in printed
-    assert "open: npn_vce (pending as t*:spec:*)" in printed
-    assert printed[-1] == "measure: OPEN, every missed row is on the pending list"
+    assert printed == ["open: write_tight (pending as tight:spec:write_t*)", "open: npn_vce (pending as t*:spec:*)",
+                       "measure: OPEN, every missed row is on the pending list"]
+
+
+def test_one_miss_off_the_pending_list_fails_the_measure(capsys):
+    pending = {"tight:spec:write_t*": "a stricter row than the write bench meets"}
+    assert cli.verdict(SimpleNamespace(name="tight"), pending, ["write_tight", "npn_vce"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "open: write_tight (pending as tight:spec:write_t*)\n"
+    assert captured.err == "missed: npn_vce\n"
 
 
 def test_measure_with_a_garbled_pending_list_runs_nothing(tmp_path, capsys):
