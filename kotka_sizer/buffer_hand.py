@@ -113,16 +113,10 @@ def main(argv=None):
         prog="python -m kotka_sizer.buffer_hand",
         description="The write-line buffer's output resistance and bandwidth by hand beside the buffer bench, "
                     "on the schematic.")
-    inputs.arguments(parser, HAND_OUT, "folder of the runs")
-    inputs.corner_argument(parser)
-    args = parser.parse_args(argv)
-    loaded = inputs.load(args)
-    if loaded is None:
+    parsed = inputs.parse_at_corners(parser, argv, HAND_OUT, "folder of the runs")
+    if parsed is None:
         return 2
-    config, design, variables = loaded
-    corners = inputs.corners(config, args.corner)
-    if corners is None:
-        return 2
+    args, config, design, variables, corners = parsed
     try:
         rows = compare(config, design, variables, corners, args.out, args.jobs)
     except (BufferHandError, ngspice.RunnerError, KeyError, ZeroDivisionError) as error:

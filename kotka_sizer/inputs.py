@@ -32,17 +32,21 @@ def load(args):
     return config, chosen, variables
 
 
-def corner_argument(parser):
+def parse_at_corners(parser, argv, out, out_help):
+    """(args, config, design, variables, corners) of a command that runs a design point at the corners that
+    --corner names (every corner without it), or None after printing the error."""
+    arguments(parser, out, out_help)
     parser.add_argument("--corner", action="append", default=None, help="run only this corner (repeat for more)")
-
-
-def corners(config, names):
-    """The corners that --corner names, or every corner without it; None after printing an unknown name."""
-    found = config.spec.corners
-    if not names:
-        return found
-    unknown = sorted(set(names) - {corner.name for corner in found})
-    if unknown:
-        print(f"error: no corner named {', '.join(unknown)}", file=sys.stderr)
+    args = parser.parse_args(argv)
+    loaded = load(args)
+    if loaded is None:
         return None
-    return [corner for corner in found if corner.name in names]
+    config = loaded[0]
+    found = config.spec.corners
+    if args.corner:
+        unknown = sorted(set(args.corner) - {corner.name for corner in found})
+        if unknown:
+            print(f"error: no corner named {', '.join(unknown)}", file=sys.stderr)
+            return None
+        found = [corner for corner in found if corner.name in args.corner]
+    return (args, *loaded, found)

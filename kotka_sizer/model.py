@@ -367,17 +367,10 @@ def model_command(argv=None):
         prog="kotka-sizer model",
         description="Run the hand model of a design point at every corner, simulate the same quantities on the "
                     "schematic, and stop when any simulated figure lies outside 0.5 to 2 times the hand figure.")
-    inputs.arguments(parser, MODEL_OUT, "folder of the sweeps, the runs and the table")
-    inputs.corner_argument(parser)
-    args = parser.parse_args(argv)
-
-    loaded = inputs.load(args)
-    if loaded is None:
+    parsed = inputs.parse_at_corners(parser, argv, MODEL_OUT, "folder of the sweeps, the runs and the table")
+    if parsed is None:
         return 2
-    config, design, variables = loaded
-    corners = inputs.corners(config, args.corner)
-    if corners is None:
-        return 2
+    args, config, design, variables, corners = parsed
     out = Path(args.out)
 
     try:
