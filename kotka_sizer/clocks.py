@@ -9,6 +9,9 @@ HALF_ROWS = 2
 # Time of the write line's step before a slot, in ns.
 LINE_EDGE_NS = 0.1
 
+# Edge time of WMODE, in ns.
+MODE_EDGE_NS = 0.2
+
 
 @dataclass(frozen=True)
 class Pulse:
@@ -141,6 +144,29 @@ def write_sequences(timing, start, count, columns=COLUMNS):
     while len(sequences) < count:
         sequences.append(WriteSequence(timing, sequences[-1].next_start, columns))
     return sequences
+
+
+def read_mode(timing, groups, stop):
+    """The low pulses of WMODE, which is high (write mode) from time 0.
+
+    groups are lists of write sequences that follow one another. WMODE falls
+    at the end of each group's last sequence and rises mode_lead_ns before the
+    next group's first sequence starts, or stays low to stop after the last
+    group. A group that starts too soon after the one before is an error.
+    """
+    lead = timing["mode_lead_ns"]
+    pulses = []
+    for index, group in enumerate(groups):
+        low = group[-1].end
+        if index + 1 < len(groups):
+            high = groups[index + 1][0].start - lead
+            if getattr(high - low, "value", high - low) < MODE_EDGE_NS:
+                raise ValueError(f"write sequence at {groups[index + 1][0].start} ns starts less than "
+                                 f"mode_lead_ns after the one before ends at {low} ns")
+            pulses.append(Pulse(low, MODE_EDGE_NS, high - MODE_EDGE_NS, MODE_EDGE_NS))
+        else:
+            pulses.append(Pulse(low, MODE_EDGE_NS, stop + 1.0, MODE_EDGE_NS))
+    return pulses
 
 
 def ripple_points(start, stop, amplitude, frequency_mhz, per_period):

@@ -29,11 +29,12 @@ CELL_DEVICES = {
     "C": "cap",
     "Q5": "pmos", "Q7": "pmos", "Q9": "nmos", "Q11": "pmos", "Q13": "pmos",
     "Q6": "pmos", "Q8": "pmos", "Q10": "nmos", "Q12": "pmos", "Q14": "pmos",
+    "Q15": "nmos", "Q16": "nmos",
 }
 OPTIONAL = {"Q2D"}  # width 0 leaves the device out
 
 # Devices that the tile places once at its edge, not in every cell.
-EDGE_DEVICES = {"QSINK": "nmos"}
+EDGE_DEVICES = {"QSINK": "nmos", "QMODE": "pmos"}
 
 # The write-line buffer: the npn follower, its base resistor, the mirror sink
 # and the sink's diode.
@@ -41,9 +42,15 @@ BUFFER_DEVICES = {"QB": "npn", "RB": "res", "QBS": "nmos", "QBD": "nmos"}
 DEVICES = CELL_DEVICES | EDGE_DEVICES | BUFFER_DEVICES
 
 SECTIONS = {
-    "bias": ("vlo", "follower_ua", "sink_ua", "buffer_ua"),
-    "timing": ("row_gate_ns", "row_gap_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns"),
+    "bias": ("vlo", "follower_ua", "read_ratio", "sink_ua", "buffer_ua"),
+    "timing": ("row_gate_ns", "row_gap_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns",
+               "mode_lead_ns"),
 }
+
+# The followers' current in hold and read is the write current over a whole
+# ratio: the VBP diode of the tile edge is one Q7 in write mode and
+# read_ratio Q7s in read mode.
+READ_RATIO = (2, 8)
 
 # The reference cell repeats the write path and capacitor of a data cell k times.
 REFERENCE_SCALE = (1, 16)
@@ -210,4 +217,9 @@ def load(path=CHOSEN):
         if not isinstance(table, dict):
             raise DesignError(f"{path}: no [{section}] table")
         design[section] = {key: number(f"{path}: [{section}]", table, key) for key in keys}
+    ratio = design["bias"]["read_ratio"]
+    low, high = READ_RATIO
+    if ratio != int(ratio) or not low <= ratio <= high:
+        raise DesignError(f"{path}: [bias]: read_ratio must be a whole number from {low} to {high}, found {ratio:g}")
+    design["bias"]["read_ratio"] = int(ratio)
     return design

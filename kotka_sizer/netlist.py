@@ -123,7 +123,7 @@ def ns(value):
 
 def tile_port_groups():
     """The tile's ports in the order of its subcircuit: shared, each row's, each column's, the reference cell's."""
-    groups = [["IN", "VLO", "VBP", "VBN", "OUT", "OUTB", "VDD", "VSS"]]
+    groups = [["IN", "VLO", "VBP", "VBN", "VCAS", "WMODE", "OUT", "OUTB", "VDD", "VSS"]]
     for row in range(1, clocks.ROWS + 1):
         groups.append([f"PHIF_R{row}", f"PHIFN_R{row}", f"RST_R{row}", f"ROWSELN_R{row}"])
     for column in range(1, clocks.COLUMNS + 1):
@@ -178,6 +178,7 @@ def environment(template_dir=TEMPLATES):
     )
     env.globals.update(num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, write_sequences=clocks.write_sequences,
                        write_sequence=clocks.WriteSequence, ripple_points=clocks.ripple_points,
+                       read_mode=clocks.read_mode,
                        tile_port_groups=tile_port_groups, tile_controls=tile_controls,
                        rows=clocks.ROWS, columns=clocks.COLUMNS, half_rows=clocks.HALF_ROWS)
     return env

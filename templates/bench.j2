@@ -14,15 +14,31 @@ PWL(0 {{ num(start_level) }}
 {%- endfor %})
 {%- endmacro %}
 
-{#- Rails, VLO and the VBP and VBN mirrors of a cell bench. diode and well
-    name the nets of the VBP diode's source and well. #}
-{%- macro bias_network(bias, device, supply="{vdd}", diode="VDD", well="VDD") -%}
+{#- The VBP diode and its mode switch, as the tile's edge draws them: one Q7
+    in write mode (WMODE high), and read_ratio - 1 more joined by QMODE in
+    hold and read (WMODE low). diode and well name the nets of the diodes'
+    sources and of the wells. #}
+{%- macro follower_diode(bias, device, diode="VDD", well="VDD") -%}
+{%- set q7 = device.Q7 %}
+{%- set switch = device.QMODE -%}
+XQbp VBP VBP {{ diode }} {{ well }} {{ q7.model }} w={{ um(q7.w) }} l={{ um(q7.l) }} ng={{ q7.ng }} m=1
+XQbpr VBPR VBP {{ diode }} {{ well }} {{ q7.model }} w={{ um(q7.w) }} l={{ um(q7.l) }} ng={{ q7.ng }} m={{ num(bias.read_ratio - 1) }}
+XQmode VBPR WMODE VBP {{ well }} {{ switch.model }} w={{ um(switch.w) }} l={{ um(switch.l) }} ng={{ switch.ng }} m=1
+{%- endmacro %}
+
+{#- Rails, VLO, VCAS and the VBP and VBN mirrors of a cell bench. diode and
+    well name the nets of the VBP diodes' sources and well. mode is the
+    source of WMODE: write mode throughout unless a bench gives its PWL.
+    VCAS is the 1.5 V rail. #}
+{%- macro bias_network(bias, device, supply="{vdd}", diode="VDD", well="VDD", mode="{vdd}") -%}
 * SUPPLIES AND BIAS
 Vdd VDD 0 {{ supply }}
 Vss VSS 0 0
 Vlo VLO 0 {{ num(bias.vlo) }}
+Vcas VCAS 0 {vbuf}
+Vwmode WMODE 0 {{ mode }}
 Ifollower VBP 0 {{ ua(bias.follower_ua) }}
-XQbp VBP VBP {{ diode }} {{ well }} {{ device.Q7.model }} w={{ um(device.Q7.w) }} l={{ um(device.Q7.l) }} ng={{ device.Q7.ng }} m=1
+{{ follower_diode(bias, device, diode, well) }}
 Isink VDD VBN {{ ua(bias.sink_ua) }}
 {%- set sink = device.QSINK %}
 XQbn VBN VBN VSS VSS {{ sink.model }} w={{ um(sink.w) }} l={{ um(sink.l) }} ng={{ sink.ng }} m=1
@@ -48,12 +64,15 @@ XQsink OUT VBN VSS VSS {{ sink.model }} w={{ um(sink.w) }} l={{ um(sink.l) }} ng
 XQsinkb OUTB VBN VSS VSS {{ sink.model }} w={{ um(sink.w) }} l={{ um(sink.l) }} ng={{ sink.ng }} m=1
 {%- endmacro %}
 
-{#- Rails, VLO and the bias currents into the tile's VBP and VBN pins. #}
-{%- macro tile_bias(bias) -%}
+{#- Rails, VLO, VCAS, WMODE and the bias currents into the tile's VBP and VBN
+    pins. mode is the source of WMODE, write mode throughout by default. #}
+{%- macro tile_bias(bias, mode="{vdd}") -%}
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vlo VLO 0 {{ num(bias.vlo) }}
+Vcas VCAS 0 {vbuf}
+Vwmode WMODE 0 {{ mode }}
 Ifollower VBP 0 {{ ua(bias.follower_ua) }}
 Isink VDD VBN {{ ua(bias.sink_ua) }}
 {%- endmacro %}

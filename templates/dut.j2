@@ -20,7 +20,7 @@
 Xref IN PHIFR PHIFNR PHISR PHISNR INHR RST VLO VREF VSS {{ reference.cell }}
 {%- for instance, row, pair in cells %}
 {%- set half = (row - 1) // 2 + 1 %}
-{{ instance }} IN PHIF{{ row }} PHIFN{{ row }} PHIS{{ half }} PHIS{{ half }}N INH{{ half }} RST VLO VREF VBP ROWSELN{{ row }} COLSELN1 OUT{{ pair }} OUTB{{ pair }} {{ rails }} VSS {{ cell ~ suffix }}
+{{ instance }} IN PHIF{{ row }} PHIFN{{ row }} PHIS{{ half }} PHIS{{ half }}N INH{{ half }} RST VLO VREF VBP VCAS ROWSELN{{ row }} COLSELN1 OUT{{ pair }} OUTB{{ pair }} {{ rails }} VSS {{ cell ~ suffix }}
 {%- endfor %}
 
 * BUSES
@@ -37,8 +37,8 @@ Xref IN PHIFR PHIFNR PHISR PHISNR INHR RST VLO VREF VSS {{ reference.cell }}
 * load's spread is larger than drawn, and it is common to every cell of a tile.
 * ngspice draws mismatch in netlist order, so the load comes last and its form
 * leaves the draws of the cells and the sinks alone.
-.subckt vref_half{{ suffix }} VREF VBP OUTB {{ rails }} VSS
+.subckt vref_half{{ suffix }} VREF VBP VCAS OUTB {{ rails }} VSS
 {{- reference_half(halves, select, select, mirror, select, well) }}
 .ends vref_half{{ suffix }}
-Xvref VREF VBP OUTB1 {{ rails }} VSS vref_half{{ suffix }}
+Xvref VREF VBP VCAS OUTB1 {{ rails }} VSS vref_half{{ suffix }}
 {%- endmacro %}

@@ -45,7 +45,7 @@ print {{ printed | join(" ") }}
 {%- do ripple.append((time, "%+.7f" % offset)) %}
 {%- endfor %}
 
-{{ bias_network(bias, device, "{vdd}", "VDD_BIAS", "VDD_WELL") }}
+{{ bias_network(bias, device, "{vdd}", "VDD_BIAS", "VDD_WELL", pwl('{vdd}', 0, edges(read_mode(timing, [[sequence]], stop)))) }}
 
 * RAILS OF THE GROUPS
 * Isink stays on the DC rail VDD, because an ideal current source passes no
@@ -83,7 +83,7 @@ Vrowsel{{ row }} ROWSELN{{ row }} 0 PWL(0 {vdd} {{ ns(read) }} {vdd} {{ ns(read 
 Vcolsel COLSELN1 0 PWL(0 {vdd} {{ ns(read) }} {vdd} {{ ns(read + 0.2) }} 0)
 
 * STORAGE CELL WITH SPLIT RAILS
-.subckt {{ cell }}_paths IN PHIF PHIFN PHIS PHISN INH RST VLO VREF VBP ROWSELN COLSELN OUT OUTB VDD_MIRROR VDD_SELECT VDD_WELL VSS
+.subckt {{ cell }}_paths IN PHIF PHIFN PHIS PHISN INH RST VLO VREF VBP VCAS ROWSELN COLSELN OUT OUTB VDD_MIRROR VDD_SELECT VDD_WELL VSS
 
 {{ cell_devices("VDD_MIRROR", "VDD_SELECT", "VDD_WELL") }}
 .ends {{ cell }}_paths
