@@ -31,7 +31,7 @@ CHARGE_POINTS = 13
 GROUPS = ("mirror", "bias", "select", "well", "phisn", "phifn_inh")
 
 # |VDS| and |VSB| of the followers' gm/ID tables, wide enough for every corner
-FOLLOWER_VDS = (0.4, 0.6, 0.8, 1.0, 1.2)
+FOLLOWER_VDS = (0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
 Q9_VSB = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
 
 
@@ -79,10 +79,15 @@ class Requests:
         self.corner = corner
         bias = design["bias"]
         self.vlo = float(bias["vlo"])
-        self.follower = float(bias["follower_ua"]) * 1e-6
+        # The followers run at the write current while a write slews A, and
+        # at the read current in hold and read.
+        self.writing = float(bias["follower_ua"]) * 1e-6
+        self.ratio = int(bias["read_ratio"])
+        self.follower = self.writing / self.ratio
         self.sink = float(bias["sink_ua"]) * 1e-6
+        self.vcas = float(corner.params.get("vbuf", 1.5))
         self.q = {name: device(design, name) for name in
-                  ("Q1", "Q1D", "Q2", "Q2D", "Q3", "Q4", "Q5", "Q7", "Q9", "QSINK")}
+                  ("Q1", "Q1D", "Q2", "Q2D", "Q3", "Q4", "Q5", "Q7", "Q9", "Q15", "QSINK")}
         vdd = corner.vdd
         q = self.q
 
@@ -91,10 +96,14 @@ class Requests:
         self.q2_on = Point(q["Q2"], TOP, vdd, TOP, 0.0)
         self.capacitor = Capacitor(float(design["device"]["C"]["w"]), float(design["device"]["C"]["l"]))
         self.q5_start = {level: Forced(q["Q5"], 0.0, level, self.follower, None) for level in LEVELS}
+        self.q5_write_start = {level: Forced(q["Q5"], 0.0, level, self.writing, None) for level in LEVELS}
         # A diode with its bulk on its source is a device whose gate and drain
         # sit at the rail's side and whose source the current sets, so the
         # mirror diodes are Forced requests with the gate on the drain.
         self.vbp_diode = Forced(q["Q7"], 0.0, 0.0, self.follower, None)
+        self.vbp_write_diode = Forced(q["Q7"], 0.0, 0.0, self.writing, None)
+        # The read branch carries the bus sink's current through the cascode.
+        self.cascode = Forced(q["Q15"], vdd, self.vcas, self.sink, 0.0)
         self.vbn_diode = Forced(q["QSINK"], vdd, vdd, self.sink, None)
         self.q2_off = {level: Point(q["Q2"], level, 0.0, self.vlo, 0.0) for level in (BASELINE, TOP)}
         self.q4_off = {level: Point(q["Q4"], level, 0.0, self.vlo, 0.0) for level in (BASELINE, TOP)}
@@ -107,6 +116,7 @@ class Requests:
 
     def first(self, get):
         requests = [self.q1_on, self.q2_on, self.capacitor, self.vbp_diode, self.vbn_diode]
+        requests += [self.vbp_write_diode, self.cascode] + list(self.q5_write_start.values())
         requests += list(self.q5_start.values()) + list(self.q2_off.values()) + list(self.q4_off.values())
         requests += list(self.q2d_on.values())
         for points in self.charge.values():
@@ -121,20 +131,29 @@ class Requests:
         self.q7_start = {level: Point(self.q["Q7"], get(self.q5_start[level], "vs"), self.vbp, vdd, vdd)
                          for level in LEVELS}
         self.vbp_point = Point(self.q["Q7"], self.vbp, self.vbp, vdd, vdd)
-        return list(self.q7_start.values()) + [self.vbp_point]
+        self.vbp_write = vdd - get(self.vbp_write_diode, "vs")
+        self.q7_write_start = {level: Point(self.q["Q7"], get(self.q5_write_start[level], "vs"), self.vbp_write, vdd,
+                                            vdd) for level in LEVELS}
+        return list(self.q7_start.values()) + [self.vbp_point] + list(self.q7_write_start.values())
 
     # ROUND 3: Q5 at Q7's current, which falls as Q7's drain-source voltage does
     def third(self, get):
         self.q5 = {level: Forced(self.q["Q5"], 0.0, level, abs(get(self.q7_start[level], "id")), None)
                    for level in LEVELS}
-        return list(self.q5.values())
+        self.q5_write = {level: Forced(self.q["Q5"], 0.0, level, abs(get(self.q7_write_start[level], "id")), None)
+                         for level in LEVELS}
+        return list(self.q5.values()) + list(self.q5_write.values())
 
     # ROUND 4: Q7 and Q9 at the follower's level
     def fourth(self, get):
         vdd = self.corner.vdd
         self.q7 = {level: Point(self.q["Q7"], get(self.q5[level], "vs"), self.vbp, vdd, vdd) for level in LEVELS}
-        self.q9 = {level: Forced(self.q["Q9"], vdd, get(self.q5[level], "vs"), self.sink, 0.0) for level in LEVELS}
-        return list(self.q7.values()) + list(self.q9.values())
+        self.q7_write = {level: Point(self.q["Q7"], get(self.q5_write[level], "vs"), self.vbp_write, vdd, vdd)
+                         for level in LEVELS}
+        # Q9's drain sits at the cascode's source while it is read.
+        drain = get(self.cascode, "vs")
+        self.q9 = {level: Forced(self.q["Q9"], drain, get(self.q5[level], "vs"), self.sink, 0.0) for level in LEVELS}
+        return list(self.q7.values()) + list(self.q9.values()) + list(self.q7_write.values())
 
     # ROUND 5: the bus sinks at the output levels, and Q9 as it is in a
     # write: with the selects off the sink holds the bus near ground, so Q9
@@ -142,13 +161,13 @@ class Requests:
     def fifth(self, get):
         self.sinks = {level: Point(self.q["QSINK"], get(self.q9[level], "vs"), self.vbn, 0.0, 0.0)
                       for level in LEVELS}
-        self.q9_idle = Point(self.q["Q9"], 0.0, get(self.q5[0.4], "vs"), 0.0, 0.0)
+        self.q9_idle = Point(self.q["Q9"], 0.0, get(self.q5_write[0.4], "vs"), 0.0, 0.0)
         return list(self.sinks.values()) + [self.q9_idle]
 
     # ROUND 6: Q5 when a full-span write is read, A still rising
     def sixth(self, get):
         rise = follower_rise(self, get)
-        self.q5_rising = Point(self.q["Q5"], 0.0, TOP, rise["source"], rise["source"])
+        self.q5_rising = Point(self.q["Q5"], 0.0, TOP, rise["source"], rise["source"])  # write mode
         return [self.q5_rising]
 
 
@@ -169,11 +188,12 @@ def approach(current, capacitance, gm, step_v, time_s):
 
 
 def follower_rise(requests, get):
-    """A at the instant a full-span write is read, S having stepped from the baseline to the top."""
-    capacitance = get(requests.q5[TOP], "cgg") + get(requests.q7[TOP], "cgd") + get(requests.q9_idle, "cgg")
-    final = get(requests.q5[TOP], "vs")
-    rate, left = approach(abs(get(requests.q7[TOP], "id")), capacitance, get(requests.q5[TOP], "gm"),
-                          final - get(requests.q5[BASELINE], "vs"),
+    """A at the instant a full-span write is read, S having stepped from the baseline to the top, in write mode."""
+    q5, q7 = requests.q5_write, requests.q7_write
+    capacitance = get(q5[TOP], "cgg") + get(q7[TOP], "cgd") + get(requests.q9_idle, "cgg")
+    final = get(q5[TOP], "vs")
+    rate, left = approach(abs(get(q7[TOP], "id")), capacitance, get(q5[TOP], "gm"),
+                          final - get(q5[BASELINE], "vs"),
                           effective_gate_ns(requests.design["timing"]) * 1e-9)
     return {"rate": rate, "source": final - left, "capacitance": capacitance}
 
@@ -316,8 +336,9 @@ def compute(design, corner, figures, requests, tables, reference_level=BASELINE)
     current5 = abs(get(requests.q7[TOP], "id"))
     try:
         out["q5_gm_id"] = tables["Q5"].gm_id(current5 / q5.w, source[TOP], 0.0)
-        out["q9_gm_id"] = tables["Q9"].gm_id(requests.sink / q9.w, vdd - outputs[TOP], outputs[TOP])
-        q9_low = tables["Q9"].gm_id(requests.sink / q9.w, vdd - outputs[BASELINE], outputs[BASELINE])
+        drain = get(requests.cascode, "vs")
+        out["q9_gm_id"] = tables["Q9"].gm_id(requests.sink / q9.w, drain - outputs[TOP], outputs[TOP])
+        q9_low = tables["Q9"].gm_id(requests.sink / q9.w, drain - outputs[BASELINE], outputs[BASELINE])
     except (KeyError, sweeps.SweepError) as error:
         raise HandModelError(f"{name}: gm/ID table: {error}") from None
     out["gm5_us"] = out["q5_gm_id"] * current5 * 1e6
@@ -357,16 +378,26 @@ def compute(design, corner, figures, requests, tables, reference_level=BASELINE)
     def bulk(request):
         return get(request, "cgg") - get(request, "cgs") - get(request, "cgd")
 
-    diode_conductance = get(diode, "gm") + get(diode, "gds")
-    vbp_capacitance = get(diode, "cgg") + VBP_GATES * get(mirror, "cgg")
+    # In read mode the diode is read_ratio Q7s, each at the read current.
+    # QMODE's resistance in series with all but one of them is left out.
+    ratio = requests.ratio
+    diode_conductance = ratio * (get(diode, "gm") + get(diode, "gds"))
+    vbp_capacitance = ratio * get(diode, "cgg") + VBP_GATES * get(mirror, "cgg")
     omega = 2 * math.pi * RIPPLE_HZ
     mirror_gate = tracking(diode_conductance, vbp_capacitance, complex(0, omega * VBP_GATES * get(mirror, "cgs")))
     bias_gate = tracking(diode_conductance, vbp_capacitance,
-                         complex(get(diode, "gm") + get(diode, "gmb") + get(diode, "gds"), omega * get(diode, "cgs")))
+                         ratio * complex(get(diode, "gm") + get(diode, "gmb") + get(diode, "gds"),
+                                         omega * get(diode, "cgs")))
     well_gate = tracking(diode_conductance, vbp_capacitance,
-                         complex(-get(diode, "gmb"), omega * (bulk(diode) + VBP_GATES * bulk(mirror))))
+                         complex(-ratio * get(diode, "gmb"), omega * (ratio * bulk(diode) + VBP_GATES * bulk(mirror))))
     gain = (outputs[TOP] - outputs[BASELINE]) / (TOP - BASELINE)
     out["gain"] = gain
+    # The cascode's source follows its drain by gds over its source's
+    # conductance, and Q9's drain hangs on that source.
+    cascode = requests.cascode
+    cascode_passes = get(cascode, "gds") / (get(cascode, "gm") + get(cascode, "gmb") + get(cascode, "gds"))
+    out["cascode_passes"] = cascode_passes
+    out["q9_drain_v"] = get(cascode, "vs")
 
     def half(level, node_capacitance, gates, dummies):
         follower = gm5[level] + gds5[level] + gds7[level]
@@ -383,7 +414,7 @@ def compute(design, corner, figures, requests, tables, reference_level=BASELINE)
         ripple = {group: passes * feedback * current / follower for group, current in at_a.items()}
         q2d = dummies * (get(requests.q2d_on[level], "cgs") + get(requests.q2d_on[level], "cgd"))
         ripple["phisn"] = passes * feedback * follows * q2d / (node_capacitance + coupling)
-        ripple["select"] = gds9[level] / node[level]
+        ripple["select"] = gds9[level] / node[level] * cascode_passes
         ripple["phifn_inh"] = 0.0
         return {group: complex(value) for group, value in ripple.items()}
 

@@ -197,14 +197,14 @@ def test_vref_carries_sixteen_reference_halves(template, cells):
     multipliers, placed = vref_load(text)
 
     assert sum(1 for line in text.splitlines() if line.endswith(" ms_cell")) == cells
-    assert multipliers == {name: str(16 - cells) for name in ("XQ6", "XQ8", "XQ10", "XQ12", "XQ14")}
-    assert placed == ["Xvref VREF VBP OUTB1 VDD VSS vref_half"]
+    assert multipliers == {name: str(16 - cells) for name in ("XQ6", "XQ8", "XQ10", "XQ12", "XQ14", "XQ16")}
+    assert placed == ["Xvref VREF VBP VCAS OUTB1 VDD VSS vref_half"]
 
 
 # TILE
 
 TILE_PORTS = (
-    "IN VLO VBP VBN OUT OUTB VDD VSS "
+    "IN VLO VBP VBN VCAS WMODE OUT OUTB VDD VSS "
     + " ".join(f"PHIF_R{r} PHIFN_R{r} RST_R{r} ROWSELN_R{r}" for r in range(1, 5)) + " "
     + " ".join(f"PHIS1_C{c} PHIS1N_C{c} PHIS2_C{c} PHIS2N_C{c} INH1_C{c} INH2_C{c} COLSELN_C{c}" for c in range(1, 5))
     + " PHIF_REF PHIFN_REF PHIS_REF PHISN_REF INH_REF RST_REF").split()
@@ -236,9 +236,9 @@ def test_tile_cells_take_the_clocks_of_their_row_and_half(tile):
 
     assert sorted(cells) == sorted(f"Xc{r}{c}" for r in range(1, 5) for c in range(1, 5))
     assert cells["Xc24"] == ["IN", "PHIF_R2", "PHIFN_R2", "PHIS1_C4", "PHIS1N_C4", "INH1_C4", "RST_R2", "VLO", "VREF",
-                             "VBP", "ROWSELN_R2", "COLSELN_C4", "OUT", "OUTB", "VDD", "VSS", "ms_cell"]
+                             "VBP", "VCAS", "ROWSELN_R2", "COLSELN_C4", "OUT", "OUTB", "VDD", "VSS", "ms_cell"]
     assert cells["Xc31"][3:6] == ["PHIS2_C1", "PHIS2N_C1", "INH2_C1"]
-    assert all(nodes[12:14] == ["OUT", "OUTB"] for nodes in cells.values())
+    assert all(nodes[13:15] == ["OUT", "OUTB"] for nodes in cells.values())
 
 
 def test_tile_edge_and_reference(tile):
@@ -253,8 +253,29 @@ def test_tile_edge_and_reference(tile):
     assert lines["XQbn"] == ["VBN", "VBN", "VSS", "VSS"] + sink_size
     assert lines["XQbp"][:5] == ["VBP", "VBP", "VDD", "VDD", "sg13_lv_pmos"]
     assert lines["XQbp"][5:7] == [f"w={follower['w']:g}u", f"l={follower['l']:g}u"]
+    assert lines["XQbp"][-1] == "m=1"
     assert sorted(name for name, nodes in lines.items() if nodes == ["VSS", "ms_dummy"]) == sorted(
         f"Xdummy{index}" for index in range(1, 17))
+
+
+def test_tile_mode_switch_joins_the_read_diodes(tile):
+    design = design_module.load()
+    lines = {line[0]: line[1:] for line in tile["ms_tile"][1]}
+    follower = design["device"]["Q7"]
+
+    assert lines["XQbpr"][:5] == ["VBPR", "VBP", "VDD", "VDD", "sg13_lv_pmos"]
+    assert lines["XQbpr"][5:7] == [f"w={follower['w']:g}u", f"l={follower['l']:g}u"]
+    assert lines["XQbpr"][-1] == f"m={design['bias']['read_ratio'] - 1}"
+    assert lines["XQmode"][:5] == ["VBPR", "WMODE", "VBP", "VDD", "sg13_lv_pmos"]
+
+
+def test_cascodes_hold_the_read_branches_off_vdd():
+    cells = subcircuits((ROOT / "cells" / "ms_cell.spice").read_text())
+    lines = {line[0]: line[1:5] for line in cells["ms_cell"][1]}
+
+    assert lines["XQ15"] == ["VDD", "VCAS", "N15", "VSS"]
+    assert lines["XQ16"] == ["VDD", "VCAS", "N16", "VSS"]
+    assert lines["XQ13"][2] == "N15" and lines["XQ14"][2] == "N16"
 
 
 def test_tile_holds_no_ideal_element(tile):

@@ -53,15 +53,19 @@ def test_sum_of_the_paths_against_the_psrr_bench_at_tt(tmp_path, chosen, config)
     bench = psrr_paths.bench_rejection(config, chosen, [tt], tmp_path / "bench")
     total = psrr_paths.summed(shares["tt"])
 
-    # At tt the 0.6 V level moves by 1.3 dB or more when the select or phisn
-    # path is lost or flips its sign, and by far more for mirror or bias. The
-    # well and phifn_inh paths are too small to show here, so the terminal
-    # tests below hold their wiring.
     assert set(shares["tt"]) == set(GROUPS) | {psrr_paths.ALL}
     for level in LEVELS:
         assert psrr_paths.rejection_db(total[level]) == pytest.approx(bench["tt"][level], abs=1.0), level
         assert psrr_paths.rejection_db(shares["tt"]["all"][level]) == pytest.approx(bench["tt"][level], abs=1.0)
-    assert bench["tt"][0.6] < 35 < bench["tt"][0.2]
+    assert bench["tt"][0.6] < bench["tt"][0.4] < bench["tt"][0.2]
+
+    # The 1 dB band catches a lost or flipped select, phisn, mirror or bias
+    # path at 0.6 V. The well and phifn_inh paths are too small to show here,
+    # so the terminal tests below hold their wiring.
+    for group in ("select", "phisn", "mirror", "bias"):
+        for sign in (0, -1):
+            changed = total[0.6] + (sign - 1) * shares["tt"][group][0.6]
+            assert abs(psrr_paths.rejection_db(changed) - bench["tt"][0.6]) > 1.0, (group, sign)
 
 
 def test_a_run_that_ngspice_fails_names_every_group(tmp_path, chosen, config):
@@ -227,11 +231,12 @@ def test_every_rippling_terminal_is_in_exactly_one_group(chosen):
     cell, half = "ms_cell_paths", "vref_half_paths"
 
     assert on["VDD_MIRROR"] == {(cell, "XQ7", "s"), (cell, "XQ8", "s"), (half, "XQ8", "s")}
-    assert on["VDD_BIAS"] == {("", "XQbp", "s")}
-    assert on["VDD_SELECT"] == {(cell, "XQ13", "s"), (cell, "XQ14", "s"), (half, "XQ12", "g"), (half, "XQ14", "g"),
-                                (half, "XQ14", "s")}
+    assert on["VDD_BIAS"] == {("", "XQbp", "s"), ("", "XQbpr", "s")}
+    assert on["VDD_SELECT"] == {(cell, "XQ15", "d"), (cell, "XQ16", "d"), (half, "XQ12", "g"), (half, "XQ14", "g"),
+                                (half, "XQ16", "d")}
     assert on["VDD_WELL"] == ({(cell, f"XQ{number}", "b") for number in (7, 8, 11, 12, 13, 14)}
-                              | {(half, f"XQ{number}", "b") for number in (8, 12, 14)} | {("", "XQbp", "b")})
+                              | {(half, f"XQ{number}", "b") for number in (8, 12, 14)}
+                              | {("", "XQbp", "b"), ("", "XQbpr", "b"), ("", "XQmode", "b")})
     assert "VDD" not in on
 
 

@@ -5,6 +5,7 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vlo VLO 0 0.2
 Vref VREF 0 0.2
+Vcas VCAS 0 1.5
 Ifollower VBP 0 1u
 XQbp VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
 Isink VDD VBN 25u
@@ -24,7 +25,7 @@ Vrowsel ROWSELN 0 0
 Vcolsel COLSELN 0 0
 
 * DEVICE UNDER TEST
-Xcell IN PHIF PHIFN PHIS PHISN INH RST VLO VREF VBP ROWSELN COLSELN OUT OUTB VDD VSS ms_cell
+Xcell IN PHIF PHIFN PHIS PHISN INH RST VLO VREF VBP VCAS ROWSELN COLSELN OUT OUTB VDD VSS ms_cell
 
 .control
 set num_threads=1

@@ -81,6 +81,18 @@ w = 4.0
 l = 0.13
 ng = 1
 
+[device.Q15]
+model = "sg13_lv_nmos"
+w = 4.0
+l = 0.25
+ng = 1
+
+[device.Q16]
+model = "sg13_lv_nmos"
+w = 4.0
+l = 0.25
+ng = 1
+
 [device.Q6]
 model = "sg13_lv_pmos"
 w = 2.0
@@ -123,6 +135,12 @@ k = 8
 
 # WRITE-LINE BUFFER
 
+[device.QMODE]
+model = "sg13_lv_pmos"
+w = 1.0
+l = 0.13
+ng = 1
+
 [device.QB]
 model = "npn13G2"
 nx = 1
@@ -150,6 +168,7 @@ cell = "ms_buffer"
 [bias]
 vlo = 0.2           # V, return of Q3 and Q4
 follower_ua = 1.0   # Q7 and Q8, mirrored from the tile's VBP pin
+read_ratio = 2
 sink_ua = 25.0      # bus sink at the tile edge, one for OUT and one for OUTB
 buffer_ua = 200.0   # write-line buffer's sink
 
@@ -160,6 +179,7 @@ phif_rise_ns = 0.1
 phif_fall_ns = 0.2
 phis_edge_ns = 0.5     # PHIS rise and fall
 inh_gap_ns = 1.0       # INH edge to the nearest PHIS edge
+mode_lead_ns = 200.0
 
 [device.QSINK]
 model = "sg13_lv_nmos"
