@@ -22,8 +22,12 @@ VREF_FOLLOWERS = 16       # Q6 gates on VREF in the tile
 # tile has 32.
 VBP_GATES = 19
 
-# Q1 and Q2 hand each half of their channel to either side when their gate falls.
+# Q2 hands half of its channel to either side when its gate falls. Q1 hands
+# less than half to M, because its other side is the driven write line: the
+# pedestal bench's slope with 10 uA followers, where A's travel after the
+# write adds nothing, gives 0.41 to 0.46 at the seven corners.
 CHANNEL_SPLIT = 0.5
+LINE_SPLIT = 0.43
 
 # Vg points from 0 to the rail over which the gate capacitance is integrated.
 CHARGE_POINTS = 13
@@ -162,7 +166,10 @@ class Requests:
         self.sinks = {level: Point(self.q["QSINK"], get(self.q9[level], "vs"), self.vbn, 0.0, 0.0)
                       for level in LEVELS}
         self.q9_idle = Point(self.q["Q9"], 0.0, get(self.q5_write[0.4], "vs"), 0.0, 0.0)
-        return list(self.sinks.values()) + [self.q9_idle]
+        # Q5 in hold, its well on its source, for the gate's share of A
+        self.q5_held = {level: Point(self.q["Q5"], 0.0, level, get(self.q5[level], "vs"), get(self.q5[level], "vs"))
+                        for level in (BASELINE, TOP)}
+        return list(self.sinks.values()) + [self.q9_idle] + list(self.q5_held.values())
 
     # ROUND 6: Q5 when a full-span write is read, A still rising
     def sixth(self, get):
@@ -286,23 +293,30 @@ def compute(design, corner, figures, requests, tables, reference_level=BASELINE)
 
     # DROOP
     # Current leaving S: Q2 and Q4 from drain to source, Q5's gate current,
-    # less the gate current that Q2D's gate (PHISN high) sends into S.
+    # less the gate current that Q2D's gate (PHISN high) sends into S. When
+    # WMODE falls after the write, A drops by the change of Q5's Vsg from the
+    # write current to the read current, and Q5's gate couples that into S.
     for label, level in (("low", BASELINE), ("high", TOP)):
         leaving = (get(requests.q2_off[level], "id") + get(requests.q4_off[level], "id")
                    + get(requests.q5[level], "ig") - get(requests.q2d_on[level], "ig"))
+        gate = get(requests.q5_held[level], "cgg") - get(requests.q5_held[level], "cgd")
+        drop = get(requests.q5[level], "vs") - get(requests.q5_write[level], "vs")
+        shift = gate * drop / (capacitance + gate)
         out[f"leakage_{label}_pa"] = leaving * 1e12
-        out[f"droop_{label}_mv"] = droop_mv(leaving, capacitance)
+        out[f"mode_shift_{label}_mv"] = 1e3 * shift
+        out[f"droop_{label}_mv"] = droop_mv(leaving, capacitance) + 1e3 * shift
 
     # PEDESTAL PER VOLT
-    # A falling gate hands half its channel to each side and a rising dummy
-    # takes its whole channel, so only the change of the gate charge with the
-    # level is left: the charge that is common to both levels is the offset.
+    # A falling gate hands part of its channel to each side and a rising
+    # dummy takes its whole channel, so only the change of the gate charge
+    # with the level is left: the charge that is common to both levels is the
+    # offset.
     def slope(device_name):
         low = gate_charge(figures, requests.charge[(device_name, BASELINE)], name)
         high = gate_charge(figures, requests.charge[(device_name, TOP)], name)
         return (high - low) / (TOP - BASELINE)
 
-    per_volt = (-CHANNEL_SPLIT * slope("Q1") + slope("Q1D") - CHANNEL_SPLIT * slope("Q2") + slope("Q2D")) / capacitance
+    per_volt = (-LINE_SPLIT * slope("Q1") + slope("Q1D") - CHANNEL_SPLIT * slope("Q2") + slope("Q2D")) / capacitance
     out["pedestal_per_v_mv"] = 1e3 * per_volt
 
     # LEVELS
