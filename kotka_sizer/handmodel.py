@@ -419,7 +419,10 @@ def compute(design, corner, figures, requests, tables, reference_level=BASELINE)
         coupling = gates * get(requests.q5[level], "cgs")
         beta = coupling / (node_capacitance + coupling)
         feedback = 1 / (1 - follows * beta)
-        passes = gm9[level] / node[level]
+        # The bus's 10 pF turns the output's share by a few degrees, and the
+        # two halves' shares by different amounts.
+        output = complex(node[level], omega * LOAD_F)
+        passes = gm9[level] / output
         at_a = {
             "mirror": gm7[level] + gmb7[level] + gds7[level] - gm7[level] * mirror_gate,
             "bias": -gm7[level] * bias_gate,
@@ -428,7 +431,7 @@ def compute(design, corner, figures, requests, tables, reference_level=BASELINE)
         ripple = {group: passes * feedback * current / follower for group, current in at_a.items()}
         q2d = dummies * (get(requests.q2d_on[level], "cgs") + get(requests.q2d_on[level], "cgd"))
         ripple["phisn"] = passes * feedback * follows * q2d / (node_capacitance + coupling)
-        ripple["select"] = gds9[level] / node[level] * cascode_passes
+        ripple["select"] = gds9[level] / output * cascode_passes
         ripple["phifn_inh"] = 0.0
         return {group: complex(value) for group, value in ripple.items()}
 
