@@ -108,3 +108,28 @@ def test_ripple_points_against_hand_calculation():
     assert points[30] == (pytest.approx(850.0), pytest.approx(-0.01))
     assert points[-1][0] == pytest.approx(2100.0)
     assert points[-1][1] == pytest.approx(0.0, abs=1e-12)
+
+
+# WRITE MODE
+
+def test_write_mode_falls_at_each_end_and_rises_its_lead_before_the_next_write(timing):
+    first, second = clocks.write_sequences(timing, 10.0, 2)
+    third = clocks.WriteSequence(timing, second.end + 800.0)
+    pulses = clocks.read_mode(timing, [[first, second], [third]], 5000.0)
+    lead = timing["mode_lead_ns"]
+
+    assert [pulse.rise for pulse in pulses] == [second.end, third.end]
+    assert pulses[0].fall + pulses[0].fall_time == pytest.approx(third.start - lead)
+    assert pulses[1].fall > 5000.0
+    assert pulses[0].fall > pulses[0].rise + pulses[0].rise_time
+
+
+@pytest.mark.parametrize("gap, fails", [(0.0, True), (0.1, True), (0.3, False)])
+def test_write_that_leaves_no_room_for_the_lead_fails(timing, gap, fails):
+    first = clocks.WriteSequence(timing, 10.0)
+    second = clocks.WriteSequence(timing, first.end + timing["mode_lead_ns"] + gap)
+    if fails:
+        with pytest.raises(ValueError, match="mode_lead_ns"):
+            clocks.read_mode(timing, [[first], [second]], 5000.0)
+    else:
+        assert len(clocks.read_mode(timing, [[first], [second]], 5000.0)) == 2

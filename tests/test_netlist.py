@@ -25,6 +25,9 @@ BAD_CASES = [
     ("no_reference", "no [reference] table"),
     ("no_tile", "no [tile] table"),
     ("dummy_named_as_cell", "[tile]: 'dummy' must name a cell apart from ms_cell, ms_ref, ms_tile, found 'ms_cell'"),
+    ("small_ratio", "[bias]: read_ratio must be a whole number from 2 to 8, found 1"),
+    ("large_ratio", "[bias]: read_ratio must be a whole number from 2 to 8, found 9"),
+    ("fractional_ratio", "[bias]: read_ratio must be a whole number from 2 to 8, found 2.5"),
 ]
 
 
