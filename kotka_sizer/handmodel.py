@@ -89,7 +89,10 @@ class Requests:
         self.ratio = int(bias["read_ratio"])
         self.follower = self.writing / self.ratio
         self.sink = float(bias["sink_ua"]) * 1e-6
-        self.vcas = float(corner.params.get("vbuf", 1.5))
+        vcas = getattr(corner, "params", {}).get("vbuf")
+        if vcas is None:
+            raise HandModelError(f"{corner.name}: no vbuf, the rail that VCAS is tied to")
+        self.vcas = float(vcas)
         self.q = {name: device(design, name) for name in
                   ("Q1", "Q1D", "Q2", "Q2D", "Q3", "Q4", "Q5", "Q7", "Q9", "Q15", "QSINK")}
         vdd = corner.vdd

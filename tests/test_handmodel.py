@@ -7,7 +7,7 @@ from kotka_sizer import design as design_module
 from kotka_sizer import handmodel
 
 CHOSEN = design_module.load(design_module.CHOSEN)
-CORNER = SimpleNamespace(name="tt", temp=27.0, vdd=1.2)
+CORNER = SimpleNamespace(name="tt", temp=27.0, vdd=1.2, params={"vbuf": 1.5})
 
 
 class FakeTable:
@@ -110,6 +110,29 @@ def test_droop_takes_the_leakage_of_each_device_with_its_sign():
     assert result.figures["droop_high_mv"] == pytest.approx(-1e3 * 2.5e-12 * 10e-6 / 200e-15)
 
 
+def test_mode_shift_against_a_hand_calculation():
+    requests = handmodel.Requests(CHOSEN, CORNER)
+    q5, q7 = requests.q["Q5"], requests.q["Q7"]
+    # Q7 passes 1 uA in read mode and 4 uA in write mode, Q5's source sits at
+    # 1.00 and 1.06 V over S at 0.6 V, and Q5 held has 10 fF of gate with
+    # 4 fF to its drain. A falls 60 mV when WMODE falls, so S moves by
+    # -6 fF * 60 mV / (200 fF + 6 fF) = -1.7476 mV.
+    write_gate = 1.2 - 0.5
+    overrides = {
+        requests.vbp_write_diode: {"vs": 0.5},
+        handmodel.Point(q7, 1.0, 0.8, 1.2, 1.2): {"id": -1e-6},
+        handmodel.Point(q7, 0.6 + 0.4, write_gate, 1.2, 1.2): {"id": -4e-6},
+        handmodel.Forced(q5, 0.0, 0.6, 1e-6, None): {"vs": 1.0},
+        handmodel.Forced(q5, 0.0, 0.6, 4e-6, None): {"vs": 1.06},
+        handmodel.Point(q5, 0.0, 0.6, 1.0, 1.0): {"cgg": 10e-15, "cgd": 4e-15},
+    }
+    result = run(FakeSweeps(overrides))["tt"]
+
+    assert result.figures["mode_shift_high_mv"] == pytest.approx(-1.7476, rel=1e-4)
+    assert result.figures["droop_high_mv"] == pytest.approx(
+        handmodel.droop_mv(result.figures["leakage_high_pa"] * 1e-12, 200e-15) - 1.7476, rel=1e-4)
+
+
 def test_settling_slews_then_settles():
     # 10 pF at 100 uS is 0.1 us a time constant, 6.238 of them to 1/512; a
     # 0.3 V fall at 20 uA slews for 150 ns first.
@@ -162,7 +185,7 @@ def test_a_garbled_figure_fails():
 
 
 def test_every_corner_is_swept_in_each_round():
-    other = SimpleNamespace(name="ss_cold", temp=-40.0, vdd=1.2)
+    other = SimpleNamespace(name="ss_cold", temp=-40.0, vdd=1.2, params={"vbuf": 1.5})
     sweeps = FakeSweeps()
     results = run(sweeps, (CORNER, other))
     assert sorted(results) == ["ss_cold", "tt"]
