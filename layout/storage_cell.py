@@ -54,6 +54,7 @@ MIM_Y = 1.0
 RING_BOTTOM = -5.5
 
 UPPER_ROW = ("Q5", "Q7", "Q11", "Q13", "Q14", "Q12", "Q8", "Q6")
+JOG = 0.42                 # strip to a gate jog: half the strip, M1.b (0.18) and half a via pad
 
 
 def snap(value):
@@ -424,6 +425,19 @@ def link_gate(c, follower, x, y_to):
     c.box("Metal1", x - 0.08, y, x + 0.08, y_to)
 
 
+def jog_gate(c, transistor, x, y_to):
+    """Bottom gate contact led round the device at x and up to a Metal2 line at y_to."""
+    y = transistor.gate_contact("bottom")
+    c.box("Metal1", min(x - 0.08, transistor.gates[0]), y - 0.15, max(x + 0.08, transistor.gates[-1]), y + 0.15)
+    c.box("Metal1", x - 0.08, y, x + 0.08, y_to)
+    c.via(x, y_to, "Metal1", "Metal2")
+
+
+def strip_at(device, index, x):
+    """Left edge that puts strip index of a device at x."""
+    return snap(x - Transistor.strip_positions(device, 0.0)[index])
+
+
 def drop_to_line(c, transistor, strips, y):
     for strip in strips:
         transistor.extend(strip, y - 0.15)
@@ -497,6 +511,7 @@ def draw_storage_cell(layout, design):
     # reach up to their supply line, and their gate contacts go above its via.
     row2 = 6.0                          # PMOS band
     track_link = 5.3                    # A and AB under the band
+    track_vcas = snap(0.5 * (TRACK_VLO + TRACK_OUT))   # VCAS, between VLO and OUT
     track_vdd, track_vss, track_drain, track_node = 6.9, 7.6, 8.5, 9.1
     finger = {name: snap(device[name]["w"] / device[name]["ng"]) for name in UPPER_ROW}
     track_vbp = snap(row2 + max(max(finger.values()) + 0.9, finger["Q6"] + 0.905, 4.9))
@@ -528,6 +543,16 @@ def draw_storage_cell(layout, design):
     q10_x = align_gate(device["Q10"], ab_x, q9.right + 0.80)
     q10 = Transistor(c, "Q10", device["Q10"], q10_x, ROW1_TOP, top_aligned=True)
 
+    # ROW 1: READ CASCODES, each source strip under the switch strip it feeds
+    n15, n16 = q13.parity(1), q14.parity(0)
+    q15_x = strip_at(device["Q15"], device["Q15"]["ng"], q13.strips[n15[-1]])
+    q15 = Transistor(c, "Q15", device["Q15"], q15_x, ROW1_TOP, top_aligned=True)
+    q16 = Transistor(c, "Q16", device["Q16"], strip_at(device["Q16"], 0, q14.strips[n16[0]]), ROW1_TOP,
+                     top_aligned=True)
+    if q15.x < q9.right + DEVICE_GAP or q16.right > q10.x - DEVICE_GAP:
+        raise RuntimeError(f"Q15 and Q16 ({q15.x:g} to {q16.right:g} um) do not fit between Q9 and Q10 "
+                           f"({q9.right:g} to {q10.x:g} um)")
+
     ring_left, ring_right = 0.0, snap(max(q6.right + WELL_MARGIN, q10.right) + 1.2)
 
     # WRITE PATH AND STORAGE CAPACITOR
@@ -554,6 +579,7 @@ def draw_storage_cell(layout, design):
         c.via(x, track_vss, "Metal1", "Metal2")
     c.row_line("VBP", track_vbp, span)
     c.row_line("ROWSELN", track_rowsel, span)
+    c.row_line("VCAS", track_vcas, span)
     column = (ring_bottom, ring_top)
     x_vdd_tap = snap(0.5 * (tap_vdd[0] + tap_vdd[2]))
     c.box("Metal1", x_vdd_tap - 0.08, track_vdd, x_vdd_tap + 0.08, tap_vdd[1] + 0.1)
@@ -590,14 +616,10 @@ def draw_storage_cell(layout, design):
     y = q11.gate_contact("top")
     q11.stub(q11.gates[0], y, track_rowsel)
     join_switches(c, q11, q13, track_node)
-    for strip in q13.parity(1):
-        q13.strip_via(strip, track_vdd)
     y = q13.gate_contact("top")
     q13.stub(q13.gates[0], y, track_colsel)
 
     # REFERENCE HALF: Q6, Q8, Q10, Q12, Q14
-    for strip in q14.parity(0):
-        q14.strip_via(strip, track_vdd)
     y = q14.gate_contact("top")
     q14.stub(q14.gates[0], y, track_colsel)
     x_colsel = snap(0.5 * (q13.right + q14.x))
@@ -625,6 +647,30 @@ def draw_storage_cell(layout, design):
     tie_to_tap(c, q6, 0, tap_ab)
     y = q6.gate_contact("top", over_vss)
     draw_vref_line(c, q6.gates[0], y, column, (ring_bottom + 0.25, track_vss, ring_top - 0.25))
+
+    # READ CASCODES: Q15 AND Q16
+    # Sources join their switch strips on a Metal1 bar between the bands.
+    y_bar = snap(0.5 * (ROW1_TOP + well_bottom) - 0.10)
+    sources = {q15: q15.parity(q15.ng % 2), q16: q16.parity(0)}
+    for switch, switch_strips, cascode in ((q13, n15, q15), (q14, n16, q16)):
+        for strip in switch_strips:
+            switch.extend(strip, y_bar)
+        for strip in sources[cascode]:
+            cascode.extend(strip, y_bar + 0.20)
+        xs = [switch.strips[strip] for strip in switch_strips] + [cascode.strips[strip] for strip in sources[cascode]]
+        c.box("Metal1", min(xs) - 0.08, y_bar, max(xs) + 0.08, y_bar + 0.20)
+
+    # Drains reach VDD up the tap's column, gates VCAS round the outer strips.
+    ends = [x_vdd_tap]
+    for cascode, source_strips in sources.items():
+        for strip in range(cascode.ng + 1):
+            if strip not in source_strips:
+                cascode.strip_via(strip, TRACK_MID, reach=True)
+                ends.append(cascode.strips[strip])
+    c.hwire("Metal2", min(ends), max(ends), TRACK_MID)
+    c.vwire("Metal2", x_vdd_tap, TRACK_MID, track_vdd)
+    jog_gate(c, q15, q15.strips[0] - JOG, track_vcas)
+    jog_gate(c, q16, q16.strips[-1] + JOG, track_vcas)
 
     return cell.cell
 

@@ -7,8 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fill import draw_fill  # noqa: E402
 from reference_cell import draw_reference_cell  # noqa: E402
 from storage_cell import (  # noqa: E402
-    IN_SPAN, INNER_PAD, LAYERS, METAL_WIDTH, MIM_Y, PIN_LAYERS, RING_BOTTOM, ROW1, S_BAR, SUPPLY_WIDTH, VIA, VIA_PAD, Cell, Transistor,
-    draw_storage_cell, place_guard_ring, place_well, plan_write_path, run_script, snap)
+    DEVICE_GAP, IN_SPAN, INNER_PAD, LAYERS, METAL_WIDTH, MIM_Y, PIN_LAYERS, RING_BOTTOM, ROW1, S_BAR, SUPPLY_WIDTH, VIA,
+    TAP_GAP, TAP_SIZE, VIA_PAD, Cell, Transistor, draw_storage_cell, draw_well_tap, place_guard_ring, place_well,
+    plan_write_path, run_script, snap)
 
 ROWS, COLUMNS, HALF_ROWS = 4, 4, 2
 RING_OVERLAP = 0.5         # neighbouring cells share a guard-ring side
@@ -16,7 +17,7 @@ HALF_GAP = 2.0             # between the guard rings of rows 2 and 3, where the 
 HALF_NETS = ("PHIS", "PHISN", "INH")
 EDGE = 1.5                 # tile guard ring to the nearest drawn shape
 SPINE_WIDTH = {"IN": 2.0, "VDD": SUPPLY_WIDTH}    # Metal3 lines that join the row lines at the left edge
-SPINE_NETS = ("IN", "VLO", "VBP", "VDD")
+SPINE_NETS = ("IN", "VLO", "VBP", "VDD", "VCAS")
 BUS_PITCH = 0.9            # bus lines under the bottom dummies
 REFERENCE_GAP = 3.0        # right dummies to reference cell
 
@@ -364,24 +365,40 @@ class Tile:
         c.via(qbn.strips[0], y_vbn, "Metal2", "Metal3")
         self.label("Metal2", "VBN", qbn.gates[0], y_vbn)
 
-        # follower mirror diode in its own well, source and well on VDD
-        q7 = self.device["Q7"]
+        # follower mirror diodes and the mode switch in one well, diode sources and well on VDD
+        # A tap follows every device, because the row outgrows the 20 um that LU.a allows to a tap.
+        names = ["QBP"] + [f"QBPR{index}" for index in range(1, self.design["bias"]["read_ratio"])] + ["QMODE"]
         x = snap(qbn.right + 3.0)
-        qbp = Transistor(c, "QBP", q7, x, top, top_aligned=True)
-        tap_x = snap(qbp.right + 0.25)
-        tap = place_well(c, qbp.x - 0.31, tap_x + 1.0 + 0.24, qbp.y - 0.31, qbp.top + 0.31, tap_x)
-        c.box("pSD", qbp.x - 0.30, qbp.y - 0.30, qbp.right + 0.05, qbp.top + 0.30)
-        y_vdd = snap(qbp.y - 1.2)
-        for strip in qbp.parity(0):
-            qbp.extend(strip, y_vdd)
-            c.via(qbp.strips[strip], y_vdd, "Metal1", "Metal2")
-        c.box("Metal1", tap[0] + 0.3, y_vdd, tap[0] + 0.46, tap[1] + 0.1)
-        c.via(tap[0] + 0.38, y_vdd, "Metal1", "Metal2")
-        c.hwire("Metal2", qbp.strips[0], tap[0] + 0.38, y_vdd, SUPPLY_WIDTH)
-        y_gate = qbp.gate_contact("top", -1e9)  # no floor: the default keeps contacts above a cell's origin
+        row, tap_xs = [], []
+        for name in names:
+            t = Transistor(c, name, self.device["QMODE" if name == "QMODE" else "Q7"], x, top, top_aligned=True)
+            row.append(t)
+            tap_xs.append(snap(t.right + TAP_GAP))
+            x = snap(tap_xs[-1] + TAP_SIZE + TAP_GAP)
+        qbp, diodes, mode = row[0], row[:-1], row[-1]
+        bottom = min(t.y for t in row)
+        last = place_well(c, qbp.x - 0.31, tap_xs[-1] + TAP_SIZE + 0.24, bottom - 0.31, top + 0.31, tap_xs[-1])
+        taps = [draw_well_tap(c, tap_x, last[1] - 0.03) for tap_x in tap_xs[:-1]] + [last]
+        y_vdd = snap(bottom - 1.2)
+        for t in diodes:
+            for strip in t.parity(0):
+                t.extend(strip, y_vdd)
+                c.via(t.strips[strip], y_vdd, "Metal1", "Metal2")
+        for tap in taps:
+            c.box("Metal1", tap[0] + 0.3, y_vdd, tap[0] + 0.46, tap[1] + 0.1)
+            c.via(tap[0] + 0.38, y_vdd, "Metal1", "Metal2")
+        c.hwire("Metal2", qbp.strips[0], last[0] + 0.38, y_vdd, SUPPLY_WIDTH)
+
+        # gates and the switch's sources on one Metal1 bar, which is VBP
+        for t in diodes:
+            y_gate = t.gate_contact("top", -1e9)  # no floor: the default keeps contacts above a cell's origin
+        switch_sources = mode.parity(0)
+        for strip in switch_sources:
+            mode.extend(strip, y_gate + 0.15)
+        c.box("Metal1", qbp.gates[0] - 0.15, y_gate - 0.15, mode.strips[switch_sources[-1]] + 0.08, y_gate + 0.15)
         c.via(qbp.gates[0], y_gate, "Metal1", "Metal2")
 
-        # drains join the gate on Metal2, which is VBP
+        # drains: the first diode's join its gate on Metal2, the others VBPR with the switch's
         y_mid = snap(0.5 * (qbp.y + qbp.top))
         drains = qbp.parity(1)
         for strip in drains:
@@ -389,6 +406,16 @@ class Tile:
         x_drain = qbp.strips[drains[-1]]
         c.hwire("Metal2", qbp.strips[drains[0]], x_drain, y_mid)
         c.vwire("Metal2", x_drain, y_mid, y_gate)
+        vbpr = [(t, strip) for t in diodes[1:] + [mode] for strip in t.parity(1)]
+        for t, strip in vbpr:
+            t.strip_via(strip, y_mid, reach=True)
+        c.hwire("Metal2", vbpr[0][0].strips[vbpr[0][1]], vbpr[-1][0].strips[vbpr[-1][1]], y_mid)
+
+        # WMODE from below the switch
+        y_mode = mode.gate_contact("bottom")
+        c.via(mode.gates[0], y_mode, "Metal1", "Metal2")
+        c.hwire("Metal2", mode.gates[0], mode.gates[-1], y_mode)
+        self.label("Metal2", "WMODE", mode.gates[0], y_mode)
 
         # VBP and VDD to their spines
         for net, y in (("VBP", y_gate), ("VDD", y_vdd)):
