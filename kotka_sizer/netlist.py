@@ -102,7 +102,9 @@ class Expr:
 def _scaled(value, scale, suffix):
     if isinstance(value, Expr):
         return "{" + (value * scale if scale != 1 else value).text + "}"
-    return f"{value:g}{suffix}"
+    # Ten digits: the default six of :g round an edge at 11754.45 ns to
+    # 11754.5 ns, which moves it against the edges it is timed from.
+    return f"{value:.10g}{suffix}"
 
 
 def num(value):

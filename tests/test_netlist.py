@@ -43,6 +43,15 @@ def test_render_command(tmp_path):
     assert (tmp_path / "benches" / "write.sp").is_file()
 
 
+# NUMBERS
+
+def test_late_edges_keep_their_resolution():
+    assert netlist.ns(11754.45) == "11754.45n"
+    assert netlist.ns(11754.4) == "11754.4n"
+    assert netlist.ns(0.1 + 0.2) == "0.3n"
+    assert netlist.um(15.7) == "15.7u"
+
+
 # BAD DESIGN POINTS
 
 def test_missing_design_point(tmp_path):
