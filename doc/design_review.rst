@@ -424,3 +424,90 @@ minor points. Each is tracked below with the test or run that covers it.
      - Fixed. ``ms_ref`` has RST on Q4, which resets VREF to VLO.
      - ``templates/reference_cell.sp.j2``, ``layout/reference_cell.py``.
      - LVS of ``ms_ref`` in the sign-off run matched its 10 ports.
+
+Review of the read cascodes and follower modes
+----------------------------------------------
+
+The third attempt at the supply rejection changes the readout (commit
+714ba21): an NMOS cascode at the top of each read branch with its gate on
+VCAS, the 1.5 V rail, and two follower currents set by a new tile pin WMODE
+(``doc/tile.md``, ``doc/pedestal_and_supply.md``). Before the layouts were
+drawn, the specification, the plan and a note of the change went to one
+reviewer who had no part in it, with the brief to work concrete cases at the
+worst corner and report only faults shown by a failing case. The reviewer
+ran the project's benches and small decks of its own on the schematic of
+714ba21 (5 uA written, 1.25 uA read) at the seven corners. Its decks and run
+folders were kept outside the project and are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - The array's current in write mode
+     - The tile in reset, every cell at VLO, VBP fed 5 uA and VBN 20 uA,
+       an operating point at each corner: 183.5 to 188.3 uA with WMODE high
+       and about 65.5 uA with it low. Less the two references and scaled
+       by 16, the 512 followers of a 16x16 array take 2.54 mA (ss_cold) to
+       2.61 mA (ff_hot) in write mode, against the 1.5 mA of the
+       ``array_current`` row.
+     - stretch row
+     - Not fixed in this issue. Every follower of the array takes the write
+       current while any column is written. The reviewer's fix is one mode
+       line per column, timed like that column's INH, so that the other
+       columns stay at the read current (about 1.0 mA for the array). The
+       design point now writes at 4.5 uA, which scales to about 2.3 mA.
+     - ``kotka:stretch:array_current`` in ``signoff/pending``, whose bench
+       is not built yet.
+   * - Late edges of the rendered benches rounded
+     - The reviewer's INL deck with the last cells of a sequence (column 4)
+       gave 1.99 mV at ff_hot against 2 mV, where the INL bench's first
+       column gave 1.29 mV (5 uA written). Delaying the fall of WMODE by
+       50 ns left it at 1.99 mV. At the design point of 4.5 uA the INL
+       bench itself gave 1.944 mV at ff_hot rendered with
+       numbers, as signoff runs it, and 1.197 mV with the design's values
+       as parameters, as ``kotka-sizer measure`` runs it, with the same
+       circuit and TMAX from 0.3 to 10 ns moving either by under 0.02 mV.
+       The renderer printed six significant digits, so past 10 us every
+       edge moved by up to 0.05 ns against the line steps and gates it is
+       timed from.
+     - serious
+     - Numbers are printed with ten digits (commit 23d6b08). Only the INL
+       and droop benches, the two that run past 10 us, changed. Every INL
+       figure of an earlier sign-off run had its levels after 10 us
+       written with these shifted edges.
+     - ``tests/test_netlist.py::test_late_edges_keep_their_resolution``.
+       With the fix, at the design point of 4.5 uA written and 1.125 uA
+       read, the last-column deck gave 1.21 mV at ff_hot and
+       1.71 mV at sf_hot, the INL bench 1.20 and 1.70 mV (ngspice runs of
+       the rendered decks, 2026-12-22).
+
+The cases below passed in the reviewer's runs (5 uA written, 1.25 uA read).
+
+- The project's benches at the seven corners: write error 0.290 mV
+  (ss_cold), droop 3.31 mV (ff_hot), INL 1.45 mV (sf_hot), ghost 0.60 mV
+  (ff_hot), supply rejection 43.5 dB (ss_cold), readout 262 ns (ss_hot).
+- The voltages of Q15 and Q16 against the kit's 1.6 V limit on every
+  terminal pair of sg13_lv_nmos: gate to bulk 1.5 V in every mode, gate to
+  drain 0.3 V, gate to source at most 0.67 V in a read that starts from a
+  bus at 0 V.
+- S at the fall of WMODE moves -1.0 to -1.7 mV as A falls 51 to 77 mV, and
+  the 0.2 V and 0.6 V levels differ by at most 0.26 mV (ff_hot). VREF moves
+  -2.1 to -3.2 mV. The droop and INL figures hold this shift.
+- The droop of the last cells of a sequence (column 4, rows 3 and 4,
+  written 13 ns before WMODE falls): 3.31 mV (ff_hot).
+- Each sample written 200 ns after WMODE rises, with the tile's fourteen
+  further Q7 gates on VBP: INL 1.47 mV (sf_hot), ghost 0.60 mV.
+- The first read after WMODE falls, a 0.6 V cell from an idle bus with the
+  tile's VBP load: settled to 1/512 in 223 ns (ss_cold), VBP settled by
+  500 ns at every corner.
+- Q9's headroom at 0.6 V in read: Vgd of Q9 is 0.20 V at ss_cold (its drain
+  at 0.86 V, A at 1.06 V).
+- The mode ratio: 5.03 and 1.27 uA a follower at tt with S at VLO, and 4.31
+  and 1.18 uA at 0.6 V and ss_cold, where Q7 has only 90 mV in write mode.
+- 40 mismatch samples: pedestal sigma at most 3.78 mV (ss_cold), supply
+  rejection at least 42.3 dB (ss_cold).

@@ -28,12 +28,14 @@ In hold, Q2 leaks into S at 0.2 V (below VLO) and out of it at 0.6 V at the hot 
 
 The model runs in six rounds, each round one deck a corner:
 
-1. Q1 and Q2 on at 0.6 V, the capacitor, the two mirror diodes, Q2 and Q4 in hold, Q2D, the gate-charge grids of Q1, Q1D, Q2 and Q2D, and Q5 at the mirror's current.
-2. Q7 at the level of Q5's source, for the current it passes there.
+1. Q1 and Q2 on at 0.6 V, the capacitor, the two mirror diodes at the read current and the VBP diode at the write current, the read cascode Q15 at the sink's current with its gate on the 1.5 V rail, Q2 and Q4 in hold, Q2D, the gate-charge grids of Q1, Q1D, Q2 and Q2D, and Q5 at the mirror's current in each mode.
+2. Q7 at the level of Q5's source, for the current it passes there, in each mode.
 3. Q5 again at Q7's current, which falls as Q7's drain-source voltage does.
-4. Q7 and Q9 at Q5's source.
-5. The bus sinks at OUT, and Q9 as it sits in a write.
+4. Q7 and Q9 at Q5's source, Q9 with its drain at the cascode's source.
+5. The bus sinks at OUT, Q9 as it sits in a write, and Q5 held with its well on its source.
 6. Q5 at the instant a full-span write is read.
+
+The followers run at the write current (follower_ua) wherever a write slews A, and at the read current (follower_ua / read_ratio) in hold and read.
 
 The gm/ID tables of Q5 and Q9 are swept beside them, one finger wide.
 
@@ -47,15 +49,15 @@ so A rises at I/C_A (1 - exp(-u)), 40 to 45 V/us when the write is read. That ri
 
 **kT/C.** kT/C at the corner's temperature on C. The differential pair adds the reference cell's sample on k capacitors, a factor of sqrt(1 + 1/k).
 
-**Droop.** The current that leaves S over 10 us, divided by C. It is the drain current of Q2 (gate at 0, M held at VLO by Q3) and of Q4, both at the stored level, and Q5's gate current, less the gate current that Q2D's gate (PHISN high) sends into S.
+**Droop.** The current that leaves S over 10 us, divided by C. It is the drain current of Q2 (gate at 0, M held at VLO by Q3) and of Q4, both at the stored level, and Q5's gate current, less the gate current that Q2D's gate (PHISN high) sends into S. The droop bench reads after WMODE has fallen, so S also takes the mode shift: A drops by the change of Q5's Vsg from the write current to the read current, and S moves by that drop times Q5's gate to its source and well (cgg - cgd of Q5 held) over C plus that gate.
 
-**Pedestal per volt.** A falling gate hands half its channel to each side and a rising dummy takes its whole channel. The gate charge of each switch is the integral of its cgg from 0 to the rail with drain and source at the level, and the pedestal per volt is (-dQ1/dV/2 + dQ1D/dV - dQ2/dV/2 + dQ2D/dV)/C.
+**Pedestal per volt.** A falling gate hands part of its channel to each side and a rising dummy takes its whole channel. The gate charge of each switch is the integral of its cgg from 0 to the rail with drain and source at the level, and the pedestal per volt is (-s dQ1/dV + dQ1D/dV - dQ2/dV/2 + dQ2D/dV)/C. Q1's other side is the driven write line, so less than half of its channel reaches M. The share s = 0.43 is fitted, not derived: the pedestal bench's slope with 10 uA followers, where A's travel after the write no longer adds to it, gives 0.41 to 0.46 at the seven corners (`kotka-sizer measure --bench pedestal` on a copy of the design point of commit 4aed34a with 10 uA, 2026-12-22). With half, the hand figure was 2.2 times the bench's at 5 uA.
 
 **Levels.** A is Q5's source at Q7's current, Q7 keeps VDD less A, OUT is Q9's source at the sink's current, and the sink needs 2 I/gm to stay saturated. The followers' gm is their gm/ID at the current density they run at, times their current, from DC sweeps of one finger over |VDS| and |VSB| (`sweeps.gmid_table`), with Q9's source at OUT above its bulk.
 
 **Readout.** The bus settles with C_L/(gm9 + gmb9 + gds9 + gds of the sink). A rising read takes ln(512) of these, and a falling read first slews the whole step at the sink's current.
 
-**Supply rejection per path.** For each half, the output ripple per volt of ripple on one group of terminals. Q7's current ripple is (gm7 + gmb7 + gds7) per volt on its source, -gmb7 on its well and -gm7 times VBP's ripple. VBP follows each group through the diode's conductances and through the gate capacitance of the mirror devices to their sources and wells, with the nineteen mirror gates that the bench puts on it (the tile has 32). A takes the current through gm5 + gds5 + gds7. A's ripple also reaches the half's own storage node through Q5's gate, which raises A's ripple by 1/(1 - (dA/dS) beta), beta being that gate's share of the node. Q9 passes A's ripple to OUT by gm9 over the output conductance above, and its drain's ripple (the select group) by gds9 over the same. Q2D couples its gate's ripple into the node by its cgs + cgd over the node's capacitance. PHIFN and INH reach only M, which Q3 holds at VLO in both halves, so their share is zero to first order. The reference half is a data cell at the baseline whose node is VREF, with k capacitors, k Q2D and sixteen Q6 gates. The share of a group is the difference of the two outputs, referred to the input by the end-point gain, as the bench does. The two halves differ in their followers' gains by about 1 %, and that difference multiplies A's ripple, which is about the whole rail in the mirror group, so the end-point gain matters here.
+**Supply rejection per path.** For each half, the output ripple per volt of ripple on one group of terminals. Q7's current ripple is (gm7 + gmb7 + gds7) per volt on its source, -gmb7 on its well and -gm7 times VBP's ripple. VBP follows each group through the diode's conductances and through the gate capacitance of the mirror devices to their sources and wells, with the nineteen mirror gates that the bench puts on it (the tile has 32). A takes the current through gm5 + gds5 + gds7. A's ripple also reaches the half's own storage node through Q5's gate, which raises A's ripple by 1/(1 - (dA/dS) beta), beta being that gate's share of the node. Q9 passes A's ripple to OUT by gm9 over the output's admittance, the conductance above plus jw of the 10 pF bus load, which turns the two halves' shares by different angles. Its drain's ripple (the select group) reaches OUT by gds9 over the same admittance, and the drain itself sits at the read cascode's source, which follows VDD by the cascode's gds over its gm + gmb + gds. The mirror's diode in read mode is read_ratio Q7s at the read current. QMODE's resistance in series with all but one of them is left out. Q2D couples its gate's ripple into the node by its cgs + cgd over the node's capacitance. PHIFN and INH reach only M, which Q3 holds at VLO in both halves, so their share is zero to first order. The reference half is a data cell at the baseline whose node is VREF, with k capacitors, k Q2D and sixteen Q6 gates. The share of a group is the difference of the two outputs, referred to the input by the end-point gain, as the bench does. The two halves differ in their followers' gains by about 1 %, and that difference multiplies A's ripple, which is about the whole rail in the mirror group, so the end-point gain matters here.
 
 ## Agreement stop
 

@@ -87,6 +87,27 @@ Three paths set the supply rejection at the top of the span. The plan's third re
 
 A point that meets 40 dB (attempt 1) does so with a low follower current, wide followers and a long Q9, and it fails the write, ghost and droop rows by large factors. Attempt 2 tunes the opposite sign of the Q2D path and moves the worst corner instead of removing it. A cascode on Q9's drain would remove the second path, but with OUT up to 0.62 V it needs its gate at about 1.3 V, above the 1.2 V rail. The next levers are a read select on Q9's source, so that Q9's gate does not load A during a write, and a cascode biased from the 1.5 V rail.
 
+## Attempt 3: read cascodes and follower modes
+
+The paths of attempts 1 and 2 trade against each other inside the readout as drawn, so the third attempt changes the circuit, as the plan's section "Supply rejection against the ghost" proposes.
+
+- An NMOS cascode (Q15, Q16) at the top of each read branch, drain on VDD, gate on VCAS, source into the column select. VCAS is tied to the 1.5 V rail, so the cascode's source, and Q9's drain behind the on selects, sits near 0.9 V whatever VDD does. This removes the select path.
+- Two follower currents set by the tile's pin WMODE (`doc/tile.md`). The write current lets A finish its rise after a rising write quickly, which keeps the ghost small. The read current, a quarter of it, leaves Q7 more drain-source voltage at the top of the span, which shrinks the mirror's level-dependent residue.
+
+The change went to a reviewer before it was drawn (`doc/design_review.rst`). The probes below ran on the schematic with `kotka-sizer measure` at the seven corners (commit 714ba21, or its templates with the design file named, 2026-12-22). A blank is a bench not run in that probe.
+
+| Point | psrr | write | droop | INL | ghost | readout |
+|---|---|---|---|---|---|---|
+| before the change: no cascode, 2.5 uA always | 28.4 dB (ss_cold) | | | | 1.60 mV (ff_hot) | |
+| cascode 4/0.25 um, 2.5 uA written, 1.25 uA read | 43.4 dB (ss_cold) | | 3.17 mV (ff_hot) | 1.41 mV (sf_hot) | 2.23 mV (ff_hot) | 262 ns |
+| the same with a 16/0.25 um cascode in four fingers | 42.9 dB (ss_cold) | | | 1.37 mV (sf_hot) | 2.23 mV (ff_hot) | |
+| 3.5 uA written, 1.17 uA read | 44.3 dB (ss_cold) | | | 1.60 mV (sf_hot) | 1.48 mV (ff_hot) | |
+| 5 uA written, 1.25 uA read | 43.5 dB (ss_cold) | 0.290 mV (ss_cold) | 3.31 mV (ff_hot) | 1.45 mV (sf_hot) | 0.60 mV (ff_hot) | 262 ns |
+| 5 uA written, 1.67 uA read | 40.2 dB (ss_cold) | | | 1.51 mV (ff_hot) | 0.61 mV (ff_hot) | |
+| 4.5 uA written, 1.125 uA read (design point) | 44.8 dB (ss_cold) | 0.356 mV (ss_cold) | 3.29 mV (ff_hot) | 1.71 mV (sf_hot) | 0.84 mV (ff_hot) | 262 ns |
+
+With the cascode and the read current at 1.25 uA the rejection is above 40 dB at every corner. The ghost grew from 1.60 to 2.23 mV with 2.5 uA written and fell with more write current (1.48 mV at 3.5 uA, 0.60 mV at 5 uA). The read current sets the rejection: 1.67 uA left 40.2 dB at ss_cold. We did not take the ghost's growth at 2.5 uA apart further.
+
 ## Checks of the mismatch runs
 
 signoff draws each sample on the kit's `_mismatch` sections with `.option seed=N`, N being the sample's number, and runs nominal decks on the plain sections. We checked both at one point, on the pedestal deck of commit 2dc9e80 at tt with the extracted cells of its 200-sample run. Samples 7 and 8 gave 4.9927 and 3.9012 mV, and each printed exactly the same figure (to the 11 digits that ngspice prints) when its deck was run again by hand. The same deck with the plain sections gave 4.7294 mV with seed 7 and with seed 8, so a nominal run has no spread.

@@ -1,6 +1,6 @@
 # Storage cell ms_cell
 
-`ms_cell` is one Microstore storage cell with both halves of its differential readout, after Fig. 2 of "Microstore: the Stanford Analog Memory Unit" (section 3, Chip Design). A sample is written on the cap_cmim capacitor C only while the row clock PHIF and the cell's column clock PHIS are both high. Q1 sets the sampling instant, Q2 isolates C, and the dummies Q1D (on the middle node M) and Q2D (thick oxide, on the storage node S) take back part of their channel charge. Q3 holds M at VLO while INH is high, and Q4 resets S to VLO. The PMOS follower Q5 and the NMOS follower Q9 drive the bus OUT through the read switches Q11 and Q13. Q6 to Q14 repeat the readout for the reference line VREF onto OUTB. Every size and bias is taken from `design/chosen.toml`.
+`ms_cell` is one Microstore storage cell with both halves of its differential readout, after Fig. 2 of "Microstore: the Stanford Analog Memory Unit" (section 3, Chip Design). A sample is written on the cap_cmim capacitor C only while the row clock PHIF and the cell's column clock PHIS are both high. Q1 sets the sampling instant, Q2 isolates C, and the dummies Q1D (on the middle node M) and Q2D (thick oxide, on the storage node S) take back part of their channel charge. Q3 holds M at VLO while INH is high, and Q4 resets S to VLO. The PMOS follower Q5 and the NMOS follower Q9 drive the bus OUT through the read switches Q11 and Q13 and the NMOS cascode Q15, whose gate is on VCAS and whose drain is on VDD. Q6 to Q14 and Q16 repeat the readout for the reference line VREF onto OUTB. Every size and bias is taken from `design/chosen.toml`.
 
 ## Pins
 
@@ -14,6 +14,7 @@
 | VLO | supply | row, Metal2 | return of Q3 and Q4 |
 | VREF | input | column, Metal3 | reference level, gate of Q6 |
 | VBP | bias | row, Metal2 | gate of the mirror sources Q7 and Q8 |
+| VCAS | bias | row, Metal2 | gate of the read cascodes Q15 and Q16, tied to the 1.5 V rail |
 | ROWSELN, COLSELN | input | row Metal2, column Metal3 | read selects, active low |
 | OUT, OUTB | output | column, Metal3 | signal and reference buses, sunk at the tile edge |
 | VDD | supply | row, Metal2 | 1.2 V |

@@ -12,7 +12,9 @@ The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's 
 |---|---|---|
 | IN | tile | write line, driven at the middle of its spine on the left |
 | VLO | tile | return of Q3 and Q4 |
-| VBP | tile | follower mirror: a current drawn from this pin sets Q7 and Q8 |
+| VBP | tile | follower mirror: a current drawn from this pin sets Q7 and Q8 in write mode |
+| VCAS | tile | gate of every read cascode, tied to the 1.5 V rail (vbuf) |
+| WMODE | tile | follower mode: high while the tile is written, low in hold and read |
 | VBN | tile | sink mirror: a current fed into this pin sets the two bus sinks |
 | OUT, OUTB | tile | the bus pair, with its sinks at the tile's lower edge |
 | VDD, VSS | tile | 1.2 V rail and ground, VSS also on the guard ring |
@@ -27,11 +29,24 @@ The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's 
 
 Row pins are labelled at the left end of their row lines, PHIS1, INH1 and COLSELN at the top of row 1, PHIS2 and INH2 at the bottom of row 4, and the reference cell's pins on its own lines. The row lines run on Metal2 along the rows, and the column clocks, INH, the read selects and the buses run on Metal3 across them. VREF runs on Metal4.
 
+## Read cascodes and follower modes
+
+Each readout half reads through an NMOS cascode at the top of its read branch (Q15 and Q16, drain on VDD, gate on VCAS). While a cell is read, the drain of Q9 sits at VCAS less the cascode's Vgs, so the ripple of VDD no longer reaches it through the read switches. VCAS is tied to the 1.5 V rail. The cascode's gate then sees at most 1.5 V to its bulk and about 0.3 V to its drain, inside the kit's 1.6 V limit on every terminal pair of sg13_lv_nmos.
+
+The followers' current has two modes, set by WMODE at the tile's VBP diode. In write mode only the diode XQbp takes the reference current, so every Q7 and Q8 mirrors follower_ua. In hold and read QMODE joins read_ratio - 1 more Q7 diodes, so every follower takes follower_ua / read_ratio.
+
+| Mode | WMODE | Follower current | Reason |
+|---|---|---|---|
+| Write | high, from mode_lead_ns before the first PHIF of a write sequence until the reference cell's INH has risen | follower_ua | A finishes its rise after a rising write quickly, so little of it reaches S after isolation (the ghost of the last sample) |
+| Hold, read, reset | low | follower_ua / read_ratio | Q7 keeps more drain-source voltage at the top of the span, so the mirror passes less ripple to A |
+
+A read may follow the fall of WMODE at once. The benches select the read 1 ns after it, so the readout settling includes VBP's settling to the read current. When WMODE falls, A drops by the change of Q5's Vsg, and Q5's gate couples that into S. The droop, pedestal and INL benches hold this shift, because each of them reads after the fall.
+
 ## Floorplan
 
 - **Array.** Cells abut and share the sides of their guard rings. Rows 2 and 3 are 2 um apart, and there PHIS, PHISN and INH of each column stop, so the upper half (rows 1 and 2) and the lower half (rows 3 and 4) have their own column clocks. OUT, OUTB, COLSELN, VREF and the grounded Metal3 lines cross the gap.
-- **Left edge.** IN, VLO, VBP and VDD join the rows on Metal3 spines. The write line's spine is 2 um wide and each row's stub lands on it through twelve vias, and the pin is at the spine's middle (see below).
-- **Lower edge.** OUT and OUTB join the columns on Metal2 and VREF on Metal4. The sinks, their diode and the follower mirror's diode are below the bottom dummies.
+- **Left edge.** IN, VLO, VBP, VCAS and VDD join the rows on Metal3 spines. The write line's spine is 2 um wide and each row's stub lands on it through twelve vias, and the pin is at the spine's middle (see below).
+- **Lower edge.** OUT and OUTB join the columns on Metal2 and VREF on Metal4. The sinks, their diode, the follower mirror's diode, its read_ratio - 1 read diodes and the mode switch QMODE are below the bottom dummies, with a well tap after each PMOS (LU.a).
 - **Right.** The reference cell sits to the right of the right dummies with its row lines level with row 4's, so IN and VLO reach it straight on Metal2. VREF rises into its first unit's storage-node stack over a grounded Metal3 line.
 - **Edge dummies.** Each dummy is a data cell's capacitor and Q1, all on VSS, placed where a neighbour cell would have them: four above row 1, four below row 4 and four on each side. Every edge cell therefore has a capacitor at the cell pitch on each of its four sides, as an inner cell has. The corners of the ring have no dummy.
 - **Guard ring.** One closed ring of p+ active, contacts and Metal1 surrounds the tile 2 um outside its outermost shape, and every row's VSS lines reach it on Metal2.
