@@ -76,35 +76,36 @@ A simulated figure agrees when it lies between 0.5 and 2 times the hand figure. 
 
 ## Results at the chosen point
 
-`make model` on commit 484ac10 (2026-12-21, schematic, four cores), hand / simulated:
+`make model` on commit 9633da4 (2026-12-22, schematic, four cores), at the design point of 4.5 uA written and 1.125 uA read with the read cascodes, hand / simulated:
 
 | Quantity | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|---|
-| write_tau_ns | ns | 0.3426 / 0.32 | 0.5861 / 0.4834 | 0.5257 / 0.4528 | 0.2206 / 0.2257 | 0.2523 / 0.2564 | 0.4094 / 0.392 | 0.2884 / 0.2762 |
-| write_error_mv | mV | 0.1803 / 0.1722 | 0.1565 / 0.2188 | 0.2167 / 0.226 | 0.1266 / 0.1198 | 0.1551 / 0.1455 | 0.2305 / 0.2194 | 0.1387 / 0.1339 |
-| ktc_uv | uV rms | 118.3 / 118.5 | 99.44 / 99.53 | 123.2 / 124.1 | 109.8 / 109.3 | 136.1 / 136.4 | 129.2 / 129.9 | 104.3 / 104 |
-| droop_low_mv | mV | 0.03709 / -0.2716 (under floor) | 0.008519 / -0.2156 (under floor) | 0.05375 / -0.1791 (under floor) | 0.0622 / -0.3384 (under floor) | 1.636 / 1.788 | 0.1773 / -0.09202 (under floor) | 0.01363 / -0.2956 (under floor) |
-| droop_high_mv | mV | -0.01434 / -0.1193 (under floor) | 0.003223 / -0.07668 (under floor) | -0.03014 / -0.09806 (under floor) | -0.02741 / -0.1873 (under floor) | -0.9438 / -1.052 | -0.09784 / -0.198 (under floor) | -0.008956 / -0.1175 (under floor) |
-| pedestal_per_v_mv | mV/V | 14.98 / 10.64 | 13.98 / 9.606 | 13.13 / 10.36 | 17.27 / 9.577 | 16.33 / 15.99 | 14.48 / 11.45 | 15.57 / 9.436 |
-| q5_vsg_top_v | V | 0.401 / 0.401 | 0.4835 / 0.4836 | 0.4098 / 0.4098 | 0.3902 / 0.3902 | 0.3099 / 0.3099 | 0.3352 / 0.3352 | 0.4608 / 0.4608 |
-| q7_vds_top_v | V | 0.199 / 0.199 | 0.1165 / 0.1164 | 0.1902 / 0.1902 | 0.2098 / 0.2098 | 0.2901 / 0.2901 | 0.2648 / 0.2648 | 0.1392 / 0.1392 |
-| out_low_v | V | 0.2709 / 0.2716 | 0.2533 / 0.2545 | 0.2711 / 0.272 | 0.2624 / 0.2631 | 0.2771 / 0.2775 | 0.2298 / 0.2317 | 0.3028 / 0.303 |
-| out_high_v | V | 0.6161 / 0.6135 | 0.6006 / 0.5987 | 0.6143 / 0.6116 | 0.6104 / 0.6079 | 0.6206 / 0.6177 | 0.5736 / 0.5714 | 0.6497 / 0.6468 |
-| sink_vdsat_v | V | 0.2353 / 0.2277 | 0.1937 / 0.1836 | 0.2907 / 0.2793 | 0.1849 / 0.1791 | 0.2779 / 0.2719 | 0.3042 / 0.2862 | 0.1853 / 0.181 |
-| sink_margin_v | V | 0.03556 / 0.04384 | 0.05964 / 0.07086 | -0.01954 / -0.007306 | 0.07752 / 0.08394 | -0.0007864 / 0.005587 | -0.0744 / -0.05446 | 0.1174 / 0.122 |
-| gm5_us | uS | 50.91 / 50.91 | 59.95 / 59.97 | 44.6 / 44.6 | 60.83 / 60.83 | 45.13 / 45.14 | 44.98 / 45 | 60.24 / 60.26 |
-| gm9_us | uS | 456.5 / 469.9 | 547.7 / 559.8 | 403.9 / 411.8 | 538.2 / 559.9 | 399.2 / 413 | 403.2 / 410.9 | 534.8 / 556.3 |
-| gm9_low_us | uS | 472.1 / 459.7 | 573.6 / 550.8 | 416.6 / 403.5 | 559.9 / 546.4 | 409.3 / 402 | 414 / 395.4 | 558.1 / 547.5 |
-| settle_rise_ns | ns | 118.3 / 90.02 | 99.71 / 76.93 | 132.8 / 104.9 | 101.4 / 73.55 | 134.4 / 89.65 | 133.2 / 101.4 | 101.9 / 75.74 |
-| settle_fall_ns | ns | 287.6 / 244.8 | 269.2 / 233 | 300.6 / 257.7 | 271.7 / 230.7 | 303.2 / 256.4 | 299.5 / 258.1 | 271.5 / 229.2 |
+| write_tau_ns | ns | 0.3426 / 0.3308 | 0.5861 / 0.4908 | 0.5257 / 0.4719 | 0.2206 / 0.2189 | 0.2523 / 0.2527 | 0.4094 / 0.3877 | 0.2884 / 0.2826 |
+| write_error_mv | mV | 0.2858 / 0.2267 | 0.3213 / 0.3558 | 0.3314 / 0.2953 | 0.2254 / 0.1666 | 0.2242 / 0.1694 | 0.303 / 0.2568 | 0.2458 / 0.208 |
+| ktc_uv | uV rms | 118.3 / 118.5 | 99.44 / 99.54 | 123.2 / 124.1 | 109.8 / 109.3 | 136.1 / 136.4 | 129.2 / 129.9 | 104.3 / 104 |
+| droop_low_mv | mV | -1.123 / -1.412 | -0.8719 / -1.075 | -1.087 / -1.307 | -1.099 / -1.464 | 0.1473 / 0.4448 (under floor) | -1.137 / -1.383 | -0.9718 / -1.253 |
+| droop_high_mv | mV | -1.101 / -1.263 | -0.7663 / -0.8793 | -1.097 / -1.225 | -1.106 / -1.31 | -2.366 / -2.555 | -1.351 / -1.512 | -0.8999 / -1.054 |
+| pedestal_per_v_mv | mV/V | 6.967 / 7.163 | 6.934 / 6.629 | 6.278 / 7.563 | 7.742 / 6.106 | 7.075 / 12.73 | 6.763 / 8.335 | 7.206 / 6.138 |
+| q5_vsg_top_v | V | 0.3671 / 0.3672 | 0.4572 / 0.4573 | 0.371 / 0.371 | 0.3622 / 0.3622 | 0.2698 / 0.2698 | 0.2954 / 0.2954 | 0.4339 / 0.4339 |
+| q7_vds_top_v | V | 0.2329 / 0.2328 | 0.1428 / 0.1427 | 0.229 / 0.229 | 0.2378 / 0.2378 | 0.3302 / 0.3302 | 0.3046 / 0.3046 | 0.1661 / 0.1661 |
+| out_low_v | V | 0.2331 / 0.234 | 0.2205 / 0.2213 | 0.2276 / 0.229 | 0.2312 / 0.232 | 0.236 / 0.2372 | 0.1869 / 0.1909 | 0.2712 / 0.2714 |
+| out_high_v | V | 0.5751 / 0.5718 | 0.5642 / 0.5606 | 0.5666 / 0.5626 | 0.577 / 0.5741 | 0.5776 / 0.5744 | 0.5273 / 0.5246 | 0.6154 / 0.6116 |
+| sink_vdsat_v | V | 0.2393 / 0.2286 | 0.1955 / 0.1832 | 0.3091 / 0.2891 | 0.1864 / 0.1787 | 0.2903 / 0.2783 | 0.3459 / 0.3057 | 0.1866 / 0.1805 |
+| sink_margin_v | V | -0.006204 / 0.005424 | 0.02497 / 0.03811 | -0.08155 / -0.06011 | 0.04475 / 0.05333 | -0.05428 / -0.0411 | -0.1589 / -0.1148 | 0.08459 / 0.09094 |
+| gm5_us | uS | 27.4 / 27.43 | 33.67 / 33.71 | 23.78 / 23.79 | 33.35 / 33.39 | 23.61 / 23.62 | 23.63 / 23.65 | 33.58 / 33.62 |
+| gm9_us | uS | 444.7 / 455.5 | 530.2 / 539.8 | 392.8 / 398.4 | 525.6 / 544 | 393.2 / 404.2 | 393.3 / 397.8 | 521.7 / 541.1 |
+| gm9_low_us | uS | 461.1 / 444.1 | 552.4 / 524.3 | 405.9 / 385.1 | 547.6 / 529.5 | 403.6 / 390.4 | 405 / 371.6 | 543.2 / 528 |
+| settle_rise_ns | ns | 119.2 / 123.1 | 100.9 / 164.3 | 133.5 / 159.2 | 102.4 / 93.83 | 134.9 / 106.4 | 134.3 / 129.5 | 102.6 / 117.4 |
+| settle_fall_ns | ns | 287.2 / 249.3 | 269.9 / 237.7 | 297.9 / 262.1 | 272.1 / 233.2 | 301.4 / 260.3 | 294.5 / 261.8 | 271.9 / 232.9 |
 
-Every quantity above its floor agrees, at all seven corners, so no quantity is listed as a miss. The same run agrees on every path's share and on the sum at every corner and level (the path table below). `make model` on commit a2ce61f, before the followers' gm came from their gm/ID tables, agreed as well.
+Every quantity above its floor agrees at all seven corners, with every path's share and the sum at every corner and level. The model's history is in git: the table of commit 484ac10 was the point before the cascodes, at 2.5 uA in both modes.
 
-- The write error is set by A's rise, not by settling. We reran the write decks of that run at ss_cold and ff_hot with S less the line written out. S crosses the line 1.5 to 4 ns into the gate and is still rising when the error is read, and the error is S above the line, as the hand model has it. Q9's gate is most of A's load, so a larger Q9 lowers the write error and a wider Q5 raises it (the lever table).
-- The droop is leakage only at ff_hot, where hand and simulation agree (1.6 against 1.8 mV at 0.2 V). At the other corners the leakage moves S by less than 0.2 mV and the bench's S moves 0.08 to 0.34 mV down, which this model does not explain. Both are under the floor.
-- The pedestal per volt is 13 to 17 mV/V by hand against 9.4 to 16 mV/V simulated. Half of each channel to each side is a coarse split.
-- The levels agree to 3 mV. At ss_hot, ff_hot and sf_hot OUT at 0.2 V sits at or below the sink's 2 I/gm (-54 to +6 mV simulated), so the bus sink leaves saturation at the bottom of the span at the hot corners, where the plan expected about 150 mV. The readout and INL rows pass with it, and the next sizing should keep the sink's margin in view.
-- The hand readout settling is 15 to 50 % longer than simulated, because it slews the whole falling step and takes the small-signal constant for the large-signal start of a rising read.
+- The write error is set by A's rise in write mode, not by settling. At 4.5 uA A moves faster during the gate, and the hand figure is 0.9 to 1.35 times the bench's. Above 5 uA the hand model overstates the error by more than two times at ss_cold, ff_cold and fs_cold (0.35 against 0.15 mV at 6 uA, `kotka-sizer model` on a copy of the design point, 2026-12-22), so the agreement stop holds the design point below that.
+- The droop is the leakage plus the shift of S when WMODE falls (-0.8 to -1.5 mV by hand). At ff_hot the two nearly cancel at 0.2 V, and the figures lie under the floor there.
+- The pedestal per volt takes Q1's share s = 0.43, fitted as the equations say, so its agreement is partly by construction. At ff_hot the bench's slope is 1.8 times the hand figure, and the write's A travel is the part we did not model.
+- The levels agree to 4 mV. At ss_hot, ff_hot and sf_hot OUT at 0.2 V sits below the sink's 2 I/gm (-115 to -41 mV simulated), so the bus sink leaves saturation at the bottom of the span at the hot corners, as before the change. The readout and INL rows pass with it.
+- Q9's drain sits at the cascode's source, 0.91 to 1.05 V by hand, which leaves Q9 0.35 to 0.47 V over OUT at the top of the span. The cascode passes 6 to 13 % of VDD's ripple to that source, so the select path is now 0.16 to 0.40 % of the ripple at 0.6 V, against 1.8 to 2.5 % before.
+- At 5 uA written and 1.25 uA read the mirror's source and gate shares at sf_hot and 0.6 V (1.0 to 1.4 % each, against 4 to 9 % at the other corners) were 61 and 68 degrees apart in phase, hand against simulation, while their sum agreed to 1.18. That point did not pass the stop. Taking the bus's 10 pF into Q9's output admittance brought the phases at tt within 1 degree.
 
 ## Supply rejection path by path
 
@@ -113,9 +114,9 @@ Every quantity above its floor agrees, at all seven corners, so no quantity is l
 | Group | Terminals |
 |---|---|
 | mirror | sources of Q7 and Q8 |
-| bias | source of the VBP diode |
-| select | sources of Q13 and Q14, which feed Q9's drain, and the gates of the off selects in the VREF load |
-| well | n-wells of Q7, Q8, Q11 to Q14 and the VBP diode |
+| bias | sources of the VBP diode and of the read diodes |
+| select | drains of the read cascodes Q15 and Q16, whose sources feed Q9's drain through the selects, and the gates of the off selects in the VREF load |
+| well | n-wells of Q7, Q8, Q11 to Q14, the VBP and read diodes and QMODE |
 | phisn | PHIS1N, PHIS2N and the reference cell's PHISN (gates of Q2D) |
 | phifn_inh | PHIFN of each row, INH1, INH2 and the reference cell's PHIFN and INH |
 
@@ -180,9 +181,11 @@ What each lever buys by hand, one at a time from the chosen point (`scripts/hand
 
 No single lever reaches 40 dB. The next attempt should take Q9's drain off the rail (a cascode biased from the 1.5 V rail or a select on Q9's source) and give Q7 more voltage (a lower current with a wider Q5), with the write error held by the model's follower term.
 
+The tables above are of the point before the read cascodes. The third attempt of `doc/pedestal_and_supply.md` took both levers: the cascode on the 1.5 V rail and a read current of a quarter of the write current. In the `make model` run of commit 9633da4 the simulated sum at 0.6 V is 0.03 to 0.57 % of the ripple at the seven corners (worst at ss_cold), against 2.1 to 3.9 % before.
+
 ## Tests
 
-`tests/test_handmodel.py` holds the write settling against a hand calculation (1 and 2 kOhm on 200 fF for 4.85 ns, 0.1234 mV), the follower's rise against the closed form, kT/C, the droop's signs, the readout's slew and settling, and the sum of two paths of opposite sign. A missing sweep, a missing figure and a garbled figure fail with their names. `tests/test_model.py` holds the band at 0.49, 0.51, 1.99 and 2.01 with the hand figure above and below, the phase rule at 59 and 61 degrees, the floors, a missing corner and a missing figure, and the command's exit codes. `tests/test_psrr_paths.py` holds the sum of the paths against the psrr bench at tt.
+`tests/test_handmodel.py` holds the write settling against a hand calculation (1 and 2 kOhm on 200 fF for 4.85 ns, 0.1234 mV), the follower's rise against the closed form, kT/C, the droop's signs, the shift of S when WMODE falls (a 60 mV drop of A through 6 fF onto 200 fF), the readout's slew and settling, and the sum of two paths of opposite sign. A missing sweep, a missing figure and a garbled figure fail with their names. `tests/test_model.py` holds the band at 0.49, 0.51, 1.99 and 2.01 with the hand figure above and below, the phase rule at 59 and 61 degrees, the floors, a missing corner and a missing figure, and the command's exit codes. `tests/test_psrr_paths.py` holds the sum of the paths against the psrr bench at tt.
 
 ## Not in the model
 

@@ -2,7 +2,7 @@
 
 Two benches measure the rows that depend on mismatch and on the level of the stored sample. Both hold one extracted `ms_ref`, extracted `ms_cell` instances in column 1 of the tile on their own bus pairs, the tile's other reference halves on VREF as one drawn half at m = 15 or 13, a 20 uA sink on each bus line and 10 pF on each side, as the droop, INL and readout benches do (`templates/dut.j2`). Cells in rows 3 and 4 take PHIS2 and INH2. The clocks come from `kotka_sizer/clocks.py`, with each write sequence cut after column 1 and followed by the reference slot, so that a mismatch sample has about 30 clock edges.
 
-The pedestal spread is met after a resize that scaled the storage capacitor with its switches and gave the followers more area. The supply rejection is not met. Its rows stay in `signoff/pending` with their best figures, and the sizing attempts below show why the readout, as drawn, cannot meet them together with the rows that are met.
+The pedestal spread is met after a resize that scaled the storage capacitor with its switches and gave the followers more area. The supply rejection was not met by sizes alone (attempts 1 and 2 below). The third attempt changed the readout, with a read cascode on the 1.5 V rail and two follower currents, and meets both rows after extraction.
 
 ## Benches
 
@@ -15,6 +15,8 @@ The amplitude is computed by `ripple` in `templates/figures.j2`. It takes off th
 signoff draws mismatch samples at tt for a row that names no corners, so `psrr_mismatch` runs at tt only. The project's row `psrr_mismatch_corners` runs the same 40 samples at all seven corners, which is the budget of 280 supply-rejection samples in the plan.
 
 ## Results
+
+The results in this section are of the point before the read cascodes. The figures of today's point are under attempt 3 below.
 
 `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone of commit 3b46c15 (2026-12-21, four pinned cores), on the extracted cells of the chosen point:
 
@@ -107,6 +109,36 @@ The change went to a reviewer before it was drawn (`doc/design_review.rst`). The
 | 4.5 uA written, 1.125 uA read (design point) | 44.8 dB (ss_cold) | 0.356 mV (ss_cold) | 3.29 mV (ff_hot) | 1.71 mV (sf_hot) | 0.84 mV (ff_hot) | 262 ns |
 
 With the cascode and the read current at 1.25 uA the rejection is above 40 dB at every corner. The ghost grew from 1.60 to 2.23 mV with 2.5 uA written and fell with more write current (1.48 mV at 3.5 uA, 0.60 mV at 5 uA). The read current sets the rejection: 1.67 uA left 40.2 dB at ss_cold. We did not take the ghost's growth at 2.5 uA apart further.
+
+After the layouts of both cells and the tile were drawn with Q15, Q16, VCAS, the read diodes and QMODE, `signoff run signoff/microstore.toml` on commit 23d6b08 (2026-12-22, cores 4 to 7, on the extracted cells of the design point at 4.5 uA written and 1.125 uA read) met every binding and own row:
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| psrr | 40 dB | 45.3 dB | ss_cold | 5.3 dB |
+| psrr_mismatch (40 samples at tt) | 40 dB | 53.0 dB | tt, sample 31 | 13.0 dB |
+| psrr_mismatch_corners (own, 40 samples at each corner) | 40 dB | 44.3 dB | ss_cold, sample 29 | 4.3 dB |
+| pedestal_spread (sigma of 40 samples) | 5 mV | 4.71 mV | ss_cold | 0.29 mV |
+| write_error | 0.4 mV | 0.112 mV | ss_hot | 0.288 mV |
+| droop | 5 mV | 3.63 mV | ff_hot | 1.37 mV |
+| inl | 2 mV | 1.83 mV | sf_hot | 0.17 mV |
+| inl_ghost (own) | 2 mV | 0.81 mV | ff_hot | 1.19 mV |
+| readout_settling | 500 ns | 260.6 ns | ss_hot | 239.4 ns |
+| column_boundary (own) | 0.4 mV | 0.015 mV | ss_hot | 0.385 mV |
+| write_error_lower_half (own) | 0.4 mV | 0.092 mV | ff_hot | 0.308 mV |
+
+The rejection of each level in the same run, nominal, in dB, with the drain-source voltage left to Q7 of the 0.6 V cell in read mode:
+
+| Corner | 0.2 V | 0.4 V | 0.6 V | Q7 (V) |
+|---|---|---|---|---|
+| tt | 63.2 | 58.0 | 54.3 | 0.244 |
+| ss_cold | 64.4 | 71.6 | 45.3 | 0.152 |
+| ss_hot | 62.6 | 56.1 | 48.3 | 0.239 |
+| ff_cold | 64.2 | 58.0 | 66.4 | 0.250 |
+| ff_hot | 62.4 | 52.6 | 50.8 | 0.343 |
+| sf_hot | 62.7 | 53.4 | 52.7 | 0.316 |
+| fs_cold | 64.2 | 56.8 | 49.4 | 0.177 |
+
+The top of the span still sets the row, now 11 to 33 dB better than before the change. The pedestal spread grew from 4.06 to 4.71 mV, the least margin of any binding row (6 %), with the INL next (9 %). The planted fault `mode_switch_always_on` (QMODE's gate on VSS, so every write runs at the read current) raised the ghost to 2.36 to 3.10 mV at the seven corners in the same run.
 
 ## Checks of the mismatch runs
 

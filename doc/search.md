@@ -20,7 +20,18 @@ Some failures say nothing of the candidate, and they stop the search instead of 
 
 The trial is then marked failed with the reason, and its point goes back into the queue under a new number, so the next run evaluates the same point first. A seed point is never lost this way.
 
-The buffer bench (`doc/buffer.md`) measures the `npn_vce` row, and the VCE monitor fails a run of a bench that holds an npn13G2 without the largest VCE of each of them, so such a run counts as unmeasured. The supply rejection still misses at the design point, so the front stays empty.
+The buffer bench (`doc/buffer.md`) measures the `npn_vce` row, and the VCE monitor fails a run of a bench that holds an npn13G2 without the largest VCE of each of them, so such a run counts as unmeasured. With the read cascodes and the two follower modes the design point meets every binding row, so the front is no longer empty.
+
+## The sizing of the read cascodes and follower modes
+
+`kotka-sizer search --variables design/readout_variables.toml --out build/search18 --study readout --budget 24 --jobs 4` on commit 23d6b08 (2026-12-22, cores 0 to 3, 36 minutes) searched the eight variables of the readout (Q5 and Q6's width, Q7 and Q8's width and length, the cascodes' width and length, the write current, the read ratio and the sink current) with every other entry at the design point. The hand model agreed with the simulation at the design point, so the stop passed. Two of the 24 trials were feasible, and both are on the front:
+
+| Trial | Least margin | Array current by hand (mA) | Cell area by hand (um2) | Q5, Q6 w (um) | Q7, Q8 w/l (um) | Q15, Q16 w/l (um) | Written (uA) | Read ratio | Sink (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0, the design point | 0.088 | 2.34 | 820 | 4 | 10/1 | 4/0.25 | 4.5 | 4 | 20 |
+| 12 | 0.021 | 1.83 | 779 | 2.17 | 8.80/0.72 | 1.77/0.63 | 3.50 | 4 | 17.9 |
+
+Of the other 22 trials, twelve missed the INL or its ghost, nine the supply rejection at ss_cold (one of them by hand), three the droop at tt, two the corner mismatch row of the supply rejection, and one each the write error, the readout and `npn_vce` at ff_cold. A trial may miss several rows. The design point keeps the larger least margin, so it stays the chosen point. An earlier run of the same command on commit 7f634f5 found the same two kinds of trial, but its benches still printed late edges with six digits (`doc/design_review.rst`), and its figures are not used.
 
 ## Objectives
 

@@ -47,4 +47,4 @@ The first follower affects the write. A rising write turns Q5 off, its source sl
 
 ## Layout
 
-The cell is 42.4 um by 18.1 um (768 um2, figure of the run above). NMOS devices are placed in the lower row and PMOS devices in the upper row, in three n-wells (Q5 on A, Q6 on AB, the rest on VDD). Row lines run horizontally on Metal2 and column lines vertically on Metal3. The row read select ROWSELN runs along the row with the row clocks, because a vertical one would select a whole column together with COLSELN. S is kept to Metal1 between Q2, Q2D, Q4 and the gate of Q5, under a grounded Metal2 shield. It is framed in x by two VSS lines on Metal3. Column clock lines run outside that frame and reach the gates of Q2 and Q2D from below, and the row clock lines cross it in the lower channel, below the active areas. The capacitor's top plate is S on TopMetal1, and its Metal5 bottom plate is grounded. A closed p+ ring on Metal1 surrounds the cell. Extraction gave 92.4 fF of wiring capacitance in the same run. The readout devices are wired strip by strip, so the readout follows the finger counts of `design/chosen.toml`, and the write path is drawn by `draw_write_unit`, which the reference cell also uses.
+The cell is 42.41 um by 21.15 um (896.97 um2, `ms_cell.area_um2` of the `signoff run` on commit 23d6b08). NMOS devices are placed in the lower row and PMOS devices in the upper row, in three n-wells (Q5 on A, Q6 on AB, the rest on VDD). The read cascodes Q15 and Q16 sit in the lower row between Q9 and Q10, each under the select it feeds, and VCAS runs as a Metal2 row line between VLO and OUT, so the cell kept its size when they were added. Row lines run horizontally on Metal2 and column lines vertically on Metal3. The row read select ROWSELN runs along the row with the row clocks, because a vertical one would select a whole column together with COLSELN. S is kept to Metal1 between Q2, Q2D, Q4 and the gate of Q5, under a grounded Metal2 shield. It is framed in x by two VSS lines on Metal3. Column clock lines run outside that frame and reach the gates of Q2 and Q2D from below, and the row clock lines cross it in the lower channel, below the active areas. The capacitor's top plate is S on TopMetal1, and its Metal5 bottom plate is grounded. A closed p+ ring on Metal1 surrounds the cell. Extraction gave 126.2 fF of wiring capacitance (`signoff run --only drc,lvs,pex` of the layout's working tree, 2026-12-22). The readout devices are wired strip by strip, so the readout follows the finger counts of `design/chosen.toml`, and the write path is drawn by `draw_write_unit`, which the reference cell also uses.
