@@ -28,7 +28,7 @@ Both make their own Python environment in `build/venv` on first use. The make ta
 | `make benchmark` | nothing, it prints its table | 52 s, on one core of its own | both ways print equal figures |
 | `make benchmark-search` | `build/search/benchmark/` | 5 min | the counts of `doc/benchmarks.md` |
 | `make mismatch-time` | `build/mismatch/` | 8 to 10 min | both mismatch benches timed |
-| `make montecarlo` | `build/montecarlo/pedestal.md` and `psrr.md` | not timed here | the spread and the worst sample of each corner |
+| `make montecarlo` | `build/montecarlo/pedestal.md` and `psrr.md` | about 40 min, beside other runs on the other four cores | the spread and the worst sample of each corner, every sample met |
 
 The times were taken with `taskset` on cores 4 to 7 of this machine (`make test` on cores 0 to 3), on the work tree that became commits 296b52f to 74191e0, and `make measure` again on cores 0 to 3 at the design point of commit 7f634f5. The search's time is that of the run in `doc/search.md` on commit 23d6b08, cores 0 to 3. `make`'s time is that of the `signoff run` step of `.ci/run` on commit da5aca6 (901 s), `make benchmark-search` took 291 s on commit fdeecc3, and `make mismatch-time` 500 to 599 s on the commits of `doc/benchmarks.md`.
 

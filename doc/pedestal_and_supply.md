@@ -152,7 +152,25 @@ signoff extracts the cells afresh in every run, and the resistance extraction of
 
 `make montecarlo` runs `signoff sim` with 200 fixed-seed samples of the pedestal bench at its three corners and of the psrr bench at tt, and `kotka_sizer/montecarlo.py` writes the spread and the worst sample of each corner. It fails when a corner has fewer samples than asked or a sample has no figure.
 
-`make montecarlo` on commit 3b46c15 (2026-12-21, extracted cells, seeds 1 to 200; the worst pedestal sample is the one farthest from the mean, the worst rejection the least):
+`make montecarlo` on commit 9633da4 (2026-12-22, the read cascodes and follower modes, extracted cells, seeds 1 to 200, about 40 minutes on cores 4 to 7 beside other runs; the worst pedestal sample is the one farthest from the mean, the worst rejection the least):
+
+Pedestal, `pedestal_mv`:
+
+| Corner | Samples | Mean (mV) | Sigma (mV) | Worst sample | pedestal_mv (mV) |
+|---|---|---|---|---|---|
+| ff_hot | 200 | 6.648 | 4.268 | seed 161 | -7.557 |
+| ss_cold | 200 | 4.861 | 4.361 | seed 161 | -9.118 |
+| tt | 200 | 5.858 | 4.351 | seed 161 | -8.249 |
+
+Supply rejection, `psrr_db`:
+
+| Corner | Samples | Mean (dB) | Sigma (dB) | Worst sample | psrr_db (dB) |
+|---|---|---|---|---|---|
+| tt | 200 | 54.373 | 0.580 | seed 31 | 52.988 |
+
+The pedestal sigma over 200 samples is 4.27 to 4.36 mV, against 4.43 to 4.71 mV over the 40 samples of the sign-off run, and the supply rejection's worst sample at tt is the same seed 31 as in the 40-sample row. The rejection now spreads by 0.58 dB (sigma) over the samples, against 0.14 dB before the change.
+
+The run before the change, `make montecarlo` on commit 3b46c15 (2026-12-21, same seeds):
 
 Pedestal, `pedestal_mv`:
 
@@ -169,4 +187,4 @@ Supply rejection, `psrr_db`:
 | tt | 200 | 31.391 | 0.138 | seed 148 | 31.033 |
 
 
-The pedestal sigma is 4.18 to 4.19 mV at the three corners against the row's 5 mV, and `signoff sim` gave the same 4.19 mV at tt with its own (n - 1) deviation. The worst samples lie 2.7 to 2.9 sigma below the mean. The mean, about 5 mV, is the offset of every data cell against the reference cell, which the spread row does not judge. The 40 samples of the sign-off run gave 4.00 to 4.06 mV. The supply rejection moves by only 0.14 dB over the samples, so mismatch does not change its miss.
+Before the change the pedestal sigma was 4.18 to 4.19 mV at the three corners against the row's 5 mV, and `signoff sim` gave the same 4.19 mV at tt with its own (n - 1) deviation. The worst samples lie 2.7 to 2.9 sigma below the mean. The mean, about 5 mV, is the offset of every data cell against the reference cell, which the spread row does not judge. The 40 samples of the sign-off run gave 4.00 to 4.06 mV. The supply rejection moves by only 0.14 dB over the samples, so mismatch does not change its miss.
