@@ -28,7 +28,7 @@ The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in row
 | Bench | Sequence | Figures |
 |---|---|---|
 | droop (`benches/droop.sp`) | reset, then two write sequences: the row-1 cell takes 0.6 V then 0.2 V, the row-2 cell 0.2 V then 0.6 V; both read on their own bus pairs for 11 us | `droop_mv`, the largest of the change at S from the instant its PHIS is low, the change of S - VREF from the reference write, and the change of the differential output referred to the input from 1 us after the read starts, each to the end of the hold |
-| inl (`benches/inl.sp`) | for each of nine levels from 0.2 to 0.6 V, two write sequences and a 1.5 us read: the row-1 cell takes the level twice, the row-2 cell the other extreme and then the level | `inl_mv`, the largest deviation from the end-point line through 0.2 and 0.6 V of the row-1 cell, divided by the line's gain; `ghost_mv`, the largest difference between the two cells at one level, divided by the same gain |
+| inl (`benches/inl.sp`) | for each of nine levels from 0.2 to 0.6 V, two write sequences cut after column 1 and a 1.5 us read: the row-1 cell takes the level twice, the row-2 cell the other extreme and then the level | `inl_mv`, the largest deviation from the end-point line through 0.2 and 0.6 V of the row-1 cell, divided by the line's gain; `ghost_mv`, the largest difference between the two cells at one level, divided by the same gain |
 | readout (`benches/readout.sp`) | one write sequence (0.2 V in row 1, 0.6 V in row 2), then row 1, row 2 and row 1 again selected on one bus pair, 2 us each | `settle_ns`, the worse of the rising and the falling read, each timed from its select edge until the differential output stays within 1/512 of its own step |
 
 The middle level is written after 0.2 V, because a rising write leaves the larger ghost. The droop bench's hold is 11 us from the reference write, so each of its three changes spans at least 10 us.
