@@ -138,6 +138,8 @@ The rejection of each level in the same run, nominal, in dB, with the drain-sour
 | sf_hot | 62.7 | 53.4 | 52.7 | 0.316 |
 | fs_cold | 64.2 | 56.8 | 49.4 | 0.177 |
 
+The `.ci/run` of commit 5fda735 on a clean clone (four pinned cores, 2026-12-22), where the INL bench writes sequences cut after column 1, gave every row of the first table within 0.01 mV, 0.02 dB and 0.1 ns of these figures (INL 1.831 mV at sf_hot, ghost 0.802 mV at ff_hot).
+
 The top of the span still sets the row, now 11 to 33 dB better than before the change. The pedestal spread grew from 4.06 to 4.71 mV, the least margin of any binding row (6 %), with the INL next (9 %). The planted fault `mode_switch_always_on` (QMODE's gate on VSS, so every write runs at the read current) raised the ghost to 2.36 to 3.10 mV at the seven corners in the same run.
 
 ## Checks of the mismatch runs
