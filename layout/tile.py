@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fill import draw_fill  # noqa: E402
 from reference_cell import draw_reference_cell  # noqa: E402
 from storage_cell import (  # noqa: E402
-    DEVICE_GAP, IN_SPAN, INNER_PAD, LAYERS, METAL_WIDTH, MIM_Y, PIN_LAYERS, RING_BOTTOM, ROW1, S_BAR, SUPPLY_WIDTH, VIA,
+    IN_SPAN, INNER_PAD, LAYERS, METAL_WIDTH, MIM_Y, PIN_LAYERS, RING_BOTTOM, ROW1, S_BAR, SUPPLY_WIDTH, VIA,
     TAP_GAP, TAP_SIZE, VIA_PAD, Cell, Transistor, draw_storage_cell, draw_well_tap, place_guard_ring, place_well,
     plan_write_path, run_script, snap)
 

@@ -1,3 +1,4 @@
+{%- from "devices.j2" import follower_diode with context %}
 {#- A PWL source between two levels; edges are (rise start, rise time, fall start, fall time) in ns.
     The tail's (time in ns, text) points follow the last edge. #}
 {%- macro pwl(low, high, edges, tail=[]) -%}
@@ -12,18 +13,6 @@ PWL(0 {{ low }}
 PWL(0 {{ num(start_level) }}
 {%- for time, level in pairs %} {{ ns(time) }} {{ num(level) }}
 {%- endfor %})
-{%- endmacro %}
-
-{#- The VBP diode and its mode switch, as the tile's edge draws them: one Q7
-    in write mode (WMODE high), and read_ratio - 1 more joined by QMODE in
-    hold and read (WMODE low). diode and well name the nets of the diodes'
-    sources and of the wells. #}
-{%- macro follower_diode(bias, device, diode="VDD", well="VDD") -%}
-{%- set q7 = device.Q7 %}
-{%- set switch = device.QMODE -%}
-XQbp VBP VBP {{ diode }} {{ well }} {{ q7.model }} w={{ um(q7.w) }} l={{ um(q7.l) }} ng={{ q7.ng }} m=1
-XQbpr VBPR VBP {{ diode }} {{ well }} {{ q7.model }} w={{ um(q7.w) }} l={{ um(q7.l) }} ng={{ q7.ng }} m={{ num(bias.read_ratio - 1) }}
-XQmode VBPR WMODE VBP {{ well }} {{ switch.model }} w={{ um(switch.w) }} l={{ um(switch.l) }} ng={{ switch.ng }} m=1
 {%- endmacro %}
 
 {#- Rails, VLO, VCAS and the VBP and VBN mirrors of a cell bench. diode and
