@@ -951,6 +951,9 @@ def search_command(argv=None):
     parser.add_argument("--budget", type=int, default=40, help="trials of the study in all (default: 40)")
     parser.add_argument("--seed", type=int, default=1, help="sampler seed (default: 1)")
     parser.add_argument("--startup", type=int, default=8, help="trials drawn at random before the model-based ones")
+    parser.add_argument("--free", action="append", metavar="VARIABLE",
+                        help="search only this variable, the others at the design point (repeat for more; "
+                             "default: every variable)")
     args = parser.parse_args(argv)
     if args.budget < 1:
         parser.error("--budget must be at least 1")
@@ -961,7 +964,8 @@ def search_command(argv=None):
     config, design, variables = loaded
     out = Path(args.out)
     try:
-        problem = Problem(config, design, variables, tuple(variables), evaluate.templates_of(config))
+        free = tuple(args.free) if args.free else tuple(variables)
+        problem = Problem(config, design, variables, free, evaluate.templates_of(config))
         runner = Runner(problem, out / "runs" / args.study, args.jobs)
     except (SearchError, variables_module.VariableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

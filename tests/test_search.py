@@ -450,3 +450,28 @@ def test_resumed_study_with_its_budget_spent_says_so(point, tmp_path, capsys):
     assert f"resuming study microstore in sqlite:///{tmp_path / 'microstore.db'}: 1 of its budget of 1" in printed
     assert "the budget of 1 trials is spent, so no trial runs (a larger --budget goes on)" in printed
     assert "no feasible point in 1 trials" in printed
+
+
+def test_free_names_the_searched_variables(tmp_path, monkeypatch):
+    seen = {}
+
+    class Captured(Exception):
+        pass
+
+    def problem(config, design, variables, free, templates, **options):
+        seen["free"], seen["all"] = free, tuple(variables)
+        raise Captured
+
+    monkeypatch.setattr(search, "Problem", problem)
+    with pytest.raises(Captured):
+        search.search_command(["--out", str(tmp_path), "--free", "cascode_w", "--free", "read_ratio"])
+    assert seen["free"] == ("cascode_w", "read_ratio")
+    with pytest.raises(Captured):
+        search.search_command(["--out", str(tmp_path)])
+    assert seen["free"] == seen["all"]
+
+
+def test_free_variable_that_is_not_in_the_file_fails(tmp_path, capsys):
+    assert search.search_command(["--out", str(tmp_path), "--free", "nokit_w"]) == 2
+    assert "searched variables that are not in the variables file: nokit_w" in capsys.readouterr().err
+    assert not (tmp_path / "microstore.db").exists()

@@ -57,7 +57,6 @@ The search runs on Optuna rather than pymoo. Both handle constraints: pymoo thro
 |---|---|
 | `design/chosen.toml` | the chosen sizes and bias of every device, the one source of sizes for schematic, bench and layout |
 | `design/variables.toml` | the bounded variables of the search, each naming the entries of `chosen.toml` that it sets |
-| `design/readout_variables.toml` | the readout's eight variables, for a search with every other entry at the design point (`doc/search.md`) |
 | `templates/` | Jinja2 templates of the cell schematics and the benches, with the shared device under test (`dut.j2`) and the figure computations (`figures.j2`) |
 | `kotka_sizer/` | the tool: design point reader (`design.py`), specification and pending-list reader (`spec.py`), the options and inputs that every command shares (`inputs.py`), variables (`variables.py`), netlist renderer (`netlist.py`), batch ngspice runner (`ngspice.py`, `evaluate.py`), measure table (`measure.py`), the tile's write sequence (`clocks.py`), Monte Carlo report (`montecarlo.py`), device sweeps (`sweeps.py`), hand model (`handmodel.py`) and its agreement stop (`model.py`), supply rejection path by path (`psrr_paths.py`), search (`search.py`) and its own check (`check_search.py`), command line (`cli.py`) |
 | `scripts/hand_levers.py`, `scripts/path_table.py` | the lever table and the path table of `doc/hand_model.md` |

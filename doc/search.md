@@ -24,7 +24,7 @@ The buffer bench (`doc/buffer.md`) measures the `npn_vce` row, and the VCE monit
 
 ## The sizing of the read cascodes and follower modes
 
-`kotka-sizer search --variables design/readout_variables.toml --out build/search18 --study readout --budget 24 --jobs 4` on commit 23d6b08 (2026-12-22, cores 0 to 3, 36 minutes) searched the eight variables of the readout (Q5 and Q6's width, Q7 and Q8's width and length, the cascodes' width and length, the write current, the read ratio and the sink current) with every other entry at the design point. The hand model agreed with the simulation at the design point, so the stop passed. Two of the 24 trials were feasible, and both are on the front:
+`kotka-sizer search --out build/search18 --study readout --budget 24 --jobs 4` on commit 23d6b08 (2026-12-22, cores 0 to 3, 36 minutes) searched the eight variables of the readout (Q5 and Q6's width, Q7 and Q8's width and length, the cascodes' width and length, the write current, the read ratio and the sink current) with every other entry at the design point. That run read the eight from a second variables file that copied their entries of `design/variables.toml`. The file is gone, and `--free` names the searched variables instead (`--free follower_w --free mirror_w --free mirror_l --free cascode_w --free cascode_l --free follower_ua --free read_ratio --free sink_ua` gives the same problem). The hand model agreed with the simulation at the design point, so the stop passed. Two of the 24 trials were feasible, and both are on the front:
 
 | Trial | Least margin | Array current by hand (mA) | Cell area by hand (um2) | Q5, Q6 w (um) | Q7, Q8 w/l (um) | Q15, Q16 w/l (um) | Written (uA) | Read ratio | Sink (uA) |
 |---|---|---|---|---|---|---|---|---|---|
