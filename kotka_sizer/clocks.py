@@ -15,11 +15,20 @@ MODE_EDGE_NS = 0.2
 
 @dataclass(frozen=True)
 class Pulse:
-    """One pulse of a clock line: start of the first edge and its time, start of the second edge and its time."""
+    """One pulse of a clock line: start of the first edge and its time, start of the second edge and its time.
+
+    lag is how much later than this pulse's second edge the inverse line's
+    second edge starts (PHIFN against PHIF).
+    """
     rise: object
     rise_time: object
     fall: object
     fall_time: object
+    lag: object = 0.0
+
+    def inverse(self):
+        """The pulse of the inverse line: it falls with this pulse's rise and rises lag after this pulse falls."""
+        return Pulse(self.rise, self.rise_time, self.fall + self.lag, self.fall_time)
 
     def edges(self):
         return (self.rise, self.rise_time, self.fall, self.fall_time)
@@ -62,8 +71,11 @@ class WriteSequence:
         return self.start + (ROWS * column + row) * self.slot
 
     def _gate(self, begin):
+        # PHIFN rises phifn_lag_ns after PHIF starts to fall, so that Q1D takes
+        # its channel from M and S rather than from the write line.
         rise_time, fall_time = self.timing["phif_rise_ns"], self.timing["phif_fall_ns"]
-        return Pulse(begin, rise_time, begin + rise_time / 2 + self.gate - fall_time / 2, fall_time)
+        return Pulse(begin, rise_time, begin + rise_time / 2 + self.gate - fall_time / 2, fall_time,
+                     self.timing["phifn_lag_ns"])
 
     def phif(self, column, row):
         return self._gate(self.slot_start(column, row))
@@ -138,6 +150,11 @@ def edges(pulses):
     return [pulse.edges() for pulse in pulses]
 
 
+def inverse(pulses):
+    """The pulses of the inverse line of a row clock (PHIFN of PHIF)."""
+    return [pulse.inverse() for pulse in pulses]
+
+
 def write_sequences(timing, start, count, columns=COLUMNS):
     """Write sequences one after another from start."""
     sequences = [WriteSequence(timing, start, columns)]
@@ -181,3 +198,4 @@ def ripple_points(start, stop, amplitude, frequency_mhz, per_period):
     count = int(round(getattr(stop - start, "value", stop - start) / step))
     return [(start + index * step, amplitude * math.sin(2 * math.pi * index / per_period))
             for index in range(count + 1)]
+

@@ -43,8 +43,8 @@ DEVICES = CELL_DEVICES | EDGE_DEVICES | BUFFER_DEVICES
 
 SECTIONS = {
     "bias": ("vlo", "follower_ua", "read_ratio", "sink_ua", "buffer_ua"),
-    "timing": ("row_gate_ns", "row_gap_ns", "phif_rise_ns", "phif_fall_ns", "phis_edge_ns", "inh_gap_ns",
-               "mode_lead_ns"),
+    "timing": ("row_gate_ns", "row_gap_ns", "phif_rise_ns", "phif_fall_ns", "phifn_lag_ns", "phis_edge_ns",
+               "inh_gap_ns", "mode_lead_ns"),
 }
 
 # The followers' current in hold and read is the write current over a whole
@@ -222,4 +222,8 @@ def load(path=CHOSEN):
     if ratio != int(ratio) or not low <= ratio <= high:
         raise DesignError(f"{path}: [bias]: read_ratio must be a whole number from {low} to {high}, found {ratio:g}")
     design["bias"]["read_ratio"] = int(ratio)
+    timing = design["timing"]
+    if not 0 <= timing["phifn_lag_ns"] < timing["row_gap_ns"]:
+        raise DesignError(f"{path}: [timing]: phifn_lag_ns must be at least 0 and less than row_gap_ns "
+                          f"({timing['row_gap_ns']:g}), found {timing['phifn_lag_ns']:g}")
     return design

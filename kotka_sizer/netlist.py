@@ -144,7 +144,8 @@ def tile_controls(pulses):
 
     pulses maps a clock pin (PHIF_R2, PHIS1_C4, PHIS_REF) or an inhibit pin
     (INH2_C4, INH_REF) to its pulses. An inverse pin (PHIFN_R2, PHIS1N_C4)
-    takes the pulses of its clock, and an inhibit pulses low.
+    takes the pulses of its clock, a row clock's inverse with its lag, and an
+    inhibit pulses low.
     """
     shared = set(tile_port_groups()[0])
     controls, pulsed = [], set()
@@ -154,6 +155,8 @@ def tile_controls(pulses):
         stem, place = pin.split("_")
         if stem.startswith("RST"):
             controls.append((pin, "reset", []))
+        elif stem.startswith("PHIF") and stem.endswith("N"):
+            controls.append((pin, "high", clocks.inverse(pulses.get(f"{stem[:-1]}_{place}", []))))
         elif stem.startswith("PHI") and stem.endswith("N"):
             controls.append((pin, "high", pulses.get(f"{stem[:-1]}_{place}", [])))
         elif stem.startswith("PHI"):
@@ -178,9 +181,9 @@ def environment(template_dir=TEMPLATES):
         trim_blocks=False,
         extensions=["jinja2.ext.do"],
     )
-    env.globals.update(num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, write_sequences=clocks.write_sequences,
-                       write_sequence=clocks.WriteSequence, ripple_points=clocks.ripple_points,
-                       read_mode=clocks.read_mode,
+    env.globals.update(num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, inverse=clocks.inverse,
+                       write_sequences=clocks.write_sequences, write_sequence=clocks.WriteSequence,
+                       ripple_points=clocks.ripple_points, read_mode=clocks.read_mode,
                        tile_port_groups=tile_port_groups, tile_controls=tile_controls,
                        rows=clocks.ROWS, columns=clocks.COLUMNS, half_rows=clocks.HALF_ROWS)
     return env

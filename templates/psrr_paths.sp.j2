@@ -63,7 +63,7 @@ Vin IN 0 {{ points(low, sequence.line({(0, 0): levels[0], (0, 1): levels[1], (0,
 Vrst RST 0 PWL(0 {vdd} 4n {vdd} 4.5n 0)
 {%- for row in (1, 2, 3) %}
 Vphif{{ row }} PHIF{{ row }} 0 {{ pwl(0, '{vdd}', edges(sequence.row_pulses(row - 1))) }}
-Vphifn{{ row }} PHIFN{{ row }} 0 {{ pwl('{vdd}', 0, edges(sequence.row_pulses(row - 1)), rails.phifn_inh) }}
+Vphifn{{ row }} PHIFN{{ row }} 0 {{ pwl('{vdd}', 0, edges(inverse(sequence.row_pulses(row - 1))), rails.phifn_inh) }}
 {%- endfor %}
 {%- for half in (1, 2) %}
 Vphis{{ half }} PHIS{{ half }} 0 {{ pwl(0, '{vdd}', edges([sequence.phis(0, half - 1)])) }}
@@ -71,7 +71,7 @@ Vphisn{{ half }} PHIS{{ half }}N 0 {{ pwl('{vdd}', 0, edges([sequence.phis(0, ha
 Vinh{{ half }} INH{{ half }} 0 {{ pwl('{vdd}', 0, edges([sequence.inh(0, half - 1)]), rails.phifn_inh) }}
 {%- endfor %}
 Vphifr PHIFR 0 {{ pwl(0, '{vdd}', edges([sequence.reference_phif()])) }}
-Vphifnr PHIFNR 0 {{ pwl('{vdd}', 0, edges([sequence.reference_phif()]), rails.phifn_inh) }}
+Vphifnr PHIFNR 0 {{ pwl('{vdd}', 0, edges(inverse([sequence.reference_phif()])), rails.phifn_inh) }}
 Vphisr PHISR 0 {{ pwl(0, '{vdd}', edges([sequence.reference_phis()])) }}
 Vphisnr PHISNR 0 {{ pwl('{vdd}', 0, edges([sequence.reference_phis()]), rails.phisn) }}
 Vinhr INHR 0 {{ pwl('{vdd}', 0, edges([sequence.reference_inh()]), rails.phifn_inh) }}

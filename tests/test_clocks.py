@@ -110,6 +110,33 @@ def test_ripple_points_against_hand_calculation():
     assert points[-1][1] == pytest.approx(0.0, abs=1e-12)
 
 
+# ROW CLOCK INVERSE
+
+@pytest.mark.parametrize("lag", [0.0, 0.08])
+def test_inverse_rises_its_lag_after_the_row_clock_starts_to_fall(timing, lag):
+    lagged = dict(timing, phifn_lag_ns=lag)
+    phif = clocks.WriteSequence(lagged, 10.0).phif(1, 2)
+    phifn = clocks.inverse([phif])[0]
+
+    assert (phifn.rise, phifn.rise_time) == (phif.rise, phif.rise_time)
+    assert phifn.fall == pytest.approx(phif.fall + lag)
+    assert phifn.fall_time == phif.fall_time
+    assert phifn.lag == 0.0
+
+
+def test_tile_inverse_row_clock_takes_the_lag_and_the_column_inverse_does_not(timing):
+    from kotka_sizer import netlist
+
+    lagged = dict(timing, phifn_lag_ns=0.08)
+    sequence = clocks.WriteSequence(lagged, 10.0)
+    controls = {pin: pulses for pin, _, pulses in netlist.tile_controls(
+        {"PHIF_R2": sequence.row_pulses(1), "PHIS1_C2": [sequence.phis(1, 0)]})}
+
+    assert [pulse.fall for pulse in controls["PHIFN_R2"]] == pytest.approx(
+        [pulse.fall + 0.08 for pulse in sequence.row_pulses(1)])
+    assert controls["PHIS1N_C2"] == [sequence.phis(1, 0)]
+
+
 # WRITE MODE
 
 def test_write_mode_falls_at_each_end_and_rises_its_lead_before_the_next_write(timing):

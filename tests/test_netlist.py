@@ -28,6 +28,8 @@ BAD_CASES = [
     ("small_ratio", "[bias]: read_ratio must be a whole number from 2 to 8, found 1"),
     ("large_ratio", "[bias]: read_ratio must be a whole number from 2 to 8, found 9"),
     ("fractional_ratio", "[bias]: read_ratio must be a whole number from 2 to 8, found 2.5"),
+    ("negative_lag", "[timing]: phifn_lag_ns must be at least 0 and less than row_gap_ns (0.5), found -0.01"),
+    ("long_lag", "[timing]: phifn_lag_ns must be at least 0 and less than row_gap_ns (0.5), found 0.5"),
 ]
 
 

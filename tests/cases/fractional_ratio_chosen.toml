@@ -181,6 +181,7 @@ row_gate_ns = 5.0      # PHIF high, 50 % to 50 %
 row_gap_ns = 0.5       # no PHIF high between slots, 50 % to 50 %
 phif_rise_ns = 0.1
 phif_fall_ns = 0.2
+phifn_lag_ns = 0.0
 phis_edge_ns = 0.5     # PHIS rise and fall
 inh_gap_ns = 1.0       # INH edge to the nearest PHIS edge
 mode_lead_ns = 200.0
