@@ -199,3 +199,59 @@ def ripple_points(start, stop, amplitude, frequency_mhz, per_period):
     return [(start + index * step, amplitude * math.sin(2 * math.pi * index / per_period))
             for index in range(count + 1)]
 
+
+def _value(time):
+    return getattr(time, "value", time)
+
+
+def rail_offset(rail, time):
+    """The rail's offset at a time, by linear interpolation of its (time, offset) points, as its PWL gives it."""
+    time = _value(time)
+    if not rail or time < rail[0][0] or time > rail[-1][0]:
+        raise ValueError(f"{time} ns lies outside the rail's points")
+    for (start, low), (stop, high) in zip(rail, rail[1:]):
+        if start <= time <= stop:
+            return low if stop == start else low + (high - low) * (time - start) / (stop - start)
+    return rail[-1][1]
+
+
+def rippled(pulses, idle_high, rail, keep_off=1.5):
+    """(time, level) points of a control whose high level follows the rippling rail.
+
+    The control is high between pulses when idle_high, and high during them
+    otherwise; a level is "0" or "{vdd+offset}" with the rail's offset at that
+    time. rail is the rail's (time in ns, offset in V) points from time 0,
+    every one of which the control repeats while it is high, except those
+    within keep_off ns of one of its edges, so that an edge moved by a timing
+    parameter still leaves the points in time order.
+    """
+    def high(time):
+        return "{vdd%+.7f}" % rail_offset(rail, time)
+
+    def level(state, time):
+        return high(time) if state else "0"
+
+    points = [(0.0, level(idle_high, 0.0))]
+    edges_at = []
+    for pulse in pulses:
+        inner = not idle_high
+        for start, span, before, after in ((pulse.rise, pulse.rise_time, idle_high, inner),
+                                           (pulse.fall, pulse.fall_time, inner, idle_high)):
+            points += [(start, level(before, start)), (start + span, level(after, start + span))]
+            edges_at.append((_value(start) - keep_off, _value(start + span) + keep_off))
+    ordered = [_value(time) for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise ValueError("a control's pulses overlap or are out of time order")
+
+    def state_at(time):
+        state = idle_high
+        for pulse in pulses:
+            if _value(pulse.rise) <= time <= _value(pulse.fall_end):
+                state = not idle_high
+        return state
+
+    for time, _ in rail[1:]:
+        if any(start <= time <= stop for start, stop in edges_at) or not state_at(time):
+            continue
+        points.append((time, high(time)))
+    return sorted(points, key=lambda point: _value(point[0]))

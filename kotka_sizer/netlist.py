@@ -28,6 +28,7 @@ RENDERED = [
     ("readout.sp.j2", "benches/readout.sp"),
     ("pedestal.sp.j2", "benches/pedestal.sp"),
     ("psrr.sp.j2", "benches/psrr.sp"),
+    ("psrr_write.sp.j2", "benches/psrr_write.sp"),
     ("buffer.sp.j2", "benches/buffer.sp"),
 ]
 
@@ -184,6 +185,7 @@ def environment(template_dir=TEMPLATES):
     env.globals.update(num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, inverse=clocks.inverse,
                        write_sequences=clocks.write_sequences, write_sequence=clocks.WriteSequence,
                        ripple_points=clocks.ripple_points, read_mode=clocks.read_mode,
+                       pulse=clocks.Pulse, rippled=clocks.rippled,
                        tile_port_groups=tile_port_groups, tile_controls=tile_controls,
                        rows=clocks.ROWS, columns=clocks.COLUMNS, half_rows=clocks.HALF_ROWS)
     return env

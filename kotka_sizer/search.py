@@ -35,7 +35,8 @@ HAND_BAND = (0.5, 2.0)
 # most that each bench took at the chosen point over the seven corners on the
 # schematic (kotka-sizer measure on commit bead282: write 670, boundary 341,
 # droop 4001, inl 26796, readout 6913, pedestal 916, psrr 578; buffer 994 on
-# the work tree of its first sizing).
+# the work tree of its first sizing; psrr_write 8490 at tt, ff_hot and fs_cold
+# on the work tree of its first form).
 STEP_LIMITS = {
     "buffer": 10000,
     "write": 7000,
@@ -45,6 +46,7 @@ STEP_LIMITS = {
     "readout": 70000,
     "pedestal": 10000,
     "psrr": 6000,
+    "psrr_write": 85000,
 }
 
 # ARRAY

@@ -118,3 +118,42 @@ let drift_mv = 1000 * (s_later - s_after)
 let shift_signed_mv = 1000 * (s_after - s_before) - drift_mv
 let shift_mv = abs(shift_signed_mv)
 {%- endmacro %}
+
+{#- Supply rejection of samples written and read on a rippling rail. Each
+    name is a differential output out_NAME of a level of levels, lowest first
+    and highest last. windows are three read windows of one period each, whose
+    cycles wrote with the ripple's phase at the write of the first plus 0,
+    120 and 240 degrees. The mean over a window holds what the write stored:
+    its dependence on the phase is in_phase_mv x cos(d) + quadrature_mv x
+    sin(d) about its mean, d the phase from the first cycle's, and its worst is
+    their root sum of squares. The largest read ripple of the three windows is
+    added to it, as a sample written and read at the worst phases holds both,
+    and each is referred to the input by the gain of the end-point line. Sets
+    stored_NAME_mv, read_NAME_mv, psrr_NAME_db and psrr_db, the least. #}
+{%- macro write_rejection(supply, names, levels, windows, frequency) -%}
+{%- set period = 1000.0 / frequency %}
+{{ ripple("supply", supply, windows[0], 1, frequency) }}
+{%- for name in names %}
+{%- set reads_of = [] %}
+{%- for window in windows %}
+{%- set k = loop.index %}
+meas tran sum_{{ name }}_{{ k }} integ out_{{ name }} from={{ ns(window) }} to={{ ns(window + period) }}
+{{ ripple("read_%s_%d" % (name, k), "out_" ~ name, window, 1, frequency) }}
+{%- do reads_of.append("read_%s_%d_mv" % (name, k)) %}
+{%- endfor %}
+{{ largest("read_" ~ name ~ "_output_mv", reads_of) }}
+{%- endfor %}
+{%- set first, last = names[0], names[-1] %}
+let gain = ((sum_{{ last }}_1 + sum_{{ last }}_2 + sum_{{ last }}_3) - (sum_{{ first }}_1 + sum_{{ first }}_2 + sum_{{ first }}_3)) / {{ ns(3 * period) }} / ({{ num(levels[-1]) }} - {{ num(levels[0]) }})
+{%- set figures = [] %}
+{%- for name in names %}
+* with d = 0, 120 and 240 degrees: cos d = 1, -1/2, -1/2 and sin d = 0, sqrt(3)/2, -sqrt(3)/2
+let stored_{{ name }}_in_phase_mv = 1000 * (2 * sum_{{ name }}_1 - sum_{{ name }}_2 - sum_{{ name }}_3) / 3 / {{ ns(period) }} / gain
+let stored_{{ name }}_quadrature_mv = 1000 * (sum_{{ name }}_2 - sum_{{ name }}_3) / sqrt(3) / {{ ns(period) }} / gain
+let stored_{{ name }}_mv = sqrt(stored_{{ name }}_in_phase_mv ^ 2 + stored_{{ name }}_quadrature_mv ^ 2)
+let read_{{ name }}_mv = read_{{ name }}_output_mv / gain
+let psrr_{{ name }}_db = 20 * log10(supply_mv / (stored_{{ name }}_mv + read_{{ name }}_mv))
+{%- do figures.append("psrr_%s_db" % name) %}
+{%- endfor %}
+{{ least("psrr_db", figures) }}
+{%- endmacro %}

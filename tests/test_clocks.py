@@ -137,6 +137,53 @@ def test_tile_inverse_row_clock_takes_the_lag_and_the_column_inverse_does_not(ti
     assert controls["PHIS1N_C2"] == [sequence.phis(1, 0)]
 
 
+# CONTROLS ON A RIPPLING RAIL
+
+RAIL = clocks.ripple_points(0.0, 300.0, 0.01, 1.0, 20)  # a point every 50 ns
+
+
+def hand_offset(time):
+    # linear between the rail's points, as its PWL is
+    below = int(time // 50)
+    low, high = RAIL[below][1], RAIL[below + 1][1]
+    return low + (high - low) * (time - 50 * below) / 50
+
+
+def test_rippled_control_against_hand_calculation():
+    points = clocks.rippled([clocks.Pulse(60.0, 0.5, 120.0, 0.5)], False, RAIL)
+
+    assert [time for time, _ in points] == [0.0, 60.0, 60.5, 100.0, 120.0, 120.5]
+    assert [level for _, level in points][:2] == ["0", "0"] and points[-1][1] == "0"
+    for time, level in points[2:5]:
+        assert float(level[len("{vdd"):-1]) == pytest.approx(hand_offset(time), abs=1e-7)
+
+
+def test_rippled_control_idle_high_is_low_in_its_pulses():
+    points = clocks.rippled([clocks.Pulse(60.0, 0.5, 120.0, 0.5)], True, RAIL)
+
+    assert [time for time, _ in points] == [0.0, 50.0, 60.0, 60.5, 120.0, 120.5, 150.0, 200.0, 250.0, 300.0]
+    assert [level for time, level in points if 60.0 < time < 120.5] == ["0", "0"]
+    assert points[-1][1] == "{vdd%+.7f}" % RAIL[-1][1]
+
+
+@pytest.mark.parametrize("edge, kept", [(97.9, True), (98.1, False)])
+def test_rippled_control_leaves_out_rail_points_beside_its_edges(edge, kept):
+    # 1.5 ns either side of an edge, here 98.4 or 98.6 ns to the end of a 0.5 ns edge
+    points = clocks.rippled([clocks.Pulse(60.0, 0.5, edge, 0.5)], True, RAIL)
+
+    assert (100.0 in [time for time, _ in points]) == kept
+
+
+def test_rippled_control_with_overlapping_pulses_fails():
+    with pytest.raises(ValueError, match="out of time order"):
+        clocks.rippled([clocks.Pulse(60.0, 0.5, 120.0, 0.5), clocks.Pulse(110.0, 0.5, 150.0, 0.5)], False, RAIL)
+
+
+def test_rippled_control_past_the_rail_fails():
+    with pytest.raises(ValueError, match="outside the rail"):
+        clocks.rippled([clocks.Pulse(260.0, 0.5, 320.0, 0.5)], False, RAIL)
+
+
 # WRITE MODE
 
 def test_write_mode_falls_at_each_end_and_rises_its_lead_before_the_next_write(timing):

@@ -373,3 +373,114 @@ def test_shift_of_a_node_that_only_drifts_is_zero(tmp_path):
     assert not errors
     assert figures["shift_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["drift_mv"] == pytest.approx(0.6, abs=1e-6)
+
+
+# SUPPLY REJECTION OF WRITTEN SAMPLES
+
+# Three outputs, each a level held through three read windows with a sine of
+# its own amplitude in each window. The level in window k is the mean plus
+# P cos(d) + Q sin(d), d = 0, 120 and 240 degrees for k = 1 to 3.
+WRITE_REJECTION_DECK = """supply rejection of written samples
+{%- from "figures.j2" import write_rejection %}
+Vsupply vdd 0 SIN(1.2 {{ supply }} 1e6)
+{%- for name in names %}
+Vmean_{{ name }} m_{{ name }} 0 PWL(0 {{ means[name][0] }}
+{%- for window in windows %} {{ window - 100 }}n {{ means[name][loop.index0 - 1] if not loop.first else means[name][0] }} {{ window - 90 }}n {{ means[name][loop.index0] }}{% endfor %})
+Vamplitude_{{ name }} a_{{ name }} 0 PWL(0 {{ ripples[name][0] }}
+{%- for window in windows %} {{ window - 100 }}n {{ ripples[name][loop.index0 - 1] if not loop.first else ripples[name][0] }} {{ window - 90 }}n {{ ripples[name][loop.index0] }}{% endfor %})
+Bout_{{ name }} o_{{ name }} 0 V = v(m_{{ name }}) + v(a_{{ name }}) * sin(2 * 3.141592653589793 * 1e6 * time + 0.7)
+R_{{ name }} o_{{ name }} 0 1k
+R_a_{{ name }} a_{{ name }} 0 1k
+{%- endfor %}
+R_m m_low 0 1k
+.control
+tran 1n {{ stop }}n 0 2n
+{%- for name in names %}
+let out_{{ name }} = v(o_{{ name }})
+{%- endfor %}
+{{ write_rejection("v(vdd)", names, levels, windows, 1.0) }}
+print psrr_db psrr_low_db psrr_middle_db psrr_high_db gain stored_low_mv stored_high_mv read_low_mv read_high_mv stored_low_in_phase_mv stored_low_quadrature_mv
+.endc
+.end
+"""
+
+WINDOWS = [1000.0, 3000.0, 5000.0]
+
+
+def write_rejection_case(shares, ripples, gain=0.9, supply=0.01):
+    """Means and ripples of three outputs at 0.2, 0.4 and 0.6 V.
+
+    shares are each output's (P, Q) in V, ripples each output's amplitude in
+    V in every window or a list of the three.
+    """
+    ripples = {name: value if isinstance(value, list) else [value] * 3 for name, value in ripples.items()}
+    levels = {"low": 0.2, "middle": 0.4, "high": 0.6}
+    means = {}
+    for name, level in levels.items():
+        p, q = shares[name]
+        means[name] = [gain * level + p * math.cos(d) + q * math.sin(d)
+                       for d in (0.0, 2 * math.pi / 3, 4 * math.pi / 3)]
+    return dict(names=list(levels), levels=list(levels.values()), windows=WINDOWS, means=means,
+                ripples=ripples, supply=supply, stop=WINDOWS[-1] + 1010)
+
+
+def hand_write_rejection(shares, ripples, gain=0.9, supply=0.01):
+    return {name: 20 * math.log10(supply / ((math.hypot(*shares[name]) + max(ripples[name])) / gain))
+            for name in shares}
+
+
+@pytest.mark.parametrize("worst", ["low", "high"])
+def test_write_rejection_against_hand_calculation(tmp_path, worst):
+    # the worst cell in either order: its stored part is the larger
+    shares = {"low": (20e-6, -10e-6), "middle": (5e-6, 5e-6), "high": (-30e-6, 40e-6)}
+    if worst == "low":
+        shares["low"], shares["high"] = (30e-6, -40e-6), (-20e-6, 10e-6)
+    ripples = {"low": [10e-6] * 3, "middle": [5e-6] * 3, "high": [20e-6] * 3}
+    case = write_rejection_case(shares, ripples)
+    figures, errors = run_deck(tmp_path, render(WRITE_REJECTION_DECK, **case))
+    hand = hand_write_rejection(shares, ripples)
+
+    assert not errors
+    assert figures["gain"] == pytest.approx(0.9, rel=1e-4)
+    for name in ("low", "middle", "high"):
+        assert figures[f"psrr_{name}_db"] == pytest.approx(hand[name], abs=0.05)
+    assert figures["psrr_db"] == pytest.approx(min(hand.values()), abs=0.05)
+    assert min(hand, key=hand.get) == worst
+    # the stored part is the amplitude of the phase's sine, P and Q referred to the input
+    assert figures["stored_low_in_phase_mv"] == pytest.approx(1e3 * shares["low"][0] / 0.9, abs=1e-3)
+    assert figures["stored_low_quadrature_mv"] == pytest.approx(1e3 * shares["low"][1] / 0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("window", [0, 2])
+def test_write_rejection_takes_the_largest_read_ripple_of_the_windows(tmp_path, window):
+    # a read ripple alone, larger in the first or in the last window
+    shares = {name: (0.0, 0.0) for name in ("low", "middle", "high")}
+    low = [10e-6] * 3
+    low[window] = 50e-6
+    ripples = {"low": low, "middle": 1e-6, "high": 1e-6}
+    figures, errors = run_deck(tmp_path, render(WRITE_REJECTION_DECK, **write_rejection_case(shares, ripples)))
+
+    assert not errors
+    assert figures["read_low_mv"] == pytest.approx(1e3 * 50e-6 / 0.9, rel=0.01)
+    assert figures["stored_low_mv"] < 1e-4
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(0.01 / (50e-6 / 0.9)), abs=0.1)
+
+
+def test_write_rejection_of_a_stored_part_alone_is_its_amplitude(tmp_path):
+    shares = {"low": (0.0, 0.0), "middle": (0.0, 0.0), "high": (30e-6, -40e-6)}
+    ripples = {name: 1e-7 for name in shares}
+    figures, errors = run_deck(tmp_path, render(WRITE_REJECTION_DECK, **write_rejection_case(shares, ripples)))
+
+    assert not errors
+    assert figures["stored_high_mv"] == pytest.approx(1e3 * 50e-6 / 0.9, abs=1e-3)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(0.01 / ((50e-6 + 1e-7) / 0.9)), abs=0.05)
+
+
+def test_write_rejection_with_a_window_past_the_run_fails(tmp_path):
+    case = write_rejection_case({name: (0.0, 0.0) for name in ("low", "middle", "high")},
+                                {name: 1e-5 for name in ("low", "middle", "high")})
+    case["stop"] = WINDOWS[-1] + 500
+    figures, errors = run_deck(tmp_path, render(WRITE_REJECTION_DECK, **case))
+
+    assert errors, "a window past the end of the run must be reported"
+    assert "psrr_db" not in figures

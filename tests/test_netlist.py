@@ -194,6 +194,45 @@ def test_psrr_cells_take_the_clocks_of_their_half():
     assert [cells[name][-5] for name in ("Xlow", "Xmiddle", "Xhigh")] == ["OUT1", "OUT2", "OUT3"]
 
 
+def pwl_points(value):
+    """(time in ns, level text) of a PWL value written in ns."""
+    tokens = value[len("PWL("):-1].split()
+    return [(float(time.rstrip("n")), level) for time, level in zip(tokens[::2], tokens[1::2])]
+
+
+def test_psrr_write_controls_follow_the_rail_through_the_writes():
+    text = netlist.render(design_module.load(), "psrr_write.sp.j2")
+    found = sources(text)
+    first_read = min(time for time, level in pwl_points(found["Vrowsel1"][1]) if level == "0" and time > 0)
+    controls = {name for name in found if name not in ("Vdd", "Vss", "Vlo", "Vcas", "Vin")}
+
+    assert controls == {"Vwmode", "Vrst", "Vphif1", "Vphifn1", "Vphif2", "Vphifn2", "Vphif3", "Vphifn3", "Vphis1",
+                        "Vphisn1", "Vinh1", "Vphis2", "Vphisn2", "Vinh2", "Vphifr", "Vphifnr", "Vphisr", "Vphisnr",
+                        "Vinhr", "Vrowsel1", "Vrowsel2", "Vrowsel3", "Vcolsel"}
+    for name in controls:
+        levels = [level for time, level in pwl_points(found[name][1]) if time < first_read]
+        assert any(level.startswith(("{vdd+", "{vdd-")) for level in levels), name
+        assert all(level == "0" or level.startswith("{vdd") for level in levels), name
+
+
+def test_psrr_write_reference_takes_its_tile_slot_and_the_phase_steps_by_a_third():
+    design = design_module.load()
+    found = sources(netlist.render(design, "psrr_write.sp.j2"))
+    slot = design["timing"]["row_gate_ns"] + design["timing"]["row_gap_ns"]
+    rises = {}
+    for name in ("Vphif1", "Vphifr"):
+        points = pwl_points(found[name][1])
+        rises[name] = [later for (earlier, low), (later, high) in zip(points, points[1:])
+                       if low == "0" and high != "0"]
+
+    assert len(rises["Vphif1"]) == len(rises["Vphifr"]) == 3
+    for cell, reference in zip(rises["Vphif1"], rises["Vphifr"]):
+        assert reference - cell == pytest.approx(16 * slot)
+    for earlier, later in zip(rises["Vphif1"], rises["Vphif1"][1:]):
+        # 7/3 of the 1 us period: the phase at the write moves by 120 degrees
+        assert later - earlier == pytest.approx(7000.0 / 3)
+
+
 # VREF LOAD
 
 def vref_load(text):

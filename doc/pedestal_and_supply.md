@@ -142,6 +142,30 @@ The `.ci/run` of commit 5fda735 on a clean clone (four pinned cores, 2026-12-22)
 
 The top of the span still sets the row, now 11 to 33 dB better than before the change. The pedestal spread grew from 4.06 to 4.71 mV, the least margin of any binding row (6 %), with the INL next (9 %). The planted fault `mode_switch_always_on` (QMODE's gate on VSS, so every write runs at the read current) raised the ghost to 2.36 to 3.10 mV at the seven corners in the same run.
 
+## Supply rejection through the write
+
+The psrr bench starts its ripple at the read select, so whatever the rail did while the cells and the reference cell were written is a constant of its read window and is never counted. The rail ripples while the tile is written too, and each write stores the rail's level at its own instant, in the cells and up to 88 ns later in the reference cell. The own row `psrr_write` holds the psrr row's 40 dB for this case.
+
+**Bench** (`benches/psrr_write.sp`, figure `psrr_write.psrr_db`). The ripple, 10 mV at 1 MHz, runs from time 0 through three cycles. Each cycle resets the cells and the reference cell to VLO for 50 ns, raises WMODE, writes 0.2, 0.4 and 0.6 V into the cells of rows 1 to 3 of column 1 with column 1's clocks of the tile's write sequence, writes the reference cell in its tile slot 16 slots (88 ns) after the first cell, and reads the three cells for 1.4 us. The other columns' row pulses are left out, as they move a first-row cell by microvolts (the column_boundary row). The cycles start 7/3 ripple periods apart, so the ripple's phase at the write moves by 120 degrees from one cycle to the next, and the reset gives each cycle the same history. VDD and every control follow the ripple while they are high, as drivers on the rail would (`rippled` in `kotka_sizer/clocks.py`). The write line is an ideal source, as in the psrr bench.
+
+The mean of each differential output over one period of its window holds what the write stored. Its dependence on the write's phase is a sine, whose amplitude we take from the three means (`write_rejection` in `templates/figures.j2`). A sample written and read at the worst phases holds both parts, so the figure of each cell is the rail's ripple over the sum of the stored part and the largest read ripple of the three windows, both referred to the input by the end-point gain, and the bench's figure is the worst cell. `tests/test_figures.py` holds this against a hand calculation, with the worst cell and the largest read window in either position. The bench also prints each part, the in-phase and quadrature parts of the stored sine, and the same stored part of S minus VREF.
+
+A cell at the reference cell's level cancels only what the two store alike at the same instant. The reference cell takes its sample later than the cells of column 1, so even equal shares of the rail leave their difference times 2 sin(θ/2), θ being the ripple's phase over 88 ns (0.55 rad at 1 MHz, a factor of 0.55).
+
+**Results.** The extracted cells of a `signoff sim` on commit 7e3f291 (2026-12-22), with `benches/psrr_write.sp` of that point run by hand at the seven corners, one thread each:
+
+| Corner | 0.2 V stored | 0.4 V stored | 0.6 V stored | 0.6 V read | psrr_write |
+|---|---|---|---|---|---|
+| tt | 0.170 mV | 0.170 mV | 0.178 mV | 0.019 mV | 34.1 dB |
+| ss_cold | 0.143 mV | 0.104 mV | 0.127 mV | 0.054 mV | 34.8 dB |
+| ss_hot | 0.142 mV | 0.132 mV | 0.151 mV | 0.038 mV | 34.4 dB |
+| ff_cold | 0.197 mV | 0.216 mV | 0.212 mV | 0.005 mV | 32.8 dB |
+| ff_hot | 0.205 mV | 0.248 mV | 0.250 mV | 0.029 mV | 31.0 dB |
+| sf_hot | 0.156 mV | 0.153 mV | 0.166 mV | 0.023 mV | 34.4 dB |
+| fs_cold | 0.175 mV | 0.171 mV | 0.174 mV | 0.034 mV | 33.6 dB |
+
+The stored part is 1 to 2.5 % of the ripple, against the 0.56 % that the read leaves at ss_cold, so the row is unmet at every corner and stands in `signoff/pending` under `microstore:spec:psrr*`.
+
 ## Checks of the mismatch runs
 
 signoff draws each sample on the kit's `_mismatch` sections with `.option seed=N`, N being the sample's number, and runs nominal decks on the plain sections. We checked both at one point, on the pedestal deck of commit 2dc9e80 at tt with the extracted cells of its 200-sample run. Samples 7 and 8 gave 4.9927 and 3.9012 mV, and each printed exactly the same figure (to the 11 digits that ngspice prints) when its deck was run again by hand. The same deck with the plain sections gave 4.7294 mV with seed 7 and with seed 8, so a nominal run has no spread.
