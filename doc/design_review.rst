@@ -235,6 +235,11 @@ runs of variants of the same deck.
        chosen write time constant, so this row stays the closest to its
        bound.
      - ``droop`` row, worst 3.63 mV (ff_hot).
+   * - Rail ripple stored at the write
+     - Ripple through the write: 31.0 to 34.8 dB after extraction.
+     - serious
+     - PHIFN rises 80 ps after PHIF starts to fall.
+     - ``psrr_write`` row, unmet.
 
 A rising write turns Q5 off. Its source A then slews at I/C_A for tens of
 nanoseconds (0.74 V at the end of the gate against 0.97 V settled, ss_hot),

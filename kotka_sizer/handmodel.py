@@ -25,9 +25,10 @@ VBP_GATES = 19
 # Q2 hands half of its channel to either side when its gate falls. Q1 hands
 # less than half to M, because its other side is the driven write line: the
 # pedestal bench's slope with 10 uA followers, where A's travel after the
-# write adds nothing, gives 0.41 to 0.46 at the seven corners.
+# write adds nothing, gives 0.24 to 0.27 at the seven corners with PHIFN
+# lagging, so that Q1D takes its whole channel from M.
 CHANNEL_SPLIT = 0.5
-LINE_SPLIT = 0.43
+LINE_SPLIT = 0.25
 
 # Vg points from 0 to the rail over which the gate capacitance is integrated.
 CHARGE_POINTS = 13

@@ -103,6 +103,24 @@ How the figures moved, on one extraction and the same seeds, is given in each be
 
 The mismatch step alone now takes 500 to 599 s where it took 936 to 1031 s, about 0.55 of its time. That is inside its 600 s line, but the last run reached it. This machine is not steady. The same pedestal decks of an earlier form of this change took 169 s and 104 s in runs twenty minutes apart, so a single time is good to about a third. In the `signoff run` of `.ci/run` on a clean clone of commit 3a20c83 (four pinned cores, empty HOME) the 407 mismatch runs took 1490 run-seconds, 372 s of the four cores (pedestal 122 s, psrr 250 s), read from the times of each run's deck and log. The whole specification step took 797 s there, against 1619 s at commit 3b46c15. In `.ci/run` on a clean clone of commit 6bcee94, with the same decks, the mismatch runs took 2017 run-seconds, 504 s of the four cores (pedestal 167 s, psrr 337 s), and the specification step 992 s. Two later `.ci/run`s of the same decks, on clean clones of commits 49dc89e and c92f0b1, gave 534 s and 559 s of the four cores, with specification steps of 999 s and 1053 s. Within `signoff run` the step has therefore been 7 to 38 % inside its line, and it took longer as the session went on. Alone, with signoff's extraction and the tail of its runs, it came to 599 s once. The next cheaper step would be the psrr read, whose window and ripple this change kept.
 
+# Step and solver of the psrr_write bench
+
+The stored part of `benches/psrr_write.sp` is a difference between cycles of tens of microvolts on levels of hundreds of millivolts. ngspice chooses each cycle's steps afresh, so an error of the integration does not cancel between cycles. The first form of the bench (four phases after a warm-up cycle, every column of the tile's write sequence, lag as a variable) showed this on the schematic at tt. With reltol 1e-4, trtol 7 and chgtol 1e-17 the 0.2 V cell's in-phase part read +0.022, -0.115, -0.064, +0.081 and -0.144 mV as PHIFN's rise moved from 0 to 0.4 ns in steps of 0.1 ns. With reltol 1e-5 and chgtol 1e-18 it read +0.023, -0.033, -0.027, -0.032 and -0.030 mV. The deck therefore takes reltol 1e-5 and chgtol 1e-18 with KLU and TMAX 25 ns.
+
+The committed form at tt on the schematic with PHIFN's lag at 0.08 ns, one deck from `kotka-sizer measure` with only its options changed, three runs at once (2026-12-22):
+
+| Variant | s | psrr_db | Stored part at 0.2, 0.4 and 0.6 V |
+|---|---|---|---|
+| KLU, reltol 1e-5, chgtol 1e-18 (the deck) | 14.5 | 47.12 | 0.020, 0.012, 0.026 mV |
+| KLU, reltol 2e-5 | 10.8 | 47.99 | 0.017, 0.021, 0.022 mV |
+| KLU, reltol 3e-5 | 11.1 | 47.50 | 0.010, 0.033, 0.018 mV |
+| default solver, reltol 1e-5 | 12.0 | 46.31 | 0.009, 0.026, 0.030 mV |
+| KLU, reltol 1e-4 | 11.4 | 43.70 | 0.027, 0.042, 0.047 mV |
+
+At reltol 1e-5 the solvers differ by up to 0.015 mV in a stored part, which is the bench's resolution: 0.015 mV moves a figure near 40 dB by about 1.3 dB. One run alone on a free core took 11.5 s. After extraction a run took 62.6 s at tt.
+
+A fixed 5 ps step did not run through. With TMAX 5 ps or 4.9 ps, with KLU or the default solver, with Gear's method and with minbreak 1e-14, ngspice stopped with "timestep too small" at a point of the ripple's PWL 1.95 to 3.3 us into the run, in eleven runs of this and the first form, also with the ripple's points moved off the 50 ns grid. The bench's step and solver are therefore chosen against the other variable-step variants above, not against a 5 ps step.
+
 # The search against a typical-first search
 
 The search judges every candidate at every corner, in stages that stop at the first miss. The other way is a typical-first search, which judges tt only and then checks its best points at the other corners. We counted the bench runs each needs until its first corner-complete feasible point with `make benchmark-search` (`scripts/benchmark_search.py`), on the problem of the search's own check: the single-cell write bench, the widths of Q1 and Q2 free, the `write_error` row and the cell area as the objective (`doc/search.md`). Both searches start from the same two seed points of the hand model and have the same trial budget (16) and sampler seed. The typical-first search runs its whole budget at tt, then checks its feasible points in order of area, each at the other six corners up to its first miss, until one passes all seven. Hand-model decks are not counted. They were 98 in each corner-complete study and 23 in each typical-first one, which runs the hand model at tt only.

@@ -51,7 +51,7 @@ so A rises at I/C_A (1 - exp(-u)), 40 to 45 V/us when the write is read. That ri
 
 **Droop.** The current that leaves S over 10 us, divided by C. It is the drain current of Q2 (gate at 0, M held at VLO by Q3) and of Q4, both at the stored level, and Q5's gate current, less the gate current that Q2D's gate (PHISN high) sends into S. The droop bench reads after WMODE has fallen, so S also takes the mode shift: A drops by the change of Q5's Vsg from the write current to the read current, and S moves by that drop times Q5's gate to its source and well (cgg - cgd of Q5 held) over C plus that gate.
 
-**Pedestal per volt.** A falling gate hands part of its channel to each side and a rising dummy takes its whole channel. The gate charge of each switch is the integral of its cgg from 0 to the rail with drain and source at the level, and the pedestal per volt is (-s dQ1/dV + dQ1D/dV - dQ2/dV/2 + dQ2D/dV)/C. Q1's other side is the driven write line, so less than half of its channel reaches M. The share s = 0.43 is fitted, not derived: the pedestal bench's slope with 10 uA followers, where A's travel after the write no longer adds to it, gives 0.41 to 0.46 at the seven corners (`kotka-sizer measure --bench pedestal` on a copy of the design point of commit 4aed34a with 10 uA, 2026-12-22). With half, the hand figure was 2.2 times the bench's at 5 uA.
+**Pedestal per volt.** A falling gate hands part of its channel to each side and a rising dummy takes its whole channel. The gate charge of each switch is the integral of its cgg from 0 to the rail with drain and source at the level, and the pedestal per volt is (-s dQ1/dV + dQ1D/dV - dQ2/dV/2 + dQ2D/dV)/C. Q1's other side is the driven write line, so less than half of its channel reaches M. The share s = 0.25 is fitted, not derived: the pedestal bench's slope with 10 uA followers, where A's travel after the write no longer adds to it, gives 0.24 to 0.27 at the seven corners (`kotka-sizer measure --bench pedestal` on a copy of the design point with 10 uA, on the work tree of the PHIFN lag, 2026-12-22). The model takes Q1D's whole channel from M, which holds once PHIFN rises after Q1 has turned off. With complementary edges part of Q1D's channel came through Q1 from the line, and the same fit gave 0.41 to 0.46.
 
 **Levels.** A is Q5's source at Q7's current, Q7 keeps VDD less A, OUT is Q9's source at the sink's current, and the sink needs 2 I/gm to stay saturated. The followers' gm is their gm/ID at the current density they run at, times their current, from DC sweeps of one finger over |VDS| and |VSB| (`sweeps.gmid_table`), with Q9's source at OUT above its bulk.
 
@@ -102,7 +102,8 @@ Every quantity above its floor agrees at all seven corners, with every path's sh
 
 - The write error is set by A's rise in write mode, not by settling. At 4.5 uA A moves faster during the gate, and the hand figure is 0.9 to 1.35 times the bench's. Above 5 uA the hand model overstates the error by more than two times at ss_cold, ff_cold and fs_cold (0.35 against 0.15 mV at 6 uA, `kotka-sizer model` on a copy of the design point, 2026-12-22), so the agreement stop holds the design point below that.
 - The droop is the leakage plus the shift of S when WMODE falls (-0.8 to -1.5 mV by hand). At ff_hot the two nearly cancel at 0.2 V, and the figures lie under the floor there.
-- The pedestal per volt takes Q1's share s = 0.43, fitted as the equations say, so its agreement is partly by construction. At ff_hot the bench's slope is 1.8 times the hand figure, and the write's A travel is the part we did not model.
+- The pedestal per volt in the table above took Q1's share s = 0.43, fitted as the equations say, so its agreement is partly by construction. At ff_hot the bench's slope was 1.8 times the hand figure, and the write's A travel is the part we did not model.
+- Since PHIFN lags PHIF, the share is 0.25 and the pedestal falls with the level. `make model` on the work tree of that change (2026-12-22, cores 4 to 6) agrees at every quantity. Its pedestal per volt, hand / simulated, is -13.6 / -11.7 mV/V at tt and lies within 0.77 to 1.04 of the hand figure at the seven corners (-16.8 / -17.5 mV/V at ff_cold, -11.3 / -8.8 mV/V at ss_hot).
 - The levels agree to 4 mV. At ss_hot, ff_hot and sf_hot OUT at 0.2 V sits below the sink's 2 I/gm (-115 to -41 mV simulated), so the bus sink leaves saturation at the bottom of the span at the hot corners, as before the change. The readout and INL rows pass with it.
 - Q9's drain sits at the cascode's source, 0.91 to 1.05 V by hand, which leaves Q9 0.35 to 0.47 V over OUT at the top of the span. The cascode passes 6 to 13 % of VDD's ripple to that source, so the select path is now 0.16 to 0.40 % of the ripple at 0.6 V, against 1.8 to 2.5 % before.
 - At 5 uA written and 1.25 uA read the mirror's source and gate shares at sf_hot and 0.6 V (1.0 to 1.4 % each, against 4 to 9 % at the other corners) were 61 and 68 degrees apart in phase, hand against simulation, while their sum agreed to 1.18. That point did not pass the stop. Taking the bus's 10 pF into Q9's output admittance brought the phases at tt within 1 degree.

@@ -152,7 +152,21 @@ The mean of each differential output over one period of its window holds what th
 
 A cell at the reference cell's level cancels only what the two store alike at the same instant. The reference cell takes its sample later than the cells of column 1, so even equal shares of the rail leave their difference times 2 sin(θ/2), θ being the ripple's phase over 88 ns (0.55 rad at 1 MHz, a factor of 0.55).
 
-**Results.** The extracted cells of a `signoff sim` on commit 7e3f291 (2026-12-22), with `benches/psrr_write.sp` of that point run by hand at the seven corners, one thread each:
+**Results.** The design point has PHIFN rising 80 ps after PHIF starts to fall (attempt 3 below). `signoff run signoff/microstore.toml` on the work tree of this change (2026-12-22, cores 0 to 3), on the extracted cells:
+
+| Corner | 0.2 V stored | 0.4 V stored | 0.6 V stored | 0.6 V read | psrr_write |
+|---|---|---|---|---|---|
+| tt | 0.125 mV | 0.108 mV | 0.093 mV | 0.019 mV | 37.5 dB |
+| ss_cold | 0.130 mV | 0.090 mV | 0.087 mV | 0.055 mV | 36.9 dB |
+| ss_hot | 0.105 mV | 0.089 mV | 0.094 mV | 0.039 mV | 37.5 dB |
+| ff_cold | 0.141 mV | 0.130 mV | 0.092 mV | 0.005 mV | 36.6 dB |
+| ff_hot | 0.121 mV | 0.110 mV | 0.100 mV | 0.027 mV | 37.5 dB |
+| sf_hot | 0.107 mV | 0.094 mV | 0.091 mV | 0.022 mV | 38.8 dB |
+| fs_cold | 0.137 mV | 0.120 mV | 0.091 mV | 0.035 mV | 36.8 dB |
+
+Every other row was met in the same run (write 0.104 mV, droop 2.83 mV, INL 1.83 mV at sf_hot, pedestal sigma 4.79 mV at ss_cold, psrr 45.1 dB, psrr_mismatch 52.9 dB, psrr_mismatch_corners 44.1 dB, ghost 0.76 mV, readout 258.6 ns). The 0.2 V cell, at the reference cell's level, keeps the largest part, so what is left is a difference between the cell and the reference cell rather than a dependence on the level.
+
+Before the change (commit 5c30293), the same bench gave, on the extracted cells of a `signoff sim` on commit 7e3f291 run by hand at the seven corners:
 
 | Corner | 0.2 V stored | 0.4 V stored | 0.6 V stored | 0.6 V read | psrr_write |
 |---|---|---|---|---|---|
@@ -164,7 +178,25 @@ A cell at the reference cell's level cancels only what the two store alike at th
 | sf_hot | 0.156 mV | 0.153 mV | 0.166 mV | 0.023 mV | 34.4 dB |
 | fs_cold | 0.175 mV | 0.171 mV | 0.174 mV | 0.034 mV | 33.6 dB |
 
-The stored part is 1 to 2.5 % of the ripple, against the 0.56 % that the read leaves at ss_cold, so the row is unmet at every corner and stands in `signoff/pending` under `microstore:spec:psrr*`.
+The row is unmet at every corner and stands in `signoff/pending` under `microstore:spec:psrr*`.
+
+### Attempts
+
+Every run on the schematic was `kotka-sizer measure` with the design file named (2026-12-22). Attempts 1 to 3 ran the first form of the bench (four phases after a warm-up cycle, every column of the tile's sequence), attempt 4 the committed form. The runs on the extracted cells are the committed form, run by hand at the seven corners on the extracted cells of a `signoff sim` on commit 7e3f291, one thread each.
+
+| Attempt | Change | psrr_write, worst | Rows lost |
+|---|---|---|---|
+| 0 | none (commit 5c30293) | 32.1 dB ff_hot on the schematic; 31.0 dB ff_hot extracted (34.8 dB at best, ss_cold) | |
+| 1 | Q1D 9.0 and 9.8 um instead of 7.85 um | 32.1 and 32.5 dB ff_hot on the schematic | INL 1.64 and 1.91 mV at ff_hot |
+| 2 | read current follower_ua / 5, / 6 and / 8 instead of / 4, with the lag of attempt 3 | 42.9, 44.1 and 46.0 dB ss_cold on the schematic | INL 2.22, 2.66 and 3.44 mV at sf_hot |
+| 3 | PHIFN's rise 0.05 to 0.2 ns after PHIF starts to fall | on the schematic with the read current at / 8, 40.9 to 46.0 dB for 0.05 to 0.1 ns and 38.7 dB (ff_cold) for 0.15 and 0.2 ns; at / 4, 41.1 dB (ss_cold) at 0.08 ns; extracted 36.8 dB (ff_cold) at 0.08 ns and 36.7 dB (ff_cold) at 0.12 ns | none at 0.08 ns, on the schematic (INL 1.68 mV at sf_hot) or in the sign-off run above; INL 2.15 mV at sf_hot at 0.12 ns on the schematic |
+| 4 | Q1 and Q1D at L = 0.13 um with their on-resistance kept (8.16 and 4.08 um), and Q2 too (2.6/0.13 um) | 16.4 and 4.9 dB ss_cold on the schematic | write 2.76 and 27.1 mV at ss_cold |
+
+With complementary edges, Q1D forms its channel while Q1 still conducts near threshold, and part of its charge comes from the write line through Q1. That part is larger at the bottom of the span, where Q1 turns off later in the edge. Delaying PHIFN's rise makes Q1D take its channel from M and S at every level, which removed most of the stored part on the schematic. The read current of attempt 2 helps only the read part at ss_cold and costs INL, so the point keeps a quarter of the write current.
+
+What remains after extraction we measured by rippling one group of sources at a time (tt, lag 0.12 ns, the other sources at a steady VDD). Per 10 mV of ripple and referred to the input, the row clock moved the 0.2 V cell by 0.11 mV and the reference cell by 0.20 mV, PHIFN by 0.65 and 0.65 mV, and PHIS by 0.45 and 0.46 mV, and every other group by 0.006 mV or less. The three terms nearly cancel within each cell. The share of Q1's charge that reaches M and S, however, differs between the extracted cell and the extracted reference cell, where it agreed on the schematic (0.29 mV each at no lag). We have not taken that difference apart. The share depends on what Q1 sees on each side as it turns off, and the extraction puts resistance there: the storage cell has 0.6 kOhm on M between Q1 and Q1D and 1.1 kOhm on S, and the reference cell has pieces of 1.6 to 3.5 kOhm on M. The resistance extraction of the reference cell also changes from run to run (below). The next attempts are to make that path alike in the two layouts, or to take the clocks' high level from a rail that does not ripple.
+
+The row has no mismatch samples yet. A run takes 63 s on the extracted cells, so the 40 samples of the psrr_mismatch row would add about 11 minutes of four cores to `.ci/run`, and the row is unmet nominally.
 
 ## Checks of the mismatch runs
 

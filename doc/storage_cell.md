@@ -7,7 +7,7 @@
 | Pin | Direction | Runs | Function |
 |---|---|---|---|
 | IN | input | row, Metal2 | write line |
-| PHIF, PHIFN | input | row, Metal2 | row clock and its inverse (gate of Q1D) |
+| PHIF, PHIFN | input | row, Metal2 | row clock and its inverse (gate of Q1D), which rises phifn_lag_ns after PHIF starts to fall |
 | PHIS, PHISN | input | column, Metal3 | column clock of the cell's half-column and its inverse (gate of Q2D) |
 | INH | input | column, Metal3 | holds M at VLO, high except while the column is written |
 | RST | input | row, Metal2 | resets S to VLO |
@@ -42,6 +42,8 @@ The write bench (`benches/write.sp`) writes 0.2 V through the switches, steps th
 - The column boundary bench (`benches/boundary.sp`) takes its clocks from the tile's write sequence (`kotka_sizer/clocks.py`), with 5.5 ns slots and a 0.5 ns gap between row gates.
 - Both benches give TMAX (0.5 ns) and use KLU, chosen by the comparison in `doc/benchmarks.md`.
 - VBP comes from a diode-connected copy of Q7 fed with the follower current, and each bus has an NMOS mirror sink of the bus current.
+
+PHIFN rises phifn_lag_ns (80 ps) after PHIF starts to fall, so that Q1D forms its channel after Q1 has turned off and takes its charge from M and S, not from the write line through Q1. With complementary edges the share that came through Q1 fell with the level and the corner, and the rail's level at the write reached the cells and the reference cell unequally (`doc/pedestal_and_supply.md`).
 
 The first follower affects the write. A rising write turns Q5 off, its source slews at the follower current, and Q5's gate capacitance couples that slew into S. This is why Q5 and Q6 are short and the follower current is 2.5 uA, so that A finishes its slew within the gate. The sizing of the readout is in `doc/reference_cell.md`. The finding and its figures are in the design review table (`doc/design_review.rst`).
 

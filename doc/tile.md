@@ -18,14 +18,14 @@ The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's 
 | VBN | tile | sink mirror: a current fed into this pin sets the two bus sinks |
 | OUT, OUTB | tile | the bus pair, with its sinks at the tile's lower edge |
 | VDD, VSS | tile | 1.2 V rail and ground, VSS also on the guard ring |
-| PHIF_Rr, PHIFN_Rr | row r = 1 to 4 | row clock and its inverse for Q1D |
+| PHIF_Rr, PHIFN_Rr | row r = 1 to 4 | row clock and its inverse for Q1D; PHIFN rises phifn_lag_ns (80 ps) after PHIF starts to fall |
 | RST_Rr | row | reset |
 | ROWSELN_Rr | row | read select of the row, active low |
 | PHIS1_Cc, PHIS1N_Cc | column c = 1 to 4 | column clock of rows 1 and 2 and its inverse for Q2D |
 | PHIS2_Cc, PHIS2N_Cc | column | column clock of rows 3 and 4 and its inverse |
 | INH1_Cc, INH2_Cc | column | inhibit of rows 1 and 2, and of rows 3 and 4 |
 | COLSELN_Cc | column | read select of the column, active low |
-| PHIF_REF, PHIFN_REF, PHIS_REF, PHISN_REF, INH_REF, RST_REF | reference cell | its own clocks, inhibit and reset |
+| PHIF_REF, PHIFN_REF, PHIS_REF, PHISN_REF, INH_REF, RST_REF | reference cell | its own clocks, inhibit and reset, PHIFN_REF lagging as PHIFN_Rr does |
 
 Row pins are labelled at the left end of their row lines, PHIS1, INH1 and COLSELN at the top of row 1, PHIS2 and INH2 at the bottom of row 4, and the reference cell's pins on its own lines. The row lines run on Metal2 along the rows, and the column clocks, INH, the read selects and the buses run on Metal3 across them. VREF runs on Metal4.
 
