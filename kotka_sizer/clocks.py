@@ -27,7 +27,7 @@ class Pulse:
     lag: object = 0.0
 
     def inverse(self):
-        """The pulse of the inverse line: it falls with this pulse's rise and rises lag after this pulse falls."""
+        """The inverse line's pulse: falls with this pulse's rise, starts to rise lag after this one starts to fall."""
         return Pulse(self.rise, self.rise_time, self.fall + self.lag, self.fall_time)
 
     def edges(self):

@@ -36,7 +36,7 @@ HAND_BAND = (0.5, 2.0)
 # schematic (kotka-sizer measure on commit bead282: write 670, boundary 341,
 # droop 4001, inl 26796, readout 6913, pedestal 916, psrr 578; buffer 994 on
 # the work tree of its first sizing; psrr_write 8490 at tt, ff_hot and fs_cold
-# on the work tree of its first form).
+# on the work tree of PHIFN's lag).
 STEP_LIMITS = {
     "buffer": 10000,
     "write": 7000,
