@@ -15,7 +15,7 @@ Both make their own Python environment in `build/venv` on first use. The make ta
 
 | Target | Writes | Time on four cores | Ends today with |
 |---|---|---|---|
-| `make` | the netlists, `build/rendered/`, the layouts and `build/signoff/microstore/` | 18 min | `SIGNOFF OPEN`: psrr_write (36.6 dB at ff_cold after extraction) and npn_vce (met on the buffer's schematic, which has no layout) are the failing rows on the pending list |
+| `make` | the netlists, `build/rendered/`, the layouts and `build/signoff/microstore/` | 20 min | `SIGNOFF OPEN`: psrr_write (36.8 dB at ff_cold after extraction) and npn_vce (met on the buffer's schematic, which has no layout) are the failing rows on the pending list |
 | `make test` | nothing outside pytest's temporary folders | 2.5 min | every test passing |
 | `make netlists` | `cells/` and `benches/` from `design/chosen.toml` | 1 s | the files written |
 | `make rendered` | the same into `build/rendered/`, which signoff holds equal to the committed files | 1 s | the files written |
@@ -30,7 +30,7 @@ Both make their own Python environment in `build/venv` on first use. The make ta
 | `make mismatch-time` | `build/mismatch/` | 5 min | both mismatch benches timed, both rows met |
 | `make montecarlo` | `build/montecarlo/pedestal.md` and `psrr.md` | about 40 min, beside other runs on the other four cores | the spread and the worst sample of each corner, every sample met |
 
-The times were taken with `taskset` on cores 4 to 7 of this machine (`make test` on cores 0 to 3), on the work tree that became commits 296b52f to 74191e0, and `make measure` again on cores 4 to 6 on the work tree of the PHIFN lag (2.3 min). The search's time is that of the run in `doc/search.md` on commit 23d6b08, cores 0 to 3. `make`'s time is that of the `signoff run` step of `.ci/run` on commit 5fda735 (1098 s), `make benchmark-search` took 291 s on commit fdeecc3, and `make mismatch-time` 500 to 599 s on the commits of `doc/benchmarks.md` and 298 s on commit 76af8f5 (cores 4 to 7, with `.ci/run` on cores 0 to 3).
+The times were taken with `taskset` on cores 4 to 7 of this machine (`make test` on cores 0 to 3), on the work tree that became commits 296b52f to 74191e0, and `make measure` again on cores 4 to 6 on the work tree of the PHIFN lag (2.3 min). The search's time is that of the run in `doc/search.md` on commit 23d6b08, cores 0 to 3. `make`'s time is that of the `signoff run` step of `.ci/run` on commit 2522fff (1190 s), `make benchmark-search` took 291 s on commit fdeecc3, and `make mismatch-time` 500 to 599 s on the commits of `doc/benchmarks.md` and 298 s on commit 76af8f5 (cores 4 to 7, with `.ci/run` on cores 0 to 3).
 
 `make measure` runs every bench that has a template at every corner of the specification on the schematic, prints each run as it finishes and writes the measure table with the margin of each row. Like `signoff run`, it ends OPEN and exits 0 when every missed binding row stands on `signoff/pending` (a row without a bench counts as missed), and it exits non-zero when a missed row is not listed. `make model` (`kotka-sizer model`) runs the hand model of the chosen point at every corner beside the same quantities simulated on the schematic, prints each stage and run, and ends with one line that says whether every quantity agrees. It exits non-zero when a simulated figure lies outside 0.5 to 2 times the hand figure. `python -m kotka_sizer.psrr_paths` prints the supply rejection of each path at every corner and level against `benches/psrr.sp`, and `python -m kotka_sizer.buffer_hand` the write-line buffer's output resistance and bandwidth by hand beside its bench. `make montecarlo` runs the two mismatch rows with 200 fixed-seed samples on the extracted cells, outside CI, and prints the spread and the worst sample of each corner (`kotka_sizer/montecarlo.py`). `make mismatch-time` runs the two mismatch benches alone with the specification's samples on cores 0 to 3 and prints their time, which the plan's budget holds to 10 minutes.
 

@@ -164,7 +164,7 @@ A cell at the reference cell's level cancels only what the two store alike at th
 | sf_hot | 0.107 mV | 0.094 mV | 0.091 mV | 0.022 mV | 38.8 dB |
 | fs_cold | 0.137 mV | 0.120 mV | 0.091 mV | 0.035 mV | 36.8 dB |
 
-Every other row was met in the same run (write 0.104 mV, droop 2.83 mV, INL 1.83 mV at sf_hot, pedestal sigma 4.79 mV at ss_cold, psrr 45.1 dB, psrr_mismatch 52.9 dB, psrr_mismatch_corners 44.1 dB, ghost 0.76 mV, readout 258.6 ns). The 0.2 V cell, at the reference cell's level, keeps the largest part, so what is left is a difference between the cell and the reference cell rather than a dependence on the level.
+Every other row was met in the same run (write 0.104 mV, droop 2.83 mV, INL 1.83 mV at sf_hot, pedestal sigma 4.79 mV at ss_cold, psrr 45.1 dB, psrr_mismatch 52.9 dB, psrr_mismatch_corners 44.1 dB, ghost 0.76 mV, readout 258.6 ns). The 0.2 V cell, at the reference cell's level, keeps the largest part, so what is left is a difference between the cell and the reference cell rather than a dependence on the level. The `.ci/run` of commit 2522fff on a clean clone (four pinned cores, empty HOME) gave psrr_write 36.8 dB at ff_cold to 39.0 dB, on its own extraction of the reference cell, and every other row within 0.02 mV, 0.01 dB and 0.1 ns of the figures above.
 
 Before the change (commit 5c30293), the same bench gave, on the extracted cells of a `signoff sim` on commit 7e3f291 run by hand at the seven corners:
 
