@@ -191,11 +191,11 @@ Every run on the schematic was `kotka-sizer measure` with the design file named 
 | 2 | read current follower_ua / 5, / 6 and / 8 instead of / 4, with the lag of attempt 3 | 42.9, 44.1 and 46.0 dB ss_cold on the schematic | INL 2.22, 2.66 and 3.44 mV at sf_hot |
 | 3 | PHIFN's rise 0.05 to 0.2 ns after PHIF starts to fall | on the schematic with the read current at / 8, 40.9 to 46.0 dB for 0.05 to 0.1 ns and 38.7 dB (ff_cold) for 0.15 and 0.2 ns; at / 4, 41.1 dB (ss_cold) at 0.08 ns; extracted 36.8 dB (ff_cold) at 0.08 ns and 36.7 dB (ff_cold) at 0.12 ns | none at 0.08 ns, on the schematic (INL 1.68 mV at sf_hot) or in the sign-off run above; INL 2.15 mV at sf_hot at 0.12 ns on the schematic |
 | 4 | Q1 and Q1D at L = 0.13 um with their on-resistance kept (8.16 and 4.08 um), and Q2 too (2.6/0.13 um) | 16.4 and 4.9 dB ss_cold on the schematic | write 2.76 and 27.1 mV at ss_cold |
-| 5 | reference cell of k = 4 units instead of 8, lag 0.04 to 0.16 ns | extracted 40.1 dB (ff_cold) at 0.08 ns, 39.7 dB at 0.12 and 0.16 ns, 36.1 dB at 0.04 ns | droop 4.89 mV at ff_hot (k = 8: 2.83 mV); pedestal sigma 4.31 mV, INL 1.83 mV, readout 258.6 ns met |
+| 5 | reference cell of k = 4 units instead of 8, lag 0.04 to 0.16 ns; k = 6 at 0.08 ns | k = 4: extracted 40.1 dB (ff_cold) at 0.08 ns, 39.7 dB at 0.12 and 0.16 ns, 36.1 dB at 0.04 ns; k = 6: 38.4 dB (ff_cold) | k = 4: droop 4.89 mV at ff_hot (k = 8: 2.83 mV), with pedestal sigma 4.31 mV, INL 1.83 mV and readout 258.6 ns met; k = 6: droop 2.83 mV |
 
 With complementary edges, Q1D forms its channel while Q1 still conducts near threshold, and part of its charge comes from the write line through Q1. That part is larger at the bottom of the span, where Q1 turns off later in the edge. Delaying PHIFN's rise makes Q1D take its channel from M and S at every level, which removed most of the stored part on the schematic. The read current of attempt 2 helps only the read part at ss_cold and costs INL, so the point keeps a quarter of the write current.
 
-Attempt 5 ran `signoff sim` of the psrr_write, pedestal, droop, INL and readout benches on a copy of the design point with k = 4 and its layout, at every corner, with the tile extracted without resistance (the benches hold no tile). Its 40.1 dB lies within the bench's resolution of the row (below and `doc/benchmarks.md`), and its droop within 2 % of the row, so the point keeps k = 8.
+Attempt 5 ran `signoff sim` of the psrr_write, pedestal, droop, INL and readout benches on a copy of the design point with k = 4 and its layout (k = 6: psrr_write and droop), at every corner, with the tile extracted without resistance (the benches hold no tile). Its 40.1 dB lies within the bench's resolution of the row (below and `doc/benchmarks.md`), and its droop within 2 % of the row, so the point keeps k = 8.
 
 What remains after extraction we measured by rippling one group of sources at a time (tt, lag 0.12 ns, the other sources at a steady VDD). Per 10 mV of ripple and referred to the input, the row clock moved the 0.2 V cell by 0.11 mV and the reference cell by 0.20 mV, PHIFN by 0.65 and 0.65 mV, and PHIS by 0.45 and 0.46 mV, and every other group by 0.006 mV or less. The three terms nearly cancel within each cell. The share of Q1's charge that reaches M and S, however, differs between the extracted cell and the extracted reference cell, where it agreed on the schematic (0.29 mV each at no lag). The reference cell's wiring sets that difference. With `signoff sim` of the psrr_write bench at tt on configurations that extract one cell with resistance and the other without, the storage cell with resistance gave 48.9 dB and the reference cell with resistance 38.1 dB (46.5 dB with neither). In the reference cell's extracted netlist of the second of these we then scaled the resistors of one group of nets by 0.01 and ran the deck again. Its write line IN alone brought 44.6 dB back, where the row clocks (38.7 dB), the column clocks (38.2 dB), VREF and M (37.1 dB) and VLO, INH and RST (38.1 dB) did not. Scaled by 0.5 and 0.25, IN gave 42.5 and 47.0 dB. Each unit's Q1 reaches the IN pin through 11 to 36 Ohm of the cell's own wiring, against 41 Ohm from Q2 to its capacitor and 23 Ohm from Q1 to Q2, the same in both cells. When PHIF falls, the reference cell's eight units pour their channel charge into that wiring at once, where a data cell pours one unit's. That fits the larger row-clock share of the reference cell above, though we did not measure the share on each side of Q1 directly. k = 4 halves that charge (attempt 5). In the tile the write line itself, and the buffer behind it, add impedance that every cell of a pulsing row shares, which this bench with its ideal source leaves out. The next attempts are a stiffer IN feed inside the reference cell, a write line that matches the reference cell's load to a row's, or clocks whose high level is taken from a rail that does not ripple.
 
