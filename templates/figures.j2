@@ -119,6 +119,17 @@ let shift_signed_mv = 1000 * (s_after - s_before) - drift_mv
 let shift_mv = abs(shift_signed_mv)
 {%- endmacro %}
 
+{#- The stored part's sine over the ripple's phase at the write, from the
+    integrals SUMS_1 to SUMS_3 of three windows of PERIOD (ns) whose writes
+    were 0, 120 and 240 degrees apart, divided by DIVISOR. With cos d = 1,
+    -1/2, -1/2 and sin d = 0, sqrt(3)/2, -sqrt(3)/2 it sets NAME_in_phase_mv,
+    NAME_quadrature_mv and NAME_mv, their root sum of squares. #}
+{%- macro stored_sine(name, sums, period, divisor) -%}
+let {{ name }}_in_phase_mv = 1000 * (2 * {{ sums }}_1 - {{ sums }}_2 - {{ sums }}_3) / 3 / {{ ns(period) }} / {{ divisor }}
+let {{ name }}_quadrature_mv = 1000 * ({{ sums }}_2 - {{ sums }}_3) / sqrt(3) / {{ ns(period) }} / {{ divisor }}
+let {{ name }}_mv = sqrt({{ name }}_in_phase_mv ^ 2 + {{ name }}_quadrature_mv ^ 2)
+{%- endmacro %}
+
 {#- Supply rejection of samples written and read on a rippling rail. Each
     name is a differential output out_NAME of a level of levels, lowest first
     and highest last. windows are three read windows of one period each, whose
@@ -147,10 +158,7 @@ meas tran sum_{{ name }}_{{ k }} integ out_{{ name }} from={{ ns(window) }} to={
 let gain = ((sum_{{ last }}_1 + sum_{{ last }}_2 + sum_{{ last }}_3) - (sum_{{ first }}_1 + sum_{{ first }}_2 + sum_{{ first }}_3)) / {{ ns(3 * period) }} / ({{ num(levels[-1]) }} - {{ num(levels[0]) }})
 {%- set figures = [] %}
 {%- for name in names %}
-* with d = 0, 120 and 240 degrees: cos d = 1, -1/2, -1/2 and sin d = 0, sqrt(3)/2, -sqrt(3)/2
-let stored_{{ name }}_in_phase_mv = 1000 * (2 * sum_{{ name }}_1 - sum_{{ name }}_2 - sum_{{ name }}_3) / 3 / {{ ns(period) }} / gain
-let stored_{{ name }}_quadrature_mv = 1000 * (sum_{{ name }}_2 - sum_{{ name }}_3) / sqrt(3) / {{ ns(period) }} / gain
-let stored_{{ name }}_mv = sqrt(stored_{{ name }}_in_phase_mv ^ 2 + stored_{{ name }}_quadrature_mv ^ 2)
+{{ stored_sine("stored_" ~ name, "sum_" ~ name, period, "gain") }}
 let read_{{ name }}_mv = read_{{ name }}_output_mv / gain
 let psrr_{{ name }}_db = 20 * log10(supply_mv / (stored_{{ name }}_mv + read_{{ name }}_mv))
 {%- do figures.append("psrr_%s_db" % name) %}

@@ -1,6 +1,6 @@
 import pytest
 
-from kotka_sizer import clocks
+from kotka_sizer import clocks, netlist
 from kotka_sizer import design as design_module
 
 
@@ -125,8 +125,6 @@ def test_inverse_rises_its_lag_after_the_row_clock_starts_to_fall(timing, lag):
 
 
 def test_tile_inverse_row_clock_takes_the_lag_and_the_column_inverse_does_not(timing):
-    from kotka_sizer import netlist
-
     lagged = dict(timing, phifn_lag_ns=0.08)
     sequence = clocks.WriteSequence(lagged, 10.0)
     controls = {pin: pulses for pin, _, pulses in netlist.tile_controls(
