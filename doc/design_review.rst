@@ -236,7 +236,8 @@ runs of variants of the same deck.
        bound.
      - ``droop`` row, worst 3.63 mV (ff_hot).
    * - Rail ripple stored at the write
-     - Ripple through the write: 31.0 to 34.8 dB after extraction.
+     - Ripple through the write: 31.0 to 34.8 dB after extraction (runs in
+       ``doc/pedestal_and_supply.md``).
      - serious
      - PHIFN rises 80 ps after PHIF starts to fall.
      - ``psrr_write`` row, unmet.

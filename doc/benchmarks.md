@@ -117,7 +117,7 @@ The committed form at tt on the schematic with PHIFN's lag at 0.08 ns, one deck 
 | default solver, reltol 1e-5 | 12.0 | 46.31 | 0.009, 0.026, 0.030 mV |
 | KLU, reltol 1e-4 | 11.4 | 43.70 | 0.027, 0.042, 0.047 mV |
 
-At reltol 1e-5 the solvers differ by up to 0.015 mV in a stored part, which is the bench's resolution: 0.015 mV moves a figure near 40 dB by about 1.3 dB. One run alone on a free core took 11.5 s. After extraction a run took 62.6 s at tt.
+At reltol 1e-5 the solvers differ by up to 0.015 mV in a stored part, which is the bench's resolution: 0.015 mV moves a figure near 40 dB by about 1.3 dB. The deck of the first row alone on a free core took 11.5 s. After extraction the same point's deck, run by hand with the extracted cells of a `signoff sim` on commit 7e3f291, took 62.6 s at tt.
 
 A fixed 5 ps step did not run through. With TMAX 5 ps or 4.9 ps, with KLU or the default solver, with Gear's method and with minbreak 1e-14, ngspice stopped with "timestep too small" at a point of the ripple's PWL 1.95 to 3.3 us into the run, in eleven runs of this and the first form, also with the ripple's points moved off the 50 ns grid. The bench's step and solver are therefore chosen against the other variable-step variants above, not against a 5 ps step.
 
