@@ -239,8 +239,14 @@ runs of variants of the same deck.
      - Ripple through the write: 31.0 to 34.8 dB after extraction (runs in
        ``doc/pedestal_and_supply.md``).
      - serious
-     - PHIFN rises 80 ps after PHIF starts to fall.
+     - PHIFN rises after PHIF starts to fall.
      - ``psrr_write`` row, unmet.
+   * - Write line dips under a row's Q1 as PHIF falls
+     - With the buffer on the line: INL 4.18 mV, psrr_write 25.7 dB
+       (ss_cold, schematic).
+     - serious
+     - PHIF falls in 0.5 ns; four-emitter follower at 450 uA.
+     - Benches with the buffer; ``psrr_write`` unmet.
 
 A rising write turns Q5 off. Its source A then slews at I/C_A for tens of
 nanoseconds (0.74 V at the end of the gate against 0.97 V settled, ss_hot),
@@ -318,7 +324,8 @@ that is not built yet stands in the reason of that part's row in
      - ``benches/write.sp`` on the extracted tile and the project's row
        ``write_error_lower_half`` (at most 0.4 mV): the row-3 cell of
        column 4 from the end of its gate until its PHIS2 falls, while INH1
-       rises. Worst 0.1017 mV (ff_hot) in the ``signoff run`` of the
+       rises, with row 4 idle; a full-span different sample in row 4 moves
+       that cell by more than the bound. Worst 0.1017 mV (ff_hot) in the ``signoff run`` of the
        ``.ci/run`` of commit 9568d76. The fault ``one_inh_per_column``
        joins the two INH lines in the schematic, the layout and the
        benches, and in the same run it failed the row with 122.3 to

@@ -131,7 +131,9 @@ class WriteSequence:
     def line(self, samples, baseline):
         """Write-line breakpoints for {(column, row): level}, the baseline in every other slot.
 
-        The line steps in the middle of the gap before a slot, while no PHIF is high.
+        The line steps in the middle of the time between the end of one row's
+        PHIF fall and the start of the next row's PHIF rise, while no PHIF is
+        high.
         """
         points = []
         level = baseline
@@ -139,7 +141,12 @@ class WriteSequence:
             column, row = divmod(index, ROWS)
             new = samples.get((column, row), baseline) if index < self.reference_index else baseline
             if new != level:
-                begin = self.start + index * self.slot - self.gap / 2 - LINE_EDGE_NS / 2
+                # The free time before the slot runs from the end of the
+                # previous PHIF's fall, gap - (rise + fall) / 2 before the
+                # slot's start, to the start; the edge sits in its middle.
+                rise_time, fall_time = self.timing["phif_rise_ns"], self.timing["phif_fall_ns"]
+                middle = (self.gap - (rise_time + fall_time) / 2) / 2
+                begin = self.start + index * self.slot - middle - LINE_EDGE_NS / 2
                 points += [(begin, level), (begin + LINE_EDGE_NS, new)]
                 level = new
         return points

@@ -2,6 +2,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from kotka_sizer import clocks
+
 ROOT = Path(__file__).resolve().parent.parent
 CHOSEN = ROOT / "design" / "chosen.toml"
 
@@ -226,4 +228,9 @@ def load(path=CHOSEN):
     if not 0 <= timing["phifn_lag_ns"] < timing["row_gap_ns"]:
         raise DesignError(f"{path}: [timing]: phifn_lag_ns must be at least 0 and less than row_gap_ns "
                           f"({timing['row_gap_ns']:g}), found {timing['phifn_lag_ns']:g}")
+    free = timing["row_gap_ns"] - (timing["phif_rise_ns"] + timing["phif_fall_ns"]) / 2
+    if free <= clocks.LINE_EDGE_NS:
+        raise DesignError(f"{path}: [timing]: row_gap_ns less half of phif_rise_ns and phif_fall_ns leaves "
+                          f"{free:g} ns between one row's PHIF and the next, no more than the "
+                          f"{clocks.LINE_EDGE_NS:g} ns step of the write line")
     return design

@@ -90,3 +90,29 @@ V{{ pin | lower }} {{ pin }} 0
 {%- endfor %}
 + {{ tile.cell }}
 {%- endmacro %}
+
+{#- The write line as the tile is used: ms_buffer drives IN. Its input comes
+    from a 50 Ohm source at the line's level plus the Vbe of a replica
+    npn13G2 at the buffer's current on a rail of its own, so the settled line
+    sits near its level at every corner. level is the PWL of the level. The
+    buffer's VBN takes the reference current of its diode from a source of
+    its own, and VBUF is the 1.5 V rail. Benches place it after the device
+    under test, so the draws of mismatch of the cells stay as they were. #}
+{%- macro write_line_buffer(bias, device, buffer, level) -%}
+* WRITE LINE
+* {{ buffer.cell }} drives IN, as in the tile.
+Vbuf VBUF 0 {vbuf}
+Vlevel LEVEL 0 {{ level }}
+Vreplica VREPLICA 0 {vbuf}
+* The replica's current comes through a resistor that passes the buffer's
+* current at a Vbe of 0.85 V (0.77 to 0.90 V over the corners, so within a
+* tenth of it and 3 mV of the Vbe). With an ideal current source its base was
+* a singular node at the start of the operating point.
+Rreplica VREPLICA BREPLICA {{ num(0.65 / (bias.buffer_ua * 1e-6)) }}
+XQreplica BREPLICA BREPLICA VSS VSS {{ device.QB.model }} Nx={{ num(device.QB.nx) }}
+Esource VSOURCE LEVEL BREPLICA VSS 1
+Rsource VSOURCE VIN 50
+Vbufbias VBUFBIAS 0 {vbuf}
+Ibufbias VBUFBIAS VBNBUF {{ ua(bias.buffer_ua * device.QBD.w / device.QBS.w) }}
+Xbuf VIN IN VBUF VBNBUF VSS {{ buffer.cell }}
+{%- endmacro %}

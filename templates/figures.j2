@@ -38,14 +38,25 @@ let {{ name }} = {{ name }}_upto_{{ figures | length - 1 }}
 {#- End-point INL and the ghost of the last sample, both referred to the input
     by the gain of the end-point line. same and other name the differential
     outputs of each level written after the same level and after the other
-    extreme. Sets inl_gain, inl_mv and ghost_mv. #}
-{%- macro endpoint_inl(levels, same, other) -%}
+    extreme. inputs and inputs_other name the input of each write of same and
+    other, as measured (the line at the cell); without them the input is the
+    level. Sets inl_gain, inl_mv and ghost_mv. #}
+{%- macro endpoint_inl(levels, same, other, inputs=None, inputs_other=None) -%}
 {%- set last = levels | length - 1 %}
-let inl_gain = ({{ same[last] }} - {{ same[0] }}) / ({{ num(levels[last]) }} - {{ num(levels[0]) }})
+{%- set given, given_other = [], [] %}
+{%- for level in levels %}
+{%- do given.append(inputs[loop.index0] if inputs else num(level)) %}
+{%- do given_other.append(inputs_other[loop.index0] if inputs_other else num(level)) %}
+{%- endfor %}
+let inl_gain = ({{ same[last] }} - {{ same[0] }}) / ({{ given[last] }} - {{ given[0] }})
 {%- set deviations, histories = [], [] %}
 {%- for index in range(levels | length) %}
-let inl_deviation_at_{{ index }} = abs({{ same[index] }} - {{ same[0] }} - inl_gain * ({{ num(levels[index]) }} - {{ num(levels[0]) }}))
+let inl_deviation_at_{{ index }} = abs({{ same[index] }} - {{ same[0] }} - inl_gain * ({{ given[index] }} - {{ given[0] }}))
+{%- if inputs %}
+let inl_history_at_{{ index }} = abs({{ same[index] }} - {{ other[index] }} - inl_gain * ({{ given[index] }} - {{ given_other[index] }}))
+{%- else %}
 let inl_history_at_{{ index }} = abs({{ same[index] }} - {{ other[index] }})
+{%- endif %}
 {%- do deviations.append("inl_deviation_at_%d" % index) %}{% do histories.append("inl_history_at_%d" % index) %}
 {%- endfor %}
 {{ largest("inl_deviation", deviations) }}
@@ -164,4 +175,15 @@ let psrr_{{ name }}_db = 20 * log10(supply_mv / (stored_{{ name }}_mv + read_{{ 
 {%- do figures.append("psrr_%s_db" % name) %}
 {%- endfor %}
 {{ least("psrr_db", figures) }}
+{%- endmacro %}
+
+{#- The largest VCE of the write-line buffer's follower and of its replica
+    (bench.j2, write_line_buffer) over the whole run. Sets vce_xbuf_xqb_v,
+    vce_xqreplica_v and vce_max_v, which the VCE monitor requires. #}
+{%- macro buffer_vce() -%}
+let vce_follower = v(vbuf) - v(in)
+let vce_replica = v(breplica)
+meas tran vce_xbuf_xqb_v max vce_follower
+meas tran vce_xqreplica_v max vce_replica
+{{ largest("vce_max_v", ["vce_xbuf_xqb_v", "vce_xqreplica_v"]) }}
 {%- endmacro %}

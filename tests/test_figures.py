@@ -147,6 +147,76 @@ def test_inl_with_a_missing_level_fails(tmp_path):
     assert "inl_mv" not in figures and "ghost_mv" not in figures
 
 
+LINE_INL_DECK = """end-point INL against measured inputs
+{%- from "figures.j2" import endpoint_inl %}
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+{%- for index in range(levels | length) %}
+let same_{{ index }} = {{ same[index] }}
+let other_{{ index }} = {{ other[index] }}
+let line_same_{{ index }} = {{ line_same[index] }}
+let line_other_{{ index }} = {{ line_other[index] }}
+{%- endfor %}
+{{ endpoint_inl(levels, names_same, names_other, inputs, inputs_other) }}
+print inl_mv ghost_mv inl_gain
+.endc
+.end
+"""
+
+
+def line_inl_deck(same, other, line_same, line_other, missing=None):
+    count = len(LEVELS)
+    inputs = ["line_same_%d" % index for index in range(count)]
+    if missing is not None:
+        inputs[missing] = "absent_%d" % missing
+    return render(LINE_INL_DECK, levels=LEVELS, same=same, other=other, line_same=line_same,
+                  line_other=line_other, names_same=["same_%d" % index for index in range(count)],
+                  names_other=["other_%d" % index for index in range(count)], inputs=inputs,
+                  inputs_other=["line_other_%d" % index for index in range(count)])
+
+
+@pytest.mark.parametrize("bent", [2, 6])
+def test_inl_referred_to_the_measured_line(tmp_path, bent):
+    # The outputs lie on a straight line of the measured inputs, which are
+    # off the levels by a bow of 3 mV at one level: against the line the INL
+    # is nil, against the levels it would be the bow. The other cell's line
+    # sits 1 mV lower at one level and its output 0.8 mV lower, so its ghost
+    # is nil as well.
+    gain, offset = 0.8, 0.05
+    line_same = [level + (3e-3 if index == bent else 0.0) for index, level in enumerate(LEVELS)]
+    same = [offset + gain * (line - line_same[0]) for line in line_same]
+    line_other = [line - (1e-3 if index == 8 - bent else 0.0) for index, line in enumerate(line_same)]
+    other = [offset + gain * (line - line_same[0]) for line in line_other]
+    figures, errors = run_deck(tmp_path, line_inl_deck(same, other, line_same, line_other))
+
+    assert not errors
+    assert figures["inl_gain"] == pytest.approx(gain, rel=1e-6)
+    assert figures["inl_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ghost_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_inl_referred_to_the_line_against_hand_calculation(tmp_path):
+    # The line sits at the levels, and the output of the middle level is
+    # 0.8 mV high: 1 mV referred to the input, as against the levels.
+    gain = 0.8
+    line = list(LEVELS)
+    same = [gain * (level - LEVELS[0]) + (0.8e-3 if index == 4 else 0.0) for index, level in enumerate(LEVELS)]
+    figures, errors = run_deck(tmp_path, line_inl_deck(same, same, line, line))
+
+    assert not errors
+    assert figures["inl_mv"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_inl_with_a_missing_line_fails(tmp_path):
+    same = synthetic(0.8, 0.05, {})
+    figures, errors = run_deck(tmp_path, line_inl_deck(same, same, list(LEVELS), list(LEVELS), missing=4))
+
+    assert errors
+    assert "inl_mv" not in figures and "ghost_mv" not in figures
+
+
 # LARGEST CHANGE
 
 CHANGE_DECK = """largest of several changes

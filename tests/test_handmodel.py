@@ -59,11 +59,11 @@ def test_write_error_against_a_hand_calculation():
     result = run(sweeps)["tt"]
 
     # 1 kOhm and 2 kOhm in series with 200 fF is 0.6 ns. The chosen point's
-    # PHIF holds its top level for 5 - (0.1 + 0.2) / 2 = 4.85 ns, which is
-    # 8.0833 time constants, and 0.4 V * exp(-8.0833) = 0.12338 mV.
+    # PHIF holds its top level for 5 - (0.1 + 0.5) / 2 = 4.7 ns, which is
+    # 7.8333 time constants, and 0.4 V * exp(-7.8333) = 0.15852 mV.
     assert result.figures["write_tau_ns"] == pytest.approx(0.6, rel=1e-9)
-    assert result.figures["write_constants"] == pytest.approx(8.0833, rel=1e-4)
-    assert result.figures["write_settling_mv"] == pytest.approx(0.12338, rel=1e-3)
+    assert result.figures["write_constants"] == pytest.approx(7.8333, rel=1e-4)
+    assert result.figures["write_settling_mv"] == pytest.approx(0.15852, rel=1e-3)
 
 
 def test_follower_approach_against_a_hand_calculation():

@@ -30,6 +30,7 @@ BAD_CASES = [
     ("fractional_ratio", "[bias]: read_ratio must be a whole number from 2 to 8, found 2.5"),
     ("negative_lag", "[timing]: phifn_lag_ns must be at least 0 and less than row_gap_ns (0.5), found -0.01"),
     ("long_lag", "[timing]: phifn_lag_ns must be at least 0 and less than row_gap_ns (0.5), found 0.5"),
+    ("slow_fall", "[timing]: row_gap_ns less half of phif_rise_ns and phif_fall_ns leaves 0.05 ns"),
 ]
 
 
@@ -204,9 +205,12 @@ def test_psrr_write_controls_follow_the_rail_through_the_writes():
     text = netlist.render(design_module.load(), "psrr_write.sp.j2")
     found = sources(text)
     first_read = min(time for time, level in pwl_points(found["Vrowsel1"][1]) if level == "0" and time > 0)
-    controls = {name for name in found if name not in ("Vdd", "Vss", "Vlo", "Vcas", "Vin")}
+    # The write line's buffer, its input and its replica are on the 1.5 V rail.
+    controls = {name for name in found if name not in ("Vdd", "Vss", "Vlo", "Vcas", "Vbuf", "Vlevel", "Vreplica",
+                                                       "Vbufbias")}
 
-    assert controls == {"Vwmode", "Vrst", "Vphif1", "Vphifn1", "Vphif2", "Vphifn2", "Vphif3", "Vphifn3", "Vphis1",
+    assert controls == {"Vwmode", "Vrst", "Vphif1", "Vphifn1", "Vphif2", "Vphifn2", "Vphif3", "Vphifn3", "Vphif4",
+                        "Vphifn4", "Vphis1",
                         "Vphisn1", "Vinh1", "Vphis2", "Vphisn2", "Vinh2", "Vphifr", "Vphifnr", "Vphisr", "Vphisnr",
                         "Vinhr", "Vrowsel1", "Vrowsel2", "Vrowsel3", "Vcolsel"}
     for name in controls:
@@ -375,7 +379,45 @@ def test_buffer_bench_drives_the_line_through_the_buffer():
     assert tile_line[1:] == TILE_PORTS + ["ms_tile"]
     inputs = [pin for pin in TILE_PORTS if pin not in ("IN", "VBP", "VBN", "OUT", "OUTB")]
     assert sorted(node for node in driven if node in TILE_PORTS) == sorted(inputs)
-    assert "\nXbuf VIN IN VBUF VBN VSS ms_buffer\n" in text
+    assert "\nXbuf VIN IN VBUF VBNBUF VSS ms_buffer\n" in text
+    assert "Ibias VBIAS VBNBUF " in text
+
+
+# WRITE LINE OF THE DIFFERENTIAL BENCHES
+
+LINE_BENCHES = [("droop.sp.j2", (1, 2)), ("inl.sp.j2", (1, 2)), ("psrr_write.sp.j2", (1, 2, 3))]
+
+
+@pytest.mark.parametrize("template, rows", LINE_BENCHES)
+def test_differential_benches_drive_the_line_through_the_buffer(template, rows):
+    text = netlist.render(design_module.load(), template)
+    lines = text.splitlines()
+    names = [line.split()[0] for line in lines if line and line[0] in "XVRIE"]
+
+    assert not any(line.startswith("Vin ") for line in lines)
+    assert "Xbuf VIN IN VBUF VBNBUF VSS ms_buffer" in lines
+    assert "Rsource VSOURCE VIN 50" in lines
+    # The buffer comes after the cells and the VREF load, so their draws of
+    # mismatch stay as they were.
+    assert names.index("Xbuf") > names.index("Xvref") > max(
+        index for index, name in enumerate(names) if name in ("Xref", "Xlow", "Xhigh", "Xsame", "Xcell"))
+    # Each row carries the cells of the other columns on the line, four in a
+    # row that holds no cell of the bench, each row on its own clocks.
+    loads = {line.split()[2]: line.split()[-1] for line in lines if line.startswith("Xline")}
+    assert loads == {f"PHIF{row}": f"line_load_{3 if row in rows else 4}" for row in (1, 2, 3, 4)}
+    for row in (1, 2, 3, 4):
+        assert any(line.startswith(f"Vphif{row} PHIF{row} 0 ") for line in lines)
+
+
+def test_line_load_is_the_write_path_of_the_other_cells():
+    text = netlist.render(design_module.load(), "inl.sp.j2")
+    cells = subcircuits(text)
+    for m in (3, 4):
+        ports, body = cells[f"line_load_{m}"]
+        assert ports == ["IN", "PHIF", "PHIFN", "VLO", "INH", "VSS"]
+        assert [line[:4] for line in body] == [["XQ1", "IN", "PHIF", "M"], ["XQ1D", "M", "PHIFN", "M"],
+                                               ["XQ3", "M", "INH", "VLO"]]
+        assert all(line[-1] == f"m={m}" for line in body)
 
 
 def test_buffer_holds_no_ideal_element():
@@ -383,7 +425,7 @@ def test_buffer_holds_no_ideal_element():
     ports, body = cells["ms_buffer"]
     assert ports == ["VIN", "OUT", "VBUF", "VBN", "VSS"]
     assert [line[0] for line in body] == ["XRB", "XQB", "XQBS", "XQBD"]
-    assert [line[-1] for line in body if line[0] == "XQB"] == ["Nx=1"]
+    assert [line[-1] for line in body if line[0] == "XQB"] == ["Nx=%d" % design_module.load()['device']['QB']['nx']]
 
 
 def test_write_bench_windows():
@@ -417,4 +459,5 @@ def test_write_bench_holds_its_step_over_the_written_gate():
     top = float(re.search(r"^meas tran s_top find \S+ at=([0-9.]+)n$", text, re.MULTILINE).group(1))
     steps = [later - earlier for earlier, later in zip(window, window[1:])]
     assert max(steps) == pytest.approx(0.3)
-    assert window[0] <= top - 4.9 and window[-1] >= top
+    # PHIF holds its top for 5 - (0.1 + 0.5) / 2 = 4.7 ns before the top.
+    assert window[0] <= top - 4.6 and window[-1] >= top

@@ -30,7 +30,7 @@ def test_defaults_are_the_design_point(chosen, variables):
 
     assert values["q1_w"] == chosen["device"]["Q1"]["w"] and values["switch_l"] == 0.25
     assert values["follower_w"] == chosen["device"]["Q6"]["w"]
-    assert values["sink_ua"] == chosen["bias"]["sink_ua"] and values["phif_fall_ns"] == 0.2
+    assert values["sink_ua"] == chosen["bias"]["sink_ua"] and values["phif_fall_ns"] == chosen["timing"]["phif_fall_ns"]
     assert variables["driver_w"].max == 10.0 * chosen["device"]["Q9"]["ng"]  # fingers of at most 10 um
     assert values["k"] == chosen["reference"]["k"]
 

@@ -50,7 +50,10 @@ def test_buffer_bench_holds_the_follower_and_its_replica():
     chosen = design_module.load()
     _, benches = evaluate.prepare(config, chosen, variables_module.load(design=chosen))
     assert benches["buffer"].npn == ("xqreplica", "xbuf.xqb")
-    assert all(not bench.npn for name, bench in benches.items() if name != "buffer")
+    # The differential benches drive their line through the buffer as well.
+    for name in ("droop", "inl", "psrr_write"):
+        assert benches[name].npn == ("xqreplica", "xbuf.xqb")
+    assert all(not bench.npn for name, bench in benches.items() if name not in ("buffer", "droop", "inl", "psrr_write"))
 
 
 # LARGEST VCE

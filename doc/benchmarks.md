@@ -121,6 +121,20 @@ At reltol 1e-5 the solvers differ by up to 0.015 mV in a stored part, which is t
 
 A fixed 5 ps step did not run through. With TMAX 5 ps or 4.9 ps, with KLU or the default solver, with Gear's method and with minbreak 1e-14, ngspice stopped with "timestep too small" at a point of the ripple's PWL 1.95 to 3.3 us into the run, in eleven runs of this and the first form, also with the ripple's points moved off the 50 ns grid. The bench's step and solver are therefore chosen against the other variable-step variants above, not against a 5 ps step.
 
+# The write line from ms_buffer in the differential benches
+
+The droop, INL and psrr_write benches drive their write line through `ms_buffer` and carry the write paths of the tile's other data cells on it (`doc/reference_cell.md`). Three changes to their decks came with it, each tried on the schematic decks of `kotka-sizer measure` (2026-12-23), where the pedestal and psrr benches then drove their line through the buffer as well:
+
+- **Operating point.** Gmin stepping met "singular matrix" inside the follower's npn13G2 (its inner collector node at the hot corners, and the replica's inner base at ss_cold, ff_cold and fs_cold), which the batch runner takes as a failed run, although the point it reached was right. Source stepping and the sparse solver each failed at another corner. A transient from the sources' start values (`optran 0 0 0 10n 1u 0`) ran at every corner of all five benches and of the buffer bench. On the psrr deck at tt it gave 55.23671 dB, as the gmin-stepped point did, where a 10 us transient in 100 ns steps gave 55.23688 dB and took 1.5 s more.
+- **The replica's current.** An ideal current source into the diode-connected replica left its base a singular node at the start of the transient at the cold corners. A resistor from the 1.5 V rail (0.65 V over the buffer's current) sets the replica within a tenth of the buffer's current and its Vbe within 3 mV. The INL is referred to the line at the cell, so that offset does not enter it.
+- **vntol.** At reltol 1e-5 the operating point of psrr_write did not converge at ss_cold and ss_hot with vntol 1e-6. psrr_write, droop and INL take vntol 1e-4. On the psrr_write deck at tt with the buffer (PHIF falling in 0.2 ns), vntol 1e-5 moved the stored parts by under 0.4 uV against 1e-6, and vntol 1e-4 (with the replica's resistor) gave 27.673 dB with the default solver and 27.665 dB with KLU, each run 49.6 s on a core of its own. KLU's stored parts, 0.3567, 0.3027 and 0.3935 mV, lie within 1.3 uV of those at vntol 1e-6 (0.3561, 0.3029 and 0.3922 mV, 27.696 dB).
+
+`scripts/compare_step.py pedestal --fixed` at tt on the extracted cells, on the pedestal bench with the buffer on its line (2026-12-23, with other runs on the machine), gave a nominal pedestal of 8.465 mV for the deck (9.2 s), 8.360 mV at TMAX 1 ns with the default solver, 8.420 mV with the default solver at the deck's TMAX and 8.391 mV at a fixed 5 ps step (1083 s). The same comparison of the droop, INL and psrr_write decks with the buffer on the line was started and stopped for time, and those decks keep the step and solver chosen with the ideal line.
+
+With the buffer on their lines, the pedestal and psrr benches' 440 mismatch runs took 10 s each in a `signoff run` with other runs on the machine, against about 4 s with the ideal line, and the specification's step took 44 minutes of four cores. The committed pedestal and psrr benches keep the ideal line for that reason.
+
+The line's load at first drew each of the other cells' whole write path. With Q1, Q1D and Q3 only (Q2 is off in those cells), `kotka-sizer measure --bench pedestal --bench psrr` on the schematic at the seven corners took 18.5 s on four cores, against 18.1 s for the benches of commit ebb43c0 with the ideal line and 37.8 s with the whole write paths and a 10 us transient for the operating point.
+
 # The search against a typical-first search
 
 The search judges every candidate at every corner, in stages that stop at the first miss. The other way is a typical-first search, which judges tt only and then checks its best points at the other corners. We counted the bench runs each needs until its first corner-complete feasible point with `make benchmark-search` (`scripts/benchmark_search.py`), on the problem of the search's own check: the single-cell write bench, the widths of Q1 and Q2 free, the `write_error` row and the cell area as the objective (`doc/search.md`). Both searches start from the same two seed points of the hand model and have the same trial budget (16) and sampler seed. The typical-first search runs its whole budget at tt, then checks its feasible points in order of area, each at the other six corners up to its first miss, until one passes all seven. Hand-model decks are not counted. They were 98 in each corner-complete study and 23 in each typical-first one, which runs the hand model at tt only.

@@ -2,7 +2,7 @@
 
 `ms_buffer` drives the tile's write line IN. It is an npn13G2 emitter follower with its collector on the 1.5 V rail (`vbuf`), a base resistor and an NMOS mirror sink. The buffer is a neighbour of the tile that the tool sizes and simulates but does not lay out, so signoff holds it as a schematic (`cells/ms_buffer.spice`, rendered from `templates/line_buffer.sp.j2` and `design/chosen.toml`) and runs no DRC or LVS on it.
 
-The emitter sits one Vbe below the base (0.77 V at ff_hot to 0.90 V at ss_cold at 400 uA), so the input runs from about 0.97 V (line at 0.2 V, ff_hot) to 1.50 V (line at 0.6 V, ss_cold), where the base-collector junction is at zero bias. The collector stays on 1.5 V, so the largest VCE is 1.5 V less the lowest level of the line, and it stays under the 1.5 V of `npn_vce` as long as the line never goes below ground, at the operating point and at every PHIF edge.
+The emitter sits one Vbe below the base, so the input runs from the line's level plus about 0.8 V up to about 1.5 V with the line at 0.6 V at ss_cold, where the base-collector junction is at zero bias. The collector stays on 1.5 V, so the largest VCE is 1.5 V less the lowest level of the line, and it stays under the 1.5 V of `npn_vce` as long as the line never goes below ground, at the operating point and at every PHIF edge.
 
 ## Pins
 
@@ -18,16 +18,16 @@ The emitter sits one Vbe below the base (0.77 V at ff_hot to 0.90 V at ss_cold a
 
 | Device | Type | Size | Connects | Role |
 |---|---|---|---|---|
-| QB | npn13G2 | Nx = 1 | collector VBUF, base B, emitter OUT | follower |
+| QB | npn13G2 | Nx = 4 | collector VBUF, base B, emitter OUT | follower |
 | RB | rppd | 1.0 / 0.5 um, 195 Ohm by hand | VIN to B | damps the follower against the line's capacitance |
-| QBS | sg13_lv_nmos | 40 / 0.5 um, 4 fingers | OUT to VSS, gate VBN | sink, 400 uA |
-| QBD | sg13_lv_nmos | 10 / 0.5 um, 1 finger | diode on VBN | the sink's mirror diode, 100 uA from outside the block |
+| QBS | sg13_lv_nmos | 40 / 0.5 um, 4 fingers | OUT to VSS, gate VBN | sink, 450 uA |
+| QBD | sg13_lv_nmos | 10 / 0.5 um, 1 finger | diode on VBN | the sink's mirror diode, 112.5 uA from outside the block |
 
 The sink and its diode have fingers of the same width and length, so their ratio of four does not depend on the narrow-width effects of unequal fingers. The sink is wide, so that it stays in saturation with the line at 0.2 V. The buffer's variables of the search are the follower's emitters (`qb_nx`), the base resistor's length (`rb_l`), the sink's width and length (`buffer_sink_w`, `buffer_sink_l`) and the sink current (`buffer_ua`).
 
 ## Bench
 
-`benches/buffer.sp` (`templates/buffer.sp.j2`) holds the buffer and the tile, which signoff extracts. One write sequence writes column 4, its rows at 0.2, 0.6, 0.2 and 0.6 V and then the reference slot at the 0.2 V baseline. The line therefore steps up before rows 2 and 4 and down before row 3 and the reference slot, in the middle of the gap before each slot, and each row's own rising PHIF kicks the line half a gap after its step. The unselected cells of the pulsing row conduct from the line through Q1 and Q3 to VLO, as in operation. The level at the buffer's input is the line's target plus the Vbe of a replica npn13G2 at the buffer's current, on a rail of its own, so the line sits near 0.2 and 0.6 V at every corner.
+`benches/buffer.sp` (`templates/buffer.sp.j2`) holds the buffer and the tile, which signoff extracts. One write sequence writes column 4, its rows at 0.2, 0.6, 0.2 and 0.6 V and then the reference slot at the 0.2 V baseline. The line therefore steps up before rows 2 and 4 and down before row 3 and the reference slot, in the middle of the time between one row's PHIF and the next, and each row's own rising PHIF kicks the line just after its step. The unselected cells of the pulsing row conduct from the line through Q1 and Q3 to VLO, as in operation. The level at the buffer's input is the line's target plus the Vbe of a replica npn13G2 at the buffer's current, on a rail of its own, so the line sits near 0.2 and 0.6 V at every corner.
 
 | Figure | Row | How it is read |
 |---|---|---|
@@ -44,48 +44,50 @@ The bench reads the line at the tile's IN pin, where the buffer drives the spine
 
 ## Results
 
-`signoff sim signoff/microstore.toml buffer` on the extracted tile ("rc"), on the work tree that became commit 8a90e34, cores 0 to 3.
+`signoff run signoff/microstore.toml` on the extracted tile ("rc"), on the work tree of the four-emitter follower at 450 uA (2026-12-23, cores 0 to 3).
 
 | Corner | VCE (V) | Settle rise (ns) | Settle fall (ns) | Bandwidth (MHz) | Current (uA) | Kick error (mV) | Output resistance (Ohm) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.348 | 3.805 | 4.524 | 1579 | 339.8 | 0.152 | 113.7 |
-| ss_cold | 1.344 | 3.805 | 4.556 | 1596 | 306.8 | 0.119 | 112.4 |
-| ss_hot | 1.351 | 3.864 | 4.787 | 1313 | 337.6 | 0.145 | 135.0 |
-| ff_cold | 1.342 | 3.599 | 4.181 | 2007 | 336.2 | 0.069 | 90.3 |
-| ff_hot | 1.349 | 3.819 | 4.504 | 1557 | 361.1 | 0.133 | 115.4 |
-| sf_hot | 1.350 | 3.835 | 4.677 | 1404 | 343.7 | 0.189 | 126.5 |
-| fs_cold | 1.345 | 3.600 | 4.337 | 1814 | 328.6 | 0.092 | 99.8 |
+| tt | 1.323 | 3.401 | 3.360 | 2290 | 392.9 | 0.087 | 76.1 |
+| ss_cold | 1.319 | 3.302 | 3.194 | 2701 | 380.7 | 0.128 | 65.4 |
+| ss_hot | 1.324 | 3.655 | 3.888 | 1860 | 390.2 | 0.130 | 91.7 |
+| ff_cold | 1.320 | 3.349 | 2.828 | 3009 | 402.9 | 0.108 | 59.0 |
+| ff_hot | 1.326 | 3.658 | 3.405 | 2031 | 400.8 | 0.086 | 84.9 |
+| sf_hot | 1.324 | 3.650 | 3.675 | 1912 | 395.0 | 0.132 | 89.2 |
+| fs_cold | 1.320 | 3.350 | 2.985 | 2888 | 392.4 | 0.064 | 61.6 |
 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| npn_vce | at most 1.5 V | 1.351 V | ss_hot | 0.149 V |
-| buffer_settling (stretch) | at most 5 ns | 4.787 ns | ss_hot | 0.213 ns |
-| buffer_bandwidth (stretch) | at least 100 MHz | 1313 MHz | ss_hot | 1213 MHz |
-| buffer_current (stretch) | at most 500 uA | 361.1 uA | ff_hot | 138.9 uA |
+| npn_vce | at most 1.5 V | 1.326 V | ff_hot | 0.174 V |
+| buffer_settling (stretch) | at most 5 ns | 3.888 ns | ss_hot | 1.112 ns |
+| buffer_bandwidth (stretch) | at least 100 MHz | 1860 MHz | ss_hot | 1760 MHz |
+| buffer_current (stretch) | at most 500 uA | 402.9 uA | ff_cold | 97.1 uA |
 
-The falling step before the reference slot sets the settling at every corner. The follower turns off on a falling step and the sink slews the line, and the reference cell's eight write paths then open onto it. The rising steps settle in 3.6 to 3.9 ns, most of which is the written cell charging through its switches, which loads the line through the follower's output resistance until the cell has settled. Every written cell ended within 0.19 mV of the line at the end of its gate, so the kick of its own PHIF was recovered within the gate at every corner.
+The falling step before the reference slot sets the settling at ss_hot and sf_hot, and the rising steps at the other corners. The follower turns off on a falling step and the sink slews the line, and the reference cell's eight write paths then open onto it. The rising steps settle in 3.3 to 3.7 ns, most of which is the written cell charging through its switches, which loads the line through the follower's output resistance until the cell has settled. Every written cell ended within 0.14 mV of the line at the end of its gate, so the kick of its own PHIF was recovered within the gate at every corner.
 
-The current is the follower's collector current. The 100 uA that sets the mirror comes from outside the block and is not counted. The line sits 0.4 to 10.6 mV off the level at the input (`rowN_offset_mv`), because the follower carries the line's load current and the replica does not. That offset is common to every cell and is a gain and offset error of the write, not of the memory.
+The current is the follower's collector current. The 112.5 uA that sets the mirror comes from outside the block and is not counted. The line sits -4.0 to +6.0 mV off the level at the input (`rowN_offset_mv`), because the follower carries the line's load current and the replica does not, and the replica's current comes through a resistor. That offset is common to every cell and is a gain and offset error of the write, not of the memory.
+
+The bench feeds the buffer's VBN on a node of its own. The figures of attempts 1 to 3 below were taken with the buffer's mirror diode on the tile's VBN, where it shared the bus sinks' diode and their reference currents.
 
 ## Hand check
 
 The follower's output resistance is Vt / Ic plus the emitter resistance (7.13 Ohm x 4 / Nx in the kit's model card) plus the base resistor over beta + 1. With the line's capacitance it gives a time constant and a bandwidth. `python -m kotka_sizer.buffer_hand` takes Ic and beta from the buffer bench's operating point, the line's capacitance from an AC run of the tile's IN pin alone (`templates/buffer_line.sp.j2`, 262 to 265 fF on the schematic), and prints both beside the bench, on the schematic. `tests/test_buffer.py` holds the ratio at tt within 0.5 to 2.
 
-`python -m kotka_sizer.buffer_hand` on the work tree that became commit 8a90e34, schematic:
+`python -m kotka_sizer.buffer_hand` on the work tree of the four-emitter follower at 450 uA (2026-12-23, cores 4 to 7), schematic:
 
 | Corner | Output resistance, hand (Ohm) | Bench (Ohm) | Ratio | Bandwidth, hand (MHz) | Bench (MHz) | Ratio | Time constant, hand (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 105.0 | 114.1 | 1.09 | 5772 | 4891 | 0.85 | 27.6 |
-| ss_cold | 94.5 | 112.8 | 1.19 | 6394 | 4993 | 0.78 | 24.9 |
-| ss_hot | 120.7 | 135.4 | 1.12 | 4976 | 4035 | 0.81 | 32.0 |
-| ff_cold | 88.5 | 90.6 | 1.02 | 6874 | 6250 | 0.91 | 23.2 |
-| ff_hot | 114.3 | 115.7 | 1.01 | 5315 | 4744 | 0.89 | 29.9 |
-| sf_hot | 118.8 | 126.9 | 1.07 | 5071 | 4305 | 0.85 | 31.4 |
-| fs_cold | 90.0 | 100.2 | 1.11 | 6754 | 5654 | 0.84 | 23.6 |
+| tt | 73.1 | 76.1 | 1.04 | 8297 | 7607 | 0.92 | 19.2 |
+| ss_cold | 60.0 | 65.5 | 1.09 | 10060 | 9228 | 0.92 | 15.8 |
+| ss_hot | 87.4 | 92.3 | 1.05 | 6868 | 6045 | 0.88 | 23.2 |
+| ff_cold | 57.8 | 59.0 | 1.02 | 10520 | 10160 | 0.97 | 15.1 |
+| ff_hot | 84.2 | 85.0 | 1.01 | 7215 | 6546 | 0.91 | 22.1 |
+| sf_hot | 85.7 | 89.2 | 1.04 | 7030 | 6237 | 0.89 | 22.6 |
+| fs_cold | 57.9 | 61.8 | 1.07 | 10500 | 9781 | 0.93 | 15.2 |
 
-The hand bandwidth counts the tile's line only, not the sink's drain or the follower's own capacitance, so it reads 9 to 22 % high. The bench's resistance is taken at 50 MHz, because the follower's self-heating lifts its output resistance by about a tenth towards 1 MHz. On the extracted tile the bandwidth falls to 1.3 to 2.0 GHz, because the spine and the row wires add to the line's capacitance.
+The hand bandwidth counts the tile's line only, not the sink's drain or the follower's own capacitance, so it reads 3 to 14 % high. The bench's resistance is taken at 50 MHz, because the follower's self-heating lifts its output resistance by about a tenth towards 1 MHz. On the extracted tile the bandwidth falls to 1.9 to 3.0 GHz, because the spine and the row wires add to the line's capacitance.
 
-The line's time constant is 23 to 32 ps, two orders under the settling time. The settling is set by the written cell's own write (a write time constant of about 0.5 ns, `doc/hand_model.md`) and by the falling step's slew through the sink, not by the follower's output resistance.
+The line's time constant is 15 to 23 ps, two orders under the settling time. The settling is set by the written cell's own write (a write time constant of about 0.5 ns, `doc/hand_model.md`) and by the falling step's slew through the sink, not by the follower's output resistance.
 
 ## Sizing attempts
 
@@ -93,7 +95,8 @@ The line's time constant is 23 to 32 ps, two orders under the settling time. The
 |---|---|---|---|
 | 1 | first hand sizing: 200 uA, diode 4 um in one finger against the sink's four of 10 um | `signoff sim signoff/microstore.toml buffer`, extracted | VCE 1.355 to 1.370 V; settling 4.88 to 5.08 ns, past 5 ns at four corners; current 204 to 267 uA |
 | 2 | diode 10 um in one finger, so the mirror ratio is four at equal fingers; 200, 300 and 400 uA | `scripts/sweep_candidates.py '[{}, {"buffer_ua": 300}, {"buffer_ua": 400}]' --benches buffer`, schematic | settling at worst 5.00, 4.66 and 4.28 ns; current 168 to 211, 236 to 286 and 306 to 361 uA |
-| 3 | 400 uA, the chosen point | `signoff sim signoff/microstore.toml buffer`, extracted | every row met, table above |
+| 3 | 400 uA | `signoff sim signoff/microstore.toml buffer`, extracted | every row met: VCE 1.351 V, settling 4.79 ns, bandwidth 1313 MHz, current 361 uA at their worst corners |
+| 4 | four emitters at 450 uA, the chosen point, so that the line dips less when a row's Q1 give up their charge as PHIF falls (`doc/pedestal_and_supply.md`, attempts 7 and 8) | `signoff run signoff/microstore.toml`, extracted | every row met, table above |
 
 The search holds only the binding rows as constraints, and the buffer's only binding row (`npn_vce`) has a margin of 0.15 V at every size tried. Its stretch rows were therefore sized by these runs, and the buffer's variables join the search with every other variable.
 
@@ -109,3 +112,5 @@ The bench runs with a TMAX of 0.05 ns and KLU. `scripts/compare_step.py buffer -
 | TMAX 0.005 ns, default solver | stopped after 24 min of CPU time, unfinished | | | | | | |
 
 The settling reads 0.03 ns under the 5 ps step's, which is the resolution of the time points at the end of the band, and 0.2 ns of the row's margin is left at ss_hot. The VCE agrees to 0.2 mV.
+
+The deck now takes its operating point from a 1 us transient (`optran`), because gmin stepping met a singular matrix inside the four-emitter follower at ss_hot (`doc/benchmarks.md`). On the extracted tile at tt, with the other four cores busy, the run took 225 s against 172 s with gmin stepping, with the same figures to 1 part in 10^8.

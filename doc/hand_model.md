@@ -103,7 +103,8 @@ Every quantity above its floor agrees at all seven corners, with every path's sh
 - The write error is set by A's rise in write mode, not by settling. At 4.5 uA A moves faster during the gate, and the hand figure is 0.9 to 1.35 times the bench's. Above 5 uA the hand model overstates the error by more than two times at ss_cold, ff_cold and fs_cold (0.35 against 0.15 mV at 6 uA, `kotka-sizer model` on a copy of the design point, 2026-12-22), so the agreement stop holds the design point below that.
 - The droop is the leakage plus the shift of S when WMODE falls (-0.8 to -1.5 mV by hand). At ff_hot the two nearly cancel at 0.2 V, and the figures lie under the floor there.
 - The pedestal per volt in the table above took Q1's share s = 0.43, fitted as the equations say, so its agreement is partly by construction. At ff_hot the bench's slope was 1.8 times the hand figure, and the write's A travel is the part we did not model.
-- Since PHIFN lags PHIF, the share is 0.25 and the pedestal falls with the level. `make model` on the work tree of that change (2026-12-22, cores 4 to 6) agrees at every quantity. Its pedestal per volt, hand / simulated, is -13.6 / -11.7 mV/V at tt and lies within 0.77 to 1.04 of the hand figure at the seven corners (-16.8 / -17.5 mV/V at ff_cold, -11.3 / -8.8 mV/V at ss_hot).
+- Since PHIFN lags PHIF, the share is 0.25 and the pedestal falls with the level. With PHIF falling in 0.5 ns and PHIFN rising 0.2 ns after it starts to fall, `make model` on the work tree of that change (2026-12-23, cores 4 to 7) agrees at every quantity (259 comparisons). Its pedestal per volt, hand / simulated, is -13.6 / -17.7 mV/V at tt, and the simulated figure lies within 1.11 (ss_hot) to 1.47 (ff_cold) of the hand figure at the seven corners.
+- The model, like the pedestal bench it is held against, takes the write line as driven without impedance. With the line from `ms_buffer` the row's Q1 pour their channel charge into the line through the follower's output resistance as PHIF falls, and M follows the line's dip until Q1 is off. The same pedestal bench with the buffer on the line gave +19.4 mV/V at tt (6.9 to 24.4 mV/V at the seven corners), which the share s alone fits only with 0.42 to 0.60. A term N R dQ1/dV / t_f for the dip (N = 4 Q1 of a row, R the follower's Vt/Ic plus its emitter resistance, t_f the fall) with s = 0.35 agreed within 0.58 to 1.56 at the seven corners, in a run of the model by hand. It is not in the committed model, because its reference bench keeps the ideal line.
 - The levels agree to 4 mV. At ss_hot, ff_hot and sf_hot OUT at 0.2 V sits below the sink's 2 I/gm (-115 to -41 mV simulated), so the bus sink leaves saturation at the bottom of the span at the hot corners, as before the change. The readout and INL rows pass with it.
 - Q9's drain sits at the cascode's source, 0.91 to 1.05 V by hand, which leaves Q9 0.35 to 0.47 V over OUT at the top of the span. The cascode passes 6 to 13 % of VDD's ripple to that source, so the select path is now 0.16 to 0.40 % of the ripple at 0.6 V, against 1.8 to 2.5 % before.
 - At 5 uA written and 1.25 uA read the mirror's source and gate shares at sf_hot and 0.6 V (1.0 to 1.4 % each, against 4 to 9 % at the other corners) were 61 and 68 degrees apart in phase, hand against simulation, while their sum agreed to 1.18. That point did not pass the stop. Taking the bus's 10 pF into Q9's output admittance brought the phases at tt within 1 degree.

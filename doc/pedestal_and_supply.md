@@ -1,6 +1,6 @@
 # Pedestal spread and supply rejection
 
-Two benches measure the rows that depend on mismatch and on the level of the stored sample. Both hold one extracted `ms_ref`, extracted `ms_cell` instances in column 1 of the tile on their own bus pairs, the tile's other reference halves on VREF as one drawn half at m = 15 or 13, a 20 uA sink on each bus line and 10 pF on each side, as the droop, INL and readout benches do (`templates/dut.j2`). Cells in rows 3 and 4 take PHIS2 and INH2. The clocks come from `kotka_sizer/clocks.py`, with each write sequence cut after column 1 and followed by the reference slot, so that a mismatch sample has about 30 clock edges.
+Two benches measure the rows that depend on mismatch and on the level of the stored sample. Both hold one extracted `ms_ref`, extracted `ms_cell` instances in column 1 of the tile on their own bus pairs, the tile's other reference halves on VREF as one drawn half at m = 15 or 13, a 20 uA sink on each bus line and 10 pF on each side, as the droop, INL and readout benches do (`templates/dut.j2`). Unlike the droop, INL and psrr_write benches, they keep the write line from an ideal source (below, under Results of the supply rejection through the write). Cells in rows 3 and 4 take PHIS2 and INH2. The clocks come from `kotka_sizer/clocks.py`, with each write sequence cut after column 1 and followed by the reference slot, so that a mismatch sample has about 30 clock edges.
 
 The pedestal spread is met after a resize that scaled the storage capacitor with its switches and gave the followers more area. The supply rejection was not met by sizes alone (attempts 1 and 2 below). The third attempt changed the readout, with a read cascode on the 1.5 V rail and two follower currents, and meets both rows after extraction.
 
@@ -146,60 +146,50 @@ The top of the span still sets the row, now 11 to 33 dB better than before the c
 
 The psrr bench starts its ripple at the read select, so whatever the rail did while the cells and the reference cell were written is a constant of its read window and is never counted. The rail ripples while the tile is written too, and each write stores the rail's level at its own instant, in the cells and up to 88 ns later in the reference cell. The own row `psrr_write` holds the psrr row's 40 dB for this case.
 
-**Bench** (`benches/psrr_write.sp`, figure `psrr_write.psrr_db`). The ripple, 10 mV at 1 MHz, runs from time 0 through three cycles. Each cycle resets the cells and the reference cell to VLO for 50 ns, raises WMODE, writes 0.2, 0.4 and 0.6 V into the cells of rows 1 to 3 of column 1 with column 1's clocks of the tile's write sequence, writes the reference cell in its tile slot 16 slots (88 ns) after the first cell, and reads the three cells for 1.4 us. The other columns' row pulses are left out, as they move a first-row cell by microvolts (the column_boundary row). The cycles start 7/3 ripple periods apart, so the ripple's phase at the write moves by 120 degrees from one cycle to the next, and the reset gives each cycle the same history. VDD and every control follow the ripple while they are high, as drivers on the rail would (`rippled` in `kotka_sizer/clocks.py`). The write line is an ideal source, as in the psrr bench.
+**Bench** (`benches/psrr_write.sp`, figure `psrr_write.psrr_db`). The ripple, 10 mV at 1 MHz, runs from time 0 through three cycles. Each cycle resets the cells and the reference cell to VLO for 50 ns, raises WMODE, writes 0.2, 0.4 and 0.6 V into the cells of rows 1 to 3 of column 1 with column 1's clocks of the tile's write sequence, writes the reference cell in its tile slot 16 slots (88 ns) after the first cell, and reads the three cells for 1.4 us. The other columns' row pulses are left out, as they move a first-row cell by microvolts (the column_boundary row). The cycles start 7/3 ripple periods apart, so the ripple's phase at the write moves by 120 degrees from one cycle to the next, and the reset gives each cycle the same history. VDD and every control follow the ripple while they are high, as drivers on the rail would (`rippled` in `kotka_sizer/clocks.py`). The write line comes from `ms_buffer` on the 1.5 V rail, which does not ripple, with the other cells' write paths on it, as in the droop and INL benches (`doc/reference_cell.md`).
 
 The mean of each differential output over one period of its window holds what the write stored. Its dependence on the write's phase is a sine, whose amplitude we take from the three means (`write_rejection` in `templates/figures.j2`). A sample written and read at the worst phases holds both parts, so the figure of each cell is the rail's ripple over the sum of the stored part and the largest read ripple of the three windows, both referred to the input by the end-point gain, and the bench's figure is the worst cell. `tests/test_figures.py` holds this against a hand calculation, with the worst cell and the largest read window in either position. The bench also prints each part, the in-phase and quadrature parts of the stored sine, and the same stored part of S minus VREF.
 
 A cell at the reference cell's level cancels only what the two store alike at the same instant. The reference cell takes its sample later than the cells of column 1, so even equal shares of the rail leave their difference times 2 sin(θ/2), θ being the ripple's phase over 88 ns (0.55 rad at 1 MHz, a factor of 0.55).
 
-**Results.** The design point has PHIFN rising 80 ps after PHIF starts to fall (attempt 3 below). `signoff run signoff/microstore.toml` on the work tree of this change (2026-12-22, cores 0 to 3), on the extracted cells:
+**What the buffer adds.** When PHIF falls, the four Q1 of the row (eight in the reference cell) pour their channel charge into the write line faster than the follower holds it. With PHIF falling in 0.2 ns the line dipped 61 mV at tt on the schematic, to 0.146 V from 0.207 V, while Q1 still conducted, and S followed it down before Q1D's rise brought it back. Held 10 mV above and then below 1.2 V through one write sequence (VDD and every control), the stored levels followed the rail by -2.9 to -5.8 % at tt and VREF by -5.6 % (`kotka-sizer measure --bench psrr_write` decks held at each level by hand). The dip, and the channel charge behind it, grow with the gate drive, which is the rail. Equal shares in the cells and the reference cell would still leave 0.55 of them through the 88 ns between their writes. The shares fell with a slower PHIF fall and a stiffer follower (to -0.3 to -3.2 % with the fall at 0.8 ns), but not to the 1 % or so that 40 dB needs.
+
+**Results.** The design point has PHIF falling in 0.5 ns, PHIFN rising 0.2 ns after PHIF starts to fall, and the follower with four emitters at 450 uA (attempt 8 below). `signoff run signoff/microstore.toml` on the work tree of this change (2026-12-23, cores 0 to 3), on the extracted cells with `ms_buffer` on its schematic:
 
 | Corner | 0.2 V stored | 0.4 V stored | 0.6 V stored | 0.6 V read | psrr_write |
 |---|---|---|---|---|---|
-| tt | 0.125 mV | 0.108 mV | 0.093 mV | 0.019 mV | 37.5 dB |
-| ss_cold | 0.130 mV | 0.090 mV | 0.087 mV | 0.055 mV | 36.9 dB |
-| ss_hot | 0.105 mV | 0.089 mV | 0.094 mV | 0.039 mV | 37.5 dB |
-| ff_cold | 0.141 mV | 0.130 mV | 0.092 mV | 0.005 mV | 36.6 dB |
-| ff_hot | 0.121 mV | 0.110 mV | 0.100 mV | 0.027 mV | 37.5 dB |
-| sf_hot | 0.107 mV | 0.094 mV | 0.091 mV | 0.022 mV | 38.8 dB |
-| fs_cold | 0.137 mV | 0.120 mV | 0.091 mV | 0.035 mV | 36.8 dB |
+| tt | 0.209 mV | 0.157 mV | 0.183 mV | 0.019 mV | 33.3 dB |
+| ss_cold | 0.201 mV | 0.155 mV | 0.247 mV | 0.053 mV | 30.4 dB |
+| ss_hot | 0.209 mV | 0.175 mV | 0.248 mV | 0.040 mV | 30.8 dB |
+| ff_cold | 0.197 mV | 0.120 mV | 0.134 mV | 0.004 mV | 33.8 dB |
+| ff_hot | 0.212 mV | 0.156 mV | 0.169 mV | 0.028 mV | 33.1 dB |
+| sf_hot | 0.203 mV | 0.165 mV | 0.200 mV | 0.023 mV | 33.0 dB |
+| fs_cold | 0.201 mV | 0.134 mV | 0.148 mV | 0.032 mV | 33.6 dB |
 
-Every other row was met in the same run (write 0.104 mV, droop 2.83 mV, INL 1.83 mV at sf_hot, pedestal sigma 4.79 mV at ss_cold, psrr 45.1 dB, psrr_mismatch 52.9 dB, psrr_mismatch_corners 44.1 dB, ghost 0.76 mV, readout 258.6 ns). The 0.2 V cell, at the reference cell's level, keeps the largest part, so what is left is a difference between the cell and the reference cell rather than a dependence on the level. The `.ci/run` of commit 2522fff on a clean clone (four pinned cores, empty HOME) gave psrr_write 36.8 dB at ff_cold to 39.0 dB, on its own extraction of the reference cell, and every other row within 0.02 mV, 0.01 dB and 0.1 ns of the figures above.
-
-Before the change (commit 5c30293), the same bench gave, on the extracted cells of a `signoff sim` on commit 7e3f291 run by hand at the seven corners:
-
-| Corner | 0.2 V stored | 0.4 V stored | 0.6 V stored | 0.6 V read | psrr_write |
-|---|---|---|---|---|---|
-| tt | 0.170 mV | 0.170 mV | 0.178 mV | 0.019 mV | 34.1 dB |
-| ss_cold | 0.143 mV | 0.104 mV | 0.127 mV | 0.054 mV | 34.8 dB |
-| ss_hot | 0.142 mV | 0.132 mV | 0.151 mV | 0.038 mV | 34.4 dB |
-| ff_cold | 0.197 mV | 0.216 mV | 0.212 mV | 0.005 mV | 32.8 dB |
-| ff_hot | 0.205 mV | 0.248 mV | 0.250 mV | 0.029 mV | 31.0 dB |
-| sf_hot | 0.156 mV | 0.153 mV | 0.166 mV | 0.023 mV | 34.4 dB |
-| fs_cold | 0.175 mV | 0.171 mV | 0.174 mV | 0.034 mV | 33.6 dB |
-
-The row is unmet at every corner and stands in `signoff/pending` under `microstore:spec:psrr*`.
+In the same run, with the line from the buffer, the droop was 3.35 mV (ff_hot), the INL 1.87 mV (sf_hot) and the ghost 0.81 mV, and the write error 0.199 mV and readout 258.6 ns on their own benches. The pedestal and psrr benches of that run drove their line through the buffer too, and gave a pedestal sigma of 4.63 mV (ss_cold, 40 samples) and a psrr of 45.5 dB nominal and 43.6 dB at the worst sample (ss_cold). That run took 44 minutes of four cores for the specification's benches, with other runs on the machine, against 14 minutes before, most of it in the 440 mismatch runs of those two benches, which took 10 s each instead of about 4 s. The committed pedestal and psrr benches therefore keep the ideal line, so that `.ci/run` stays within its time. Every row but psrr_write is met, but signoff holds the rows of every bench with `ms_buffer` open, because the buffer has no layout. The row stands unmet in `signoff/pending` under `microstore:spec:psrr*`.
 
 ### Attempts
 
-Every run on the schematic was `kotka-sizer measure` with the design file named (2026-12-22). Attempts 1 to 3 ran the first form of the bench (four phases after a warm-up cycle, every column of the tile's sequence), attempt 4 the committed form. The runs on the extracted cells are the committed form, run by hand at the seven corners on the extracted cells of a `signoff sim` on commit 7e3f291, one thread each.
+Every run on the schematic was `kotka-sizer measure` or `scripts/sweep_candidates.py` with the design file or the candidates named. Attempts 1 to 5 ran with the write line from an ideal source (2026-12-22): attempts 1 to 3 on the first form of the bench (four phases after a warm-up cycle, every column of the tile's write sequence), attempt 4 and 5 on the committed form, the extracted runs by hand on the extracted cells of a `signoff sim` on commit 7e3f291. Attempts 6 to 9 ran with the line from `ms_buffer` (2026-12-23).
 
 | Attempt | Change | psrr_write, worst | Rows lost |
 |---|---|---|---|
-| 0 | none (commit 5c30293) | 32.1 dB ff_hot on the schematic; 31.0 dB ff_hot extracted (34.8 dB at best, ss_cold) | |
+| 0 | none (commit 5c30293), ideal line | 32.1 dB ff_hot on the schematic; 31.0 dB ff_hot extracted (34.8 dB at best, ss_cold) | |
 | 1 | Q1D 9.0 and 9.8 um instead of 7.85 um | 32.1 and 32.5 dB ff_hot on the schematic | INL 1.64 and 1.91 mV at ff_hot |
 | 2 | read current follower_ua / 5, / 6 and / 8 instead of / 4, with the lag of attempt 3 | 42.9, 44.1 and 46.0 dB ss_cold on the schematic | INL 2.22, 2.66 and 3.44 mV at sf_hot |
-| 3 | PHIFN's rise 0.05 to 0.2 ns after PHIF starts to fall | on the schematic with the read current at / 8, 40.9 to 46.0 dB for 0.05 to 0.1 ns and 38.7 dB (ff_cold) for 0.15 and 0.2 ns; at / 4, 41.1 dB (ss_cold) at 0.08 ns; extracted 36.8 dB (ff_cold) at 0.08 ns and 36.7 dB (ff_cold) at 0.12 ns | none at 0.08 ns, on the schematic (INL 1.68 mV at sf_hot) or in the sign-off run above; INL 2.15 mV at sf_hot at 0.12 ns on the schematic |
+| 3 | PHIFN's rise 0.05 to 0.2 ns after PHIF starts to fall | on the schematic with the read current at / 8, 40.9 to 46.0 dB for 0.05 to 0.1 ns and 38.7 dB (ff_cold) for 0.15 and 0.2 ns; at / 4, 41.1 dB (ss_cold) at 0.08 ns; extracted 36.6 dB (ff_cold) at 0.08 ns in the `.ci/run` of commit ebb43c0 | none at 0.08 ns |
 | 4 | Q1 and Q1D at L = 0.13 um with their on-resistance kept (8.16 and 4.08 um), and Q2 too (2.6/0.13 um) | 16.4 and 4.9 dB ss_cold on the schematic | write 2.76 and 27.1 mV at ss_cold |
-| 5 | reference cell of k = 4 units instead of 8, lag 0.04 to 0.16 ns; k = 6 at 0.08 ns | k = 4: extracted 40.1 dB (ff_cold) at 0.08 ns, 39.7 dB at 0.12 and 0.16 ns, 36.1 dB at 0.04 ns; k = 6: 38.4 dB (ff_cold) | k = 4: droop 4.89 mV at ff_hot (k = 8: 2.83 mV), with pedestal sigma 4.31 mV, INL 1.83 mV and readout 258.6 ns met; k = 6: droop 2.83 mV |
+| 5 | reference cell of k = 4 units instead of 8, lag 0.04 to 0.16 ns; k = 6 at 0.08 ns | k = 4: extracted 40.1 dB (ff_cold) at 0.08 ns; k = 6: 38.4 dB (ff_cold) | k = 4: droop 4.89 mV at ff_hot |
+| 6 | the line from `ms_buffer` (one emitter, 400 uA), PHIF falling in 0.2 ns, lag 0.08 ns | 25.7 dB ss_cold on the schematic | INL 4.18 mV (ss_cold), 2.9 mV at tt |
+| 7 | PHIF's fall 0.4, 0.6, 0.8 and 1.0 ns with lags of 0.08 to 0.44 ns; the follower with 1, 4 and 8 emitters and 400 or 450 uA (19 points) | 27.2 to 34.9 dB on the schematic, best 34.9 dB (fall 0.8 ns, lag 0.32 ns, 4 and 8 emitters) | INL 2.29 to 3.18 mV (sf_hot) at the falls of 0.8 and 1.0 ns |
+| 8 | fall 0.5 ns, lag 0.2 ns, four emitters at 450 uA, the chosen point | 31.6 dB (ss_hot) on the schematic, 30.4 dB (ss_cold) in the sign-off run above | none: INL 1.94 mV (sf_hot) on the schematic, 1.87 mV after extraction |
+| 9 | an NMOS dummy on the line for each row and for the reference cell (half, whole and 1.5 times half of the row's Q1), on an inverse of PHIF without lag, added to the decks of attempt 6 | 28.0 to 32.9 dB on the schematic at tt, ss_cold, ff_cold and sf_hot (half), 30.0 and 32.9 dB at ss_cold and tt (1.5 times half) | not run further: it needs a new row clock |
 
-With complementary edges, Q1D forms its channel while Q1 still conducts near threshold, and part of its charge comes from the write line through Q1. That part is larger at the bottom of the span, where Q1 turns off later in the edge. Delaying PHIFN's rise makes Q1D take its channel from M and S at every level, which removed most of the stored part on the schematic. The read current of attempt 2 helps only the read part at ss_cold and costs INL, so the point keeps a quarter of the write current.
+With complementary edges, Q1D forms its channel while Q1 still conducts near threshold, and part of its charge comes from the write line through Q1; delaying PHIFN's rise makes Q1D take its channel from M and S at every level (attempt 3). The read current of attempt 2 helps only the read part and costs INL. With the ideal line the extracted figure stopped at 36.6 to 38.8 dB, because the reference cell's eight units pour their channel charge into 11 to 36 Ohm of its own IN wiring (scaling only those resistors by 0.01 brought 44.6 dB back at tt), and k = 4 reached 40.1 dB only with the droop within 2 % of its row.
 
-Attempt 5 ran `signoff sim` of the psrr_write, pedestal, droop, INL and readout benches on a copy of the design point with k = 4 and its layout (k = 6: psrr_write and droop), at every corner, with the tile extracted without resistance (the benches hold no tile). Its 40.1 dB lies within the bench's resolution of the row (below and `doc/benchmarks.md`), and its droop within 2 % of the row, so the point keeps k = 8.
+With the buffer on the line the line's dip sets the figure. A slower fall spreads Q1's charge over a longer time, and more emitters lower the follower's resistance, but the fall is bounded by the gap between row gates (PHIF's fall must end before the line moves for the next row, `kotka_sizer/design.py`), and a fall beyond 0.5 ns raised the INL at sf_hot above its row. Dummies on the line cancel part of the dip but not its timing. What is left is the write's share of the rail, common to cells and reference cell but written 88 ns apart, and the analysis above puts 40 dB out of reach of the sizes, edges and buffer that these attempts cover. The structural ways out are outside this tile's plan: clock drivers on a rail that does not ripple (the specification puts logic on the 1.2 V rail) or a reference written with every row.
 
-What remains after extraction we measured by rippling one group of sources at a time (tt, lag 0.12 ns, the other sources at a steady VDD). Per 10 mV of ripple and referred to the input, the row clock moved the 0.2 V cell by 0.11 mV and the reference cell by 0.20 mV, PHIFN by 0.65 and 0.65 mV, and PHIS by 0.45 and 0.46 mV, and every other group by 0.006 mV or less. The three terms nearly cancel within each cell. The share of Q1's charge that reaches M and S, however, differs between the extracted cell and the extracted reference cell, where it agreed on the schematic (0.29 mV each at no lag). The reference cell's wiring sets that difference. With `signoff sim` of the psrr_write bench at tt on configurations that extract one cell with resistance and the other without, the storage cell with resistance gave 48.9 dB and the reference cell with resistance 38.1 dB (46.5 dB with neither). In the reference cell's extracted netlist of the second of these we then scaled the resistors of one group of nets by 0.01 and ran the deck again. Its write line IN alone brought 44.6 dB back, where the row clocks (38.7 dB), the column clocks (38.2 dB), VREF and M (37.1 dB) and VLO, INH and RST (38.1 dB) did not. Scaled by 0.5 and 0.25, IN gave 42.5 and 47.0 dB. Each unit's Q1 reaches the IN pin through 11 to 36 Ohm of the cell's own wiring, against 41 Ohm from Q2 to its capacitor and 23 Ohm from Q1 to Q2, the same in both cells. When PHIF falls, the reference cell's eight units pour their channel charge into that wiring at once, where a data cell pours one unit's. That fits the larger row-clock share of the reference cell above, though we did not measure the share on each side of Q1 directly. k = 4 halves that charge (attempt 5). In the tile the write line itself, and the buffer behind it, add impedance that every cell of a pulsing row shares, which this bench with its ideal source leaves out. The next attempts are a stiffer IN feed inside the reference cell, a write line that matches the reference cell's load to a row's, or clocks whose high level is taken from a rail that does not ripple.
-
-The row has no mismatch samples yet. A run takes 63 s on the extracted cells, so the 40 samples of the psrr_mismatch row would add about 11 minutes of four cores to `.ci/run`, and the row is unmet nominally.
+The row has no mismatch samples yet. A run took about three minutes on the extracted cells with the buffer on the line in the sign-off run above, so the 40 samples of the psrr_mismatch row would add most of an hour of four cores to `.ci/run`, and the row is unmet nominally.
 
 ## Checks of the mismatch runs
 

@@ -23,12 +23,12 @@ The layout (`layout/reference_cell.py`) places the k units in two rows of four. 
 
 ## Benches
 
-The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in rows 1 and 2 of column 1 (`templates/dut.j2`). The tile's other data cells are drawn as one reference half on VREF (Q6, Q8, Q10, Q12 and Q14, not selected) at m = 14, so VREF carries sixteen Q6 gates as in the tile. The kit draws the threshold and mobility of a device at m with the deviation of its whole area, as for the sum of separate devices, but its w and l once for all of them. Each bus has its NMOS mirror sink and 10 pF. The clocks follow the tile's write sequence (`kotka_sizer/clocks.py`): sixteen 5.5 ns slots with a 5 ns gate, column by column, each half-column clock falling one slot after its last row's slot, INH one gap outside its PHIS, and the reference slot last. The cells' own rows pulse again in columns 2 to 4, with the line at the baseline. When the tile is drawn, `dut.j2` is the one include that changes.
+The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in rows 1 and 2 of column 1 (`templates/dut.j2`). The tile's other data cells are drawn as one reference half on VREF (Q6, Q8, Q10, Q12 and Q14, not selected) at m = 14, so VREF carries sixteen Q6 gates as in the tile. The kit draws the threshold and mobility of a device at m with the deviation of its whole area, as for the sum of separate devices, but its w and l once for all of them. Each bus has its NMOS mirror sink and 10 pF. The write line IN is driven by `ms_buffer` (`doc/buffer.md`), as in the tile: 100 uA into its VBN, its input from a 50 Ohm source at the line's level plus the Vbe of a replica npn13G2, so the settled line sits near its level at every corner (`write_line_buffer` in `templates/bench.j2`). The line also carries the write paths of the tile's other data cells (Q1, Q1D and Q3 of each, at m = 3 in a row that holds a cell of the bench and m = 4 in the others), each row on its own row clock, so a row's PHIF pulls on the line with four Q1 as in the tile. The line's wiring between the cells is not drawn. The clocks follow the tile's write sequence (`kotka_sizer/clocks.py`): sixteen 5.5 ns slots with a 5 ns gate, column by column, each half-column clock falling one slot after its last row's slot, INH one gap outside its PHIS, and the reference slot last. The cells' own rows pulse again in columns 2 to 4, with the line at the baseline. When the tile is drawn, `dut.j2` is the one include that changes.
 
 | Bench | Sequence | Figures |
 |---|---|---|
 | droop (`benches/droop.sp`) | reset, then two write sequences: the row-1 cell takes 0.6 V then 0.2 V, the row-2 cell 0.2 V then 0.6 V; both read on their own bus pairs for 11 us | `droop_mv`, the largest of the change at S from the instant its PHIS is low, the change of S - VREF from the reference write, and the change of the differential output referred to the input from 1 us after the read starts, each to the end of the hold |
-| inl (`benches/inl.sp`) | for each of nine levels from 0.2 to 0.6 V, two write sequences cut after column 1 and a 1.5 us read: the row-1 cell takes the level twice, the row-2 cell the other extreme and then the level | `inl_mv`, the largest deviation from the end-point line through 0.2 and 0.6 V of the row-1 cell, divided by the line's gain; `ghost_mv`, the largest difference between the two cells at one level, divided by the same gain |
+| inl (`benches/inl.sp`) | for each of nine levels from 0.2 to 0.6 V, two write sequences cut after column 1 and a 1.5 us read: the row-1 cell takes the level twice, the row-2 cell the other extreme and then the level | `inl_mv`, the largest deviation of the row-1 cell from the end-point line through its outputs at 0.2 and 0.6 V, against the line at the cells' IN at the end of the gate that wrote each level, divided by the line's gain; `ghost_mv`, the largest difference between the two cells at one level, less the gain times the difference of their lines, divided by the same gain |
 | readout (`benches/readout.sp`) | one write sequence (0.2 V in row 1, 0.6 V in row 2), then row 1, row 2 and row 1 again selected on one bus pair, 2 us each | `settle_ns`, the worse of the rising and the falling read, each timed from its select edge until the differential output stays within 1/512 of its own step |
 
 The middle level is written after 0.2 V, because a rising write leaves the larger ghost. The droop bench's hold is 11 us from the reference write, so each of its three changes spans at least 10 us.
@@ -48,7 +48,18 @@ Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone 
 | write_error | at most 0.4 mV | 0.197 mV | ss_cold | 0.203 mV |
 | column_boundary (the project's own row) | at most 0.4 mV | 0.0022 mV | ff_hot | 0.398 mV |
 
-The same run passed DRC, LVS and extraction of both cells. `ms_ref` is 68.2 by 28.9 um (1971 um2), with 251.2 fF of wiring capacitance, and LVS matched its 7 devices (after the parallel units are merged) and 10 ports. The fault `six_microamp_sink`, which sets the bus sinks to 6 uA, failed `readout_settling` at every corner, with 680 to 784 ns (784 ns at sf_hot). The droop is the row with the least margin. At ff_hot its worst part is the change of S - VREF of the 0.6 V cell (-3.63 mV), because Q2 leaks that cell down while VREF, below VLO, drifts up (see below).
+With the write line from `ms_buffer` (the benches as described above, PHIF falling in 0.5 ns and PHIFN rising 0.2 ns after it starts to fall, four emitters at 450 uA), `signoff run signoff/microstore.toml` on the work tree of that change (2026-12-23, cores 0 to 3) gave, on the extracted cells with the buffer on its schematic:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|---|
+| droop (mV) | 5 | 1.41 | 1.03 | 1.30 | 1.43 | 3.35 | 1.54 | 1.24 |
+| inl (mV) | 2 | 0.65 | 1.44 | 1.31 | 0.56 | 0.88 | 1.87 | 0.32 |
+| inl_ghost (mV) | 2 | 0.66 | 0.67 | 0.66 | 0.65 | 0.81 | 0.73 | 0.67 |
+| readout_settling (ns) | 500 | 244.0 | 233.0 | 258.6 | 227.4 | 255.0 | 257.3 | 227.5 |
+
+Every row is met, the INL with 0.13 mV of margin at sf_hot, but signoff holds the droop and INL rows open, because their benches hold `ms_buffer`, which has no layout (`signoff/pending`). The readout bench keeps its ideal write line. With the line from the buffer and PHIF falling in 0.2 ns, the INL on the schematic was 4.18 mV at ss_cold, because the line dipped under the row's Q1 as PHIF fell and the pedestal then followed the level (`doc/pedestal_and_supply.md`).
+
+The run of commit f344de8 passed DRC, LVS and extraction of both cells. `ms_ref` is 68.2 by 28.9 um (1971 um2), with 251.2 fF of wiring capacitance, and LVS matched its 7 devices (after the parallel units are merged) and 10 ports. The fault `six_microamp_sink`, which sets the bus sinks to 6 uA, failed `readout_settling` at every corner, with 680 to 784 ns (784 ns at sf_hot). The droop is the row with the least margin. At ff_hot its worst part is the change of S - VREF of the 0.6 V cell (-3.63 mV), because Q2 leaks that cell down while VREF, below VLO, drifts up (see below).
 
 The falling read is the slow one at every corner, as the plan expects. At tt it took 282 ns, of which the slew of 0.330 V on 10 pF at the 20 uA sink (C x dV / I) is 165 ns.
 

@@ -37,13 +37,13 @@ Two planted faults are caught in the same run. `quarter_width_switch` (Q2 at a q
 
 The write bench (`benches/write.sp`) writes 0.2 V through the switches, steps the write line to 0.6 V and writes it with one 5 ns coincidence of PHIF and PHIS. The error is S minus IN, taken 10 ps before PHIF leaves its top level, and is printed as a magnitude (`error_mv`) and with its sign (`error_signed_mv`). The value at the 50 % point of the PHIF fall is printed as `error_at_fall_mv` for information only, because it holds the fall's feedthrough.
 
-- The write line comes from an ideal source. The npn13G2 buffer replaces it when the buffer is built.
+- The write and boundary benches drive the line from an ideal source at the tile's IN pin. The benches of the differential read drive it through `ms_buffer` (`doc/reference_cell.md`), and the buffer bench writes the tile through it (`doc/buffer.md`).
 - Clock edges, the follower current and VLO are the `[timing]` and `[bias]` values of `design/chosen.toml`. INH falls one gap before PHIS rises and rises one gap after PHIS has fallen.
 - The column boundary bench (`benches/boundary.sp`) takes its clocks from the tile's write sequence (`kotka_sizer/clocks.py`), with 5.5 ns slots and a 0.5 ns gap between row gates.
 - Both benches give TMAX (0.5 ns) and use KLU, chosen by the comparison in `doc/benchmarks.md`.
 - VBP comes from a diode-connected copy of Q7 fed with the follower current, and each bus has an NMOS mirror sink of the bus current.
 
-PHIFN rises phifn_lag_ns (80 ps) after PHIF starts to fall, so that Q1D forms its channel after Q1 has turned off and takes its charge from M and S, not from the write line through Q1. With complementary edges the share that came through Q1 fell with the level and the corner, and the rail's level at the write reached the cells and the reference cell unequally (`doc/pedestal_and_supply.md`).
+PHIFN rises phifn_lag_ns (0.2 ns) after PHIF starts its 0.5 ns fall, so that Q1D forms its channel after Q1 has turned off and takes its charge from M and S, not from the write line through Q1. With complementary edges the share that came through Q1 fell with the level and the corner, and the rail's level at the write reached the cells and the reference cell unequally (`doc/pedestal_and_supply.md`).
 
 The first follower affects the write. A rising write turns Q5 off, its source slews at the follower current, and Q5's gate capacitance couples that slew into S. This is why Q5 and Q6 are short and the follower current is 2.5 uA, so that A finishes its slew within the gate. The sizing of the readout is in `doc/reference_cell.md`. The finding and its figures are in the design review table (`doc/design_review.rst`).
 

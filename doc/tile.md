@@ -18,7 +18,7 @@ The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's 
 | VBN | tile | sink mirror: a current fed into this pin sets the two bus sinks |
 | OUT, OUTB | tile | the bus pair, with its sinks at the tile's lower edge |
 | VDD, VSS | tile | 1.2 V rail and ground, VSS also on the guard ring |
-| PHIF_Rr, PHIFN_Rr | row r = 1 to 4 | row clock and its inverse for Q1D; PHIFN rises phifn_lag_ns (80 ps) after PHIF starts to fall |
+| PHIF_Rr, PHIFN_Rr | row r = 1 to 4 | row clock and its inverse for Q1D; PHIFN rises phifn_lag_ns (0.2 ns) after PHIF starts to fall |
 | RST_Rr | row | reset |
 | ROWSELN_Rr | row | read select of the row, active low |
 | PHIS1_Cc, PHIS1N_Cc | column c = 1 to 4 | column clock of rows 1 and 2 and its inverse for Q2D |
@@ -26,6 +26,10 @@ The figure is drawn from the built GDS by `scripts/floorplan.py` with KLayout's 
 | INH1_Cc, INH2_Cc | column | inhibit of rows 1 and 2, and of rows 3 and 4 |
 | COLSELN_Cc | column | read select of the column, active low |
 | PHIF_REF, PHIFN_REF, PHIS_REF, PHISN_REF, INH_REF, RST_REF | reference cell | its own clocks, inhibit and reset, PHIFN_REF lagging as PHIFN_Rr does |
+
+The tile is specified and checked at VDD = 1.2 V only, the value at which the specification regulates both rails; it leaves the tolerance to the crossing study, which is not run. Below 1.2 V the write fails its row at the slow corners: with VDD and every control at 1.08 V, the write bench on the schematic (`kotka-sizer measure --bench write`, its decks rerun with `vdd` at 1.08) left the written cell 19.2 mV short at ss_cold and 3.7 mV short at ss_hot, against the 0.4 mV of the row, and 0.09 mV at tt.
+
+The row clocks (PHIF_Rr, PHIFN_Rr), the column clocks (PHIS1_Cc, PHIS2_Cc and their inverses), INH1_Cc, INH2_Cc and the reference cell's clocks need the edges of `[timing]` in `design/chosen.toml`: PHIF rising in phif_rise_ns and falling in phif_fall_ns, PHIFN rising phifn_lag_ns after PHIF starts to fall, and PHIS, PHISN and INH in phis_edge_ns. The benches drive them as sources with those edges. The tile holds no drivers, and faster edges, such as a control driven directly by an sg13g2 standard-cell buffer gives, raise the INL above its row.
 
 Row pins are labelled at the left end of their row lines, PHIS1, INH1 and COLSELN at the top of row 1, PHIS2 and INH2 at the bottom of row 4, and the reference cell's pins on its own lines. The row lines run on Metal2 along the rows, and the column clocks, INH, the read selects and the buses run on Metal3 across them. VREF runs on Metal4.
 
@@ -82,7 +86,7 @@ The deck of the third run, rerun with ngspice and three more measures, read 24.6
 
 ## Rows measured on the extracted tile
 
-The write and boundary benches hold the extracted tile (`"rc"`) with the clocks of the plan's table: 5.5 ns slots with a 0.5 ns gap, each PHIS falling midway through its idle window, and each half's INH rising one gap after its PHIS is low. The write bench writes the far cell of row 2's lines (column 4) from 0.2 V to 0.6 V, with row 3 pulsing after it. Its row-3 cell stays joined to its M after its own gate until PHIS2 falls, while PHIS1 falls and INH1 rises for the upper half, and its change over that time is held to the write row's bound (`write_error_lower_half`). The boundary bench writes a row-1 cell of column 1 with 0.2 V and reads it across its row's pulse for column 2 with 0.6 V on the line.
+The write and boundary benches hold the extracted tile (`"rc"`) with the clocks of the plan's table: 5.5 ns slots with a 0.5 ns gap, each PHIS falling midway through its idle window, and each half's INH rising one gap after its PHIS is low. The write bench writes the far cell of row 2's lines (column 4) from 0.2 V to 0.6 V, with row 3 pulsing after it. Its row-3 cell stays joined to its M after its own gate until PHIS2 falls, while PHIS1 falls and INH1 rises for the upper half, and with row 4 idle its change over that time is held to the write row's bound (`write_error_lower_half`). The bench leaves row 4 idle, but in every write sequence row 4 takes its sample before PHIS2 falls, and a full-span different sample there moves the row-3 cell by more than the bound, so the row holds for row 4 idle only. The boundary bench writes a row-1 cell of column 1 with 0.2 V and reads it across its row's pulse for column 2 with 0.6 V on the line.
 
 | Row | Bound | Worst | Corner | Margin |
 |---|---|---|---|---|
