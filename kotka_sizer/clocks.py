@@ -12,6 +12,12 @@ LINE_EDGE_NS = 0.1
 # Edge time of WMODE, in ns.
 MODE_EDGE_NS = 0.2
 
+# The trim window at the end of each trim gate (TrimGates): its length, how
+# long before PHIF starts to fall it closes, and its edges, in ns.
+TRIM_WINDOW_NS = 2.0
+TRIM_CLOSE_NS = 0.05
+TRIM_EDGE_NS = 0.05
+
 
 @dataclass(frozen=True)
 class Pulse:
@@ -135,21 +141,73 @@ class WriteSequence:
         PHIF fall and the start of the next row's PHIF rise, while no PHIF is
         high.
         """
-        points = []
-        level = baseline
-        for index in range(self.reference_index + 1):
-            column, row = divmod(index, ROWS)
-            new = samples.get((column, row), baseline) if index < self.reference_index else baseline
-            if new != level:
-                # The free time before the slot runs from the end of the
-                # previous PHIF's fall, gap - (rise + fall) / 2 before the
-                # slot's start, to the start; the edge sits in its middle.
-                rise_time, fall_time = self.timing["phif_rise_ns"], self.timing["phif_fall_ns"]
-                middle = (self.gap - (rise_time + fall_time) / 2) / 2
-                begin = self.start + index * self.slot - middle - LINE_EDGE_NS / 2
-                points += [(begin, level), (begin + LINE_EDGE_NS, new)]
-                level = new
-        return points
+        levels = [samples.get(divmod(index, ROWS), baseline) for index in range(self.reference_index)]
+        return line_steps(self.timing, self.start, levels + [baseline], baseline)
+
+
+def line_steps(timing, start, levels, baseline):
+    """Write-line breakpoints for one level a slot from start, the line at the baseline before."""
+    gap = timing["row_gap_ns"]
+    slot = timing["row_gate_ns"] + gap
+    # The free time before a slot runs from the end of the previous PHIF's
+    # fall, gap - (rise + fall) / 2 before the slot's start, to the start;
+    # the edge sits in its middle.
+    middle = (gap - (timing["phif_rise_ns"] + timing["phif_fall_ns"]) / 2) / 2
+    points = []
+    level = baseline
+    for index, new in enumerate(levels):
+        if new != level:
+            begin = start + index * slot - middle - LINE_EDGE_NS / 2
+            points += [(begin, level), (begin + LINE_EDGE_NS, new)]
+            level = new
+    return points
+
+
+class TrimGates:
+    """Row-1 gates, one at each level of a bench, in which the write line's buffer input is trimmed.
+
+    The gates come every other slot from start, so that row 1's PHIFN is
+    back up before its next PHIF rises, each with the line at its level.
+    PHIS stays low through them, so no cell stores anything, and INH of
+    row 1's half falls around each, as in a write, so that the line carries
+    the load it carries when a cell of row 1 is written. In the
+    last TRIM_WINDOW_NS of each gate, closing TRIM_CLOSE_NS before PHIF
+    starts to fall, the bench's trim integrator of that level takes the
+    difference of the level and the line; it holds its value after that.
+    """
+
+    def __init__(self, timing, start, levels):
+        if not levels:
+            raise ValueError("trim gates need at least one level")
+        self.timing = timing
+        self.start = start
+        self.levels = sorted(set(levels))
+        self.slot = timing["row_gate_ns"] + timing["row_gap_ns"]
+        self._sequence = WriteSequence(timing, start, 1)
+
+    def pulses(self):
+        """The gates, as pulses of row 1's PHIF."""
+        return [self._sequence._gate(self.start + 2 * index * self.slot) for index in range(len(self.levels))]
+
+    def windows(self):
+        """The trim window of each level, as a pulse from 0 to 1 with edges of TRIM_EDGE_NS."""
+        return [Pulse(gate.fall - TRIM_CLOSE_NS - TRIM_WINDOW_NS - TRIM_EDGE_NS, TRIM_EDGE_NS,
+                      gate.fall - TRIM_CLOSE_NS - TRIM_EDGE_NS, TRIM_EDGE_NS) for gate in self.pulses()]
+
+    def inh(self):
+        """Low pulses of INH of row 1's half: falling an INH gap before each gate, rising an INH gap after it."""
+        edge, gap = self.timing["phis_edge_ns"], self.timing["inh_gap_ns"]
+        return [Pulse(gate.rise - gap - edge, edge, gate.fall_end + gap, edge) for gate in self.pulses()]
+
+    def line(self, baseline):
+        """Write-line breakpoints: each gate's level, then the baseline."""
+        levels = [level for level in self.levels for _ in range(2)]
+        return line_steps(self.timing, self.start, levels + [baseline], baseline)
+
+    @property
+    def end(self):
+        """The start of the slot after the last gate's free slot, with the line back at the baseline."""
+        return self.start + 2 * len(self.levels) * self.slot
 
 
 def edges(pulses):

@@ -189,7 +189,7 @@ def environment(template_dir=TEMPLATES):
     env.globals.update(fail=fail, num=num, um=um, ua=ua, ns=ns, edges=clocks.edges, inverse=clocks.inverse,
                        write_sequences=clocks.write_sequences, write_sequence=clocks.WriteSequence,
                        ripple_points=clocks.ripple_points, read_mode=clocks.read_mode,
-                       pulse=clocks.Pulse, rippled=clocks.rippled,
+                       pulse=clocks.Pulse, rippled=clocks.rippled, trim_gates=clocks.TrimGates,
                        tile_port_groups=tile_port_groups, tile_controls=tile_controls,
                        rows=clocks.ROWS, columns=clocks.COLUMNS, half_rows=clocks.HALF_ROWS)
     return env

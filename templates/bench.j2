@@ -93,12 +93,19 @@ V{{ pin | lower }} {{ pin }} 0
 
 {#- The write line as the tile is used: ms_buffer drives IN. Its input comes
     from a 50 Ohm source at the line's level plus the Vbe of a replica
-    npn13G2 at the buffer's current on a rail of its own, so the settled line
-    sits near its level at every corner. level is the PWL of the level. The
-    buffer's VBN takes the reference current of its diode from a source of
-    its own, and VBUF is the 1.5 V rail. Benches place it after the device
-    under test, so the draws of mismatch of the cells stay as they were. #}
-{%- macro write_line_buffer(bias, device, buffer, level) -%}
+    npn13G2 at the buffer's current on a rail of its own, plus a trim. The
+    follower carries the line's load and the replica does not, so without
+    the trim the settled line sits up to 11 mV above its level (0.2 V at
+    sf_hot). trim is the bench's TrimGates: in the window at the end of its
+    gate at each level, an integrator of that level takes the level less the
+    line at the cells' IN, and then holds it, and the trim added to the
+    input is each level's integrator weighted by how near the line's level
+    lies to that level, linearly between neighbours. level is the PWL of the
+    level. The buffer's VBN takes the reference current of its diode from a
+    source of its own, and VBUF is the 1.5 V rail. Benches place it after
+    the device under test, so the draws of mismatch of the cells stay as
+    they were. #}
+{%- macro write_line_buffer(bias, device, buffer, level, trim) -%}
 * WRITE LINE
 * {{ buffer.cell }} drives IN, as in the tile.
 Vbuf VBUF 0 {vbuf}
@@ -110,9 +117,34 @@ Vreplica VREPLICA 0 {vbuf}
 * a singular node at the start of the operating point.
 Rreplica VREPLICA BREPLICA {{ num(0.65 / (bias.buffer_ua * 1e-6)) }}
 XQreplica BREPLICA BREPLICA VSS VSS {{ device.QB.model }} Nx={{ num(device.QB.nx) }}
-Esource VSOURCE LEVEL BREPLICA VSS 1
+{%- set weights = [] %}
+{%- for value in trim.levels %}
+{%- set hat = [] %}
+{%- if loop.first %}{% do hat.extend([(-1.0, 1), (value, 1)]) %}
+{%- else %}{% do hat.extend([(-1.0, 0), (trim.levels[loop.index0 - 1], 0), (value, 1)]) %}{% endif %}
+{%- if loop.last %}{% do hat.append((2.0, 1)) %}
+{%- else %}{% do hat.extend([(trim.levels[loop.index0 + 1], 0), (2.0, 0)]) %}{% endif %}
+{%- set pairs = [] %}{% for x, y in hat %}{% do pairs.append("%s, %d" % (num(x), y)) %}{% endfor %}
+{%- do weights.append("v(TRIM%d) * pwl(v(LEVEL), %s)" % (loop.index0, pairs | join(", "))) %}
+{%- endfor %}
+Bsource VSOURCE 0 V = v(LEVEL) + v(BREPLICA)
+{%- for weight in weights %}
++ + {{ weight }}
+{%- endfor %}
 Rsource VSOURCE VIN 50
 Vbufbias VBUFBIAS 0 {vbuf}
 Ibufbias VBUFBIAS VBNBUF {{ ua(bias.buffer_ua * device.QBD.w / device.QBS.w) }}
 Xbuf VIN IN VBUF VBNBUF VSS {{ buffer.cell }}
+
+* TRIM OF THE BUFFER'S INPUT
+* One integrator a level, 1 pF charged by 5 mS times the level less the line
+* inside its window, so it settles with 0.2 ns over the 2 ns window. The
+* resistor gives its node a path at the operating point.
+{%- set windows = trim.windows() %}
+{%- for value in trim.levels %}
+Vtrimwindow{{ loop.index0 }} TRIMWINDOW{{ loop.index0 }} 0 {{ pwl(0, 1, edges([windows[loop.index0]])) }}
+Btrim{{ loop.index0 }} 0 TRIM{{ loop.index0 }} I = 5m * v(TRIMWINDOW{{ loop.index0 }}) * (v(LEVEL) - v(IN))
+Ctrim{{ loop.index0 }} TRIM{{ loop.index0 }} 0 1p
+Rtrim{{ loop.index0 }} TRIM{{ loop.index0 }} 0 1T
+{%- endfor %}
 {%- endmacro %}

@@ -66,6 +66,18 @@ let inl_mv = 1000 * inl_deviation / inl_gain
 let ghost_mv = 1000 * inl_history / inl_gain
 {%- endmacro %}
 
+{#- The largest distance of the line at the cells from its level over the
+    writes of a bench, each (level, measured line). Sets line_offset_mv. #}
+{%- macro line_offset(writes) -%}
+{%- set offsets = [] %}
+{%- for level, line in writes %}
+let line_offset_at_{{ loop.index0 }} = abs({{ line }} - {{ num(level) }})
+{%- do offsets.append("line_offset_at_%d" % loop.index0) %}
+{%- endfor %}
+{{ largest("line_offset", offsets) }}
+let line_offset_mv = 1000 * line_offset
+{%- endmacro %}
+
 {#- The largest of several changes, each (label, start, end, divisor) with
     the divisor referring an output to the input. Sets PREFIX_LABEL_mv, each
     change with its sign, and PREFIX_mv, the largest magnitude. #}

@@ -205,3 +205,61 @@ def test_write_that_leaves_no_room_for_the_lead_fails(timing, gap, fails):
             clocks.read_mode(timing, [[first], [second]], 5000.0)
     else:
         assert len(clocks.read_mode(timing, [[first], [second]], 5000.0)) == 2
+
+
+# TRIM GATES OF THE WRITE LINE'S BUFFER
+
+@pytest.fixture(scope="module")
+def trim(timing):
+    return clocks.TrimGates(timing, 10.0, [0.6, 0.2, 0.4, 0.2])
+
+
+def test_trim_gates_take_each_level_once_in_order(trim, timing):
+    pulses = trim.pulses()
+
+    assert trim.levels == [0.2, 0.4, 0.6]
+    assert len(pulses) == 3
+    for pulse in pulses:
+        assert pulse.fall_mid - pulse.rise_mid == pytest.approx(timing["row_gate_ns"])
+    for before, after in zip(pulses, pulses[1:]):
+        # every other slot, so that PHIFN is back up before PHIF rises again
+        assert after.rise - before.rise == pytest.approx(2 * trim.slot)
+        assert before.inverse().fall_end < after.rise
+    assert trim.end == pytest.approx(pulses[-1].rise + 2 * trim.slot)
+
+
+def test_trim_windows_close_inside_their_gates(trim):
+    for gate, window in zip(trim.pulses(), trim.windows()):
+        assert gate.rise + gate.rise_time < window.rise
+        assert window.fall_end == pytest.approx(gate.fall - clocks.TRIM_CLOSE_NS)
+        assert window.fall_end - (window.rise + window.rise_time) == pytest.approx(clocks.TRIM_WINDOW_NS)
+
+
+def test_trim_line_holds_each_level_through_its_gate(trim):
+    points = trim.line(0.2)
+    pulses = trim.pulses()
+
+    def level_at(time):
+        level = 0.2
+        for at, value in points:
+            if at <= time:
+                level = value
+        return level
+
+    for gate, level in zip(pulses, trim.levels):
+        assert level_at(gate.rise) == level == level_at(gate.fall_end)
+    for time, _ in points:
+        assert not any(pulse.rise <= time <= pulse.fall_end for pulse in pulses), f"line moves at {time} ns"
+    assert points[-1] == (pytest.approx(points[-1][0]), 0.2)
+    assert points[-1][0] < trim.end
+
+
+def test_trim_inhibit_keeps_its_gap_to_each_gate(trim, timing):
+    for gate, inh in zip(trim.pulses(), trim.inh()):
+        assert gate.rise - (inh.rise + inh.rise_time) == pytest.approx(timing["inh_gap_ns"])
+        assert inh.fall - gate.fall_end == pytest.approx(timing["inh_gap_ns"])
+
+
+def test_trim_gates_without_a_level_are_refused(timing):
+    with pytest.raises(ValueError, match="at least one level"):
+        clocks.TrimGates(timing, 10.0, [])

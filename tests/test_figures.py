@@ -4,6 +4,7 @@ import subprocess
 
 import pytest
 
+from kotka_sizer import design as design_module
 from kotka_sizer import measure, netlist, ngspice
 
 LEVELS = [0.2 + index * 0.05 for index in range(9)]
@@ -258,6 +259,107 @@ def test_largest_change_with_a_missing_end_fails(tmp_path):
 
     assert errors
     assert "droop_mv" not in figures
+
+
+# LINE OFFSET
+
+OFFSET_DECK = """largest distance of the line from its level
+{%- from "figures.j2" import line_offset %}
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+{%- for name, value in lines.items() %}
+let {{ name }} = {{ value }}
+{%- endfor %}
+{{ line_offset(writes) }}
+print line_offset_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("first, second", [(0.2003, 0.5999), (0.1999, 0.6003), (0.2, 0.6)])
+def test_line_offset_takes_the_largest_distance_in_either_order(tmp_path, first, second):
+    lines = {"line_0": first, "line_1": second}
+    figures, errors = run_deck(tmp_path, render(OFFSET_DECK, lines=lines,
+                                                writes=[(0.2, "line_0"), (0.6, "line_1")]))
+
+    assert not errors
+    assert figures["line_offset_mv"] == pytest.approx(1000 * max(abs(first - 0.2), abs(second - 0.6)), abs=1e-6)
+
+
+def test_line_offset_with_a_missing_line_fails(tmp_path):
+    figures, errors = run_deck(tmp_path, render(OFFSET_DECK, lines={"line_0": 0.2},
+                                                writes=[(0.2, "line_0"), (0.6, "line_1")]))
+
+    assert errors
+    assert "line_offset_mv" not in figures
+
+
+# TRIM OF THE WRITE LINE'S BUFFER
+
+# write_line_buffer with a stand-in for the buffer: a follower whose output is
+# its input less 0.85 V plus an offset of a + b times its input, through 60 Ohm
+# into 10 kOhm. The trim gates come at 0.2, 0.4 and 0.6 V, and then the line
+# steps to 0.6, 0.3 (between two trimmed levels) and 0.2 V.
+TRIM_DECK = """trim of the buffer's input
+{%- from "bench.j2" import points, write_line_buffer %}
+{%- set trim = trim_gates(timing, 10.0, [0.2, 0.4, 0.6]) %}
+{%- set steps = [(trim.end + 1.0, 0.2), (trim.end + 1.1, 0.6), (trim.end + 11.0, 0.6), (trim.end + 11.1, 0.3),
+                 (trim.end + 21.0, 0.3), (trim.end + 21.1, 0.2)] %}
+.lib {{ hbt }} hbt_typ
+.subckt stand_in VIN OUT VBUF VBN VSS
+Bf F 0 V = v(VIN) - 0.85 + {{ a }} + {{ b }} * v(VIN)
+Rf F OUT 60
+.ends stand_in
+Vss VSS 0 0
+.param vbuf=1.5
+Rload IN 0 10k
+{{ write_line_buffer(bias, device, buffer, points(0.2, trim.line(0.2) + steps), trim) }}
+.control
+tran 0.01n {{ ns(trim.end + 30.0) }}
+meas tran replica find v(breplica) at={{ ns(trim.end) }}
+{%- for index in range(3) %}
+meas tran trim_{{ index }} find v(trim{{ index }}) at={{ ns(trim.end) }}
+{%- endfor %}
+meas tran line_high find v(in) at={{ ns(trim.end + 10.0) }}
+meas tran line_middle find v(in) at={{ ns(trim.end + 20.0) }}
+meas tran line_low find v(in) at={{ ns(trim.end + 30.0) }}
+print replica trim_0 trim_1 trim_2 line_high line_middle line_low
+.endc
+.end
+"""
+
+
+def trim_deck(a, b):
+    design = design_module.load()
+    hbt = ngspice.KIT / "models" / "cornerHBT.lib"
+    return render(TRIM_DECK, timing=design["timing"], bias=design["bias"], device=design["device"],
+                  buffer={"cell": "stand_in"}, hbt=hbt, a=a, b=b)
+
+
+@pytest.mark.parametrize("a, b", [(0.011, -0.02), (-0.004, 0.03)])
+def test_trim_puts_the_line_on_its_level_against_hand_calculation(tmp_path, a, b):
+    figures, errors = run_deck(tmp_path, trim_deck(a, b))
+    assert not errors
+    replica, k = figures["replica"], 10e3 / (10e3 + 60)
+
+    # The trimmed input L + replica + T gives a line of L: (L + replica + T) (1 + b) - 0.85 + a = L / k.
+    # The integrator settles for ten of its time constants, so a trim of 65 mV
+    # ends within 4 uV.
+    def hand_trim(level):
+        return (level / k + 0.85 - a) / (1 + b) - level - replica
+
+    for index, level in enumerate([0.2, 0.4, 0.6]):
+        assert figures[f"trim_{index}"] == pytest.approx(hand_trim(level), abs=1e-5)
+    assert figures["line_high"] == pytest.approx(0.6, abs=1e-5)
+    assert figures["line_low"] == pytest.approx(0.2, abs=1e-5)
+    # Between two trimmed levels the trim is their mean.
+    middle = 0.5 * (hand_trim(0.2) + hand_trim(0.4))
+    assert figures["line_middle"] == pytest.approx(k * ((0.3 + replica + middle) * (1 + b) - 0.85 + a), abs=1e-5)
+    # Untrimmed, the line would sit off its level by millivolts.
+    assert abs(k * ((0.2 + replica) * (1 + b) - 0.85 + a) - 0.2) > 1e-3
 
 
 # RIPPLE AND SUPPLY REJECTION

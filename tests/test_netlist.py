@@ -205,9 +205,10 @@ def test_psrr_write_controls_follow_the_rail_through_the_writes():
     text = netlist.render(design_module.load(), "psrr_write.sp.j2")
     found = sources(text)
     first_read = min(time for time, level in pwl_points(found["Vrowsel1"][1]) if level == "0" and time > 0)
-    # The write line's buffer, its input and its replica are on the 1.5 V rail.
+    # The write line's buffer, its input and its replica are on the 1.5 V rail,
+    # and the trim windows drive only the bench's trim integrators.
     controls = {name for name in found if name not in ("Vdd", "Vss", "Vlo", "Vcas", "Vbuf", "Vlevel", "Vreplica",
-                                                       "Vbufbias")}
+                                                       "Vbufbias") and not name.startswith("Vtrimwindow")}
 
     assert controls == {"Vwmode", "Vrst", "Vphif1", "Vphifn1", "Vphif2", "Vphifn2", "Vphif3", "Vphifn3", "Vphif4",
                         "Vphifn4", "Vphis1",
@@ -229,6 +230,10 @@ def test_psrr_write_reference_takes_its_tile_slot_and_the_phase_steps_by_a_third
         rises[name] = [later for (earlier, low), (later, high) in zip(points, points[1:])
                        if low == "0" and high != "0"]
 
+    # Row 1's first three gates are the trim gates, one at each level, before the first write.
+    trim = rises["Vphif1"][:3]
+    rises["Vphif1"] = rises["Vphif1"][3:]
+    assert max(trim) < min(rises["Vphif1"]) - 100.0
     assert len(rises["Vphif1"]) == len(rises["Vphifr"]) == 3
     for cell, reference in zip(rises["Vphif1"], rises["Vphifr"]):
         assert reference - cell == pytest.approx(16 * slot)

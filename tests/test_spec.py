@@ -53,7 +53,7 @@ def test_rows():
 def test_config_adds_own_rows_benches_and_options():
     config = spec.load_config()
 
-    own = {row.name: row for row in config.spec.rows[-5:]}
+    own = {row.name: row for row in config.spec.rows[-6:]}
     assert own["column_boundary"].max == 0.4
     write = next(row for row in config.spec.rows if row.name == "write_error")
     assert (own["write_error_lower_half"].max, own["write_error_lower_half"].unit) == (write.max, write.unit)
@@ -63,6 +63,7 @@ def test_config_adds_own_rows_benches_and_options():
     assert len(config.spec.corners_of(own["psrr_mismatch_corners"])) == 7
     assert own["inl_ghost"].max == next(row.max for row in config.spec.rows if row.name == "inl") == 2
     assert own["inl_ghost"].figure == "inl.ghost_mv"
+    assert (own["inl_line_on_target"].max, own["inl_line_on_target"].figure) == (0.5, "inl.line_offset_mv")
     psrr_row = next(row for row in config.spec.rows if row.name == "psrr")
     assert (own["psrr_write"].min, own["psrr_write"].unit, own["psrr_write"].figure) == (
         psrr_row.min, psrr_row.unit, "psrr_write.psrr_db")

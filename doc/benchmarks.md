@@ -126,7 +126,7 @@ A fixed 5 ps step did not run through. With TMAX 5 ps or 4.9 ps, with KLU or the
 The droop, INL and psrr_write benches drive their write line through `ms_buffer` and carry the write paths of the tile's other data cells on it (`doc/reference_cell.md`). Three changes to their decks came with it, each tried on the schematic decks of `kotka-sizer measure` (2026-12-23), where the pedestal and psrr benches then drove their line through the buffer as well:
 
 - **Operating point.** Gmin stepping met "singular matrix" inside the follower's npn13G2 (its inner collector node at the hot corners, and the replica's inner base at ss_cold, ff_cold and fs_cold), which the batch runner takes as a failed run, although the point it reached was right. Source stepping and the sparse solver each failed at another corner. A transient from the sources' start values (`optran 0 0 0 10n 1u 0`) ran at every corner of all five benches and of the buffer bench. On the psrr deck at tt it gave 55.23671 dB, as the gmin-stepped point did, where a 10 us transient in 100 ns steps gave 55.23688 dB and took 1.5 s more.
-- **The replica's current.** An ideal current source into the diode-connected replica left its base a singular node at the start of the transient at the cold corners. A resistor from the 1.5 V rail (0.65 V over the buffer's current) sets the replica within a tenth of the buffer's current and its Vbe within 3 mV. The INL is referred to the line at the cell, so that offset does not enter it.
+- **The replica's current.** An ideal current source into the diode-connected replica left its base a singular node at the start of the transient at the cold corners. A resistor from the 1.5 V rail (0.65 V over the buffer's current) sets the replica within a tenth of the buffer's current and its Vbe within 3 mV. The trim of the buffer's input then puts the line on each level (`doc/reference_cell.md`).
 - **vntol.** At reltol 1e-5 the operating point of psrr_write did not converge at ss_cold and ss_hot with vntol 1e-6. psrr_write, droop and INL take vntol 1e-4. On the psrr_write deck at tt with the buffer (PHIF falling in 0.2 ns), vntol 1e-5 moved the stored parts by under 0.4 uV against 1e-6, and vntol 1e-4 (with the replica's resistor) gave 27.673 dB with the default solver and 27.665 dB with KLU, each run 49.6 s on a core of its own. KLU's stored parts, 0.3567, 0.3027 and 0.3935 mV, lie within 1.3 uV of those at vntol 1e-6 (0.3561, 0.3029 and 0.3922 mV, 27.696 dB).
 
 `scripts/compare_step.py pedestal --fixed` at tt on the extracted cells, on the pedestal bench with the buffer on its line (2026-12-23, with other runs on the machine), gave a nominal pedestal of 8.465 mV for the deck (9.2 s), 8.360 mV at TMAX 1 ns with the default solver, 8.420 mV with the default solver at the deck's TMAX and 8.391 mV at a fixed 5 ps step (1083 s). The droop, INL and psrr_write decks were compared with the buffer on the line as in the next section.

@@ -23,7 +23,7 @@ The layout (`layout/reference_cell.py`) places the k units in two rows of four. 
 
 ## Benches
 
-The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in rows 1 and 2 of column 1 (`templates/dut.j2`). The tile's other data cells are drawn as one reference half on VREF (Q6, Q8, Q10, Q12 and Q14, not selected) at m = 14, so VREF carries sixteen Q6 gates as in the tile. The kit draws the threshold and mobility of a device at m with the deviation of its whole area, as for the sum of separate devices, but its w and l once for all of them. Each bus has its NMOS mirror sink and 10 pF. The write line IN is driven by `ms_buffer` (`doc/buffer.md`), as in the tile: 100 uA into its VBN, its input from a 50 Ohm source at the line's level plus the Vbe of a replica npn13G2, so the settled line sits near its level at every corner (`write_line_buffer` in `templates/bench.j2`). The line also carries the write paths of the tile's other data cells (Q1, Q1D and Q3 of each, at m = 3 in a row that holds a cell of the bench and m = 4 in the others), each row on its own row clock, so a row's PHIF pulls on the line with four Q1 as in the tile. The line's wiring between the cells is not drawn. The clocks follow the tile's write sequence (`kotka_sizer/clocks.py`): sixteen 5.5 ns slots with a 5 ns gate, column by column, each half-column clock falling one slot after its last row's slot, INH one gap outside its PHIS, and the reference slot last. The cells' own rows pulse again in columns 2 to 4, with the line at the baseline. When the tile is drawn, `dut.j2` is the one include that changes.
+The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in rows 1 and 2 of column 1 (`templates/dut.j2`). The tile's other data cells are drawn as one reference half on VREF (Q6, Q8, Q10, Q12 and Q14, not selected) at m = 14, so VREF carries sixteen Q6 gates as in the tile. The kit draws the threshold and mobility of a device at m with the deviation of its whole area, as for the sum of separate devices, but its w and l once for all of them. Each bus has its NMOS mirror sink and 10 pF. The write line IN is driven by `ms_buffer` (`doc/buffer.md`), as in the tile: 112.5 uA into its VBN, its input from a 50 Ohm source at the line's level plus the Vbe of a replica npn13G2 plus a trim (`write_line_buffer` in `templates/bench.j2`). The follower carries the line's load and the replica does not, so without the trim the settled line sits up to 11 mV above 0.2 V (sf_hot). Before the writes, one row-1 gate at each level of the bench (`TrimGates` in `kotka_sizer/clocks.py`), with PHIS low so that no cell stores anything and INH of row 1's half low as in a write, lets an integrator of that level take the level less the line at the cells' IN over the last 2 ns of the gate. It holds that value afterwards, and the trim added to the input is the integrators' values weighted linearly by how near the level lies to each. The INL bench prints the largest distance of the line from its level at the end of the gates whose levels it reads (`line_offset_mv`), which the own row `inl_line_on_target` bounds at 0.5 mV. The line also carries the write paths of the tile's other data cells (Q1, Q1D and Q3 of each, at m = 3 in a row that holds a cell of the bench and m = 4 in the others), each row on its own row clock, so a row's PHIF pulls on the line with four Q1 as in the tile. The line's wiring between the cells is not drawn. The clocks follow the tile's write sequence (`kotka_sizer/clocks.py`): sixteen 5.5 ns slots with a 5 ns gate, column by column, each half-column clock falling one slot after its last row's slot, INH one gap outside its PHIS, and the reference slot last. The cells' own rows pulse again in columns 2 to 4, with the line at the baseline. When the tile is drawn, `dut.j2` is the one include that changes.
 
 | Bench | Sequence | Figures |
 |---|---|---|
@@ -33,7 +33,7 @@ The three benches hold the extracted `ms_ref` and two extracted `ms_cell` in row
 
 The middle level is written after 0.2 V, because a rising write leaves the larger ghost. The droop bench's hold is 11 us from the reference write, so each of its three changes spans at least 10 us.
 
-The figures are computed in the decks by the macros of `templates/figures.j2`. `tests/test_figures.py` runs each macro in a small ngspice deck against a hand calculation: a slewing transconductor whose settling time is (dV - I/gm) C / I plus C/gm ln((I/gm)/(dV/512)), with the faster slew in either direction; a straight line with bumps of known size at two levels, in both orders; a bump on the last level that tilts the end-point line; and four cells whose largest change lies in each place in turn. A measure past the end of the run fails the deck and prints no figure.
+The figures are computed in the decks by the macros of `templates/figures.j2`. `tests/test_figures.py` runs each macro in a small ngspice deck against a hand calculation: a slewing transconductor whose settling time is (dV - I/gm) C / I plus C/gm ln((I/gm)/(dV/512)), with the faster slew in either direction; a straight line with bumps of known size at two levels, in both orders; a bump on the last level that tilts the end-point line; four cells whose largest change lies in each place in turn; the line's largest distance from its level, with the larger in either place; and the trim, with a stand-in follower of known offset, against the trim and the line computed by hand, at the trimmed levels and between two of them. A measure past the end of the run fails the deck and prints no figure.
 
 ## Specification
 
@@ -48,16 +48,16 @@ Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone 
 | write_error | at most 0.4 mV | 0.197 mV | ss_cold | 0.203 mV |
 | column_boundary (the project's own row) | at most 0.4 mV | 0.0022 mV | ff_hot | 0.398 mV |
 
-With the write line from `ms_buffer` (the benches as described above, PHIF falling in 0.5 ns and PHIFN rising 0.2 ns after it starts to fall, four emitters at 450 uA), `signoff run signoff/microstore.toml` on the work tree of the buffer's layout (2026-12-23, cores 4 to 7, with `.ci/run` on cores 0 to 3) gave, with the cells and the buffer extracted and the decks at reltol 1e-4:
+With the write line from `ms_buffer` and trimmed onto its levels (the benches as described above, PHIF falling in 0.5 ns and PHIFN rising 0.2 ns after it starts to fall, four emitters at 450 uA), the droop and INL decks of this commit, run with ngspice on the extracted cells and buffer of a `signoff run signoff/microstore.toml --only spec` of commit dac77b2 (2026-12-23, cores 0 to 3), gave:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|---|
-| droop (mV) | 5 | 1.43 | 1.01 | 1.30 | 1.47 | 3.35 | 1.54 | 1.27 |
-| inl (mV) | 2 | 0.55 | 1.46 | 1.28 | 0.73 | 0.83 | 1.89 | 0.30 |
-| inl_ghost (mV) | 2 | 0.70 | 0.71 | 0.70 | 0.65 | 0.81 | 0.73 | 0.68 |
-| readout_settling (ns) | 500 | 244.0 | 233.0 | 258.6 | 227.4 | 255.3 | 257.3 | 228.3 |
+| droop (mV) | 5 | 1.42 | 1.01 | 1.28 | 1.48 | 4.21 | 1.54 | 1.25 |
+| inl (mV) | 2 | 0.63 | 1.42 | 1.14 | 0.60 | 1.13 | 2.59 | 0.33 |
+| inl_ghost (mV) | 2 | 0.71 | 0.74 | 0.75 | 0.71 | 0.87 | 0.77 | 0.75 |
+| inl_line_on_target (mV) | 0.5 | 0.11 | 0.10 | 0.11 | 0.11 | 0.12 | 0.11 | 0.11 |
 
-Every row is met, the INL with 0.11 mV of margin at sf_hot. The readout bench keeps its ideal write line. With the line from the buffer and PHIF falling in 0.2 ns, the INL on the schematic was 4.18 mV at ss_cold, because the line dipped under the row's Q1 as PHIF fell and the pedestal then followed the level (`doc/pedestal_and_supply.md`).
+The INL row fails at sf_hot and stands in `signoff/pending`. The bend is in the readout. In a DC sweep of the storage node on the schematic at sf_hot (VREF at 0.1795 V), OUT falls to about 0.18 V at the bottom of the stored span, where the bus sink leaves saturation, and the gain from the storage node to OUT - OUTB drops from 0.84 over mid-span to 0.79 at 0.2 V. Over the span that the cells store (0.1865 to 0.595 V) the readout alone then has an end-point INL of 2.23 mV at sf_hot and at most 1.02 mV at the other corners. The readout bench keeps its ideal write line.
 
 The run of commit f344de8 passed DRC, LVS and extraction of both cells. `ms_ref` is 68.2 by 28.9 um (1971 um2), with 251.2 fF of wiring capacitance, and LVS matched its 7 devices (after the parallel units are merged) and 10 ports. The fault `six_microamp_sink`, which sets the bus sinks to 6 uA, failed `readout_settling` at every corner, with 680 to 784 ns (784 ns at sf_hot). The droop is the row with the least margin. At ff_hot its worst part is the change of S - VREF of the 0.6 V cell (-3.63 mV), because Q2 leaks that cell down while VREF, below VLO, drifts up (see below).
 
