@@ -247,6 +247,12 @@ runs of variants of the same deck.
      - serious
      - PHIF falls in 0.5 ns; four-emitter follower at 450 uA.
      - Benches with the buffer; ``psrr_write`` unmet.
+   * - Bus sink out of saturation at the span's bottom
+     - INL 2.59 mV (sf_hot, extracted) once the line was trimmed onto its
+       levels.
+     - serious
+     - Sinks 20/4 um in two fingers.
+     - ``inl_line_on_target``; ``inl`` row, worst 1.50 mV (ss_cold).
 
 A rising write turns Q5 off. Its source A then slews at I/C_A for tens of
 nanoseconds (0.74 V at the end of the gate against 0.97 V settled, ss_hot),

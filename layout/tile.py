@@ -341,28 +341,35 @@ class Tile:
             t = Transistor(c, name, sink, x, top, top_aligned=True)
             self.bias_devices[name] = t
             x = snap(t.right + 1.5)
+        # One finger has its source left and its drain right; two share the
+        # drain between them, so that the sources go down to VSS outside the
+        # bar that joins the gates.
+        if sink["ng"] > 2:
+            raise ValueError(f"the bus sinks are drawn with one or two fingers, not {sink['ng']}")
         y_vbn = snap(top - sink["w"] / sink["ng"] - 1.2)
         y_vss = snap(y_vbn - 0.9)
         for name, t in self.bias_devices.items():
             y_gate = t.gate_contact("bottom")
             t.stub(t.gates[0], y_gate, y_vbn)
-            t.extend(1, y_vss)
-            c.via(t.strips[1], y_vss, "Metal1", "Metal2")
+            for strip in t.parity(0):
+                t.extend(strip, y_vss)
+                c.via(t.strips[strip], y_vss, "Metal1", "Metal2")
         first, last = self.bias_devices["QSINK_OUT"], self.bias_devices["QBN"]
-        c.hwire("Metal2", first.gates[0], last.gates[0], y_vbn)
-        c.hwire("Metal2", first.strips[1], last.strips[1], y_vss, SUPPLY_WIDTH)
+        drain = 1  # the strip of each sink and of the diode that is its drain
+        c.hwire("Metal2", first.gates[0], last.strips[drain], y_vbn)
+        c.hwire("Metal2", first.strips[0], last.strips[-1], y_vss, SUPPLY_WIDTH)
         self.y_bias_vss = y_vss
 
         # drains: OUT and OUTB up to their buses, QBN's to its gate line
         for name, net in (("QSINK_OUT", "OUT"), ("QSINK_OUTB", "OUTB")):
             t = self.bias_devices[name]
-            c.via(t.strips[0], top - 0.5, "Metal1", "Metal3")
-            c.vwire("Metal3", t.strips[0], top - 0.5, self.bus[net])
-            c.via(t.strips[0], self.bus[net], "Metal2", "Metal3")
+            c.via(t.strips[drain], top - 0.5, "Metal1", "Metal3")
+            c.vwire("Metal3", t.strips[drain], top - 0.5, self.bus[net])
+            c.via(t.strips[drain], self.bus[net], "Metal2", "Metal3")
         qbn = self.bias_devices["QBN"]
-        c.via(qbn.strips[0], top - 0.5, "Metal1", "Metal3")
-        c.vwire("Metal3", qbn.strips[0], top - 0.5, y_vbn)
-        c.via(qbn.strips[0], y_vbn, "Metal2", "Metal3")
+        c.via(qbn.strips[drain], top - 0.5, "Metal1", "Metal3")
+        c.vwire("Metal3", qbn.strips[drain], top - 0.5, y_vbn)
+        c.via(qbn.strips[drain], y_vbn, "Metal2", "Metal3")
         self.label("Metal2", "VBN", qbn.gates[0], y_vbn)
 
         # follower mirror diodes and the mode switch in one well, diode sources and well on VDD
@@ -443,7 +450,7 @@ class Tile:
         for row in range(1, ROWS + 1):
             lines += [self.row_origin(row) + self.cell_frame[1] + 0.25, self.row_origin(row) + self.cell_frame[3] - 0.25]
         for y in sorted(set(snap(y) for y in lines)):
-            end = self.bias_devices["QSINK_OUT"].strips[1] if y == snap(self.y_bias_vss) else self.cell_frame[0] + 0.5
+            end = self.bias_devices["QSINK_OUT"].strips[0] if y == snap(self.y_bias_vss) else self.cell_frame[0] + 0.5
             self.c.box("Metal2", x_ring, y - SUPPLY_WIDTH / 2, end, y + SUPPLY_WIDTH / 2)
             self.c.via(x_ring, y, "Metal1", "Metal2")
 

@@ -14,8 +14,11 @@ CASES = ROOT / "tests" / "cases"
 COPIED = ("layout", "design", "kotka_sizer")
 
 
-def build_tile(directory, patch=None):
-    """Copies the layout scripts, applies a patch from tests/cases, and draws the tile."""
+def build_tile(directory, patch=None, refused=None):
+    """Copies the layout scripts, applies a patch from tests/cases, and draws the tile.
+
+    With refused, the drawing must fail with that text in its output instead.
+    """
     for folder in COPIED:
         shutil.copytree(ROOT / folder, directory / folder, ignore=shutil.ignore_patterns("__pycache__"))
     if patch:
@@ -35,6 +38,9 @@ def build_tile(directory, patch=None):
     result = subprocess.run(
         [klayout, "-zz", "-rd", "chosen=design/chosen.toml", "-rd", f"output={output}", "-r", "layout/tile.py"],
         cwd=directory, env=env, capture_output=True, text=True, timeout=300)
+    if refused:
+        assert result.returncode != 0 and refused in result.stdout + result.stderr, result.stdout + result.stderr
+        return None
     assert result.returncode == 0, result.stdout + result.stderr
     return output
 
@@ -69,3 +75,7 @@ def test_planted_layout_fails(tmp_path, patch, expected):
 def test_clock_just_inside_distance_passes(tmp_path):
     report = shield_rule.check(build_tile(tmp_path, "phif_inside_shield_distance.patch"))
     assert report.findings == []
+
+
+def test_sinks_in_three_fingers_are_refused(tmp_path):
+    build_tile(tmp_path, "three_finger_sink.patch", refused="one or two fingers, not 3")

@@ -166,7 +166,7 @@ A cell at the reference cell's level cancels only what the two store alike at th
 | sf_hot | 0.203 mV | 0.165 mV | 0.200 mV | 0.023 mV | 33.0 dB |
 | fs_cold | 0.201 mV | 0.134 mV | 0.148 mV | 0.032 mV | 33.6 dB |
 
-In the same run, with the line from the buffer, the droop was 3.35 mV (ff_hot), the INL 1.87 mV (sf_hot) and the ghost 0.81 mV, and the write error 0.199 mV and readout 258.6 ns on their own benches. The pedestal and psrr benches of that run drove their line through the buffer too, and gave a pedestal sigma of 4.63 mV (ss_cold, 40 samples) and a psrr of 45.5 dB nominal and 43.6 dB at the worst sample (ss_cold). That run took 44 minutes of four cores for the specification's benches, with other runs on the machine, against 14 minutes before, most of it in the 440 mismatch runs of those two benches, which took 10 s each instead of about 4 s. The committed pedestal and psrr benches therefore keep the ideal line, so that `.ci/run` stays within its time. Every row but psrr_write is met. With the buffer laid out and extracted as well, and the decks at reltol 1e-4, `signoff run` on the work tree of the buffer's layout (2026-12-23, cores 4 to 7) gave psrr_write 30.4 dB at ss_cold to 33.7 dB. The row stands unmet in `signoff/pending` under `microstore:spec:psrr*`.
+In the same run, with the line from the buffer, the droop was 3.35 mV (ff_hot), the INL 1.87 mV (sf_hot) and the ghost 0.81 mV, and the write error 0.199 mV and readout 258.6 ns on their own benches. The pedestal and psrr benches of that run drove their line through the buffer too, and gave a pedestal sigma of 4.63 mV (ss_cold, 40 samples) and a psrr of 45.5 dB nominal and 43.6 dB at the worst sample (ss_cold). That run took 44 minutes of four cores for the specification's benches, with other runs on the machine, against 14 minutes before, most of it in the 440 mismatch runs of those two benches, which took 10 s each instead of about 4 s. The committed pedestal and psrr benches therefore keep the ideal line, so that `.ci/run` stays within its time. Every row but psrr_write is met. With the buffer laid out and extracted as well, and the decks at reltol 1e-4, `signoff run` on the work tree of the buffer's layout (2026-12-23, cores 4 to 7) gave psrr_write 30.4 dB at ss_cold to 33.7 dB. With the line trimmed onto its levels and the bus sinks at 20/4 um, `signoff run signoff/microstore.toml --only drawn,spec` on the work tree of the sinks' change (2026-12-23, cores 4 to 7) gave 30.3 dB at ss_cold to 34.0 dB. The row stands unmet in `signoff/pending` under `microstore:spec:psrr*`.
 
 ### Attempts
 

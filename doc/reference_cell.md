@@ -48,16 +48,17 @@ Measured by `signoff run signoff/microstore.toml` in `.ci/run` on a clean clone 
 | write_error | at most 0.4 mV | 0.197 mV | ss_cold | 0.203 mV |
 | column_boundary (the project's own row) | at most 0.4 mV | 0.0022 mV | ff_hot | 0.398 mV |
 
-With the write line from `ms_buffer` and trimmed onto its levels (the benches as described above, PHIF falling in 0.5 ns and PHIFN rising 0.2 ns after it starts to fall, four emitters at 450 uA), the droop and INL decks of this commit, run with ngspice on the extracted cells and buffer of a `signoff run signoff/microstore.toml --only spec` of commit dac77b2 (2026-12-23, cores 0 to 3), gave:
+With the write line from `ms_buffer` and trimmed onto its levels (the benches as described above, PHIF falling in 0.5 ns and PHIFN rising 0.2 ns after it starts to fall, four emitters at 450 uA) and the bus sinks at 20/4 um, `signoff run signoff/microstore.toml --only drawn,spec` on the work tree of the sinks' change (2026-12-23, cores 4 to 7) gave, with the cells and the buffer extracted:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|---|
-| droop (mV) | 5 | 1.42 | 1.01 | 1.28 | 1.48 | 4.21 | 1.54 | 1.25 |
-| inl (mV) | 2 | 0.63 | 1.42 | 1.14 | 0.60 | 1.13 | 2.59 | 0.33 |
-| inl_ghost (mV) | 2 | 0.71 | 0.74 | 0.75 | 0.71 | 0.87 | 0.77 | 0.75 |
-| inl_line_on_target (mV) | 0.5 | 0.11 | 0.10 | 0.11 | 0.11 | 0.12 | 0.11 | 0.11 |
+| droop (mV) | 5 | 1.41 | 1.03 | 1.29 | 1.46 | 4.31 | 1.55 | 1.25 |
+| inl (mV) | 2 | 0.61 | 1.50 | 1.47 | 0.67 | 0.60 | 0.79 | 0.30 |
+| inl_ghost (mV) | 2 | 0.72 | 0.74 | 0.76 | 0.72 | 0.87 | 0.80 | 0.75 |
+| inl_line_on_target (mV) | 0.5 | 0.11 | 0.09 | 0.11 | 0.11 | 0.12 | 0.13 | 0.11 |
+| readout_settling (ns) | 500 | 240.0 | 230.9 | 255.7 | 223.4 | 250.3 | 254.3 | 223.3 |
 
-The INL row fails at sf_hot and stands in `signoff/pending`. The bend is in the readout. In a DC sweep of the storage node on the schematic at sf_hot (VREF at 0.1795 V), OUT falls to about 0.18 V at the bottom of the stored span, where the bus sink leaves saturation, and the gain from the storage node to OUT - OUTB drops from 0.84 over mid-span to 0.79 at 0.2 V. Over the span that the cells store (0.1865 to 0.595 V) the readout alone then has an end-point INL of 2.23 mV at sf_hot and at most 1.02 mV at the other corners. The readout bench keeps its ideal write line.
+Every row is met. The readout bench keeps its ideal write line.
 
 The run of commit f344de8 passed DRC, LVS and extraction of both cells. `ms_ref` is 68.2 by 28.9 um (1971 um2), with 251.2 fF of wiring capacitance, and LVS matched its 7 devices (after the parallel units are merged) and 10 ports. The fault `six_microamp_sink`, which sets the bus sinks to 6 uA, failed `readout_settling` at every corner, with 680 to 784 ns (784 ns at sf_hot). The droop is the row with the least margin. At ff_hot its worst part is the change of S - VREF of the 0.6 V cell (-3.63 mV), because Q2 leaks that cell down while VREF, below VLO, drifts up (see below).
 
@@ -89,3 +90,16 @@ The droop at ff_hot is leakage of Q2 from a 0.6 V level to M, which Q3 holds at 
 Attempt 9 was later resized for the pedestal spread. The capacitor is now 13 by 13 um with Q1, Q1D and Q2 scaled with it, Q9 and Q10 are 14/0.25 um and the sinks 10/4 um (`doc/pedestal_and_supply.md`). The figures and sizes of this note are those of attempt 9 at commit f344de8.
 
 The storage cell grew to 768 um2 (42.4 by 18.1 um in the sign-off run above, against 602 um2 before), because Q7 and Q8 now have five fingers. The readout of the layout is wired strip by strip, so it follows the finger counts of `design/chosen.toml`. The write path still takes Q1 in two fingers and the other write devices in one.
+
+### The bus sinks
+
+At the bottom of the span OUT sits near 0.18 V at sf_hot, and there the bus sinks of 10/4 um left saturation. In an ngspice DC sweep of the storage node of one readout half with its sink on the schematic (VREF at 0.1795 V, a scratch deck that is not committed, 2026-12-23), the gain from the storage node to OUT - OUTB fell from 0.84 over mid-span to 0.79 at 0.2 V. Over the span that the cells store at sf_hot (0.186 to 0.591 V, the stored levels of the droop bench there) that readout alone had an end-point INL of 2.33 mV at sf_hot and at most 0.99 mV at the other corners, and with 20/4 um sinks at most 1.02 mV at any corner (0.62 mV at sf_hot). With the line trimmed onto its levels the INL bench gave 2.59 mV at sf_hot on the extracted cells (the table of the commit that brought the trim). The sinks were sized with the tool as follows, each attempt on a copy of `design/chosen.toml` (COPY) with only the sinks and their diode changed, and with `sink_w` bounded at 0.3 to 20 um, which two fingers allow (a copy of `design/variables.toml` given by `--variables` to `model`, and the work tree's file for `measure`):
+
+| Attempt | Sinks | Command (2026-12-23, cores 0 to 3) | Result |
+|---|---|---|---|
+| 0 | 10/4 um, one finger | `kotka-sizer model` on the work tree that became commit 7fa9e7a | sink margin (OUT at 0.2 V less the sink's 2 I/gm) -0.159 V by hand and -0.115 V simulated at sf_hot, negative also at tt, ss_hot and ff_hot; every quantity agrees |
+| 1 | 20/4 um, two fingers | `kotka-sizer model --chosen COPY --variables COPY` | sink margin -0.040 V by hand and -0.025 V simulated at sf_hot, 0.009 to 0.131 V by hand at the other corners; every quantity agrees |
+| 1 | the same | `kotka-sizer measure --chosen COPY --bench inl --bench readout --bench write --bench droop` | on the schematic: INL 0.57 to 1.48 mV (ss_hot), 0.87 mV at sf_hot; ghost at most 0.89 mV; write error at most 0.353 mV (ss_cold); droop at most 4.02 mV (ff_hot); readout at most 255.6 ns |
+| 1 | the same | `signoff run signoff/microstore.toml --only drawn,spec` on the work tree | the table above, DRC, LVS and extraction pass |
+
+Two fingers of 10 um, the kit's widest finger, keep the edge row of the tile at its height, so the tile stays 339.36 by 128.88 um. At sf_hot OUT still lies under the 2 I/gm measure, but the sink is then in moderate inversion, where it saturates at a lower drain voltage than 2 I/gm, and the INL there fell from 2.59 to 0.79 mV after extraction. `kotka-sizer search` was not used for this attempt: every point misses `psrr_write`, so its front is empty and it cannot rank the sinks.
