@@ -173,6 +173,21 @@ The psrr_write deck's stored part is a difference between cycles, so an integrat
 | 0.25 ns | 33.689 | 33.882 | 0.1983, 0.1438, 0.1639 mV | 0.1937, 0.1420, 0.1615 mV |
 | 0.3 ns | 34.095 | 34.326 | 0.1889, 0.1346, 0.1490 mV | 0.1837, 0.1335, 0.1478 mV |
 
+## The trim of the write line
+
+The trim of the buffer's input (`write_line_buffer` in `templates/bench.j2`) adds an integrator with a time constant of 0.2 ns to the droop, INL and psrr_write decks. Its value is held outside the trim gates, so it could carry an integration error into every later write. The INL deck of the `signoff run` of the bus sinks' change (extracted cells, 2026-12-23) was run with only its tolerance or TMAX changed, four runs at once on cores 4 to 7 with `.ci/run` on cores 0 to 3:
+
+| Deck, corner | Variant | s | Figures |
+|---|---|---|---|
+| INL, sf_hot | reltol 1e-4, TMAX 10 ns (the deck) | 156 | inl_mv 0.7872, ghost_mv 0.7987, line_offset_mv 0.1255 |
+| INL, sf_hot | reltol 1e-4, TMAX 1 ns | 215 | inl_mv 0.7827, ghost_mv 0.7770, line_offset_mv 0.1296 |
+| INL, sf_hot | reltol 1e-5, TMAX 1 ns | 303 | inl_mv 0.7704, ghost_mv 0.7620, line_offset_mv 0.1220 |
+| INL, ss_cold | reltol 1e-4, TMAX 10 ns (the deck) | 176 | inl_mv 1.5049, ghost_mv 0.7428, line_offset_mv 0.0941 |
+| INL, ss_cold | reltol 1e-4, TMAX 1 ns | 194 | inl_mv 1.4517, ghost_mv 0.7511, line_offset_mv 0.1097 |
+| INL, ss_cold | reltol 1e-5, TMAX 1 ns | 297 | inl_mv 1.4997, ghost_mv 0.7170, line_offset_mv 0.1021 |
+
+The first 170 ns of the sf_hot deck, which hold the nine trim gates and the first level's two writes, were run as the deck runs and with TMAX 5 ps. The nine trims (-11.510 mV at 0.2 V to -2.204 mV at 0.6 V) agreed within 0.6 uV, and the line at the end of the first level's two writes within 9 and 8 uV. The deck keeps its tolerance and TMAX: the trim is within a microvolt of the 5 ps run, and the INL and ghost move by up to 0.05 mV between the variants, as before the trim.
+
 Both follow the lag smoothly and agree within 0.006 mV in every stored part and 0.24 dB in the figure. At ss_cold, where the row is worst, reltol 1e-4 gave 30.446 dB against 30.405 dB. With ten runs on eight cores the shortest times were 116 to 122 s at reltol 1e-4 and 213 to 223 s at reltol 1e-5. The deck takes reltol 1e-4 and keeps chgtol 1e-18.
 
 The buffer bench's operating point was tried with a coarser optran step as well. At ss_hot, 50 ns steps over 1 us gave a bandwidth of 1788 MHz where 10 ns steps over 1 us, 10 ns over 3 us and 100 ns over 10 us all gave 1860 to 1862 MHz, so the deck keeps 10 ns steps.
