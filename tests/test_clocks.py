@@ -250,7 +250,7 @@ def test_trim_line_holds_each_level_through_its_gate(trim):
         assert level_at(gate.rise) == level == level_at(gate.fall_end)
     for time, _ in points:
         assert not any(pulse.rise <= time <= pulse.fall_end for pulse in pulses), f"line moves at {time} ns"
-    assert points[-1] == (pytest.approx(points[-1][0]), 0.2)
+    assert points[-1][1] == 0.2
     assert points[-1][0] < trim.end
 
 

@@ -1,6 +1,6 @@
 # kotka-sizer
 
-kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially, specified and checked at VDD = 1.2 V only: below it the write fails its row at the slow corners (`doc/tile.md`). The storage cell `ms_cell`, the reference cell `ms_ref`, the tile `ms_tile` (`doc/tile.md`) and the write-line buffer `ms_buffer` are drawn and clean in DRC and LVS, the tile with the kit's density rules and the project's own shield and guard-ring rule. After extraction the write and column-boundary rows are measured on the extracted tile. The droop, INL and readout rows are still measured in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. The droop, INL and psrr_write benches drive the write line through the write-line buffer with the other cells' write paths on it, as the tile is used, and trim the buffer's input so that the line at the cells sits on each level the bench writes. With the cells and the buffer extracted the droop and INL rows are met (INL at most 1.50 mV, ss_cold). The pedestal and supply-rejection benches keep an ideal write line, because with the buffer their mismatch runs took more than twice as long (`doc/benchmarks.md`). Each readout half reads through an NMOS cascode on the 1.5 V rail, and the followers take a write current while the tile is written and a quarter of it in hold and read (pin WMODE, `doc/tile.md`), which meets the supply rejection of the read after extraction. A ripple that runs through the write as well is stored by each write, and the own row `psrr_write` for it is unmet after extraction (`doc/pedestal_and_supply.md`). Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them `psrr_write` (under `microstore:spec:psrr*`). A hand model of the cell (`doc/hand_model.md`) computes every budget of the plan from single-device sweeps at each corner and stops when the simulated figure is off by more than a factor of two, and an analysis deck takes the supply rejection apart path by path. A search (`doc/search.md`) sizes the bounded variables with every binding row as a constraint at every corner, seeded by the hand model, and writes the front of its feasible points. The write-line buffer `ms_buffer` (`doc/buffer.md`), an npn13G2 follower on the 1.5 V rail, is sized, drawn and extracted, and simulated driving the extracted tile, and a VCE monitor fails any run of a bench that holds an npn13G2 without its largest VCE. The other benches on the tile and the choice of a point from the front come later, and every open item stands in `signoff/pending`.
+kotka-sizer sizes a switched-capacitor analog sampling memory of the Microstore kind on the IHP SG13G2 process and carries the chosen point through layout, extraction and sign-off. The block it is proved on is a 4x4 tile of storage cells with a reference cell, read differentially, specified and checked at VDD = 1.2 V only: below it the write fails its row at the slow corners (`doc/tile.md`). The storage cell `ms_cell`, the reference cell `ms_ref`, the tile `ms_tile` (`doc/tile.md`) and the write-line buffer `ms_buffer` are drawn and clean in DRC and LVS, the tile with the kit's density rules and the project's own shield and guard-ring rule. After extraction the write and column-boundary rows are measured on the extracted tile. The droop, INL and readout rows are still measured in benches that hold one to three data cells, the reference cell and the tile's load on VREF, and the pedestal and supply-rejection benches run with 40 fixed-seed mismatch samples. The droop, INL and psrr_write benches drive the write line through the write-line buffer with the other cells' write paths on it, as the tile is used, and trim the buffer's input so that the line at the cells sits on each level the bench writes. With the cells and the buffer extracted the droop and INL rows are met (INL at most 1.50 mV, at ss_cold, in the sign-off run named in `doc/reference_cell.md`). The pedestal and supply-rejection benches keep an ideal write line, because with the buffer their mismatch runs took more than twice as long (`doc/benchmarks.md`). Each readout half reads through an NMOS cascode on the 1.5 V rail, and the followers take a write current while the tile is written and a quarter of it in hold and read (pin WMODE, `doc/tile.md`), which meets the supply rejection of the read after extraction. A ripple that runs through the write as well is stored by each write, and the own row `psrr_write` for it is unmet after extraction (`doc/pedestal_and_supply.md`). Sign-off ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open, among them `psrr_write` (under `microstore:spec:psrr*`). A hand model of the cell (`doc/hand_model.md`) computes every budget of the plan from single-device sweeps at each corner and stops when the simulated figure is off by more than a factor of two, and an analysis deck takes the supply rejection apart path by path. A search (`doc/search.md`) sizes the bounded variables with every binding row as a constraint at every corner, seeded by the hand model, and writes the front of its feasible points. The write-line buffer `ms_buffer` (`doc/buffer.md`), an npn13G2 follower on the 1.5 V rail, is sized, drawn and extracted, and simulated driving the extracted tile, and a VCE monitor fails any run of a bench that holds an npn13G2 without its largest VCE. The other benches on the tile and the choice of a point from the front come later, and every open item stands in `signoff/pending`.
 
 ## Set-up and use
 
