@@ -93,7 +93,7 @@ The storage cell grew to 768 um2 (42.4 by 18.1 um in the sign-off run above, aga
 
 ### The bus sinks
 
-At the bottom of the span OUT sits near 0.18 V at sf_hot, and there the bus sinks of 10/4 um left saturation. In an ngspice DC sweep of the storage node of one readout half with its sink on the schematic (VREF at 0.1795 V, a scratch deck that is not committed, 2026-12-23), the gain from the storage node to OUT - OUTB fell from 0.84 over mid-span to 0.79 at 0.2 V. Over the span that the cells store at sf_hot (0.186 to 0.591 V, the stored levels of the droop bench there) that readout alone had an end-point INL of 2.33 mV at sf_hot and at most 0.99 mV at the other corners, and with 20/4 um sinks at most 1.02 mV at any corner (0.62 mV at sf_hot). With the line trimmed onto its levels the INL bench gave 2.59 mV at sf_hot on the extracted cells (the table of the commit that brought the trim). The sinks were sized with the tool as follows, each attempt on a copy of `design/chosen.toml` (COPY) with only the sinks and their diode changed, and with `sink_w` bounded at 0.3 to 20 um, which two fingers allow (a copy of `design/variables.toml` given by `--variables` to `model`, and the work tree's file for `measure`):
+At the bottom of the span OUT sits near 0.18 V at sf_hot, and there the bus sinks of 10/4 um left saturation. In an ngspice DC sweep of the storage node of one readout half with its sink on the schematic (VREF at 0.1795 V, a scratch deck that is not committed, 2026-12-23), the gain from the storage node to OUT - OUTB fell from 0.84 over mid-span to 0.79 at 0.2 V. Over the span that the cells store at sf_hot (0.186 to 0.591 V, the stored levels of the droop bench there) that readout alone had an end-point INL of 2.33 mV at sf_hot and at most 0.99 mV at the other corners, and with 20/4 um sinks at most 1.02 mV at any corner (0.62 mV at sf_hot). With the line trimmed onto its levels and these sinks, the INL deck gave 2.59 mV at sf_hot, run with ngspice on the extracted cells and buffer of a `signoff run signoff/microstore.toml --only spec` of commit dac77b2 (2026-12-23). The sinks were sized with the tool as follows, each attempt on a copy of `design/chosen.toml` (COPY) with only the sinks and their diode changed, and with `sink_w` bounded at 0.3 to 20 um, which two fingers allow (a copy of `design/variables.toml` given by `--variables` to `model`, and the work tree's file for `measure`):
 
 | Attempt | Sinks | Command (2026-12-23, cores 0 to 3) | Result |
 |---|---|---|---|
