@@ -97,7 +97,7 @@ At the bottom of the span OUT sits near 0.18 V at sf_hot, and there the bus sink
 
 | Attempt | Sinks | Command (2026-12-23, cores 0 to 3) | Result |
 |---|---|---|---|
-| 0 | 10/4 um, one finger | `kotka-sizer model` on the work tree that became commit 7fa9e7a | sink margin (OUT at 0.2 V less the sink's 2 I/gm) -0.159 V by hand and -0.115 V simulated at sf_hot, negative also at tt, ss_hot and ff_hot; every quantity agrees |
+| 0 | 10/4 um, one finger | `kotka-sizer model` on the work tree that became commit f2245a5 | sink margin (OUT at 0.2 V less the sink's 2 I/gm) -0.159 V by hand and -0.115 V simulated at sf_hot, negative also at tt, ss_hot and ff_hot; every quantity agrees |
 | 1 | 20/4 um, two fingers | `kotka-sizer model --chosen COPY --variables COPY` | sink margin -0.040 V by hand and -0.025 V simulated at sf_hot, 0.009 to 0.131 V by hand at the other corners; every quantity agrees |
 | 1 | the same | `kotka-sizer measure --chosen COPY --bench inl --bench readout --bench write --bench droop` | on the schematic: INL 0.57 to 1.48 mV (ss_hot), 0.87 mV at sf_hot; ghost at most 0.89 mV; write error at most 0.353 mV (ss_cold); droop at most 4.02 mV (ff_hot); readout at most 255.6 ns |
 | 1 | the same | `signoff run signoff/microstore.toml --only drawn,spec` on the work tree | the table above, DRC, LVS and extraction pass |
